@@ -1,0 +1,63 @@
+# ============================================================================
+# Makefile                     Build, test and sign-off of pumpsizer
+# ============================================================================
+
+PYTHON   ?= python3
+VENV     := .venv
+PY       := $(VENV)/bin/python
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SIZING   := designs/harvester915/sizing.json
+NETLIST  := build/netlists/harvester.spice
+GDS      := build/gds/harvester.gds
+LAYOUT   := $(wildcard layout/*.tcl)
+SOURCES  := $(wildcard src/pumpsizer/*.py)
+JOBS     ?= $(shell nproc)
+
+.PHONY: all venv netlist layout unit signoff test clean
+
+all: netlist layout
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+$(VENV)/stamp: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+venv: $(VENV)/stamp
+
+# ----------------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------------
+
+$(NETLIST): $(SIZING) $(SOURCES) $(VENV)/stamp
+	$(VENV)/bin/pumpsizer netlist $(SIZING) -o $@
+
+netlist: $(NETLIST)
+
+$(GDS): $(SIZING) $(LAYOUT)
+	mkdir -p build/layout build/gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/harvester.tcl </dev/null > magic.log 2>&1 \
+	    || { tail -30 magic.log; exit 1; }
+	test -s $@
+
+layout: $(GDS)
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+unit: $(VENV)/stamp
+	$(PY) -m pytest -q
+
+signoff: netlist layout
+	signoff run signoff/harvester.toml
+
+test: netlist layout unit signoff
+
+clean:
+	rm -rf build
