@@ -1,0 +1,171 @@
+# ============================================================================
+# test_netlist.py              Schematic netlist writer of the block
+# ============================================================================
+
+import copy
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from pumpsizer import cli
+from pumpsizer.netlist import PINS, SizingError, block_netlist, load_sizing, write_block
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZING = ROOT / "designs/harvester915/sizing.json"
+CASES = ROOT / "tests/cases"
+
+
+def sizing_with(tmp_path, change):
+    data = json.loads(SIZING.read_text())
+    change(data)
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def own_subcircuits(text):
+    return set(re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I))
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+def test_missing_file_is_refused(tmp_path):
+    with pytest.raises(SizingError, match="does not exist"):
+        load_sizing(tmp_path / "absent.json")
+
+
+def test_garbled_file_is_refused():
+    with pytest.raises(SizingError, match=r"not valid JSON \(line 3"):
+        load_sizing(CASES / "sizing_garbled.json")
+
+
+def test_missing_field_is_named(tmp_path):
+    path = sizing_with(tmp_path, lambda data: data["rectifier"]["pfet"].pop("l_um"))
+    with pytest.raises(SizingError, match="rectifier.pfet.l_um is missing"):
+        load_sizing(path)
+
+
+@pytest.mark.parametrize("width, refused", [(0.415, True), (0.42, False)])
+def test_lvt_width_bound(tmp_path, width, refused):
+    path = sizing_with(tmp_path, lambda data: data["rectifier"]["nfet"].update(w_um=width))
+    if refused:
+        with pytest.raises(SizingError, match=r"rectifier.nfet.w_um: 0.415 um is under"):
+            load_sizing(path)
+    else:
+        assert load_sizing(path)["rectifier"]["nfet"]["w_um"] == 0.42
+
+
+@pytest.mark.parametrize("length, refused", [(0.345, True), (0.35, False)])
+def test_pfet_length_bound(tmp_path, length, refused):
+    path = sizing_with(tmp_path, lambda data: data["rectifier"]["pfet"].update(l_um=length))
+    if refused:
+        with pytest.raises(SizingError, match="rectifier.pfet.l_um"):
+            load_sizing(path)
+    else:
+        load_sizing(path)
+
+
+def test_off_grid_size_is_refused(tmp_path):
+    path = sizing_with(tmp_path, lambda data: data["rectifier"]["pfet"].update(w_um=6.002))
+    with pytest.raises(SizingError, match="off the 0.005 um grid"):
+        load_sizing(path)
+
+
+@pytest.mark.parametrize("field, value", [("stages", 1), ("stages", 2.5), ("stages", "5")])
+def test_stage_count_is_checked(tmp_path, field, value):
+    path = sizing_with(tmp_path, lambda data: data["rectifier"].update({field: value}))
+    with pytest.raises(SizingError, match="rectifier.stages"):
+        load_sizing(path)
+
+
+@pytest.mark.parametrize("tap, refused", [(0, True), (1, False), (4, False), (5, True)])
+def test_vdrv_tap_lies_inside_the_chain(tmp_path, tap, refused):
+    path = sizing_with(tmp_path, lambda data: data.update(vdrv_stage=tap))
+    if refused:
+        with pytest.raises(SizingError, match="vdrv_stage"):
+            load_sizing(path)
+    else:
+        load_sizing(path)
+
+
+def test_segments_must_name_three_pins(tmp_path):
+    path = sizing_with(tmp_path, lambda data: data["limiter"].update(segments=[1, 2]))
+    with pytest.raises(SizingError, match="limiter.segments"):
+        load_sizing(path)
+
+
+def test_wrong_device_is_refused(tmp_path):
+    path = sizing_with(tmp_path, lambda data: data["rectifier"]["nfet"].update(
+        model="sky130_fd_pr__nfet_01v8"))
+    with pytest.raises(SizingError, match="rectifier.nfet.model"):
+        load_sizing(path)
+
+
+def test_cli_reports_error_and_exit_code(tmp_path, capsys):
+    code = cli.main(["netlist", str(tmp_path / "absent.json"), "-o", str(tmp_path / "out.spice")])
+    assert code == 2
+    assert "does not exist" in capsys.readouterr().err
+    assert not (tmp_path / "out.spice").exists()
+
+
+# ----------------------------------------------------------------------------
+# Netlist of the starting sizes
+# ----------------------------------------------------------------------------
+
+def test_pins_in_schematic_order(tmp_path):
+    write_block(SIZING, tmp_path / "harvester.spice")
+    text = (tmp_path / "harvester.spice").read_text()
+    header = re.search(r"^\.subckt harvester (.*)$", text, re.M)[1].split()
+    assert tuple(header) == PINS == ("rfp", "rfn", "vl", "vss", "vdrv", "sw0", "sw1", "sw2")
+
+
+def test_no_own_subcircuit_carries_m():
+    text = block_netlist(load_sizing(SIZING))
+    own = own_subcircuits(text)
+    assert own == {"ccdd_stage", "harvester"}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "Xx":
+            params = [field for field in fields if "=" in field]
+            model = [field for field in fields if "=" not in field][-1]
+            if model in own:
+                assert not params, line
+            assert not any(param.lower().startswith("m=") for param in params), line
+
+
+def test_chain_is_stacked_and_tapped():
+    sizing = load_sizing(SIZING)
+    text = block_netlist(sizing)
+    stages = re.findall(r"^Xstage\d+ rfp rfn (\S+) (\S+) ccdd_stage$", text, re.M)
+    assert len(stages) == sizing["rectifier"]["stages"] == 5
+    assert stages[0][0] == "vss" and stages[-1][1] == "vl"
+    for lower, upper in zip(stages, stages[1:]):
+        assert lower[1] == upper[0]
+    assert stages[sizing["vdrv_stage"] - 1][1] == "vdrv"
+
+
+def test_switch_units_are_repeated_instances():
+    sizing = load_sizing(SIZING)
+    text = block_netlist(sizing)
+    for segment, units in enumerate(sizing["limiter"]["segments"]):
+        found = re.findall(rf"^XMsw{segment}_\d+ rfp sw{segment} rfn vss sky130_fd_pr__nfet_01v8 ",
+                           text, re.M)
+        assert len(found) == units
+
+
+def test_pump_cap_top_plate_on_the_stage_node():
+    text = block_netlist(load_sizing(SIZING))
+    assert re.search(r"^XCx x rfp sky130_fd_pr__cap_mim_m3_1 ", text, re.M)
+    assert re.search(r"^XCy y rfn sky130_fd_pr__cap_mim_m3_1 ", text, re.M)
+
+
+def test_other_stage_count_follows_the_file(tmp_path):
+    def three_stages(data):
+        data["rectifier"]["stages"] = 3
+        data["vdrv_stage"] = 2
+    text = block_netlist(load_sizing(sizing_with(tmp_path, three_stages)))
+    assert len(re.findall(r"^Xstage", text, re.M)) == 3
