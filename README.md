@@ -1,0 +1,52 @@
+# pumpsizer
+
+pumpsizer sizes the RF energy-harvesting input of SKY130 sensor tags: a cross-coupled differential-drive (CCDD) rectifier, its finite-Q L-match and an RF shunt-switch limiter. Its first block, harvester915, is a 915 MHz rectifier with a limiter switch across its differential input, laid out in Magic from generators that read designs/harvester915/sizing.json.
+
+## 1 Status
+
+The sizes in designs/harvester915/sizing.json are a starting point from a first schematic run, written by hand. The sizing command of the tool is not built yet. Every item that is not met or not built is listed in signoff/pending, which CI prints.
+
+## 2 Tools
+
+The project needs the tools in the table below. They come with the chip machine image, except the Python packages, which `make` installs into .venv.
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and every specification row over corners and mismatch |
+| Magic 8.3 with the sky130A PDK under PDK_ROOT | layout generators, extraction |
+| netgen, KLayout | LVS and DRC, called by `signoff` |
+| ngspice 45 | benches |
+| Python 3.11, pytest | the tool and its unit tests |
+
+Only a run of `signoff run signoff/harvester.toml` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## 3 Commands
+
+The test command builds every netlist and layout from source, runs the unit tests and then the whole sign-off.
+
+```
+make test
+```
+
+The targets below build single views.
+
+| Target | Output |
+|---|---|
+| `make netlist` | build/netlists/harvester.spice, the schematic from sizing.json |
+| `make layout` | build/gds/harvester.gds and build/layout/*.mag |
+| `make unit` | unit tests of the tool |
+| `make signoff` | `signoff run signoff/harvester.toml` |
+
+## 4 Repository
+
+| Path | Contents |
+|---|---|
+| src/pumpsizer/ | the tool |
+| designs/harvester915/ | sizing.json of the block |
+| layout/ | Magic Tcl generators |
+| benches/ | ngspice decks and the shared harness |
+| signoff/ | harvester.toml, the copy of the locked limits, the pending list |
+| tests/ | unit tests, with tests/cases/ for inputs the project writes and tests/fixtures/ for files from elsewhere |
+| doc/ | design review table and design notes |
+
+The locked files come from the project's shared lock and are copied with `rsync -rl --exclude pending ../shared/lock/ .`. They are never edited here.
