@@ -40,6 +40,7 @@ netlist: $(NETLIST)
 
 $(GDS): $(SIZING) $(LAYOUT)
 	mkdir -p build/layout build/gds
+	rm -f build/layout/*.mag $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    ../../layout/harvester.tcl </dev/null > magic.log 2>&1 \
 	    || { tail -30 magic.log; exit 1; }

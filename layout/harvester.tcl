@@ -1,0 +1,44 @@
+# ============================================================================
+# harvester.tcl                Layout of block harvester from its sizing
+# ============================================================================
+
+package require json
+
+set layout_dir [file dirname [file normalize [info script]]]
+set root       [file dirname $layout_dir]
+if {[info exists env(SIZING)]} {
+    set sizing_path $env(SIZING)
+} else {
+    set sizing_path [file join $root designs harvester915 sizing.json]
+}
+set gds_path [file join $root build gds harvester.gds]
+
+foreach part {devices stage switch chain} {
+    source [file join $layout_dir $part.tcl]
+}
+
+set handle [open $sizing_path r]
+set sizing [json::json2dict [read $handle]]
+close $handle
+
+# ----------------------------------------------------------------------------
+# Draw
+# ----------------------------------------------------------------------------
+
+# Any error ends magic with a non-zero status, so make never takes a partial
+# layout for a finished one.
+if {[catch {
+    units microns
+    snap internal
+    load harvester
+    chain::build $sizing
+    select top cell
+    writeall force
+    gds write $gds_path
+} message]} {
+    puts stderr "harvester.tcl: $message"
+    puts stderr $errorInfo
+    exit 1
+}
+puts "harvester.tcl: wrote $gds_path"
+quit -noprompt
