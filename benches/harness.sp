@@ -1,0 +1,68 @@
+* ============================================================================
+* harness.sp                   Source, match and package of the harvester
+* ============================================================================
+* The block is instantiated by the bench on the die pins rfp and rfn.
+
+* ----------------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------------
+.param pav_dbm   = -16
+.param f_carrier = 915meg
+.param r_source  = 50
+.param two_pi    = 6.283185307179586
+
+* L-match from the hand calculation at tt_27 (one inductor per leg)
+.param l_match   = 70.6n
+.param c_match   = 23.4f
+.param q_l_match = 30
+.param q_c_match = 100
+
+.param l_bond    = 2n
+.param q_bond    = 20
+.param f_bond    = 900meg
+.param c_pad     = 300f
+.param r_esd     = 10meg
+
+* open-circuit differential amplitude for the available power
+.param v_source  = {sqrt(8*r_source*1e-3*pow(10, pav_dbm/10))}
+.param r_l_match = {two_pi*f_carrier*l_match/q_l_match}
+.param r_c_match = {1/(two_pi*f_carrier*c_match*q_c_match)}
+.param r_bond    = {two_pi*f_bond*l_bond/q_bond}
+
+* ----------------------------------------------------------------------------
+* Balanced 50 ohm source
+* ----------------------------------------------------------------------------
+* The centre node src_c floats, as the feed of a dipole does. The common
+* mode of the die pins is then set by the block and the ESD paths only.
+* A source centred on ground holds the pump capacitors through the series
+* inductors, and the chain then takes about 1 us to settle.
+Vsrcp src_p src_c dc 0 ac {v_source/2} sin(0 {v_source/2} {f_carrier})
+Vsrcn src_c src_n dc 0 ac {v_source/2} sin(0 {v_source/2} {f_carrier})
+Rsrcp src_p port_p {r_source/2}
+Rsrcn src_n port_n {r_source/2}
+
+* ----------------------------------------------------------------------------
+* L-match on the board
+* ----------------------------------------------------------------------------
+Lmatp port_p lmat_p {l_match}
+Rmatp lmat_p brd_p  {r_l_match}
+Lmatn port_n lmat_n {l_match}
+Rmatn lmat_n brd_n  {r_l_match}
+Cmat  brd_p  cmat   {c_match}
+Rmat  cmat   brd_n  {r_c_match}
+
+* ----------------------------------------------------------------------------
+* Bond wires and pads
+* ----------------------------------------------------------------------------
+Lbondp brd_p  bond_p {l_bond}
+Rbondp bond_p rfp    {r_bond}
+Lbondn brd_n  bond_n {l_bond}
+Rbondn bond_n rfn    {r_bond}
+Cpadp  rfp    0      {c_pad}
+Cpadn  rfn    0      {c_pad}
+
+* pad ESD leakage, the only DC path of the pins
+Resdp  rfp    0      {r_esd}
+Resdn  rfn    0      {r_esd}
+
+* The limiter detector (divider, pnp reference, comparator) is not built yet.
