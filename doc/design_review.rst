@@ -70,7 +70,7 @@ The plan of pumpsizer and harvester915 was read by reviewers who worked from the
 2 Cases of the second review
 ============================
 
-A second reading of the plan raised four cases. Each held for the plan as written, and the table below gives the case in short, what was done and where it stands.
+A second reading of the plan raised four cases. Each held for the plan as written. The table below gives each case in short, the rule now in the design and the shortest run or calculation that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -83,16 +83,16 @@ A second reading of the plan raised four cases. Each held for the plan as writte
    * - S1
      - The controller clock is divided from the carrier across rfp and rfn, where the switch sits. At code 7 a fall from +5 to -15 dBm leaves too little amplitude to clock a divider, so the code sticks at 7 and VL decays below 1.2 V. Reset to code 7 sets the same trap at start-up.
      - The controller must reset to code 0 and force the switch off whenever the carrier clock stops, and the benches must stop the bench clock while the pin amplitude is below the divider's stated minimum.
-     - Not built yet. The rule stands in the row part:controller and the case in miss:review2-clock-lockup.
+     - Holds. On the schematic at tt_27 with the first hand match and the gates at vdrv (0.74 V), -15 dBm leaves 113 mV peak across the pins (57 mV a pin) and IL = 3 nA at VL = 1.2 V, and +5 dBm is clamped to 356 mV with IL = 18 nA (``ngspice -b benches/review_s1.sp``, 2026-12-22). The controller is not built yet. The rule stands in the row part:controller and the case in miss:review2-clock-lockup.
    * - S2
      - The carrier divider and the controller draw current from VL that no budget counts. 5 fF switched at 1.2 V and 915 MHz alone draws 5.5 uA, several times the 1 uA load at sensitivity.
      - A current budget for divider, controller and comparator must be set and loaded on VL in every bench, and the control scheme chosen to fit it.
-     - Not built yet. The rule stands in part:cosim and the case in miss:review2-control-current.
+     - Holds by hand calculation (5 fF x 1.2 V x 915 MHz = 5.5 uA). No simulation serves until the divider and controller exist. The rule stands in part:cosim and the case in miss:review2-control-current.
    * - S3
      - Inside one deep n-well the stages' p-wells form one piece of p-type silicon unless something separates them, so the p-tap rings would short the low nodes of all stages together. The plan's deep n-well check would still pass.
      - Each stage's p-well is enclosed by its own n-well ring tied to VL, so the stages' bodies are separate nets in extraction and LVS. The deep n-well check must also fail when gates of different stages share one p-well.
-     - See section 4 for the layout. The check is not built yet; the rule stands in part:dnw-check.
+     - Fixed in the layout. Each stage's nfet pair has a deep n-well tub of its own, with its own n-well ring and n-taps tied to VL, so no two stages share p-type silicon. Extraction gives the nfet bodies as the separate nets vss, n1, n2, vdrv and n4, and LVS matches them (``signoff run signoff/harvester.toml``, 2026-12-22). The deep n-well check is not built yet, and the rule stands in part:dnw-check.
    * - S4
      - Release from code 7 takes 7 x 16 edges or 1.96 us, so the 2 us carrier gap need not bring the code to 0, and the disabled comparator's output during the gap is undefined. The worst carrier return can go untested.
      - The disabled comparator must read as below threshold, the gap must be 3 us, and the run must fail unless the code is 0 when +5 dBm returns.
-     - Not built yet. The rule stands in part:detector and the case in miss:review2-gap-code.
+     - Holds by calculation. Release takes 7 x 16 x 17.5 ns = 1.96 us, and VL falls only 10 mV/us at 1 uA on 100 pF. The controller and detector are not built yet. The rule stands in part:detector and the case in miss:review2-gap-code.
