@@ -11,9 +11,9 @@
 .param r_source  = 50
 .param two_pi    = 6.283185307179586
 
-* L-match from the hand calculation at tt_27 (one inductor per leg)
-.param l_match   = 70.6n
-.param c_match   = 23.4f
+* L-match from the hand calculation on the extracted block at tt_27
+.param l_match   = 51.3n
+.param c_match   = 2.65p
 .param q_l_match = 30
 .param q_c_match = 100
 
@@ -44,12 +44,15 @@ Rsrcn src_n port_n {r_source/2}
 * ----------------------------------------------------------------------------
 * L-match on the board
 * ----------------------------------------------------------------------------
+* The capacitor is placed across the port, ahead of the inductors. The
+* extracted block and its pads already hold more susceptance than a 50 ohm
+* match needs at the board end, so a capacitor there cannot match them.
+Cmat  port_p cmat   {c_match}
+Rmat  cmat   port_n {r_c_match}
 Lmatp port_p lmat_p {l_match}
 Rmatp lmat_p brd_p  {r_l_match}
 Lmatn port_n lmat_n {l_match}
 Rmatn lmat_n brd_n  {r_l_match}
-Cmat  brd_p  cmat   {c_match}
-Rmat  cmat   brd_n  {r_c_match}
 
 * ----------------------------------------------------------------------------
 * Bond wires and pads

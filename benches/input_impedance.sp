@@ -2,10 +2,12 @@ input impedance of the harvester block at its pins
 * ============================================================================
 * input_impedance.sp           Block input impedance near sensitivity, TT 27 C
 * ============================================================================
-* Run from the project root: ngspice -b benches/input_impedance.sp
+* Run from the project root with HARVESTER_NETLIST set to the block's netlist,
+* either build/netlists/harvester.spice or build/extracted/harvester.spice:
+*   HARVESTER_NETLIST=build/extracted/harvester.spice ngspice -b benches/input_impedance.sp
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/netlists/harvester.spice
+.include $HARVESTER_NETLIST
 .temp 27
 
 * ----------------------------------------------------------------------------
@@ -40,7 +42,7 @@ let per     = 1/freq
 let ppp     = 48
 let step    = per/ppp
 let tstop   = 300*per
-foreach a 0.57 0.58 0.585 0.59 0.595 0.60
+foreach a 0.57 0.58 0.585 0.59 0.595 0.60 0.605 0.61
   alterparam amp = $a
   reset
   tran $&step $&tstop 0 $&step

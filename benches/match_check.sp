@@ -2,10 +2,12 @@ power delivered through the hand-computed match, TT 27 C
 * ============================================================================
 * match_check.sp               Power at the port and the pins, hand match
 * ============================================================================
-* Run from the project root: ngspice -b benches/match_check.sp
+* Run from the project root with HARVESTER_NETLIST set to the block's netlist,
+* either build/netlists/harvester.spice or build/extracted/harvester.spice:
+*   HARVESTER_NETLIST=build/extracted/harvester.spice ngspice -b benches/match_check.sp
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/netlists/harvester.spice
+.include $HARVESTER_NETLIST
 .include benches/harness.sp
 .temp 27
 
@@ -27,7 +29,7 @@ let per   = 1/freq
 let ppp   = 48
 let step  = per/ppp
 let tstop = 300*per
-foreach pav -19.03 -18.03
+foreach pav -17.81 -16.81
   alterparam pav_dbm = $pav
   reset
   tran $&step $&tstop 0 $&step

@@ -22,6 +22,8 @@ let extra      = 6
 let tolerance  = 0.02
 let target     = 1e-6
 let floor_il   = 1e-8
+let far_below  = 0.1*target
+let far_above  = 10*target
 let resolution = 0.05
 let most       = 14
 let first_end  = -20
@@ -45,8 +47,11 @@ let side      = 0
 let prev_pav  = 0
 let prev_f    = 0
 let prev_il   = 0
+let prev_side_only = 0
+let drifting  = 0
 let report    = high_end
 let il_report = 0
+let il_known  = 0
 
 while busy
 
@@ -64,6 +69,7 @@ while busy
   setplot const
   let points = points + 1
   let il     = missing
+  let side_only = 0
   let waiting = 1
   while waiting
     let t_first  = (check - 2*window)*period
@@ -92,7 +98,30 @@ while busy
         let waiting = 0
       else
         if check ge lead + (2 + extra)*window
-          echo "sensitivity: IL not settled at $&pav dBm after $&check periods"
+*         A point still drifting far from the target only shows which side
+*         of 1 uA it is on. It may close the bracket but is never reported.
+          let below = 0
+          let above = 0
+          if early lt far_below and late lt far_below
+            let below = 1
+          end
+*         IL starts high from the operating point and falls as the pump
+*         capacitors charge, so a point under 1 uA that is still falling
+*         stays under it. A rising one may still cross and is flagged.
+          if early lt target and late lt early
+            let below = 1
+          end
+          if early gt far_above and late gt far_above
+            let above = 1
+          end
+          if below or above
+            echo "sensitivity: IL still drifting at $&pav dBm after $&check periods, side only"
+            let il        = late
+            let side_only = 1
+            let drifting  = drifting + 1
+          else
+            echo "sensitivity: IL not settled at $&pav dBm after $&check periods"
+          end
           let waiting = 0
         else
           let check  = check + window
@@ -120,7 +149,8 @@ while busy
 * Bracket and regula falsi on ln(IL / target)
 * ----------------------------------------------------------------------------
 * IL under floor_il (reverse leakage, or a chain far below its threshold)
-* is taken at the floor, and the next step from such an end is a bisection.
+* is taken at the floor. The next step from such an end, or from a point
+* that only gave its side, is a bisection.
   let il_log = il
   if il_log lt floor_il
     let il_log = floor_il
@@ -132,6 +162,7 @@ while busy
     let a_pav = pav
     let a_f   = f
     let a_il  = il
+    let a_side_only = side_only
     let pav   = second_end
     let phase = 1
   end
@@ -141,21 +172,25 @@ while busy
       let lo_pav = a_pav
       let lo_f   = a_f
       let lo_il  = a_il
+      let lo_side_only = a_side_only
       let hi_pav = pav
       let hi_f   = f
       let hi_il  = il
+      let hi_side_only = side_only
       let phase  = 4
     else
       if a_f gt 0
         let hi_pav = a_pav
         let hi_f   = a_f
         let hi_il  = a_il
+        let hi_side_only = a_side_only
         let pav    = low_end
         let phase  = 2
       else
         let lo_pav = pav
         let lo_f   = f
         let lo_il  = il
+        let lo_side_only = side_only
         let pav    = high_end
         let phase  = 3
       end
@@ -167,10 +202,12 @@ while busy
       let lo_pav = pav
       let lo_f   = f
       let lo_il  = il
+      let lo_side_only = side_only
       let phase  = 4
     else
       echo "sensitivity: IL is over the target already at $&pav dBm"
       let il_report = il
+      let il_known  = 1 - side_only
       let busy = 0
     end
   end
@@ -180,10 +217,12 @@ while busy
       let hi_pav = pav
       let hi_f   = f
       let hi_il  = il
+      let hi_side_only = side_only
       let phase  = 4
     else
       echo "sensitivity: IL stays under the target up to $&pav dBm"
       let il_report = il
+      let il_known  = 1 - side_only
       let busy = 0
     end
   end
@@ -193,6 +232,7 @@ while busy
       let hi_pav = pav
       let hi_f   = f
       let hi_il  = il
+      let hi_side_only = side_only
       let hi_g   = f
       if side eq 1
         let lo_g = lo_g/2
@@ -202,6 +242,7 @@ while busy
       let lo_pav = pav
       let lo_f   = f
       let lo_il  = il
+      let lo_side_only = side_only
       let lo_g   = f
       if side eq -1
         let hi_g = hi_g/2
@@ -221,7 +262,7 @@ while busy
 *   A point counts as the answer when the local secant puts the root within
 *   half the resolution of it.
     let near = 0
-    if was eq 4 and pav ne prev_pav and f ne prev_f and il ge floor_il and prev_il ge floor_il
+    if was eq 4 and pav ne prev_pav and f ne prev_f and il ge floor_il and prev_il ge floor_il and side_only eq 0 and prev_side_only eq 0
       let slope = abs((f - prev_f)/(pav - prev_pav))
       if abs(f) le slope*resolution/2
         let near = 1
@@ -231,19 +272,36 @@ while busy
     if near
       let report    = pav
       let il_report = il
+      let il_known  = 1
       let converged = 1
       let busy      = 0
     else
       if width le resolution
-        if abs(lo_f) le abs(hi_f)
+        let pick = 0
+        if lo_side_only eq 0
+          let pick = -1
+        end
+        if hi_side_only eq 0
+          let pick = 1
+          if lo_side_only eq 0 and abs(lo_f) le abs(hi_f)
+            let pick = -1
+          end
+        end
+        if pick eq -1
           let report    = lo_pav
           let il_report = lo_il
-        else
+        end
+        if pick eq 1
           let report    = hi_pav
           let il_report = hi_il
         end
-        let converged = 1
-        let busy      = 0
+        if pick eq 0
+          echo "sensitivity: bracket closed between drifting points only"
+        else
+          let il_known  = 1
+          let converged = 1
+        end
+        let busy = 0
       else
         if points ge most
           echo "sensitivity: no convergence in $&most points"
@@ -252,7 +310,12 @@ while busy
           let prev_pav = pav
           let prev_f   = f
           let prev_il  = il
+          let prev_side_only = side_only
+          let halve = lo_side_only + hi_side_only
           if lo_il lt floor_il
+            let halve = 1
+          end
+          if halve gt 0
             let pav = lo_pav + width/2
           else
             let pav = lo_pav - lo_g*width/(hi_g - lo_g)
@@ -274,16 +337,20 @@ end
 * ----------------------------------------------------------------------------
 * An unbracketed search prints the top of the range, so the row fails at
 * whichever end the search ran out. A search that did not settle or did
-* not converge prints no figure at all.
+* not converge prints no figure at all, and IL is printed only from a
+* settled point.
 let il_ua = 1e6*il_report
 echo "settled = $&settled"
 echo "bracketed = $&bracketed"
 echo "converged = $&converged"
 echo "points = $&points"
+echo "drifting = $&drifting"
 if settled
   if bracketed eq 0
     echo "pav_dbm = $&high_end"
-    echo "il_ua = $&il_ua"
+    if il_known
+      echo "il_ua = $&il_ua"
+    end
   end
   if converged
     echo "pav_dbm = $&report"

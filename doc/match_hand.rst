@@ -6,30 +6,35 @@ Hand-computed L-match of harvester915
 ========
 
 The board match of harvester915 is a series inductor in each leg of the
-balanced 50 ohm line and a capacitor across the two legs at the board end of
-the bond wires. It gives a conjugate match at 915 MHz to the schematic block
-at tt_27, taken at VL = 1.2 V and IL near 1 uA with the limiter switch off.
-The values come from a hand calculation on a simulated input impedance, and
-the bench harness uses them until the sizing tool writes the match.
+balanced 50 ohm line and a capacitor across the two legs. The harness holds the
+post-layout match, a conjugate match at 915 MHz to the extracted block at
+tt_27, taken at VL = 1.2 V and IL near 1 uA with the limiter switch off. Its
+capacitor is placed across the port, ahead of the inductors. The first match
+was computed on the schematic block and had its capacitor at the board end of
+the bond wires. Sections 2 to 6 keep that match and its results, and sections
+7 to 11 give the post-layout match. Both come from a hand calculation on a
+simulated input impedance, and the harness uses the post-layout values until
+the sizing tool writes the match.
 
-The chosen values are listed below.
+The two matches are listed below.
 
-=============================  ===========  ================================
-Element                        Value        Loss model at 915 MHz
-=============================  ===========  ================================
-series inductor, each leg      70.6 nH      Q = 30, 13.53 ohm in series
-shunt capacitor, leg to leg    23.4 fF      Q = 100, 74.3 ohm in series
-=============================  ===========  ================================
+=============================  ============  ============  ================================
+Element                        Post-layout   Schematic     Loss model at 915 MHz
+=============================  ============  ============  ================================
+series inductor, each leg      51.3 nH       70.6 nH       Q = 30 (9.83 and 13.53 ohm)
+capacitor across the legs      2.65 pF       23.4 fF       Q = 100 (0.66 and 74.3 ohm)
+capacitor position             port          bond wires
+=============================  ============  ============  ================================
 
 The source in the harness is balanced with a floating centre, as the feed of a
 dipole is. The common mode of the die pins is then held only by the block and
 the 10 Mohm ESD paths. A source centred on ground ties the pump capacitors to
 ground through the series inductors, and the stage voltages of the chain then
 settle over microseconds. In a 1.2 us transient at tt_27 and -19.10 dBm of a
-copy of the harness with the centre grounded (a one-off ngspice run, not kept
-in the repository, 2026-12-22), IL was 2.3 uA at 175 ns and still 1.54 uA at
-1.14 us. The same run with the floating centre stayed within 1.5 % of
-1.00 uA from 130 ns to 1.14 us.
+copy of the harness with the schematic match and the centre grounded (a
+one-off ngspice run, not kept in the repository, 2026-12-22), IL was 2.3 uA at
+175 ns and still 1.54 uA at 1.14 us. The same run with the floating centre
+stayed within 1.5 % of 1.00 uA from 130 ns to 1.14 us.
 
 2 Measured input impedance
 ==========================
@@ -39,7 +44,10 @@ amplitude A, floating on the two 10 Mohm paths, with VL held at 1.2 V and the
 switch gates at 0 V. The fundamentals of the differential voltage and current
 were taken over periods 201 to 291 of the transient, at 48 points a period.
 The run was ``ngspice -b benches/input_impedance.sp`` from the project root,
-at tt_27 (sky130 combined library, section tt, 27 C), on 2026-12-22.
+at tt_27 (sky130 combined library, section tt, 27 C), on 2026-12-22. The deck
+now takes its netlist from HARVESTER_NETLIST and sweeps two more amplitudes.
+Run again with ``HARVESTER_NETLIST=build/netlists/harvester.spice`` on
+2026-12-22, it gave the six rows below to the digits printed.
 
 The results of that run are listed below.
 
@@ -133,7 +141,7 @@ The harness with these values drove the schematic block at the predicted
 sensitivity and 1 dB above it. Power was taken as the mean of v i over
 periods 110 to 291, at the 50 ohm port and at the block pins. The run was
 ``ngspice -b benches/match_check.sp`` from the project root, at tt_27, on
-2026-12-22.
+2026-12-22, with the deck and harness of commit 3406a6b.
 
 The results are listed below.
 
@@ -154,8 +162,8 @@ more current from less power (1.036 uA from 4.91 uW). IL reaches 1 uA at
 -19.10 dBm in the sensitivity bench (section 6), 0.07 dB below the predicted
 point.
 
-6 Sensitivity with this match
-=============================
+6 Sensitivity with the schematic match
+======================================
 
 The sensitivity bench was run on the schematic at the nine corners with
 ``signoff sim signoff/harvester.toml sensitivity --schematic --corner
@@ -188,14 +196,186 @@ periods agree within 2 % while this slow tail remains, so the ss_m20 figure
 is optimistic by about 0.2 dB. At tt_27 the same check moves IL by less than
 1.5 % over 1.2 us.
 
-7 Limits
-========
+7 Post-layout figures of the schematic match
+============================================
 
-The match was sized on the schematic at tt_27 only, and the bench reads a
-quasi-steady state about 100 ns after the carrier starts. The common mode of
-the pins relaxes through the 10 Mohm paths over far longer times, which no
-bench here simulates. Extraction adds the MIM
-bottom plates, the rf buses and the switch wiring (Design review of the plan,
-finding R9), and the final match must be computed again on the extracted
-block. The impedance was measured with a sinusoidal drive, which the harness
-does not apply (section 5).
+A full ``signoff run signoff/harvester.toml`` on 2026-12-22 simulated the
+sensitivity bench on the extracted netlist with the schematic match. The
+results are listed below.
+
+=======  =========  ==================================================
+Corner   Pav (dBm)  Result
+=======  =========  ==================================================
+tt_85    -5.61      converged
+ff_27    -5.86      converged
+ff_85    -5.88      converged
+others   none       IL not settled at -12 dBm after 200 periods
+=======  =========  ==================================================
+
+The six corners without a figure are tt_27, tt_m20, ss_m20, ss_27, ss_85 and
+ff_m20, and IL was near 10 nA at -12 dBm where it was printed. Every one of the
+30 mismatch samples at tt_27 stopped the same way. In the extracted netlist,
+which ``signoff extract signoff/harvester.toml harvester`` writes, each rf pin
+has 71 fF of wiring to vss, the pins have 25 fF between them, and each pump
+capacitor has 45 fF of top-plate wiring in parallel. This extra capacitance
+moves the resonance of the board match well below 915 MHz.
+
+8 Input impedance of the extracted block
+========================================
+
+The deck of section 2 was run on the extracted block with
+``HARVESTER_NETLIST=build/extracted/harvester.spice ngspice -b
+benches/input_impedance.sp`` from the project root, at tt_27, on 2026-12-22.
+The netlist came from ``signoff extract signoff/harvester.toml harvester`` on
+the same day and is identical to that of the sign-off run of section 7.
+
+The results over periods 201 to 291 are listed below.
+
+=======  =======  ========  ========  ===========
+A (V)    IL (uA)  Pin (uW)  R (ohm)   X (ohm)
+=======  =======  ========  ========  ===========
+0.570    0.525    3.064     27.43     -1203.44
+0.580    0.653    3.770     32.43     -1200.42
+0.585    0.728    4.177     35.24     -1198.88
+0.590    0.811    4.624     38.26     -1197.31
+0.595    0.904    5.115     41.51     -1195.72
+0.600    1.005    5.652     44.99     -1194.10
+0.605    1.118    6.237     48.71     -1192.44
+0.610    1.241    6.873     52.67     -1190.76
+=======  =======  ========  ========  ===========
+
+The match is computed at A = 0.600 V, where IL = 1.005 uA and the block takes
+5.65 uW, with Z = 44.99 - j1194.10 ohm. This is 31.74 kohm in parallel with
+145.46 fF, against 32.85 kohm and 35.93 fF for the schematic. The wiring from
+the pins to vss (35.5 fF in series) and between the pins (25 fF) accounts for
+about 61 fF of the 110 fF added, and the rest was not broken down.
+
+9 Post-layout calculation
+=========================
+
+The quantities are differential, at the same w as in section 3.
+
+1. Die. The pads and ESD paths add 0.05 + j862.37 uS as before, so
+   Ydie = 31.56 + j1698.63 uS, a Q of 53.8, or Zdie = 10.93 - j588.51 ohm.
+2. Bond wires. They add 1.131 + j23.00 ohm, so the board sees
+   Zload = 12.06 - j565.51 ohm, or Yload = 37.71 + j1767.51 uS.
+3. Form. The form of section 3 needs B' = 1262.8 uS at the board end, which is
+   less than Bload, so its capacitor would be negative. The form is therefore
+   reversed. The series inductors come first from the load and give
+   Z1 = Zload + XL / Ql + j XL, and the capacitor across the port cancels the
+   susceptance of Z1. A conjugate match needs Re(1 / Z1) plus the loss
+   conductance of the capacitor to equal 20 mS.
+4. Solution. XL = 589.84 ohm, so Z1 = 31.73 + j24.33 ohm and
+   1 / Z1 = 19.85 - j15.22 mS. The capacitor is 15.22 mS / w = 2.648 pF, and
+   its 0.66 ohm of series loss adds the last 0.15 mS.
+5. Values. The series inductance is 589.84 / w = 102.6 nH, or 51.3 nH in each
+   leg with 19.66 ohm of loss in all. With 51.3 nH and 2.65 pF the port sees
+   50.03 - j0.03 ohm (reflection 0.0004).
+
+The arithmetic was done in double precision in Python, used as a calculator.
+
+The share of the available power that passes each element is listed below.
+
+====================  =======  ========
+Element               Passes   Loss
+====================  =======  ========
+port capacitor        99.24 %  0.03 dB
+series inductors      38.03 %  4.20 dB
+bond wires            90.63 %  0.43 dB
+ESD paths             99.84 %  0.01 dB
+total to the block    34.15 %  4.67 dB
+====================  =======  ========
+
+The block needs 5.65 uW, so the expected sensitivity at tt_27 is
+5.65 uW / 0.3415 = 16.55 uW, or -17.81 dBm. The extracted die has a Q of 54
+against the inductors' 30, so the inductors lose 0.8 dB more than in section 4,
+and the bond wires lose more because the load resistance has fallen to 12 ohm.
+The series inductors alone (48.95 nH per leg, no capacitor) reach -17.71 dBm
+with a reflection of 0.24, and the best delivered power over both values of
+this form is 0.01 dB above the conjugate match.
+
+10 Simulated check on the extracted block
+=========================================
+
+The harness with the values of section 9 drove the extracted block at the
+predicted sensitivity and 1 dB above it. The run was
+``HARVESTER_NETLIST=build/extracted/harvester.spice ngspice -b
+benches/match_check.sp`` from the project root, at tt_27, on 2026-12-22.
+
+The results are listed below.
+
+=========  ========  =========  =========  ==========  ==========  =======  =======
+Pav (dBm)  Pav (uW)  Port (uW)  Port (dB)  Block (uW)  Block (dB)  A (V)    IL (uA)
+=========  ========  =========  =========  ==========  ==========  =======  =======
+-17.81     16.56     16.53      -0.01      5.21        -5.02       0.610    1.084
+-16.81     20.84     20.72      -0.03      8.38        -3.96       0.633    1.771
+=========  ========  =========  =========  ==========  ==========  =======  =======
+
+The port takes 99.8 % of the available power, so the match holds. At
+-17.81 dBm the block impedance in the harness is 39.95 - j1192.8 ohm
+(35.7 kohm in parallel), a lighter load than the 31.74 kohm measured with the
+ideal drive, so the block receives 0.35 dB less than predicted and still
+delivers 1.084 uA, as in section 5.
+
+11 Sensitivity with the post-layout match
+=========================================
+
+The sensitivity bench was run on the extracted block with ``signoff sim
+signoff/harvester.toml sensitivity --corner
+tt_27,tt_m20,tt_85,ss_m20,ss_27,ss_85,ff_m20,ff_27,ff_85 --out
+build/signoff/rematch-work -j 3`` on 2026-12-22. In this version of the bench
+a point that still drifts while both of its last windows are under 0.1 uA, or
+both over 10 uA, decides only its side of the bracket and is never reported.
+
+The results are listed below. The time is the elapsed time that ngspice
+reported for each run, with three runs at a time.
+
+=======  =========  =======  ======  ========  ===============================================
+Corner   Pav (dBm)  IL (uA)  Points  Time (s)  Result
+=======  =========  =======  ======  ========  ===============================================
+tt_27    -17.98     1.003    6       5.9       converged
+tt_m20   -18.02     1.008    6       7.1       converged
+tt_85    -17.86     1.000    6       4.9       converged
+ss_m20   none                1       2.0       IL not settled at -20 dBm after 200 periods
+ss_27    none                1       2.1       IL not settled at -20 dBm after 200 periods
+ss_85    -17.96     1.001    6       6.1       converged
+ff_m20   -18.22     1.004    6       5.7       converged
+ff_27    -18.11     1.001    6       5.2       converged
+ff_85    -17.49     1.000    6       5.1       converged
+=======  =========  =======  ======  ========  ===============================================
+
+Every one of the 30 mismatch samples at tt_27 converged, from -18.42 dBm
+(sample 12) to -17.58 dBm (sample 2) with a standard deviation of 0.19 dB, in
+5.5 to 7.7 s a run. The same command drew 30 samples at each of the other
+corners as well. Of those, 21 at tt_m20, 24 at ss_m20 and 25 at ss_27 gave no
+figure, each stopped by an unsettled point at -20 dBm, or between -19.37 and
+-18 dBm for six samples at ss_m20. Every sample at the other corners converged,
+at -17.15 dBm or below.
+
+In a one-off transient of the ss_m20 circuit of that run at -20 dBm (not kept
+in the repository, 2026-12-22), IL averaged over windows of 20 periods fell
+from 1.87 uA in the first window to 103 nA in the window ending at period 200,
+and settled near 55 nA after about 560 periods. The bench extends a point to
+200 periods at most, so this point is neither settled nor far enough from
+1 uA to give its side, and the run is flagged.
+
+The schematic block with the post-layout match, run once with ``signoff sim
+signoff/harvester.toml sensitivity --schematic --corner tt_27 --samples 0
+--out build/signoff/rematch-schematic -j 1`` on 2026-12-22, gave no figure
+(IL not settled at -12 dBm after 200 periods, in 2.6 s). In a one-off
+transient of its deck, IL was 0.19 uA at -8 dBm and 18.4 uA at -4 dBm after
+800 periods, so the harness no longer matches the schematic block.
+
+12 Limits
+=========
+
+The post-layout match was sized on the extracted block at tt_27 only, and
+the bench reads a quasi-steady state about 100 ns after the carrier starts.
+The common mode of the pins relaxes through the 10 Mohm paths over far longer
+times, which no bench here simulates. The chain starts from its operating
+point with a current well above its settled value, and at low drive it takes
+several hundred nanoseconds to fall (ss_m20 at -20 dBm), which leaves the
+sensitivity unmeasured at ss_m20 and ss_27 (section 11). The impedance was
+measured with a sinusoidal drive, which the harness does not apply (sections 5
+and 10). The match must be computed again on the extracted block whenever the
+layout changes (Design review of the plan, finding R9).

@@ -8,6 +8,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "sensitivity.sp"
 CASES = ROOT / "tests" / "cases"
@@ -155,3 +157,51 @@ def test_garbled_stand_in_fails(tmp_path):
     code, figures, errors, output = _run(tmp_path, CASES / "standin_garbled.sp")
     assert "pav_dbm" not in figures
     assert code != 0 or errors
+
+
+@pytest.mark.parametrize("slope, drifting", [("0.23u", [-20]), ("0.06u", [-20, -12])])
+def test_drifting_point_far_below_only_brackets(tmp_path, slope, drifting):
+    text = (CASES / "standin_creep.sp").read_text()
+    stand_in = tmp_path / "standin_creep.sp"
+    stand_in.write_text(re.sub(r"^\.param law_k = \S+", f".param law_k = {slope}", text,
+                               flags=re.MULTILINE))
+    linear = tmp_path / "ac"
+    linear.mkdir()
+    expected = _expected_pav_dbm(linear, stand_in)
+
+    code, figures, errors, output = _run(tmp_path, stand_in)
+    assert code == 0 and not errors, output[-2000:]
+    for pav_dbm in drifting:
+        assert re.search(rf"still drifting at {pav_dbm} dBm after \d+ periods, side only", output)
+    assert _single(figures, "drifting") == len(drifting)
+    assert _single(figures, "settled") == 1
+    assert _single(figures, "bracketed") == 1
+    assert _single(figures, "converged") == 1
+    assert abs(_single(figures, "pav_dbm") - expected) <= RESOLUTION_DB, \
+        f"search gave {figures['pav_dbm']}, expected {expected:.3f} dBm"
+    assert abs(_single(figures, "il_ua") - 1.0) <= 0.05
+
+
+def test_falling_point_under_target_only_brackets(tmp_path):
+    # The slope is set from the harness gain so that the answer lies near
+    # -14 dBm, where the -20 dBm end of the bracket is under the surge level.
+    template = CASES / "standin_decay.sp"
+    probe = tmp_path / "probe"
+    probe.mkdir()
+    slope = _stand_in_parameter(template, "law_k")
+    slope *= 10 ** ((_expected_pav_dbm(probe, template) + 14) / 10)
+    stand_in = tmp_path / "standin_decay.sp"
+    stand_in.write_text(re.sub(r"^\.param law_k = \S+", f".param law_k = {slope:.6g}",
+                               template.read_text(), flags=re.MULTILINE))
+    linear = tmp_path / "ac"
+    linear.mkdir()
+    expected = _expected_pav_dbm(linear, stand_in)
+    assert abs(expected + 14) < 0.01
+
+    code, figures, errors, output = _run(tmp_path, stand_in)
+    assert code == 0 and not errors, output[-2000:]
+    assert re.search(r"still drifting at -20 dBm after \d+ periods, side only", output)
+    assert _single(figures, "drifting") == 1
+    assert _single(figures, "converged") == 1
+    assert abs(_single(figures, "pav_dbm") - expected) <= RESOLUTION_DB, \
+        f"search gave {figures['pav_dbm']}, expected {expected:.3f} dBm"
