@@ -45,7 +45,7 @@ The plan of pumpsizer and harvester915 was read by reviewers who worked from the
      - major
      - Per-bench budgets times the run count of one sign-off gave 97.6 core-minutes, past 60 minutes of CI on 2 cores.
      - Budgets set from the run counts, 69 core-minutes of simulation in all.
-     - The timed rehearsal of .ci/run on 2 cores in section 3.
+     - The timed rehearsal of .ci/run on 2 cores in section 3, for the benches built so far.
    * - R7
      - minor
      - The detector alone drew 119 nA at ff_85 in the leakage bench, against the 20 nA row and its own 100 nA budget.
@@ -60,7 +60,7 @@ The plan of pumpsizer and harvester915 was read by reviewers who worked from the
      - critical
      - The match was sized on the schematic without the switch, while sign-off simulates the extracted block, whose MIM bottom plates, buses and switch detune a match with an input Q near 24 by several dB.
      - The limiter is sized before the last match round, which runs on the extracted netlist. A CI test fails when the committed match is detuned by abs(dB) / G_tot of 0.2 or more.
-     - Not built: part:match and part:input-impedance. The hand-computed match of this release is sized on the schematic (doc/match_hand.rst), so the finding stays open.
+     - Shown on this block. The hand match sized on the schematic gave -5.6 dBm or no figure at all on the extracted netlist, and the hand match redone on the extracted block meets the row at every corner (doc/match_hand.rst, sections 7 to 11). The tool's re-match and the CI detuning test are not built yet (part:match, part:input-impedance), so the finding stays open.
    * - R10
      - not accepted as stated
      - Reading the binned model files suggested that most continuous widths and lengths have no model.
@@ -96,3 +96,29 @@ A second reading of the plan raised four cases. Each held for the plan as writte
      - Release from code 7 takes 7 x 16 edges or 1.96 us, so the 2 us carrier gap need not bring the code to 0, and the disabled comparator's output during the gap is undefined. The worst carrier return can go untested.
      - The disabled comparator must read as below threshold, the gap must be 3 us, and the run must fail unless the code is 0 when +5 dBm returns.
      - Holds by calculation. Release takes 7 x 16 x 17.5 ns = 1.96 us, and VL falls only 10 mV/us at 1 uA on 100 pF. The controller and detector are not built yet. The rule stands in part:detector and the case in miss:review2-gap-code.
+
+3 Timed rehearsal of CI
+=======================
+
+.ci/run was run on a clean clone of commit cfc5322, laid out as CI lays it (a copy of the shared folder beside the clone, an empty HOME, CI=true), with the rehearsal's own process pinned to two cores by ``taskset -c 0,1``, on 2026-12-22. It passed with SIGNOFF OPEN in 2 min 22 s of wall time and 261 s of user time, of which the spec check took 127 s.
+
+The sensitivity bench is the only bench built so far. Its runs in that sign-off are listed below against the budgets of the plan. The time of a run is the elapsed time that ngspice prints at its end, with two runs on the two cores, so it bounds the processor time of the single-threaded run from above. It includes the model load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 20 20
+
+   * - Runs
+     - Count
+     - Time of a run (s)
+     - Budget of a run (s)
+   * - sensitivity, nine corners
+     - 9
+     - 4.9 to 8.8
+     - 20
+   * - sensitivity, mismatch samples at tt_27
+     - 30
+     - 5.5 to 7.7 (mean 6.1)
+     - 20
+
+The 39 runs took 239 s of simulation in all, against 75 core-minutes for a whole sign-off once every bench and fault is built. The benches, faults and stretch rows that are not built yet were not rehearsed, so this run says nothing about their share of the budget.

@@ -366,7 +366,34 @@ signoff/harvester.toml sensitivity --schematic --corner tt_27 --samples 0
 transient of its deck, IL was 0.19 uA at -8 dBm and 18.4 uA at -4 dBm after
 800 periods, so the harness no longer matches the schematic block.
 
-12 Limits
+12 Sensitivity in the sign-off
+==============================
+
+The search was then given one more rule. A point under 1 uA whose current is
+still falling at the last window also decides only its side, because IL
+starts high from the operating point and falls as the pump capacitors charge.
+A rising point still flags the run. The sign-off of the CI rehearsal
+(``bash .ci/run`` on a clean clone of commit cfc5322, pinned to two cores,
+2026-12-22) then measured the rows on the extracted block as listed below.
+
+=======  =========  =======  ======  ==========  ========
+Corner   Pav (dBm)  IL (uA)  Points  Side only   Time (s)
+=======  =========  =======  ======  ==========  ========
+tt_27    -17.98     1.003    6       0           5.9
+tt_m20   -18.02     1.008    6       0           7.1
+tt_85    -17.86     1.000    6       0           5.0
+ss_m20   -17.69     0.997    6       1           8.8
+ss_27    -17.94     1.000    6       1           7.7
+ss_85    -17.96     1.001    6       0           5.9
+ff_m20   -18.22     1.004    6       0           5.7
+ff_27    -18.11     1.001    6       0           4.9
+ff_85    -17.49     1.000    6       0           5.0
+=======  =========  =======  ======  ==========  ========
+
+The worst of the 30 mismatch samples at tt_27 was -17.58 dBm and the best
+-18.42 dBm. Both rows, sensitivity and sensitivity_mc, are met.
+
+13 Limits
 =========
 
 The post-layout match was sized on the extracted block at tt_27 only, and
@@ -374,8 +401,8 @@ the bench reads a quasi-steady state about 100 ns after the carrier starts.
 The common mode of the pins relaxes through the 10 Mohm paths over far longer
 times, which no bench here simulates. The chain starts from its operating
 point with a current well above its settled value, and at low drive it takes
-several hundred nanoseconds to fall (ss_m20 at -20 dBm), which leaves the
-sensitivity unmeasured at ss_m20 and ss_27 (section 11). The impedance was
+several hundred nanoseconds to fall (ss_m20 at -20 dBm). The search uses such
+a point only for its side, which assumes that the fall is monotonic. The impedance was
 measured with a sinusoidal drive, which the harness does not apply (sections 5
 and 10). The match must be computed again on the extracted block whenever the
 layout changes (Design review of the plan, finding R9).
