@@ -205,3 +205,19 @@ def test_falling_point_under_target_only_brackets(tmp_path):
     assert _single(figures, "converged") == 1
     assert abs(_single(figures, "pav_dbm") - expected) <= RESOLUTION_DB, \
         f"search gave {figures['pav_dbm']}, expected {expected:.3f} dBm"
+
+
+def test_current_wandering_near_target_is_flagged(tmp_path):
+    code, figures, errors, output = _run(tmp_path, CASES / "standin_wander.sp")
+    assert _single(figures, "settled") == 0
+    assert "pav_dbm" not in figures
+    assert re.search(r"not settled at -20 dBm after \d+ periods", output)
+
+
+def test_rising_point_far_over_target_fails_the_row(tmp_path):
+    code, figures, errors, output = _run(tmp_path, CASES / "standin_surge.sp")
+    assert code == 0 and not errors, output[-2000:]
+    assert re.search(r"still drifting at -35 dBm after \d+ periods, side only", output)
+    assert "over the target already at -35" in output
+    assert _single(figures, "bracketed") == 0
+    assert _single(figures, "pav_dbm") == 5
