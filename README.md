@@ -4,7 +4,7 @@ pumpsizer sizes the RF energy-harvesting input of SKY130 sensor tags: a cross-co
 
 ## 1 Status
 
-The sizes in designs/harvester915/sizing.json are a starting point from a first schematic run, written by hand. The sizing command of the tool is not built yet. Every item that is not met or not built is listed in signoff/pending, which CI prints.
+The sizes in designs/harvester915/sizing.json are a starting point from a first schematic run, written by hand, and the board match in benches/harness.sp was computed by hand on the extracted block (doc/match_hand.rst). The sizing command of the tool is not built yet. The block passes DRC, LVS and extraction, and meets the rows area, sensitivity and sensitivity_mc on the extracted netlist. Every item that is not met or not built is listed in signoff/pending, which CI prints.
 
 ## 2 Tools
 
@@ -47,6 +47,6 @@ The targets below build single views.
 | benches/ | ngspice decks and the shared harness |
 | signoff/ | harvester.toml, the copy of the locked limits, the pending list |
 | tests/ | unit tests, with tests/cases/ for inputs the project writes and tests/fixtures/ for files from elsewhere |
-| doc/ | design review table and design notes |
+| doc/ | design review table, hand calculation of the match |
 
 The locked files come from the project's shared lock and are copied with `rsync -rl --exclude pending ../shared/lock/ .`. They are never edited here.
