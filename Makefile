@@ -41,7 +41,8 @@ netlist: $(NETLIST)
 $(GDS): $(SIZING) $(LAYOUT)
 	mkdir -p build/layout build/gds
 	rm -f build/layout/*.mag $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	cd build/layout && PUMPSIZER_SIZING=$(abspath $(SIZING)) \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    ../../layout/harvester.tcl </dev/null > magic.log 2>&1 \
 	    || { tail -30 magic.log; exit 1; }
 	test -s $@
@@ -56,7 +57,7 @@ unit: $(VENV)/stamp
 	$(PY) -m pytest -q
 
 signoff: netlist layout
-	signoff run signoff/harvester.toml
+	signoff run signoff/harvester.toml -j $(JOBS)
 
 test: netlist layout unit signoff
 

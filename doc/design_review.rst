@@ -82,7 +82,7 @@ A second reading of the plan raised four cases. Each held for the plan as writte
      - Status
    * - S1
      - The controller clock is divided from the carrier across rfp and rfn, where the switch sits. At code 7 a fall from +5 to -15 dBm leaves too little amplitude to clock a divider, so the code sticks at 7 and VL decays below 1.2 V. Reset to code 7 sets the same trap at start-up.
-     - The controller must reset to code 0 and force the switch off whenever the carrier clock stops, and the benches must stop the bench clock while the pin amplitude is below the divider's stated minimum.
+     - A fall to -15 dBm at code 7, and start-up, must not leave the switch on with the carrier clock stopped. Resetting to code 0 and forcing the switch off while the clock stops is one way. The benches must stop the bench clock while the pin amplitude is below the divider's stated minimum.
      - Holds. On the schematic at tt_27 with the first hand match and the gates at vdrv (0.74 V), -15 dBm leaves 113 mV peak across the pins (57 mV a pin) and IL = 3 nA at VL = 1.2 V, and +5 dBm is clamped to 356 mV with IL = 18 nA (``ngspice -b benches/review_s1.sp``, 2026-12-22). The controller is not built yet. The rule stands in the row part:controller and the case in miss:review2-clock-lockup.
    * - S2
      - The carrier divider and the controller draw current from VL that no budget counts. 5 fF switched at 1.2 V and 915 MHz alone draws 5.5 uA, several times the 1 uA load at sensitivity.
@@ -94,7 +94,7 @@ A second reading of the plan raised four cases. Each held for the plan as writte
      - Fixed in the layout. Each stage's nfet pair has a deep n-well tub of its own, with its own n-well ring and n-taps tied to VL, so no two stages share p-type silicon. Extraction gives the nfet bodies as the separate nets vss, n1, n2, vdrv and n4, and LVS matches them (``signoff run signoff/harvester.toml``, 2026-12-22). The deep n-well check is not built yet, and the rule stands in part:dnw-check.
    * - S4
      - Release from code 7 takes 7 x 16 edges or 1.96 us, so the 2 us carrier gap need not bring the code to 0, and the disabled comparator's output during the gap is undefined. The worst carrier return can go untested.
-     - The disabled comparator must read as below threshold, the gap must be 3 us, and the run must fail unless the code is 0 when +5 dBm returns.
+     - The disabled comparator must read as below threshold, and the overstress run must fail unless the code is 0 when +5 dBm returns. A gap of 3 us is one way to reach it.
      - Holds by calculation. Release takes 7 x 16 x 17.5 ns = 1.96 us, and VL falls only 10 mV/us at 1 uA on 100 pF. The controller and detector are not built yet. The rule stands in part:detector and the case in miss:review2-gap-code.
 
 3 Timed rehearsal of CI

@@ -6,20 +6,12 @@ package require json
 
 set layout_dir [file dirname [file normalize [info script]]]
 set root       [file dirname $layout_dir]
-if {[info exists env(SIZING)]} {
-    set sizing_path $env(SIZING)
+if {[info exists env(PUMPSIZER_SIZING)]} {
+    set sizing_path [file normalize $env(PUMPSIZER_SIZING)]
 } else {
     set sizing_path [file join $root designs harvester915 sizing.json]
 }
 set gds_path [file join $root build gds harvester.gds]
-
-foreach part {devices stage switch chain} {
-    source [file join $layout_dir $part.tcl]
-}
-
-set handle [open $sizing_path r]
-set sizing [json::json2dict [read $handle]]
-close $handle
 
 # ----------------------------------------------------------------------------
 # Draw
@@ -28,6 +20,13 @@ close $handle
 # Any error ends magic with a non-zero status, so make never takes a partial
 # layout for a finished one.
 if {[catch {
+    foreach part {devices stage switch chain} {
+        source [file join $layout_dir $part.tcl]
+    }
+    set handle [open $sizing_path r]
+    set sizing [json::json2dict [read $handle]]
+    close $handle
+
     units microns
     snap internal
     load harvester

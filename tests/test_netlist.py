@@ -82,8 +82,11 @@ def test_stage_count_is_checked(tmp_path, field, value):
         load_sizing(path)
 
 
-@pytest.mark.parametrize("tap, refused", [(0, True), (1, False), (4, False), (5, True)])
-def test_vdrv_tap_lies_inside_the_chain(tmp_path, tap, refused):
+@pytest.mark.parametrize("place, refused",
+                         [("bottom", True), ("first", False), ("last", False), ("top", True)])
+def test_vdrv_tap_lies_inside_the_chain(tmp_path, place, refused):
+    stages = json.loads(SIZING.read_text())["rectifier"]["stages"]
+    tap = {"bottom": 0, "first": 1, "last": stages - 1, "top": stages}[place]
     path = sizing_with(tmp_path, lambda data: data.update(vdrv_stage=tap))
     if refused:
         with pytest.raises(SizingError, match="vdrv_stage"):
@@ -141,7 +144,7 @@ def test_chain_is_stacked_and_tapped():
     sizing = load_sizing(SIZING)
     text = block_netlist(sizing)
     stages = re.findall(r"^Xstage\d+ rfp rfn (\S+) (\S+) ccdd_stage$", text, re.M)
-    assert len(stages) == sizing["rectifier"]["stages"] == 5
+    assert len(stages) == sizing["rectifier"]["stages"]
     assert stages[0][0] == "vss" and stages[-1][1] == "vl"
     for lower, upper in zip(stages, stages[1:]):
         assert lower[1] == upper[0]
@@ -157,10 +160,31 @@ def test_switch_units_are_repeated_instances():
         assert len(found) == units
 
 
+def test_stage_devices_are_cross_coupled():
+    text = block_netlist(load_sizing(SIZING))
+    stage = text[text.index(".subckt ccdd_stage"):text.index(".ends ccdd_stage")]
+    terminals = {fields[0]: (fields[1:5], fields[5])
+                 for fields in (line.split() for line in stage.splitlines())
+                 if fields and fields[0].startswith("XM")}
+    assert terminals == {
+        "XMnx": (["x", "y", "low", "low"], "sky130_fd_pr__nfet_01v8_lvt"),
+        "XMny": (["y", "x", "low", "low"], "sky130_fd_pr__nfet_01v8_lvt"),
+        "XMpx": (["x", "y", "high", "high"], "sky130_fd_pr__pfet_01v8_lvt"),
+        "XMpy": (["y", "x", "high", "high"], "sky130_fd_pr__pfet_01v8_lvt"),
+    }
+
+
 def test_pump_cap_top_plate_on_the_stage_node():
     text = block_netlist(load_sizing(SIZING))
     assert re.search(r"^XCx x rfp sky130_fd_pr__cap_mim_m3_1 ", text, re.M)
     assert re.search(r"^XCy y rfn sky130_fd_pr__cap_mim_m3_1 ", text, re.M)
+
+
+def test_sizes_are_written_exactly(tmp_path):
+    path = sizing_with(tmp_path, lambda data: data["rectifier"]["pfet"].update(w_um=1234.565))
+    text = block_netlist(load_sizing(path))
+    assert " w=1234.565 l=0.35" in text
+    assert " w=2 l=0.15" in text
 
 
 def test_other_stage_count_follows_the_file(tmp_path):

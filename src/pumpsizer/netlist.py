@@ -5,6 +5,7 @@
 import json
 import os
 import tempfile
+from decimal import Decimal
 from pathlib import Path
 
 from .devices import SizeError, check_size
@@ -92,13 +93,18 @@ def load_sizing(path):
 # Writing the block
 # ----------------------------------------------------------------------------
 
+def _size(device):
+    def exact(value):
+        return format(Decimal(repr(float(value))).normalize(), "f")
+    return f"w={exact(device['w_um'])} l={exact(device['l_um'])}"
+
+
 def _mos(name, drain, gate, source, body, device):
-    return (f"X{name} {drain} {gate} {source} {body} {device['model']} "
-            f"w={device['w_um']:g} l={device['l_um']:g}")
+    return f"X{name} {drain} {gate} {source} {body} {device['model']} {_size(device)}"
 
 
 def _cap(name, top, bottom, device):
-    return f"X{name} {top} {bottom} {device['model']} w={device['w_um']:g} l={device['l_um']:g}"
+    return f"X{name} {top} {bottom} {device['model']} {_size(device)}"
 
 
 def stage_nodes(sizing):
