@@ -402,7 +402,16 @@ The common mode of the pins relaxes through the 10 Mohm paths over far longer
 times, which no bench here simulates. The chain starts from its operating
 point with a current well above its settled value, and at low drive it takes
 several hundred nanoseconds to fall (ss_m20 at -20 dBm). The search uses such
-a point only for its side, which assumes that the fall is monotonic. The impedance was
-measured with a sinusoidal drive, which the harness does not apply (sections 5
+a point only for its side, which assumes that the fall is monotonic. The
+impedance was measured with a sinusoidal drive, which the harness does not apply (sections 5
 and 10). The match must be computed again on the extracted block whenever the
 layout changes (Design review of the plan, finding R9).
+
+The sign-off extracts capacitance only (parasitics "c"). The same rows were
+measured once with wire resistance as well, in a clone of commit 099a9b9 with
+parasitics "rc" (``signoff run signoff/harvester.toml --only lvs,pex,spec -j 3``,
+2026-12-22). The sensitivity was 0.18 to 0.30 dB worse at every corner, from
+-17.99 dBm (ff_m20) to -17.19 dBm (ff_85), and the worst of the 30 mismatch
+samples was -17.36 dBm, so both rows still hold. Each run took 18 to 36 s
+against the budget of 20 s, about four times the run with "c", so the
+sign-off keeps "c" and the match was not sized on the "rc" netlist.
