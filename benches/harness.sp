@@ -1,5 +1,5 @@
 * ============================================================================
-* harness.sp                   Source, match and package of the harvester
+* harness.sp                   Source, match, package and detector budget
 * ============================================================================
 * The block is instantiated by the bench on the die pins rfp and rfn.
 
@@ -28,6 +28,9 @@
 .param r_l_match = {two_pi*f_carrier*l_match/q_l_match}
 .param r_c_match = {1/(two_pi*f_carrier*c_match*q_c_match)}
 .param r_bond    = {two_pi*f_bond*l_bond/q_bond}
+
+* carrier for the .control sections
+.csparam f_carrier = {f_carrier}
 
 * ----------------------------------------------------------------------------
 * Balanced 50 ohm source
@@ -68,4 +71,11 @@ Cpadn  rfn    0      {c_pad}
 Resdp  rfp    0      {r_esd}
 Resdn  rfn    0      {r_esd}
 
-* The limiter detector (divider, pnp reference, comparator) is not built yet.
+* ----------------------------------------------------------------------------
+* Detector budget on VL
+* ----------------------------------------------------------------------------
+* The detector (divider, pnp reference, comparator) is not built yet, so a
+* sink draws its whole budget from vl in its place. The detector replaces it.
+* A bench that holds vl with a source reads the load current in that source.
+.param i_detector_budget = 100n
+Idetector_budget vl 0 {i_detector_budget}

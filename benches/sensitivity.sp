@@ -14,7 +14,7 @@ Vgate gate 0 0
 * ----------------------------------------------------------------------------
 * Settings
 * ----------------------------------------------------------------------------
-let period     = 1/915e6
+let period     = 1/f_carrier
 let step       = period/40
 let lead       = 40
 let window     = 20
@@ -77,6 +77,8 @@ while busy
     let t_third  = check*period
     let early    = missing
     let late     = missing
+*   i(Vvl) is the load current, what the block delivers less the detector
+*   budget that the harness draws from vl.
     setplot $latest
     meas tran il_early avg i(Vvl) from=$&t_first to=$&t_second > /dev/null
     meas tran il_late avg i(Vvl) from=$&t_second to=$&t_third > /dev/null
@@ -259,12 +261,13 @@ while busy
     end
     let width = hi_pav - lo_pav
 
-*   A point counts as the answer when the local secant puts the root within
-*   half the resolution of it.
+*   A point counts as the answer only when IL reaches the target there and
+*   the local secant puts the root within half the resolution below it. A
+*   point under the target is never reported, however close.
     let near = 0
-    if was eq 4 and pav ne prev_pav and f ne prev_f and il ge floor_il and prev_il ge floor_il and side_only eq 0 and prev_side_only eq 0
-      let slope = abs((f - prev_f)/(pav - prev_pav))
-      if abs(f) le slope*resolution/2
+    if was eq 4 and f ge 0 and pav ne prev_pav and il ge floor_il and prev_il ge floor_il and side_only eq 0 and prev_side_only eq 0
+      let slope = (f - prev_f)/(pav - prev_pav)
+      if slope gt 0 and f le slope*resolution/2
         let near = 1
       end
     end
@@ -276,30 +279,16 @@ while busy
       let converged = 1
       let busy      = 0
     else
+*     A closed bracket reports its upper end, the least probed Pav at which
+*     IL reaches the target, and only when that end settled.
       if width le resolution
-        let pick = 0
-        if lo_side_only eq 0
-          let pick = -1
-        end
         if hi_side_only eq 0
-          let pick = 1
-          if lo_side_only eq 0 and abs(lo_f) le abs(hi_f)
-            let pick = -1
-          end
-        end
-        if pick eq -1
-          let report    = lo_pav
-          let il_report = lo_il
-        end
-        if pick eq 1
           let report    = hi_pav
           let il_report = hi_il
-        end
-        if pick eq 0
-          echo "sensitivity: bracket closed between drifting points only"
-        else
           let il_known  = 1
           let converged = 1
+        else
+          echo "sensitivity: bracket closed on a drifting upper end at $&hi_pav dBm"
         end
         let busy = 0
       else

@@ -5,31 +5,75 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "sensitivity.sp"
 CASES = ROOT / "tests" / "cases"
 
 TARGET_A = 1e-6
 RESOLUTION_DB = 0.05
 TIME_LIMIT_S = 50
 
+# Settled points of the stand-ins read their laws to about 0.03 %, near
+# 0.001 dB of Pav on a square law, so a reported Pav may sit this far under
+# the exact root and no further.
+MEASUREMENT_DB = 0.003
+
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+POINT = re.compile(r"^point \d+ at (\S+) dBm: IL (\S+) A after (\d+) periods", re.MULTILINE)
+SIDE_ONLY = re.compile(r"still drifting at (\S+) dBm after \d+ periods, side only")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+         "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+# ----------------------------------------------------------------------------
+# Parameters of the harness and the stand-ins
+# ----------------------------------------------------------------------------
+
+def _spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?",
+                         text.strip().lower())
+    assert match, f"not a plain SPICE number: {text}"
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def _parameter(path, name):
+    match = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)", path.read_text(), re.MULTILINE)
+    assert match, f"{path} has no .param {name}"
+    return _spice_number(match.group(1))
+
+
+def _with_parameters(template, destination, **values):
+    text = template.read_text()
+    for name, value in values.items():
+        text, count = re.subn(rf"^\.param\s+{name}\s*=\s*\S+", f".param {name} = {value}",
+                              text, flags=re.MULTILINE)
+        assert count == 1, f"{template.name} has no single .param {name}"
+    destination.write_text(text)
+    return destination
+
+
+def _harness(root=ROOT):
+    return root / "benches" / "harness.sp"
+
+
+def _budget_a(root=ROOT):
+    return _parameter(_harness(root), "i_detector_budget")
 
 
 # ----------------------------------------------------------------------------
 # Running the deck on a stand-in block
 # ----------------------------------------------------------------------------
 
-def _deck_with(stand_in, control=None):
+def _deck_with(stand_in, control=None, root=ROOT):
     """The bench deck with a stand-in block after its title line, as sign-off
     places the models and cells. With control, the .control section of the
     deck is replaced, which keeps the circuit exactly that of the bench."""
-    lines = DECK.read_text().splitlines()
+    lines = (root / "benches" / "sensitivity.sp").read_text().splitlines()
     header = [".param vdd = 1.2", f".include {stand_in}"]
     body = lines[1:]
     if control is not None:
@@ -39,11 +83,11 @@ def _deck_with(stand_in, control=None):
     return "\n".join([lines[0]] + header + body) + "\n"
 
 
-def _run(tmp_path, stand_in, control=None):
+def _run(tmp_path, stand_in, control=None, root=ROOT):
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     deck = tmp_path / "run.sp"
-    deck.write_text(_deck_with(stand_in, control))
-    environment = dict(os.environ, ROOT=str(ROOT), SPICE_USERINIT_DIR=str(tmp_path))
+    deck.write_text(_deck_with(stand_in, control, root))
+    environment = dict(os.environ, ROOT=str(root), SPICE_USERINIT_DIR=str(tmp_path))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, env=environment,
                             capture_output=True, text=True, timeout=TIME_LIMIT_S)
     output = result.stdout + result.stderr
@@ -64,62 +108,156 @@ def _single(figures, name):
     return values[0]
 
 
+def _points(output):
+    return [(float(pav), float(il), int(periods)) for pav, il, periods in POINT.findall(output)]
+
+
 # ----------------------------------------------------------------------------
-# Known answer of the square-law stand-in
+# Known answer of the square-law stand-ins
 # ----------------------------------------------------------------------------
 
-def _stand_in_parameter(path, name):
-    match = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)", path.read_text(), re.MULTILINE)
-    assert match, f"{path.name} has no .param {name}"
-    return float(match.group(1).replace("u", "e-6"))
-
-
-def _expected_pav_dbm(tmp_path, stand_in):
-    """Pav for IL = 1 uA from an AC analysis of the same circuit. The mean of
-    k*(v^2 - c) over whole periods is k*(A^2/2 - c), and A^2 is proportional
-    to Pav in the linear harness."""
-    control = [
-        ".control",
-        "ac lin 1 915meg 915meg",
-        "let amplitude = mag(v(rfp) - v(rfn))",
-        'echo "amplitude = $&amplitude"',
-        ".endc",
-        ".end",
-    ]
-    code, figures, errors, output = _run(tmp_path, stand_in, control)
+def _gain(tmp_path, stand_in, root=ROOT, analysis="tran"):
+    """Mean square differential pin voltage per watt of available power at
+    the harness carrier. The transient runs with the bench's own time step,
+    so it gives the answer of the circuit that the search simulates. The
+    trapezoidal rule at that step raises the pin amplitude of a high-Q match
+    by a fraction of a per cent, which the AC analysis does not."""
+    tmp_path.mkdir(exist_ok=True)
+    frequency = _parameter(_harness(root), "f_carrier")
+    period = 1 / frequency
+    if analysis == "ac":
+        control = [
+            ".control",
+            f"ac lin 1 {frequency:.9g} {frequency:.9g}",
+            "let mean = mag(v(rfp) - v(rfn))^2/2",
+            'echo "square_mean = $&mean"',
+            ".endc",
+            ".end",
+        ]
+    else:
+        deck = (root / "benches" / "sensitivity.sp").read_text()
+        match = re.search(r"^let step\s*=\s*period/(\d+)\s*$", deck, re.MULTILINE)
+        assert match, "the bench sets no step of the form period/N"
+        step = period / int(match.group(1))
+        control = [
+            ".control",
+            f"tran {step:.9g} {600 * period:.9g} 0 {step:.9g}",
+            "let square = (v(rfp) - v(rfn))^2",
+            f"meas tran mean avg square from={300 * period:.9g} to={600 * period:.9g}",
+            'echo "square_mean = $&mean"',
+            ".endc",
+            ".end",
+        ]
+    code, figures, errors, output = _run(tmp_path, stand_in, control, root)
     assert code == 0 and not errors, output[-2000:]
-    amplitude = _single(figures, "amplitude")
+    square_mean = _single(figures, "square_mean")
+    pav_dbm = _parameter(_harness(root), "pav_dbm")
+    return square_mean / (1e-3 * 10 ** (pav_dbm / 10))
 
-    harness = (ROOT / "benches" / "harness.sp").read_text()
-    pav_dbm = float(re.search(r"^\.param\s+pav_dbm\s*=\s*(\S+)", harness, re.MULTILINE).group(1))
-    gain = amplitude**2 / (1e-3 * 10 ** (pav_dbm / 10))
 
-    slope = _stand_in_parameter(stand_in, "law_k")
-    offset = _stand_in_parameter(stand_in, "law_c")
-    amplitude_squared = 2 * (TARGET_A / slope + offset)
-    return 10 * math.log10(amplitude_squared / gain / 1e-3)
+def _expected_pav_dbm(tmp_path, stand_in, root=ROOT, analysis="tran"):
+    """Pav at which the load current reaches the target while the harness
+    draws the detector budget. The mean of k*(v^2 - c) over whole periods is
+    k*(mean v^2 - c), and mean v^2 is proportional to Pav in the linear
+    harness."""
+    gain = _gain(tmp_path, stand_in, root, analysis)
+    slope = _parameter(stand_in, "law_k")
+    offset = _parameter(stand_in, "law_c")
+    square_mean = (TARGET_A + _budget_a(root)) / slope + offset
+    return 10 * math.log10(square_mean / gain / 1e-3)
+
+
+def _placed(template, tmp_path, answer_dbm):
+    """A copy of a square-law stand-in whose law_k puts the answer at
+    answer_dbm."""
+    slope = _parameter(template, "law_k")
+    slope *= 10 ** ((_expected_pav_dbm(tmp_path / "probe", template) - answer_dbm) / 10)
+    stand_in = _with_parameters(template, tmp_path / template.name, law_k=f"{slope:.6g}")
+    expected = _expected_pav_dbm(tmp_path / "reference", stand_in)
+    assert abs(expected - answer_dbm) < 0.01
+    return stand_in, expected
+
+
+def _assert_sensitivity(figures, expected):
+    """Sensitivity is the least Pav at which the load current reaches the
+    target, known to the resolution, so the figure lies at or over the root
+    and within the resolution of it."""
+    assert _single(figures, "converged") == 1
+    pav_dbm = _single(figures, "pav_dbm")
+    assert expected - MEASUREMENT_DB <= pav_dbm <= expected + RESOLUTION_DB, \
+        f"search gave {pav_dbm}, expected {expected:.4f} dBm"
+    assert _single(figures, "il_ua") >= 1.0
 
 
 # ----------------------------------------------------------------------------
-# Tests
+# Ordinary searches
 # ----------------------------------------------------------------------------
 
 def test_search_lands_on_known_answer(tmp_path):
     stand_in = CASES / "standin_law.sp"
-    linear = tmp_path / "ac"
-    linear.mkdir()
-    expected = _expected_pav_dbm(linear, stand_in)
+    expected = _expected_pav_dbm(tmp_path / "reference", stand_in)
+    exact = _expected_pav_dbm(tmp_path / "ac", stand_in, analysis="ac")
 
     code, figures, errors, output = _run(tmp_path, stand_in)
     assert code == 0 and not errors, output[-2000:]
     assert _single(figures, "settled") == 1
     assert _single(figures, "bracketed") == 1
-    assert _single(figures, "converged") == 1
     assert _single(figures, "points") <= 14
-    assert abs(_single(figures, "pav_dbm") - expected) <= RESOLUTION_DB, \
-        f"search gave {figures['pav_dbm']}, expected {expected:.3f} dBm"
+    _assert_sensitivity(figures, expected)
+    assert abs(_single(figures, "pav_dbm") - exact) <= RESOLUTION_DB
     assert abs(_single(figures, "il_ua") - 1.0) <= 0.05
 
+
+def test_detector_budget_is_drawn_from_the_load(tmp_path):
+    # The block delivers a constant 2 uA, so the load current printed is what
+    # is left after the detector budget.
+    code, figures, errors, output = _run(tmp_path, CASES / "standin_strong.sp")
+    assert code == 0 and not errors, output[-2000:]
+    assert _budget_a() > 0
+    assert abs(_single(figures, "il_ua") - (2.0 - 1e6 * _budget_a())) <= 1e-3
+
+
+@pytest.mark.parametrize("offset_db", [-0.01, 0.01])
+def test_root_beside_a_probed_point(tmp_path, offset_db):
+    # The -20 dBm end is under the floor, so the third point is exactly
+    # -16 dBm, and the root is put just under it or just over it.
+    template = CASES / "standin_law.sp"
+    root_dbm = -16 + offset_db
+    gain = _gain(tmp_path / "gain", template)
+    square_at_root = gain * 1e-3 * 10 ** (root_dbm / 10)
+    offset = gain * 1e-3 * 10 ** (-19 / 10)
+    slope = (TARGET_A + _budget_a()) / (square_at_root - offset)
+    stand_in = _with_parameters(template, tmp_path / "standin_law.sp",
+                                law_k=f"{slope:.9g}", law_c=f"{offset:.9g}")
+    expected = _expected_pav_dbm(tmp_path / "reference", stand_in)
+    assert abs(expected - root_dbm) < 1e-4
+
+    code, figures, errors, output = _run(tmp_path, stand_in)
+    assert code == 0 and not errors, output[-2000:]
+    probed = [pav for pav, _, _ in _points(output)]
+    assert probed[:3] == [-20, -12, -16]
+    _assert_sensitivity(figures, expected)
+
+
+def test_follows_the_harness_carrier(tmp_path):
+    # The harness is moved to 868 MHz in a copy. The stand-in draws a large
+    # current at the carrier, which only whole-period windows cancel.
+    root = tmp_path / "root"
+    (root / "benches").mkdir(parents=True)
+    shutil.copy(ROOT / "benches" / "sensitivity.sp", root / "benches")
+    _with_parameters(_harness(), _harness(root), f_carrier="868meg")
+    stand_in = CASES / "standin_carrier.sp"
+    expected = _expected_pav_dbm(tmp_path / "reference", stand_in, root)
+
+    code, figures, errors, output = _run(tmp_path, stand_in, root=root)
+    assert code == 0 and not errors, output[-2000:]
+    assert _single(figures, "settled") == 1
+    _assert_sensitivity(figures, expected)
+
+
+# ----------------------------------------------------------------------------
+# Ends of the range and failed runs
+# ----------------------------------------------------------------------------
 
 def test_target_never_reached_prints_range_end(tmp_path):
     code, figures, errors, output = _run(tmp_path, CASES / "standin_weak.sp")
@@ -139,14 +277,6 @@ def test_current_without_power_fails_the_row(tmp_path):
     assert "over the target already at -35" in output
 
 
-def test_unsettled_current_is_flagged(tmp_path):
-    code, figures, errors, output = _run(tmp_path, CASES / "standin_drift.sp")
-    assert _single(figures, "settled") == 0
-    assert "pav_dbm" not in figures
-    assert "il_ua" not in figures
-    assert re.search(r"not settled at -20 dBm after \d+ periods", output)
-
-
 def test_missing_stand_in_fails(tmp_path):
     code, figures, errors, output = _run(tmp_path, CASES / "standin_absent.sp")
     assert "pav_dbm" not in figures
@@ -159,15 +289,40 @@ def test_garbled_stand_in_fails(tmp_path):
     assert code != 0 or errors
 
 
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+def test_unsettled_current_is_flagged(tmp_path):
+    code, figures, errors, output = _run(tmp_path, CASES / "standin_drift.sp")
+    assert _single(figures, "settled") == 0
+    assert "pav_dbm" not in figures
+    assert "il_ua" not in figures
+    assert re.search(r"not settled at -20 dBm after \d+ periods", output)
+
+
+@pytest.mark.parametrize("surge, periods", [(10, 100), (80, 120)])
+def test_point_settling_after_extensions(tmp_path, surge, periods):
+    template = CASES / "standin_extend.sp"
+    stand_in = _with_parameters(template, tmp_path / template.name, law_surge=surge)
+    expected = _expected_pav_dbm(tmp_path / "reference", stand_in)
+
+    code, figures, errors, output = _run(tmp_path, stand_in)
+    assert code == 0 and not errors, output[-2000:]
+    # Near zero the surge is a share of almost nothing, so only points of
+    # half the target or more show the full settling time.
+    points = [point for point in _points(output) if abs(point[1]) >= 0.5 * TARGET_A]
+    assert points and all(settled == periods for _, _, settled in points), points
+    assert _single(figures, "drifting") == 0
+    _assert_sensitivity(figures, expected)
+
+
 @pytest.mark.parametrize("slope, drifting", [("0.23u", [-20]), ("0.06u", [-20, -12])])
 def test_drifting_point_far_below_only_brackets(tmp_path, slope, drifting):
-    text = (CASES / "standin_creep.sp").read_text()
-    stand_in = tmp_path / "standin_creep.sp"
-    stand_in.write_text(re.sub(r"^\.param law_k = \S+", f".param law_k = {slope}", text,
-                               flags=re.MULTILINE))
-    linear = tmp_path / "ac"
-    linear.mkdir()
-    expected = _expected_pav_dbm(linear, stand_in)
+    stand_in = _with_parameters(CASES / "standin_creep.sp", tmp_path / "standin_creep.sp",
+                                law_k=slope)
+    expected = _expected_pav_dbm(tmp_path / "reference", stand_in)
+    exact = _expected_pav_dbm(tmp_path / "ac", stand_in, analysis="ac")
 
     code, figures, errors, output = _run(tmp_path, stand_in)
     assert code == 0 and not errors, output[-2000:]
@@ -176,35 +331,36 @@ def test_drifting_point_far_below_only_brackets(tmp_path, slope, drifting):
     assert _single(figures, "drifting") == len(drifting)
     assert _single(figures, "settled") == 1
     assert _single(figures, "bracketed") == 1
-    assert _single(figures, "converged") == 1
-    assert abs(_single(figures, "pav_dbm") - expected) <= RESOLUTION_DB, \
-        f"search gave {figures['pav_dbm']}, expected {expected:.3f} dBm"
+    _assert_sensitivity(figures, expected)
+    assert abs(_single(figures, "pav_dbm") - exact) <= RESOLUTION_DB
     assert abs(_single(figures, "il_ua") - 1.0) <= 0.05
 
 
 def test_falling_point_under_target_only_brackets(tmp_path):
-    # The slope is set from the harness gain so that the answer lies near
-    # -14 dBm, where the -20 dBm end of the bracket is under the surge level.
-    template = CASES / "standin_decay.sp"
-    probe = tmp_path / "probe"
-    probe.mkdir()
-    slope = _stand_in_parameter(template, "law_k")
-    slope *= 10 ** ((_expected_pav_dbm(probe, template) + 14) / 10)
-    stand_in = tmp_path / "standin_decay.sp"
-    stand_in.write_text(re.sub(r"^\.param law_k = \S+", f".param law_k = {slope:.6g}",
-                               template.read_text(), flags=re.MULTILINE))
-    linear = tmp_path / "ac"
-    linear.mkdir()
-    expected = _expected_pav_dbm(linear, stand_in)
-    assert abs(expected + 14) < 0.01
+    # The answer is placed near -14 dBm, where the -20 dBm end of the
+    # bracket is under the surge level.
+    stand_in, expected = _placed(CASES / "standin_decay.sp", tmp_path, -14)
+    exact = _expected_pav_dbm(tmp_path / "ac", stand_in, analysis="ac")
 
     code, figures, errors, output = _run(tmp_path, stand_in)
     assert code == 0 and not errors, output[-2000:]
     assert re.search(r"still drifting at -20 dBm after \d+ periods, side only", output)
     assert _single(figures, "drifting") == 1
-    assert _single(figures, "converged") == 1
-    assert abs(_single(figures, "pav_dbm") - expected) <= RESOLUTION_DB, \
-        f"search gave {figures['pav_dbm']}, expected {expected:.3f} dBm"
+    _assert_sensitivity(figures, expected)
+    assert abs(_single(figures, "pav_dbm") - exact) <= RESOLUTION_DB
+
+
+def test_rising_point_under_target_is_flagged(tmp_path):
+    # A rising current between 0.1 and 1 uA may still cross the target, so
+    # it neither brackets nor passes.
+    stand_in, _ = _placed(CASES / "standin_climb.sp", tmp_path, -14)
+
+    code, figures, errors, output = _run(tmp_path, stand_in)
+    assert re.search(r"not settled at -20 dBm after \d+ periods", output)
+    assert not _points(output)
+    assert _single(figures, "settled") == 0
+    assert "pav_dbm" not in figures
+    assert "il_ua" not in figures
 
 
 def test_current_wandering_near_target_is_flagged(tmp_path):
@@ -221,3 +377,56 @@ def test_rising_point_far_over_target_fails_the_row(tmp_path):
     assert "over the target already at -35" in output
     assert _single(figures, "bracketed") == 0
     assert _single(figures, "pav_dbm") == 5
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "miss:sensitivity-slow-tail: the settling rule compares two successive "
+    "20-period windows within 2 %, so a 0.4 uA tail that decays over 3 us "
+    "passes as settled current and the figure comes out about 2 dB better "
+    "than the true sensitivity"))
+def test_slow_tail_is_not_taken_for_current(tmp_path):
+    stand_in = CASES / "standin_tail.sp"
+    expected = _expected_pav_dbm(tmp_path / "reference", stand_in)
+
+    code, figures, errors, output = _run(tmp_path, stand_in)
+    assert code == 0 and not errors, output[-2000:]
+    _assert_sensitivity(figures, expected)
+
+
+# ----------------------------------------------------------------------------
+# Closing the bracket
+# ----------------------------------------------------------------------------
+
+def test_closed_bracket_reports_upper_end(tmp_path):
+    # The bisection from -20 and -12 dBm closes on -16 and -15.96875 dBm
+    # round the step at -15.98 dBm, and only the upper end reaches 1 uA.
+    stand_in = CASES / "standin_step.sp"
+    step_dbm = _parameter(stand_in, "step_dbm")
+
+    code, figures, errors, output = _run(tmp_path, stand_in)
+    assert code == 0 and not errors, output[-2000:]
+    probed = sorted(pav for pav, _, _ in _points(output))
+    upper = next(pav for pav in probed if pav > -16)
+    assert -16 in probed and abs(upper + 15.96875) < 1e-4, probed
+    assert abs(_single(figures, "pav_dbm") + 15.96875) < 1e-4
+    _assert_sensitivity(figures, step_dbm)
+    assert abs(_single(figures, "il_ua") - (2.0 - 1e6 * _budget_a())) <= 1e-3
+
+
+def test_drifting_point_beside_root_is_never_reported(tmp_path):
+    # The bisection probes -12.0625 dBm under the step at -12.04 dBm and then
+    # -12.03125 dBm, less than a quarter of the resolution over it. Both
+    # points only give their side, so the closed bracket has nothing to
+    # report.
+    code, figures, errors, output = _run(tmp_path, CASES / "standin_edge.sp")
+    assert code == 0 and not errors, output[-2000:]
+    side_only = [float(pav) for pav in SIDE_ONLY.findall(output)]
+    for pav_dbm in (-12.0625, -12.03125):
+        assert any(abs(pav - pav_dbm) < 1e-4 for pav in side_only), side_only
+    closed = re.search(r"bracket closed on a drifting upper end at (\S+) dBm", output)
+    assert closed and abs(float(closed.group(1)) + 12.03125) < 1e-4
+    assert _single(figures, "settled") == 1
+    assert _single(figures, "bracketed") == 1
+    assert _single(figures, "converged") == 0
+    assert "pav_dbm" not in figures
+    assert "il_ua" not in figures
