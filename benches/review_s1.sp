@@ -2,11 +2,14 @@ switch held at code 7: pin amplitude and IL at -15 and +5 dBm
 * ============================================================================
 * review_s1.sp                 Limiter switch fully on, TT 27 C
 * ============================================================================
-* Run from the project root: ngspice -b benches/review_s1.sp
+* Run from the project root with HARVESTER_NETLIST set to the block's netlist,
+* for example
+*   HARVESTER_NETLIST=build/extracted/harvester.spice ngspice -b benches/review_s1.sp
 * The gate buffer high level is vdrv, as the limiter drives it at code 7.
+* i(Vvl) is the load current, with the detector budget of the harness drawn.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/netlists/harvester.spice
+.include $HARVESTER_NETLIST
 .include benches/harness.sp
 .temp 27
 

@@ -83,7 +83,7 @@ A second reading of the plan raised four cases. Each held for the plan as writte
    * - S1
      - The controller clock is divided from the carrier across rfp and rfn, where the switch sits. At code 7 a fall from +5 to -15 dBm leaves too little amplitude to clock a divider, so the code sticks at 7 and VL decays below 1.2 V. Reset to code 7 sets the same trap at start-up.
      - A fall to -15 dBm at code 7, and start-up, must not leave the switch on with the carrier clock stopped. Resetting to code 0 and forcing the switch off while the clock stops is one way. The benches must stop the bench clock while the pin amplitude is below the divider's stated minimum.
-     - Holds. On the schematic at tt_27 with the first hand match and the gates at vdrv (0.74 V), -15 dBm leaves 113 mV peak across the pins (57 mV a pin) and IL = 3 nA at VL = 1.2 V, and +5 dBm is clamped to 356 mV with IL = 18 nA (``ngspice -b benches/review_s1.sp``, 2026-12-22). The controller is not built yet. The rule stands in the row part:controller and the case in miss:review2-clock-lockup.
+     - Holds. On the extracted block at tt_27, with the post-layout hand match and the gates at vdrv (0.74 V), -15 dBm leaves 122 mV peak across the pins (61 mV a pin) and the block delivers 9 nA at VL = 1.2 V, and +5 dBm is clamped to 377 mV with 36 nA (``HARVESTER_NETLIST=build/extracted/harvester.spice ngspice -b benches/review_s1.sp``, 2026-12-22). The controller is not built yet. The rule stands in the row part:controller and the case in miss:review2-clock-lockup.
    * - S2
      - The carrier divider and the controller draw current from VL that no budget counts. 5 fF switched at 1.2 V and 915 MHz alone draws 5.5 uA, several times the 1 uA load at sensitivity.
      - A current budget for divider, controller and comparator must be set and loaded on VL in every bench, and the control scheme chosen to fit it.
