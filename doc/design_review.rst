@@ -50,7 +50,7 @@ The plan of pumpsizer and harvester915 was read by reviewers who worked from the
      - minor
      - The detector alone drew 119 nA at ff_85 in the leakage bench, against the 20 nA row and its own 100 nA budget.
      - The detector is enabled only with the carrier present, sized at its worst corner for 100 nA, and ileak_na is the current into the block's vl pin with the detector's current printed beside it.
-     - Not built: part:detector and the leakage bench.
+     - Not built: part:detector and the leakage bench. Until the detector exists, the harness draws its 100 nA budget from VL in every bench.
    * - R8
      - minor
      - A signed PCE difference fails the agreement row only by being negative.
@@ -100,7 +100,7 @@ A second reading of the plan raised four cases. Each held for the plan as writte
 3 Timed rehearsal of CI
 =======================
 
-.ci/run was run on a clean clone of commit cfc5322, laid out as CI lays it (a copy of the shared folder beside the clone, an empty HOME, CI=true), with the rehearsal's own process pinned to two cores by ``taskset -c 0,1``, on 2026-12-22. It passed with SIGNOFF OPEN in 2 min 22 s of wall time and 261 s of user time, of which the spec check took 127 s.
+.ci/run was run on a clean clone of commit 65f1e0e, laid out as CI lays it (a copy of the shared folder beside the clone, an empty HOME, CI=true), with the rehearsal's own process pinned to two cores by ``taskset -c 0,1``, on 2026-12-22. It passed with SIGNOFF OPEN in 3 min 1 s of wall time and 317 s of user time, of which the spec check took 147 s.
 
 The sensitivity bench is the only bench built so far. Its runs in that sign-off are listed below against the budgets of the plan. The time of a run is the elapsed time that ngspice prints at its end, with two runs on the two cores, so it bounds the processor time of the single-threaded run from above. It includes the model load.
 
@@ -114,11 +114,11 @@ The sensitivity bench is the only bench built so far. Its runs in that sign-off 
      - Budget of a run (s)
    * - sensitivity, nine corners
      - 9
-     - 4.9 to 8.8
+     - 5.7 to 9.4
      - 20
    * - sensitivity, mismatch samples at tt_27
      - 30
-     - 5.5 to 7.7 (mean 6.1)
+     - 5.7 to 8.9 (mean 6.9)
      - 20
 
-The 39 runs took 239 s of simulation in all, against 75 core-minutes for a whole sign-off once every bench and fault is built. The benches, faults and stretch rows that are not built yet were not rehearsed, so this run says nothing about their share of the budget.
+The 39 runs took 276 s of simulation in all, against 75 core-minutes for a whole sign-off once every bench and fault is built. The benches, faults and stretch rows that are not built yet were not rehearsed, so this run says nothing about their share of the budget.

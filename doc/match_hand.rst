@@ -298,7 +298,8 @@ this form is 0.01 dB above the conjugate match.
 =========================================
 
 The harness with the values of section 9 drove the extracted block at the
-predicted sensitivity and 1 dB above it. The run was
+predicted sensitivity and 1 dB above it. This check, like that of section 5,
+was run before the harness drew the 100 nA detector budget from VL. The run was
 ``HARVESTER_NETLIST=build/extracted/harvester.spice ngspice -b
 benches/match_check.sp`` from the project root, at tt_27, on 2026-12-22.
 
@@ -369,29 +370,32 @@ transient of its deck, IL was 0.19 uA at -8 dBm and 18.4 uA at -4 dBm after
 12 Sensitivity in the sign-off
 ==============================
 
-The search was then given one more rule. A point under 1 uA whose current is
-still falling at the last window also decides only its side, because IL
-starts high from the operating point and falls as the pump capacitors charge.
-A rising point still flags the run. The sign-off of the CI rehearsal
-(``bash .ci/run`` on a clean clone of commit cfc5322, pinned to two cores,
-2026-12-22) then measured the rows on the extracted block as listed below.
+The search was then given three more rules. A point under 1 uA whose current
+is still falling at the last window decides only its side, because IL starts
+high from the operating point and falls as the pump capacitors charge, while a
+rising point still flags the run. A figure comes only from a settled point at
+or above the target. The harness draws the 100 nA detector budget from VL, so
+the block must deliver 1 uA to the load on top of it. The sign-off of the CI
+rehearsal (``bash .ci/run`` on a clean clone of commit 65f1e0e, pinned to two
+cores, 2026-12-22) then measured the rows on the extracted block as listed
+below.
 
 =======  =========  =======  ======  ==========  ========
 Corner   Pav (dBm)  IL (uA)  Points  Side only   Time (s)
 =======  =========  =======  ======  ==========  ========
-tt_27    -17.98     1.003    6       0           5.9
-tt_m20   -18.02     1.008    6       0           7.1
-tt_85    -17.86     1.000    6       0           5.0
-ss_m20   -17.69     0.997    6       1           8.8
-ss_27    -17.94     1.000    6       1           7.7
-ss_85    -17.96     1.001    6       0           5.9
-ff_m20   -18.22     1.004    6       0           5.7
-ff_27    -18.11     1.001    6       0           4.9
-ff_85    -17.49     1.000    6       0           5.0
+tt_27    -17.81     1.004    6       0           7.2
+tt_m20   -17.89     1.007    7       0           8.8
+tt_85    -17.67     1.002    6       0           5.7
+ss_m20   -17.56     1.015    6       1           9.4
+ss_27    -17.80     1.002    6       1           9.0
+ss_85    -17.78     1.003    6       0           8.3
+ff_m20   -18.06     1.004    6       0           7.6
+ff_27    -17.94     1.003    6       0           6.2
+ff_85    -17.31     1.003    6       0           6.3
 =======  =========  =======  ======  ==========  ========
 
-The worst of the 30 mismatch samples at tt_27 was -17.58 dBm and the best
--18.42 dBm. Both rows, sensitivity and sensitivity_mc, are met.
+The worst of the 30 mismatch samples at tt_27 was -17.38 dBm and the best
+-18.29 dBm. Both rows, sensitivity and sensitivity_mc, are met.
 
 13 Limits
 =========

@@ -4,7 +4,7 @@ pumpsizer sizes the RF energy-harvesting input of SKY130 sensor tags: a cross-co
 
 ## 1 Status
 
-The sizes in designs/harvester915/sizing.json are a starting point from a first schematic run, written by hand, and the board match in benches/harness.sp was computed by hand on the extracted block (doc/match_hand.rst). The sizing command of the tool is not built yet. In the sign-off of the CI rehearsal of 2026-12-22 (doc/design_review.rst, section 3) the block passed DRC, LVS and extraction, and met the rows area, sensitivity and sensitivity_mc on the extracted netlist. Every item that is not met or not built is listed in signoff/pending, which CI prints.
+The sizes in designs/harvester915/sizing.json are a starting point from a first schematic run, written by hand, and the board match in benches/harness.sp was computed by hand on the extracted block (doc/match_hand.rst). The limiter detector is not built yet, and the harness draws its 100 nA budget from VL in its place. The sizing command of the tool is not built yet. In the sign-off of the CI rehearsal of 2026-12-22 (doc/design_review.rst, section 3) the block passed DRC, LVS and extraction, and met the rows area, sensitivity and sensitivity_mc on the extracted netlist. Every item that is not met or not built is listed in signoff/pending, which CI prints.
 
 ## 2 Tools
 
