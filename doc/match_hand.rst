@@ -11,10 +11,10 @@ post-layout match, a conjugate match at 915 MHz to the extracted block at
 tt_27, taken at VL = 1.2 V and IL near 1 uA with the limiter switch off. Its
 capacitor is placed across the port, ahead of the inductors. The first match
 was computed on the schematic block and had its capacitor at the board end of
-the bond wires. Sections 2 to 6 keep that match and its results, and sections
-7 to 11 give the post-layout match. Both come from a hand calculation on a
-simulated input impedance, and the harness uses the post-layout values until
-the sizing tool writes the match.
+the bond wires, and it was detuned by the capacitance that extraction adds
+(design review finding R9). Both come from a hand calculation on a simulated
+input impedance, and the harness uses the post-layout values until the sizing
+tool writes the match.
 
 The two matches are listed below.
 
