@@ -92,8 +92,8 @@ while busy
 *     Below a tenth of the target the windows need only agree within 2 % of
 *     that tenth, because such a point matters only for its side of 1 uA.
       let scale = abs(late)
-      if scale lt 0.1*target
-        let scale = 0.1*target
+      if scale lt far_below
+        let scale = far_below
       end
       if abs(late - early) le tolerance*scale
         let il = late
