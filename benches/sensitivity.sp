@@ -2,12 +2,20 @@ sensitivity of the harvester: Pav for IL = 1 uA at VL = vdd
 * ============================================================================
 * sensitivity.sp               Sensitivity search on the available power
 * ============================================================================
+* signoff places the models, the temperature, the seed, vdd (the VL target)
+* and the harvester cell after the title line.
 
 .include $ROOT/benches/harness.sp
 
 Xdut  rfp rfn vl 0 vdrv gate gate gate harvester
 Vvl   vl   0 {vdd}
 Vgate gate 0 0
+
+* Vedge drives nothing. Its corners put a time point on every carrier period
+* edge, so the integral of IL is read there exactly and the carrier ripple
+* on i(Vvl) cancels window by window.
+Vedge edge 0 pulse(0 1 0 {0.025/f_carrier} {0.025/f_carrier} {0.475/f_carrier} {1/f_carrier})
+Redge edge 0 1meg
 
 .control
 
@@ -16,10 +24,10 @@ Vgate gate 0 0
 * ----------------------------------------------------------------------------
 let period     = 1/f_carrier
 let step       = period/40
-let lead       = 40
-let window     = 20
-let extra      = 6
-let tolerance  = 0.02
+let agreement  = 0.005
+let loose      = 0.05
+let ratio_most = 0.995
+let flat       = 1e-5
 let target     = 1e-6
 let floor_il   = 1e-8
 let far_below  = 0.1*target
@@ -32,11 +40,25 @@ let low_end    = -35
 let high_end   = 5
 let missing    = -1e30
 
+* Checks in carrier periods. Each check fits the last 40 % of the run so
+* far, in four windows of a tenth of it, so the windows grow with the tail.
+* A resume restarts the integration with tiny steps, and the match rings for
+* about ten periods after it, so every check at least doubles the last one
+* and its windows start 15 periods or more after that resume.
+compose checks values 80 160 320 640
+let last_check = checks[length(checks) - 1]
+
+* Phases of the search
+let taking_first  = 0
+let taking_second = 1
+let widening_low  = 2
+let widening_high = 3
+let refining      = 4
+
 * ----------------------------------------------------------------------------
 * State
 * ----------------------------------------------------------------------------
-* phase 0 and 1 take the first bracket, 2 and 3 the widened ends, 4 refines
-let phase     = 0
+let phase     = taking_first
 let pav       = first_end
 let points    = 0
 let settled   = 1
@@ -56,13 +78,23 @@ let il_known  = 0
 while busy
 
 * ----------------------------------------------------------------------------
-* One point: transient from the operating point, checked window by window
+* One point: transient from the operating point, fitted check by check
 * ----------------------------------------------------------------------------
+* Window means come from the integral of i(Vvl), interpolated at exact period
+* edges. meas avg over a window drops the part steps at its ends, and with
+* the carrier ripple on i(Vvl) that moves a 20-period mean by up to 1 %. meas
+* find keeps only about seven digits, too few for the fit.
+*
+* The tail of IL is taken as geometric. Three successive window means m1, m2
+* and m3 then give the limit m3 - (m3 - m2)^2/((m3 - m2) - (m2 - m1))
+* (Aitken). A point is settled when the limits from windows 1 to 3 and 2 to 4
+* agree within agreement, and the later one is reported.
   alterparam pav_dbm = $&pav
   reset
-  let check  = lead + 2*window
-  let t_stop = check*period
-  let t_end  = (lead + (2 + extra)*window + 1)*period
+  let turn   = 0
+  let check  = checks[turn]
+  let t_stop = (check + 0.5)*period
+  let t_end  = (last_check + 1)*period
   stop when time > $&t_stop
   tran $&step $&t_end 0 $&step
   set latest = $curplot
@@ -72,36 +104,88 @@ while busy
   let side_only = 0
   let waiting = 1
   while waiting
-    let t_first  = (check - 2*window)*period
-    let t_second = (check - window)*period
-    let t_third  = check*period
-    let early    = missing
-    let late     = missing
+    let width = check/10
+    setplot $latest
 *   i(Vvl) is the load current, what the block delivers less the detector
 *   budget that the harness draws from vl.
-    setplot $latest
-    meas tran il_early avg i(Vvl) from=$&t_first to=$&t_second > /dev/null
-    meas tran il_late avg i(Vvl) from=$&t_second to=$&t_third > /dev/null
+    let charge  = integ(i(Vvl))
+    let charges = 0*vector(5) + missing
+    let edge = 0
+    while edge le 4
+      let at    = (check - (4 - edge)*width)*period
+      let after = floor(mean(time lt at)*length(time) + 0.5)
+      if after ge 1 and after lt length(time)
+        let before = after - 1
+        let charges[edge] = charge[before] + (charge[after] - charge[before])*(at - time[before])/(time[after] - time[before])
+      end
+      let edge = edge + 1
+    end
     setplot const
-    let early = {$latest}.il_early
-    let late  = {$latest}.il_late
-    if early le missing/2 or late le missing/2
+    let q = {$latest}.charges
+    if q[0] le missing/2 or q[1] le missing/2 or q[2] le missing/2 or q[3] le missing/2 or q[4] le missing/2
       echo "sensitivity: no current measured at $&pav dBm"
       let waiting = 0
     else
-*     Below a tenth of the target the windows need only agree within 2 % of
-*     that tenth, because such a point matters only for its side of 1 uA.
-      let scale = abs(late)
+      let span = width*period
+      let m_1  = (q[1] - q[0])/span
+      let m_2  = (q[2] - q[1])/span
+      let m_3  = (q[3] - q[2])/span
+      let m_4  = (q[4] - q[3])/span
+      let d_1  = m_2 - m_1
+      let d_2  = m_3 - m_2
+      let d_3  = m_4 - m_3
+
+*     Below a tenth of the target the limits need only agree within the
+*     tolerance of that tenth, because such a point matters only for its
+*     side of 1 uA. A step under flat of that scale is taken as no step,
+*     so numerical noise on a settled current is never extrapolated.
+      let scale = abs(m_4)
       if scale lt far_below
         let scale = far_below
       end
-      if abs(late - early) le tolerance*scale
-        let il = late
+      let still = flat*scale
+      let limit_a = m_3
+      if abs(d_2) gt still
+        let limit_a = m_3 - d_2*d_2/(d_2 - d_1)
+      end
+      let limit_b = m_4
+      if abs(d_3) gt still
+        let limit_b = m_4 - d_3*d_3/(d_3 - d_2)
+      end
+
+*     A ratio near 1 is a drift, not a tail, and its limit is noise.
+      let fits_a = 0
+      let fits_b = 0
+      if abs(d_2) le ratio_most*abs(d_1) or abs(d_2) le still
+        let fits_a = 1
+      end
+      if abs(d_3) le ratio_most*abs(d_2) or abs(d_3) le still
+        let fits_b = 1
+      end
+      let fits = fits_a*fits_b
+      let scale = abs(limit_b)
+      if scale lt far_below
+        let scale = far_below
+      end
+
+*     A point far from the target serves the search only by its side and a
+*     rough slope, so its limits need agree only within loose.
+      let tolerance = agreement
+      if limit_b lt target/2 and m_4 lt target/2
+        let tolerance = loose
+      end
+      if limit_b gt 2*target and m_4 gt 2*target
+        let tolerance = loose
+      end
+      if fits and abs(limit_b - limit_a) le tolerance*scale
+        let il = limit_b
         let waiting = 0
       else
-        if check ge lead + (2 + extra)*window
+        if check ge last_check
 *         A point still drifting far from the target only shows which side
 *         of 1 uA it is on. It may close the bracket but is never reported.
+          let early = m_3
+          let late  = m_4
           let below = 0
           let above = 0
           if early lt far_below and late lt far_below
@@ -126,8 +210,9 @@ while busy
           end
           let waiting = 0
         else
-          let check  = check + window
-          let t_stop = check*period
+          let turn   = turn + 1
+          let check  = checks[turn]
+          let t_stop = (check + 0.5)*period
           delete all
           stop when time > $&t_stop
           setplot $latest
@@ -145,10 +230,10 @@ while busy
     let busy = 0
     break
   end
-  echo "point $&points at $&pav dBm: IL $&il A after $&check periods"
+  echo "point $&points at $&pav dBm: IL $&il A after $&check periods, last window $&m_4 A"
 
 * ----------------------------------------------------------------------------
-* Bracket and regula falsi on ln(IL / target)
+* Bracket and Illinois regula falsi on ln(IL / target)
 * ----------------------------------------------------------------------------
 * IL under floor_il (reverse leakage, or a chain far below its threshold)
 * is taken at the floor. The next step from such an end, or from a point
@@ -160,16 +245,16 @@ while busy
   let f   = ln(il_log/target)
   let was = phase
 
-  if was eq 0
+  if was eq taking_first
     let a_pav = pav
     let a_f   = f
     let a_il  = il
     let a_side_only = side_only
     let pav   = second_end
-    let phase = 1
+    let phase = taking_second
   end
 
-  if was eq 1
+  if was eq taking_second
     if a_f le 0 and f ge 0
       let lo_pav = a_pav
       let lo_f   = a_f
@@ -179,7 +264,7 @@ while busy
       let hi_f   = f
       let hi_il  = il
       let hi_side_only = side_only
-      let phase  = 4
+      let phase  = refining
     else
       if a_f gt 0
         let hi_pav = a_pav
@@ -187,25 +272,25 @@ while busy
         let hi_il  = a_il
         let hi_side_only = a_side_only
         let pav    = low_end
-        let phase  = 2
+        let phase  = widening_low
       else
         let lo_pav = pav
         let lo_f   = f
         let lo_il  = il
         let lo_side_only = side_only
         let pav    = high_end
-        let phase  = 3
+        let phase  = widening_high
       end
     end
   end
 
-  if was eq 2
+  if was eq widening_low
     if f le 0
       let lo_pav = pav
       let lo_f   = f
       let lo_il  = il
       let lo_side_only = side_only
-      let phase  = 4
+      let phase  = refining
     else
       echo "sensitivity: IL is over the target already at $&pav dBm"
       let il_report = il
@@ -214,13 +299,13 @@ while busy
     end
   end
 
-  if was eq 3
+  if was eq widening_high
     if f ge 0
       let hi_pav = pav
       let hi_f   = f
       let hi_il  = il
       let hi_side_only = side_only
-      let phase  = 4
+      let phase  = refining
     else
       echo "sensitivity: IL stays under the target up to $&pav dBm"
       let il_report = il
@@ -229,7 +314,9 @@ while busy
     end
   end
 
-  if was eq 4
+* Illinois step: an end that holds for two steps running has its weight
+* halved, so the secant does not creep from one side.
+  if was eq refining
     if f ge 0
       let hi_pav = pav
       let hi_f   = f
@@ -253,9 +340,9 @@ while busy
     end
   end
 
-  if phase eq 4 and busy
+  if phase eq refining and busy
     let bracketed = 1
-    if was lt 4
+    if was lt refining
       let lo_g = lo_f
       let hi_g = hi_f
     end
@@ -265,7 +352,7 @@ while busy
 *   the local secant puts the root within half the resolution below it. A
 *   point under the target is never reported, however close.
     let near = 0
-    if was eq 4 and f ge 0 and pav ne prev_pav and il ge floor_il and prev_il ge floor_il and side_only eq 0 and prev_side_only eq 0
+    if was eq refining and f ge 0 and pav ne prev_pav and il ge floor_il and prev_il ge floor_il and side_only eq 0 and prev_side_only eq 0
       let slope = (f - prev_f)/(pav - prev_pav)
       if slope gt 0 and f le slope*resolution/2
         let near = 1

@@ -301,17 +301,32 @@ def test_unsettled_current_is_flagged(tmp_path):
     assert re.search(r"not settled at -20 dBm after \d+ periods", output)
 
 
-@pytest.mark.parametrize("surge, periods", [(10, 100), (80, 120)])
-def test_point_settling_after_extensions(tmp_path, surge, periods):
+@pytest.mark.parametrize("surge", [10, 80])
+def test_geometric_surge_is_read_at_first_check(tmp_path, surge):
     template = CASES / "standin_extend.sp"
     stand_in = _with_parameters(template, tmp_path / template.name, law_surge=surge)
     expected = _expected_pav_dbm(tmp_path / "reference", stand_in)
 
     code, figures, errors, output = _run(tmp_path, stand_in)
     assert code == 0 and not errors, output[-2000:]
-    # Near zero the surge is a share of almost nothing, so only points of
-    # half the target or more show the full settling time.
-    points = [point for point in _points(output) if abs(point[1]) >= 0.5 * TARGET_A]
+    points = _points(output)
+    assert points and all(settled == 80 for _, _, settled in points), points
+    assert _single(figures, "drifting") == 0
+    _assert_sensitivity(figures, expected)
+
+
+@pytest.mark.parametrize("surge, periods", [(10, 160), (80, 320)])
+def test_point_settling_after_extensions(tmp_path, surge, periods):
+    template = CASES / "standin_extend.sp"
+    stand_in = _with_parameters(template, tmp_path / template.name,
+                                law_surge=surge, law_slow=0.3)
+    expected = _expected_pav_dbm(tmp_path / "reference", stand_in)
+
+    code, figures, errors, output = _run(tmp_path, stand_in)
+    assert code == 0 and not errors, output[-2000:]
+    # Points more than a factor of 2 from the target need only give their
+    # side, so only those nearer show the full settling time.
+    points = [point for point in _points(output) if 0.5 <= point[1] / TARGET_A <= 2]
     assert points and all(settled == periods for _, _, settled in points), points
     assert _single(figures, "drifting") == 0
     _assert_sensitivity(figures, expected)
@@ -338,8 +353,8 @@ def test_drifting_point_far_below_only_brackets(tmp_path, slope, drifting):
 
 def test_falling_point_under_target_only_brackets(tmp_path):
     # The answer is placed near -14 dBm, where the -20 dBm end of the
-    # bracket is under the surge level.
-    stand_in, expected = _placed(CASES / "standin_decay.sp", tmp_path, -14)
+    # bracket is under the slide level.
+    stand_in, expected = _placed(CASES / "standin_slide.sp", tmp_path, -14)
     exact = _expected_pav_dbm(tmp_path / "ac", stand_in, analysis="ac")
 
     code, figures, errors, output = _run(tmp_path, stand_in)
@@ -348,6 +363,20 @@ def test_falling_point_under_target_only_brackets(tmp_path):
     assert _single(figures, "drifting") == 1
     _assert_sensitivity(figures, expected)
     assert abs(_single(figures, "pav_dbm") - exact) <= RESOLUTION_DB
+
+
+def test_geometric_fall_under_target_is_read(tmp_path):
+    # The 300 ns decay of the -20 dBm end is a tail that the fit reads, so
+    # the end is a settled point under the target, not a side.
+    stand_in, expected = _placed(CASES / "standin_decay.sp", tmp_path, -14)
+
+    code, figures, errors, output = _run(tmp_path, stand_in)
+    assert code == 0 and not errors, output[-2000:]
+    first = _points(output)[0]
+    assert first[0] == -20 and 0 < first[1] < 0.5 * TARGET_A, first
+    assert "still drifting" not in output
+    assert _single(figures, "drifting") == 0
+    _assert_sensitivity(figures, expected)
 
 
 def test_rising_point_under_target_is_flagged(tmp_path):
@@ -379,18 +408,20 @@ def test_rising_point_far_over_target_fails_the_row(tmp_path):
     assert _single(figures, "pav_dbm") == 5
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "miss:sensitivity-slow-tail: the settling rule compares two successive "
-    "20-period windows within 2 %, so a 0.4 uA tail that decays over 3 us "
-    "passes as settled current and the figure comes out about 2 dB better "
-    "than the true sensitivity"))
 def test_slow_tail_is_not_taken_for_current(tmp_path):
+    # A 0.4 uA tail with a 3 us time constant changes a 20-period window by
+    # only 0.3 % of 1 uA, so two windows agree while the figure would be
+    # about 2 dB too good. The fit reads the square-law part alone.
     stand_in = CASES / "standin_tail.sp"
     expected = _expected_pav_dbm(tmp_path / "reference", stand_in)
 
     code, figures, errors, output = _run(tmp_path, stand_in)
     assert code == 0 and not errors, output[-2000:]
     _assert_sensitivity(figures, expected)
+    last = re.findall(r"^point \d+ at \S+ dBm: IL (\S+) A after (\d+) periods, last window (\S+) A",
+                      output, re.MULTILINE)[-1]
+    assert int(last[1]) > 80
+    assert float(last[2]) - float(last[0]) > 0.3 * TARGET_A
 
 
 # ----------------------------------------------------------------------------
