@@ -200,6 +200,18 @@ while busy
           if early gt far_above and late gt far_above
             let above = 1
           end
+*         The pin common mode relaxes through the ESD paths for tens of
+*         microseconds, so a point well away from the target may never fit.
+*         It still gives its side when both windows lie more than a factor
+*         of 2 from the target and move by less than loose.
+          if abs(late - early) le loose*abs(late)
+            if early gt 2*target and late gt 2*target
+              let above = 1
+            end
+            if early lt target/2 and late lt target/2
+              let below = 1
+            end
+          end
           if below or above
             echo "sensitivity: IL still drifting at $&pav dBm after $&check periods, side only"
             let il        = late

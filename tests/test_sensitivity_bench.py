@@ -399,6 +399,28 @@ def test_current_wandering_near_target_is_flagged(tmp_path):
     assert re.search(r"not settled at -20 dBm after \d+ periods", output)
 
 
+@pytest.mark.parametrize("level, time, side", [("3u", "900n", True), ("3u", "600n", False),
+                                               ("1.3u", "900n", True), ("1.1u", "900n", False)])
+def test_ramping_point_away_from_target_gives_side(tmp_path, level, time, side):
+    # A point that never fits gives its side only more than a factor of 2
+    # from the target, and only while its last windows move by under 5 %.
+    # With 900 ns the last windows of a 1.3 uA ramp lie at 2.06 and 2.16 uA
+    # of load current, and those of a 1.1 uA ramp at 1.73 and 1.81 uA.
+    stand_in = _with_parameters(CASES / "standin_ramp.sp", tmp_path / "standin_ramp.sp",
+                                law_level=level, law_time=time)
+
+    code, figures, errors, output = _run(tmp_path, stand_in)
+    if side:
+        assert code == 0 and not errors, output[-2000:]
+        assert re.search(r"still drifting at -20 dBm after 640 periods, side only", output)
+        assert "over the target already at -35" in output
+        assert _single(figures, "pav_dbm") == 5
+    else:
+        assert re.search(r"not settled at -20 dBm after 640 periods", output)
+        assert _single(figures, "settled") == 0
+        assert "pav_dbm" not in figures
+
+
 def test_rising_point_far_over_target_fails_the_row(tmp_path):
     code, figures, errors, output = _run(tmp_path, CASES / "standin_surge.sp")
     assert code == 0 and not errors, output[-2000:]
