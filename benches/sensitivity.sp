@@ -182,6 +182,36 @@ while busy
         let waiting = 0
       else
         if check ge last_check
+*         IL falls as the pump capacitors charge and then rises again as the
+*         pin common mode relaxes, which no geometric tail fits. A point whose
+*         windows have turned upward and lie within loose of each other is
+*         taken at its least window, a value that IL has reached and leaves
+*         upward.
+          let least = m_1
+          let greatest = m_1
+          if m_2 lt least
+            let least = m_2
+          end
+          if m_3 lt least
+            let least = m_3
+          end
+          if m_4 lt least
+            let least = m_4
+          end
+          if m_2 gt greatest
+            let greatest = m_2
+          end
+          if m_3 gt greatest
+            let greatest = m_3
+          end
+          if m_4 gt greatest
+            let greatest = m_4
+          end
+          let turned = 0
+          if d_3 gt 0 and m_1 gt least and greatest - least le loose*abs(greatest)
+            let turned = 1
+          end
+
 *         A point still drifting far from the target only shows which side
 *         of 1 uA it is on. It may close the bracket but is never reported.
           let early = m_3
@@ -212,12 +242,17 @@ while busy
               let below = 1
             end
           end
-          if below or above
+          if turned
+            echo "sensitivity: IL turned upward at $&pav dBm after $&check periods, least window taken"
+            let il = least
+          end
+          if turned eq 0 and (below or above)
             echo "sensitivity: IL still drifting at $&pav dBm after $&check periods, side only"
             let il        = late
             let side_only = 1
             let drifting  = drifting + 1
-          else
+          end
+          if turned eq 0 and below eq 0 and above eq 0
             echo "sensitivity: IL not settled at $&pav dBm after $&check periods"
           end
           let waiting = 0

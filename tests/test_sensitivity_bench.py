@@ -421,6 +421,27 @@ def test_ramping_point_away_from_target_gives_side(tmp_path, level, time, side):
         assert "pav_dbm" not in figures
 
 
+@pytest.mark.parametrize("bow, turned", [("0.6", True), ("0.7", False)])
+def test_point_that_turns_upward_is_taken_at_least_window(tmp_path, bow, turned):
+    # The answer is placed at -11.5 dBm, so -20 dBm lies far under the
+    # target and -12 dBm is the first point near it, with about 0.88 uA.
+    template = _with_parameters(CASES / "standin_dip.sp", tmp_path / "template.sp", law_bow=bow)
+    stand_in, expected = _placed(template, tmp_path, -11.5)
+
+    code, figures, errors, output = _run(tmp_path, stand_in)
+    if turned:
+        assert code == 0 and not errors, output[-2000:]
+        assert "turned upward at -12 dBm after 640 periods, least window taken" in output
+        # The least window lies 0.09 % of the block current over the vertex,
+        # about 0.004 dB of Pav.
+        assert expected - 0.01 <= _single(figures, "pav_dbm") <= expected + RESOLUTION_DB
+        assert _single(figures, "il_ua") >= 1.0
+    else:
+        assert "not settled at -12 dBm after 640 periods" in output
+        assert _single(figures, "settled") == 0
+        assert "pav_dbm" not in figures
+
+
 def test_rising_point_far_over_target_fails_the_row(tmp_path):
     code, figures, errors, output = _run(tmp_path, CASES / "standin_surge.sp")
     assert code == 0 and not errors, output[-2000:]
