@@ -19,7 +19,7 @@ The plan of pumpsizer and harvester915 was read by reviewers who worked from the
    * - R1
      - critical
      - A controller that steps up one code per 140 ns clock from code 0 lets VL on 100 pF pass 1.95 V when +5 dBm returns after a carrier gap or at power-on. A 1 dB/us ramp never shows it.
-     - Fast attack to code 7 and slow release by one code every 16th edge, clock at 915 MHz / 16. The overstress stimulus adds a carrier gap and a return at +5 dBm, and the stretch row poweron switches +5 dBm on from 0 V. The reset code is reopened by case S1 below.
+     - The attack sets code 7 at once through an asynchronous set, with no clock edge, and release steps down one code per edge of a release clock. The overstress stimulus adds a carrier gap and a return at +5 dBm, and the stretch row poweron switches +5 dBm on from 0 V. Case S1 below replaced the first fix, a clocked attack at 915 MHz / 16.
      - Not built: part:controller, part:cosim, and the rows overstress and regulation stay pending.
    * - R2
      - major
@@ -67,35 +67,78 @@ The plan of pumpsizer and harvester915 was read by reviewers who worked from the
      - The kit's combined library has models for them. Kept: an lvt device under 0.42 um wide is refused, and every size lies on the 5 nm grid.
      - tests/test_netlist.py refuses an nfet_01v8_lvt 0.415 um wide and accepts 0.42 um, and refuses a size off the grid.
 
-2 Cases of the second review
+2 Cases of the later reviews
 ============================
 
-A second reading of the plan raised four cases. Each held for the plan as written. The table below gives each case in short, the rule now in the design and the shortest run or calculation that shows it.
+2.1 Cases of the second review
+------------------------------
+
+A second reading of the plan raised four cases against the first limiter, whose clock was divided from the carrier. Each held for the plan as written, and the limiter of the plan was redesigned for them. The attack now needs no clock, the release clock is an oscillator powered from VL that runs only while the code is not 0, and reset sets code 0. The table below gives each case, the fix in the revised limiter, and the run that shows the case or will cover the fix.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 30 30
+   :widths: 5 9 28 28 30
 
    * - ID
-     - Case
-     - Action
-     - Status
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
    * - S1
-     - The controller clock is divided from the carrier across rfp and rfn, where the switch sits. At code 7 a fall from +5 to -15 dBm leaves too little amplitude to clock a divider, so the code sticks at 7 and VL decays below 1.2 V. Reset to code 7 sets the same trap at start-up.
-     - A fall to -15 dBm at code 7, and start-up, must not leave the switch on with the carrier clock stopped. Resetting to code 0 and forcing the switch off while the clock stops is one way. The benches must stop the bench clock while the pin amplitude is below the divider's stated minimum.
-     - Holds. On the extracted block at tt_27, with the post-layout hand match and the gates at vdrv (0.74 V), -15 dBm leaves 122 mV peak across the pins (61 mV a pin) and the block delivers 9 nA at VL = 1.2 V, and +5 dBm is clamped to 377 mV with 36 nA (``HARVESTER_NETLIST=build/extracted/harvester.spice ngspice -b benches/review_s1.sp``, 2026-12-22). The controller is not built yet. The rule stands in the row part:controller and the case in miss:review2-clock-lockup.
+     - critical
+     - With the clock divided from the carrier across rfp and rfn, where the switch sits, a fall from +5 to -15 dBm at code 7 leaves too little amplitude to clock the divider. The code sticks at 7 and the block delivers only nA. Reset to code 7 set the same trap at start-up.
+     - Asynchronous attack to code 7, release clock powered from VL and running while the code is not 0, reset to code 0.
+     - The case was shown on the extracted block at tt_27 with parasitics "c", the post-layout hand match and the gates at vdrv (0.74 V). At -15 dBm the pins carry 122 mV peak and the block delivers 9 nA at VL = 1.2 V, and +5 dBm is clamped to 377 mV with 36 nA (``HARVESTER_NETLIST=build/extracted/harvester.spice ngspice -b benches/review_s1.sp``, 2026-12-22). The fix will be covered by overstress run 1, which falls from +5 to -15 dBm and holds it for 6 us, with row regulation. Not built: part:controller, listed with miss:review2-clock-lockup.
    * - S2
-     - The carrier divider and the controller draw current from VL that no budget counts. 5 fF switched at 1.2 V and 915 MHz alone draws 5.5 uA, several times the 1 uA load at sensitivity.
-     - A current budget for divider, controller and comparator must be set and loaded on VL in every bench, and the control scheme chosen to fit it.
-     - Holds by hand calculation (5 fF x 1.2 V x 915 MHz = 5.5 uA). No simulation serves until the divider and controller exist. The rule stands in part:cosim and the case in miss:review2-control-current.
+     - major
+     - 5 fF switched at 1.2 V and 915 MHz draws 5.5 uA, and a 57 MHz controller more, against a 1 uA load at sensitivity. No bench counted it.
+     - The release clock and controller draw nothing while idle and at most 2.5 uA while running, and every bench with the limiter draws that current from VL.
+     - Held by hand calculation (5 fF x 1.2 V x 915 MHz = 5.5 uA). The fix will be covered by the sensitivity bench with the limiter idle and the overstress bench with the clock current of the fast end. Not built: part:cosim, listed with miss:review2-control-current.
    * - S3
-     - Inside one deep n-well the stages' p-wells form one piece of p-type silicon unless something separates them, so the p-tap rings would short the low nodes of all stages together. The plan's deep n-well check would still pass.
-     - Each stage's p-well is enclosed by its own n-well ring tied to VL, so the stages' bodies are separate nets in extraction and LVS. The deep n-well check must also fail when gates of different stages share one p-well.
-     - Fixed in the layout. Each stage's nfet pair has a deep n-well tub of its own, with its own n-well ring and n-taps tied to VL, so no two stages share p-type silicon. Extraction gives the nfet bodies as the separate nets vss, n1, n2, vdrv and n4, and LVS matches them (``signoff run signoff/harvester.toml``, 2026-12-22). The deep n-well check is not built yet, and the rule stands in part:dnw-check.
+     - major
+     - Inside one deep n-well the stages' p-wells form one piece of p-type silicon, so the p-tap rings would short the low nodes of all stages together, while the planned deep n-well check still passed.
+     - Each stage's nfet pair has a deep n-well tub of its own, with its own n-well ring and n-taps tied to VL. The deep n-well check must also fail where gates of different stages share one p-well.
+     - Fixed in the layout. Extraction gives the nfet bodies as the separate nets vss, n1, n2, vdrv and n4, and LVS matches them (every ``signoff run signoff/harvester.toml`` since 2026-12-22, with parasitics "rc" too). The check itself is not built (part:dnw-check).
    * - S4
-     - Release from code 7 takes 7 x 16 edges or 1.96 us, so the 2 us carrier gap need not bring the code to 0, and the disabled comparator's output during the gap is undefined. The worst carrier return can go untested.
-     - The disabled comparator must read as below threshold, and the overstress run must fail unless the code is 0 when +5 dBm returns. A gap of 3 us is one way to reach it.
-     - Holds by calculation. Release takes 7 x 16 x 17.5 ns = 1.96 us, and VL falls only 10 mV/us at 1 uA on 100 pF. The controller and detector are not built yet. The rule stands in part:detector and the case in miss:review2-gap-code.
+     - major
+     - Release from code 7 took 7 x 16 x 17.5 ns = 1.96 us of a 2 us carrier gap, and the disabled comparator's output was undefined, so the worst carrier return (code 0 at +5 dBm) could go untested.
+     - A disabled detector reads under the threshold, release takes at most 2.5 us at the slowest clock, the gap is 4 us, and overstress run 1 fails unless the code is 0 when the carrier returns.
+     - Held by calculation. Will be covered by overstress run 1, which prints code_at_return. Not built: part:detector and part:controller, listed with miss:review2-gap-code.
+
+2.2 Findings of the limiter review
+----------------------------------
+
+One reviewer read the requirements and the revised limiter, by reading and hand calculation only, and showed the four faults below. The plan was fixed for each. The same reading confirmed that release fits the 4 us gap, that the dither at the hot corner is about 67 mV against 80 mV, and that the threshold window leaves a divider ratio of 1.457:1 against the 1.440:1 needed with the bias shift.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 28 28 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - critical
+     - The narrowest switch that keeps vdrv plus half the clamped amplitude under 1.90 V accepts 2.2 V of differential amplitude at 85 C and 1.48 V at the cold corners, while the rectifier needs only about 0.6 V to deliver 1.2 uA at 1.2 V. At code 7 VL keeps rising and overstress fails at every corner.
+     - Clamp strength is a budget of its own. At code 7, +5 dBm and the weakest-switch corner the block delivers at most 0.1 uA into VL held at the lowest threshold, and the stress and off-capacitance budgets are checked after it, with a clear error on a conflict.
+     - Not built: part:switch-sizing (a tool test that refuses the width of the old rule) and row overstress at every corner. The present switch of 7 units of 2/0.15 um delivers 8 to 49 nA in that condition with parasitics "c" (tool notes of the plan, section 5), which was not repeated with "rc".
+   * - L2
+     - critical
+     - With its bias cut, the VBE node of about 2 fF falls about 0.2 V within 1 us through the pnp junction, while the compensated divider is right at once. At enable the comparator sees about +0.18 V and sets code 7, after every gap and at a steady -15 dBm, and VL falls toward the power-on reset.
+     - While disabled, the divider and bias paths are open and the VBE node is held on a MIM capacitor behind a switch with no DC path. The -15 dBm segment of overstress run 1 lasts 6 us.
+     - Not built: part:detector (a detector test in which an enable after a 4 us gap with VL under the threshold gives no over) and overstress run 1 at every corner.
+   * - L3
+     - major
+     - Overstress is worst with the offset at +10 mV and cold, regulation with -10 mV and hot. One offset a comparator needed two runs a corner, 121 core-minutes in all, past 60 minutes of CI on 2 cores.
+     - The comparator decides a rise at +10 mV and a fall at -10 mV, so one run holds the worse sign for each row.
+     - Not built: part:detector (a detector bench with both decision points against a hand value from the divider ratio and VBE).
+   * - L4
+     - major
+     - Sensitivity runs with wire resistance took 18 to 36 s on 2 cores against 30 s, and pce repeats the same search, so the simulation of one sign-off passed its budget.
+     - The budgets of the plan are first estimates that the timed rehearsal on 2 cores replaces. A search that runs over is made cheaper first, never by fewer corners, samples or rows.
+     - The timed rehearsal of section 3, with parasitics "rc" and the settling rule of section 4.
 
 3 Timed rehearsal of CI
 =======================
@@ -122,3 +165,93 @@ The sensitivity bench is the only bench built so far. Its runs in that sign-off 
      - 20
 
 The 39 runs took 276 s of simulation in all, against 75 core-minutes for a whole sign-off once every bench and fault is built. The benches, faults and stretch rows that are not built yet were not rehearsed, so this run says nothing about their share of the budget.
+
+4 Settling rule of the sensitivity search
+=========================================
+
+4.1 Rule
+--------
+
+Every point of the search starts from the operating point with RF off, so IL starts high and falls as the pump capacitors charge. The bench reads IL from the integral of i(Vvl) at carrier period edges, where a pulse source that drives nothing places a time point, so the ripple of i(Vvl) at the carrier cancels in every window. At each check the last 40 % of the point's run is cut into four windows of a tenth of it, with means m1 to m4, and the tail is taken as geometric. The limit of windows 1 to 3 is m3 - (m3 - m2)^2 / ((m3 - m2) - (m2 - m1)), and that of windows 2 to 4 follows alike. The settings of the rule are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Setting
+     - Value
+     - Reason
+   * - checks
+     - 80, 160, 320, 640 periods
+     - A resume restarts ngspice's integration with tiny steps, and the match rings for about ten periods after it. Each check at least doubles the last, so its windows start 15 periods or more after that resume.
+   * - agreement of the two limits
+     - 0.5 % of IL
+     - The reported limit is the later one.
+   * - agreement far from the target
+     - 5 %
+     - Points more than a factor of 2 from 1 uA serve the search by their side and a rough slope.
+   * - largest step ratio
+     - 0.995
+     - A ratio near 1 is a drift, whose limit is noise.
+   * - step taken as none
+     - 1e-5 of IL
+     - Numerical noise on a settled current is not extrapolated.
+   * - point that never fits and turns upward
+     - at the last check, the last step rising and the four window means within 5 %
+     - IL falls as the pump capacitors charge and rises again as the pin common mode relaxes. The point is taken at its least window mean, a value that IL has reached and leaves upward.
+   * - side of a point that never fits
+     - both last windows under 0.1 uA, or over 10 uA, or more than a factor of 2 from 1 uA and within 5 % of each other, or under 1 uA and falling
+     - Such a point may close the bracket but is never reported.
+
+The old rule took two 20-period windows that agreed within 2 %, and it read the window means with meas avg. That command drops the part steps at the ends of a window, and with the carrier ripple on i(Vvl) of about 10 uA peak it moved a 10-period mean by up to 11 nA, about 1 % of the target, after the first 900 periods of a run. meas find keeps only about seven digits, too few for the fit, so the bench interpolates the integral itself.
+
+The search tests in tests/test_sensitivity_bench.py cover the rule on stand-in blocks. A geometric surge is read at the first check, a surge of two time constants after one or two extensions, the 3 us tail of 0.4 uA within the resolution of the known answer, a dip is taken at its least window when its windows spread by 4.55 % and left unsettled at 5.27 %, and a drift, a ramp, a wander and a slide each end as a side or as an unsettled point.
+
+4.2 Check against long runs
+---------------------------
+
+The rule was compared with runs of 2000 carrier periods made by tests/cases/long_run.sp in the run folders of the sign-off, each at one Pav of a search. The IL of the long run is the mean of its last 20 periods, and the error in dB is the difference in ln IL divided by the slope of ln IL against Pav between the two nearest points of the same search. The rule's figures come from ``signoff sim signoff/harvester.toml sensitivity`` at commit a2658c9 (fixed samples) and from the draw ``signoff sim signoff/harvester.toml sensitivity --samples 30 --seed 20261222 --corner tt_27`` at commit ee09c29, both on 2026-12-23. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 14 14 14 12 12
+
+   * - Point
+     - Pav (dBm)
+     - Rule (uA, periods)
+     - Least IL of the long run (uA, period)
+     - Long run at 2000 periods (uA)
+     - Slope (1/dB)
+     - Error (dB)
+   * - sample 2, reported point
+     - -17.1715
+     - 1.0007, 80
+     - 0.974, 650
+     - 1.0264
+     - 0.591
+     - 0.043
+   * - sample 2, slowest point
+     - -14.8966
+     - 2.604, 160
+     - 2.682, 400
+     - 2.976
+     - 0.335
+     - 0.400
+   * - sample 612220004, reported point
+     - -16.5807
+     - 1.0002, 320
+     - 1.013, 800
+     - 1.1035
+     - 0.443
+     - 0.222
+   * - sample 612220004, slowest point
+     - -14.9427
+     - 1.957, 320
+     - 1.982, 500
+     - 2.3406
+     - 0.391
+     - 0.457
+
+Sample 2 is the worst of the 30 fixed samples and sample 612220004 the worst of the draw. The rule meets 0.05 dB against the long run only at the reported point of sample 2, and it is listed as miss:settling-long-run. In every run IL falls to a least value after 400 to 800 periods and then rises for the rest of the run, still by about 0.5 % every 100 periods at 2000 periods. The rule reads the falling tail and lies within 3 % under the least value. The rise is the common mode of the die pins, which the harness holds only by the two 10 Mohm ESD paths. Charging the pump capacitors pulls the pins to about -0.2 V within the first 100 periods, and from there they relax toward 0 V with a time constant of about 50 us (about 3 mV/us at tt_27). At -0.2 V the negative peaks of the pins turn the off switch (gates at 0 V) partly on. In the same run at tt_27 and -17.578 dBm, 1 Mohm ESD paths raised IL to 1.32 uA at 2000 periods and 100 Mohm paths lowered it to 0.91 uA (one-off runs on 2026-12-23, decks not kept).
+
+A source centred on ground holds the pins at 0 V, which is also where the floating source ends once the common mode has relaxed, and the chain then settles within a few thousand periods. tests/cases/long_run.sp run for 3000 periods with the line ``Rcentre src_c 0 1`` added to a copy of the harness gave 1.319 uA at tt_27 and -17.556 dBm, where the bench reports 1.0086 uA, and 2.217 uA at sample 612220004 and -16.5807 dBm, where it reports 1.0002 uA, each still falling by under 0.3 % every 100 periods. The sensitivity figures of the bench are therefore pessimistic against the block's steady state, by an amount that was not measured as a figure. The harness is unchanged in this release, and the common mode stands in the same row of signoff/pending.

@@ -4,7 +4,9 @@ pumpsizer sizes the RF energy-harvesting input of SKY130 sensor tags: a cross-co
 
 ## 1 Status
 
-The sizes in designs/harvester915/sizing.json are a starting point from a first schematic run, written by hand, and the board match in benches/harness.sp was computed by hand on the extracted block (doc/match_hand.rst). The limiter detector is not built yet, and the harness draws its 100 nA budget from VL in its place. The sizing command of the tool is not built yet. In the sign-off of the CI rehearsal of 2026-12-22 (doc/design_review.rst, section 3) the block passed DRC, LVS and extraction, and met the rows area, sensitivity and sensitivity_mc on the extracted netlist. Every item that is not met or not built is listed in signoff/pending, which CI prints.
+The sizes in designs/harvester915/sizing.json are a starting point from a first schematic run, written by hand, and the board match in benches/harness.sp was computed by hand on the extracted block (doc/match_hand.rst). The limiter detector is not built yet, and the harness draws its 100 nA budget from VL in its place. The sizing command of the tool is not built yet.
+
+The sign-off extracts the block with wire resistance (parasitics "rc"). In the timed CI rehearsal of 2026-12-23 (doc/design_review.rst, section 3) the block passed DRC, LVS and extraction, and met the rows area, sensitivity and sensitivity_mc on the extracted netlist. The sensitivity search reads IL from a geometric fit of its tail (doc/design_review.rst, section 4). Its figures are pessimistic against the block's steady state, because the common mode of the die pins relaxes through the harness's ESD paths over tens of microseconds, which no point of the search lasts. Every item that is not met or not built is listed in signoff/pending, which CI prints.
 
 ## 2 Tools
 
