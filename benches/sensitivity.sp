@@ -26,6 +26,7 @@ let period     = 1/f_carrier
 let step       = period/40
 let agreement  = 0.005
 let loose      = 0.05
+let nearby     = 1.2
 let ratio_most = 0.995
 let flat       = 1e-5
 let target     = 1e-6
@@ -168,13 +169,14 @@ while busy
         let scale = far_below
       end
 
-*     A point far from the target serves the search only by its side and a
-*     rough slope, so its limits need agree only within loose.
+*     A point more than a factor of nearby from the target serves the search
+*     only by its side and a rough slope, so its limits need agree only
+*     within loose.
       let tolerance = agreement
-      if limit_b lt target/2 and m_4 lt target/2
+      if limit_b lt target/nearby and m_4 lt target/nearby
         let tolerance = loose
       end
-      if limit_b gt 2*target and m_4 gt 2*target
+      if limit_b gt nearby*target and m_4 gt nearby*target
         let tolerance = loose
       end
       if fits and abs(limit_b - limit_a) le tolerance*scale

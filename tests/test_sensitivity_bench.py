@@ -324,12 +324,25 @@ def test_point_settling_after_extensions(tmp_path, surge, periods):
 
     code, figures, errors, output = _run(tmp_path, stand_in)
     assert code == 0 and not errors, output[-2000:]
-    # Points more than a factor of 2 from the target need only give their
-    # side, so only those nearer show the full settling time.
-    points = [point for point in _points(output) if 0.5 <= point[1] / TARGET_A <= 2]
+    # Points more than a factor of 1.2 from the target are read loosely, so
+    # only those nearer show the full settling time.
+    points = [point for point in _points(output) if 1 / 1.2 <= point[1] / TARGET_A <= 1.2]
     assert points and all(settled == periods for _, _, settled in points), points
     assert _single(figures, "drifting") == 0
     _assert_sensitivity(figures, expected)
+
+
+@pytest.mark.parametrize("level, periods", [("1.2u", 80), ("1.17u", 160)])
+def test_point_away_from_target_is_read_loosely(tmp_path, level, periods):
+    stand_in = _with_parameters(CASES / "standin_level.sp", tmp_path / "standin_level.sp",
+                                law_level=level)
+
+    code, figures, errors, output = _run(tmp_path, stand_in)
+    assert code == 0 and not errors, output[-2000:]
+    first = _points(output)[0]
+    assert first[0] == -20 and first[2] == periods, first
+    assert (first[1] > 1.2 * TARGET_A) == (periods == 80)
+    assert _single(figures, "pav_dbm") == 5
 
 
 @pytest.mark.parametrize("slope, drifting", [("0.23u", [-20]), ("0.06u", [-20, -12])])
