@@ -187,9 +187,9 @@ Every point of the search starts from the operating point with RF off, so IL sta
    * - agreement of the two limits
      - 0.5 % of IL
      - The reported limit is the later one.
-   * - agreement far from the target
+   * - agreement away from the target
      - 5 %
-     - Points more than a factor of 2 from 1 uA serve the search by their side and a rough slope.
+     - Points more than a factor of 1.2 from 1 uA serve the search by their side and a rough slope.
    * - largest step ratio
      - 0.995
      - A ratio near 1 is a drift, whose limit is noise.
@@ -205,12 +205,12 @@ Every point of the search starts from the operating point with RF off, so IL sta
 
 The old rule took two 20-period windows that agreed within 2 %, and it read the window means with meas avg. That command drops the part steps at the ends of a window, and with the carrier ripple on i(Vvl) of about 10 uA peak it moved a 10-period mean by up to 11 nA, about 1 % of the target, after the first 900 periods of a run. meas find keeps only about seven digits, too few for the fit, so the bench interpolates the integral itself.
 
-The search tests in tests/test_sensitivity_bench.py cover the rule on stand-in blocks. A geometric surge is read at the first check, a surge of two time constants after one or two extensions, the 3 us tail of 0.4 uA within the resolution of the known answer, a dip is taken at its least window when its windows spread by 4.55 % and left unsettled at 5.27 %, and a drift, a ramp, a wander and a slide each end as a side or as an unsettled point.
+The search tests in tests/test_sensitivity_bench.py cover the rule on stand-in blocks. A geometric surge is read at the first check, a surge of two time constants after one or two extensions, a set level 1.2 times the target at the first check and one just under it after an extension, the 3 us tail of 0.4 uA within the resolution of the known answer, a dip is taken at its least window when its windows spread by 4.55 % and left unsettled at 5.27 %, and a drift, a ramp, a wander and a slide each end as a side or as an unsettled point.
 
 4.2 Check against long runs
 ---------------------------
 
-The rule was compared with runs of 2000 carrier periods made by tests/cases/long_run.sp in the run folders of the sign-off, each at one Pav of a search. The IL of the long run is the mean of its last 20 periods, and the error in dB is the difference in ln IL divided by the slope of ln IL against Pav between the two nearest points of the same search. The rule's figures come from ``signoff sim signoff/harvester.toml sensitivity`` at commit a2658c9 (fixed samples) and from the draw ``signoff sim signoff/harvester.toml sensitivity --samples 30 --seed 20261222 --corner tt_27`` at commit ee09c29, both on 2026-12-23. The results are listed below.
+The rule was compared with runs of 2000 carrier periods made by tests/cases/long_run.sp in the run folders of the sign-off, each at one Pav of a search. The IL of the long run is the mean of its last 20 periods, and the error in dB is the difference in ln IL divided by the slope of ln IL against Pav between the two nearest points of the same search. The rule's figures come from ``signoff sim signoff/harvester.toml sensitivity`` (fixed samples) and from the draw ``signoff sim signoff/harvester.toml sensitivity --samples 30 --seed 20261222 --corner tt_27``, both at commit 90b9137 on 2026-12-23. The results are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -226,7 +226,7 @@ The rule was compared with runs of 2000 carrier periods made by tests/cases/long
    * - sample 2, reported point
      - -17.1715
      - 1.0007, 80
-     - 0.974, 650
+     - 0.974, 640
      - 1.0264
      - 0.591
      - 0.043
@@ -237,21 +237,25 @@ The rule was compared with runs of 2000 carrier periods made by tests/cases/long
      - 2.976
      - 0.335
      - 0.400
-   * - sample 612220004, reported point
-     - -16.5807
-     - 1.0002, 320
-     - 1.013, 800
-     - 1.1035
-     - 0.443
-     - 0.222
-   * - sample 612220004, slowest point
+   * - sample 612220004, reported and slowest point
+     - -16.5787
+     - 1.0011, 320
+     - 1.014, 800
+     - 1.1047
+     - 0.482
+     - 0.204
+   * - sample 612220004, third point
      - -14.9427
-     - 1.957, 320
-     - 1.982, 500
+     - 1.970, 160
+     - 1.982, 520
      - 2.3406
-     - 0.391
-     - 0.457
+     - 0.380
+     - 0.454
 
-Sample 2 is the worst of the 30 fixed samples and sample 612220004 the worst of the draw. The rule meets 0.05 dB against the long run only at the reported point of sample 2, and it is listed as miss:settling-long-run. In every run IL falls to a least value after 400 to 800 periods and then rises for the rest of the run, still by about 0.5 % every 100 periods at 2000 periods. The rule reads the falling tail and lies within 3 % under the least value. The rise is the common mode of the die pins, which the harness holds only by the two 10 Mohm ESD paths. Charging the pump capacitors pulls the pins to about -0.2 V within the first 100 periods, and from there they relax toward 0 V with a time constant of about 50 us (about 3 mV/us at tt_27). At -0.2 V the negative peaks of the pins turn the off switch (gates at 0 V) partly on. In the same run at tt_27 and -17.578 dBm, 1 Mohm ESD paths raised IL to 1.32 uA at 2000 periods and 100 Mohm paths lowered it to 0.91 uA (one-off runs on 2026-12-23, decks not kept).
+Sample 2 is the worst of the 30 fixed samples and sample 612220004 the worst of the draw. The rule meets 0.05 dB against the long run only at the reported point of sample 2, and this is listed as miss:settling-long-run. In every long run IL falls to a least value after 400 to 800 periods and then rises for the rest of the run, still by about 0.5 % every 100 periods at 2000 periods. The rule's readings lie within 3 % of that least value, over it where the point settled at the first check and under it elsewhere. The rise is the common mode of the die pins, which the harness holds only by the two 10 Mohm ESD paths. Charging the pump capacitors pulls the pins to about -0.2 V within the first 100 periods, and from there they relax toward 0 V with a time constant of about 50 us (about 3 mV/us at tt_27). At -0.2 V the negative peaks of the pins turn the off switch (gates at 0 V) partly on. In the same run at tt_27 and -17.578 dBm, 1 Mohm ESD paths raised IL to 1.32 uA at 2000 periods and 100 Mohm paths lowered it to 0.91 uA (one-off runs on 2026-12-23, decks not kept).
+
+A point that settles at the first check is read before the pump capacitors have charged, and one that settles later is read after, so two points of one search can differ by about 10 % in IL for the same drive. Sample 612220007 of the draw took 13 points and 60 s for this reason. Holding the limit from one check to the next as well cured it on that sample, but it left 6 of the 9 corners and 17 of the 30 fixed samples without a figure, because the rising common mode keeps the limits of successive checks apart (one-off run on 2026-12-23). It was not kept, and the case is listed as miss:settling-mode-switch.
+
+With the old rule and parasitics "rc" the draw above gave no figure for sample 612220004, and the fixed samples 29 and 30 gave none (``signoff run`` at commit d812291). With the rule above every sample of the draw and of the fixed set gives a figure, and the worst of the draw is -16.58 dBm at sample 612220004.
 
 A source centred on ground holds the pins at 0 V, which is also where the floating source ends once the common mode has relaxed, and the chain then settles within a few thousand periods. tests/cases/long_run.sp run for 3000 periods with the line ``Rcentre src_c 0 1`` added to a copy of the harness gave 1.319 uA at tt_27 and -17.556 dBm, where the bench reports 1.0086 uA, and 2.217 uA at sample 612220004 and -16.5807 dBm, where it reports 1.0002 uA, each still falling by under 0.3 % every 100 periods. The sensitivity figures of the bench are therefore pessimistic against the block's steady state, by an amount that was not measured as a figure. The harness is unchanged in this release, and the common mode stands in the same row of signoff/pending.
