@@ -254,7 +254,7 @@ The rule was compared with runs of 2000 carrier periods made by tests/cases/long
 
 Sample 2 is the worst of the 30 fixed samples and sample 612220004 the worst of the draw. The rule meets 0.05 dB against the long run only at the reported point of sample 2, and this is listed as miss:settling-long-run. In every long run IL falls to a least value after 400 to 800 periods and then rises for the rest of the run, still by about 0.5 % every 100 periods at 2000 periods. The rule's readings lie within 3 % of that least value, over it where the point settled at the first check and under it elsewhere. The rise is the common mode of the die pins, which the harness holds only by the two 10 Mohm ESD paths. Charging the pump capacitors pulls the pins to about -0.2 V within the first 100 periods, and from there they relax toward 0 V with a time constant of about 50 us (about 3 mV/us at tt_27). At -0.2 V the negative peaks of the pins turn the off switch (gates at 0 V) partly on. In the same run at tt_27 and -17.578 dBm, 1 Mohm ESD paths raised IL to 1.32 uA at 2000 periods and 100 Mohm paths lowered it to 0.91 uA (one-off runs on 2026-12-23, decks not kept).
 
-A point that settles at the first check is read before the pump capacitors have charged, and one that settles later is read after, so two points of one search can differ by about 10 % in IL for the same drive. Sample 612220007 of the draw took 13 points and 60 s for this reason. Holding the limit from one check to the next as well cured it on that sample, but it left 6 of the 9 corners and 17 of the 30 fixed samples without a figure, because the rising common mode keeps the limits of successive checks apart (one-off run on 2026-12-23). It was not kept, and the case is listed as miss:settling-mode-switch.
+A point that settles at the first check is read before the pump capacitors have charged, and one that settles later is read after, so two points of one search can differ by about 10 % in IL for the same drive. Sample 612220007 of the draw took 13 points and 60 s for this reason. A rule that also held the limit from one check to the next near the target was tried on the corners and the fixed samples only, and it left 6 of the 9 corners and 17 of the 30 fixed samples without a figure, because the rising common mode keeps the limits of successive checks apart (one-off run on 2026-12-23). It was not kept, and the case is listed as miss:settling-mode-switch.
 
 With the old rule and parasitics "rc" the draw above gave no figure for sample 612220004, and the fixed samples 29 and 30 gave none (``signoff run`` at commit d812291). With the rule above every sample of the draw and of the fixed set gives a figure, and the worst of the draw is -16.58 dBm at sample 612220004.
 
