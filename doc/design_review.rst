@@ -143,28 +143,71 @@ One reviewer read the requirements and the revised limiter, by reading and hand 
 3 Timed rehearsal of CI
 =======================
 
-.ci/run was run on a clean clone of commit 65f1e0e, laid out as CI lays it (a copy of the shared folder beside the clone, an empty HOME, CI=true), with the rehearsal's own process pinned to two cores by ``taskset -c 0,1``, on 2026-12-22. It passed with SIGNOFF OPEN in 3 min 1 s of wall time and 317 s of user time, of which the spec check took 147 s.
+.ci/run was run on a clean clone of commit 7dca09c, laid out as CI lays it (a copy of the shared folder beside the clone, an empty HOME, CI=true), with the rehearsal's own process pinned to two cores by ``taskset -c 0,1``, on 2026-12-23. The sign-off extracted the block with wire resistance (parasitics "rc"). It passed with SIGNOFF OPEN in 8 min 9 s of wall time and 911 s of user time. The unit tests took 29 s and the spec check 448 s.
 
-The sensitivity bench is the only bench built so far. Its runs in that sign-off are listed below against the budgets of the plan. The time of a run is the elapsed time that ngspice prints at its end, with two runs on the two cores, so it bounds the processor time of the single-threaded run from above. It includes the model load.
+The sensitivity bench is the only bench built so far. Its runs in that sign-off are listed below against the budget of the plan. The time of a run is the elapsed time that ngspice prints at its end, with two runs on the two cores, so it bounds the processor time of the single-threaded run from above. It includes the model load of about 2.6 s.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 12 20 20
+   :widths: 22 10 22 14 14
 
-   * - Runs
-     - Count
-     - Time of a run (s)
-     - Budget of a run (s)
-   * - sensitivity, nine corners
-     - 9
-     - 5.7 to 9.4
-     - 20
-   * - sensitivity, mismatch samples at tt_27
+   * - Run
+     - Points
+     - Carrier periods simulated
+     - Time (s)
+     - Budget (s)
+   * - tt_27
+     - 6
+     - 560
+     - 13.3
      - 30
-     - 5.7 to 8.9 (mean 6.9)
-     - 20
+   * - tt_m20
+     - 7
+     - 1360
+     - 32.9
+     - 30
+   * - tt_85
+     - 6
+     - 1360
+     - 36.2
+     - 30
+   * - ss_m20
+     - 8
+     - 1280
+     - 39.1
+     - 30
+   * - ss_27
+     - 7
+     - 1120
+     - 33.8
+     - 30
+   * - ss_85
+     - 6
+     - 720
+     - 20.9
+     - 30
+   * - ff_m20
+     - 5
+     - 480
+     - 13.7
+     - 30
+   * - ff_27
+     - 7
+     - 2000
+     - 57.7
+     - 30
+   * - ff_85
+     - 6
+     - 640
+     - 20.5
+     - 30
+   * - 30 samples at tt_27
+     - 5 to 8
+     - 400 to 2000
+     - 11.0 to 53.2 (median 14.6)
+     - 30
 
-The 39 runs took 276 s of simulation in all, against 75 core-minutes for a whole sign-off once every bench and fault is built. The benches, faults and stretch rows that are not built yet were not rehearsed, so this run says nothing about their share of the budget.
+The 39 runs took 878 s of simulation in all, a mean of 22.5 s, against the plan's 30 s a run. Twelve runs passed 30 s, five of the nine corners and seven of the samples, because their points near the target settled only at the check of 320 or 640 periods. Two ways to make the bench cheaper were tried and not kept, both in one-off ``signoff sim`` runs on 2026-12-23. With a period-edge source of two corners a period in place of four, a step of a thirtieth of a period moved the figure at ff_85 by 0.09 dB against a fortieth, and a step of an eightieth moved it by 0.08 dB the other way, so the step stays at a fortieth. Holding a point near the target until its second check, so that every such point is read after the pump capacitors have charged, simulated 68 % more periods. The runs over budget therefore stand, and the sensitivity share of the whole sign-off (57 runs with the two faults that re-run it, at the mean above about 1280 s) lies within the plan's 1710 core-seconds. The benches, faults and stretch rows that are not built yet were not rehearsed, so this run says nothing about their share.
 
 4 Settling rule of the sensitivity search
 =========================================
