@@ -83,8 +83,8 @@ while busy
 * ----------------------------------------------------------------------------
 * Window means come from the integral of i(Vvl), interpolated at exact period
 * edges. meas avg over a window drops the part steps at its ends, and with
-* the carrier ripple on i(Vvl) that moves a 20-period mean by up to 1 %. meas
-* find keeps only about seven digits, too few for the fit.
+* the carrier ripple on i(Vvl) that moved a 10-period mean by up to 11 nA.
+* meas find keeps only about seven digits, too few for the fit.
 *
 * The tail of IL is taken as geometric. Three successive window means m1, m2
 * and m3 then give the limit m3 - (m3 - m2)^2/((m3 - m2) - (m2 - m1))
