@@ -136,15 +136,14 @@ while busy
       let d_2  = m_3 - m_2
       let d_3  = m_4 - m_3
 
-*     Below a tenth of the target the limits need only agree within the
-*     tolerance of that tenth, because such a point matters only for its
-*     side of 1 uA. A step under flat of that scale is taken as no step,
-*     so numerical noise on a settled current is never extrapolated.
-      let scale = abs(m_4)
-      if scale lt far_below
-        let scale = far_below
+*     A step under flat of the current, or of a tenth of the target below
+*     that, is taken as no step, so numerical noise on a settled current is
+*     never extrapolated.
+      let level = abs(m_4)
+      if level lt far_below
+        let level = far_below
       end
-      let still = flat*scale
+      let still = flat*level
       let limit_a = m_3
       if abs(d_2) gt still
         let limit_a = m_3 - d_2*d_2/(d_2 - d_1)
@@ -164,6 +163,10 @@ while busy
         let fits_b = 1
       end
       let fits = fits_a*fits_b
+
+*     Below a tenth of the target the limits need only agree within the
+*     tolerance of that tenth, because such a point matters only for its
+*     side of 1 uA.
       let scale = abs(limit_b)
       if scale lt far_below
         let scale = far_below
