@@ -70,7 +70,7 @@ def test_instance_loads_in_si_units():
     assert (spec.limiter.switch.w_um, spec.limiter.switch.l_um) == (2.0, 0.15)
     assert (spec.limiter.segments, spec.limiter.vdrv_stage) == ((1, 2, 4), 3)
     assert (spec.evaluations.von_points, spec.evaluations.refinement,
-            spec.evaluations.seed) == (12, 20, 1)
+            spec.evaluations.seed) == (48, 36, 1)
 
 
 @pytest.mark.parametrize("text, unit, value", [

@@ -1,0 +1,584 @@
+# ============================================================================
+# rectifier.py                 Stage count, widths and pump capacitance
+# ============================================================================
+
+import math
+from dataclasses import dataclass
+from decimal import ROUND_HALF_UP, Decimal
+
+import numpy as np
+from scipy.stats import qmc
+
+from . import batch
+
+GRID_UM = Decimal("0.005")
+
+# Device figures: constant-current threshold at 100 nA a square, |Vds| of
+# 0.1 V, and the currents per square compared at 0.2 V of overdrive.
+I_SQUARE_A  = 100e-9
+VDS_V       = 0.1
+OVERDRIVE_V = 0.2
+
+# Von sweep: amplitude steps, asymptote tolerance, least fall of the knee
+VON_START_V = 0.1
+VON_STEP_V  = 0.025
+VON_FLAT_V  = 0.005
+
+# Refinement: the width ratio is searched down to the mobility ratio over
+# RATIO_SPAN. At equal overdrive the lvt pfet at 0.35 um needs 8.4 times the
+# nfet's width, but its threshold lies 0.2 V under the nfet's at 0.15 um, so
+# at the equal gate swing of a stage that ratio wastes pfet capacitance.
+RATIO_SPAN = 16
+
+# Chain search: relative tolerance on IL and the most transients a point
+IL_TOLERANCE = 0.01
+SEARCH_MOST  = 10
+
+# Carrier periods of each transient and of its two windows
+SINGLE_PERIODS = (400, 500, 600)
+CHAIN_PERIODS  = (200, 250, 300)
+STEPS_A_PERIOD = 40
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Picking
+# ----------------------------------------------------------------------------
+
+def least(values):
+    """Key of the least value of a mapping; the first key wins a tie."""
+    if not values:
+        raise FlowError("no values to pick from")
+    return min(values, key=lambda key: values[key])
+
+
+def greatest(values):
+    if not values:
+        raise FlowError("no values to pick from")
+    return max(values, key=lambda key: values[key])
+
+
+# ----------------------------------------------------------------------------
+# Formulas of the flow
+# ----------------------------------------------------------------------------
+
+def best_within(entries, score, limit=None, most=math.inf):
+    """Entry of the greatest score, among those whose limit figure is at
+    most most where a limit is given; the first entry wins a tie."""
+    allowed = [entry for entry in entries if limit is None or limit(entry) <= most]
+    if not allowed:
+        return None
+    return max(allowed, key=score)
+
+
+def stage_count(vl_v, vt_p_v, von_v):
+    """Stages for VL when each stage gives Vt,p less Von."""
+    headroom = vt_p_v - von_v
+    if headroom <= 0:
+        raise FlowError(f"Vt,p ({vt_p_v:.3f} V) is not above Von ({von_v:.3f} V), "
+                        f"so no stage count reaches VL")
+    return math.ceil(round(vl_v / headroom, 9))
+
+
+def width_ratio(per_square_ratio, l_n_um, l_p_um):
+    """Wp / Wn that gives both devices the same current at one overdrive."""
+    return per_square_ratio * l_p_um / l_n_um
+
+
+def on_grid(value_um, least_um=None):
+    """Nearest size on the 5 nm grid, not under least_um."""
+    size = (Decimal(repr(float(value_um))) / GRID_UM).quantize(Decimal(1), ROUND_HALF_UP) * GRID_UM
+    if least_um is not None:
+        floor = Decimal(repr(float(least_um)))
+        if size < floor:
+            size = (floor / GRID_UM).to_integral_value(rounding="ROUND_CEILING") * GRID_UM
+    return float(size)
+
+
+def mim_side_um(c_f, area_f_um2, growth_um):
+    """Side of a square cap_mim_m3_1 of capacitance c_f, on the grid."""
+    return on_grid(math.sqrt(c_f / area_f_um2) - growth_um)
+
+
+def mim_capacitance(side_um, area_f_um2, growth_um):
+    return area_f_um2 * (side_um + growth_um) ** 2
+
+
+def von_asymptote(amplitudes, vons, flat_v=VON_FLAT_V):
+    """Von where the upward sweep flattens after its knee.
+
+    Below threshold Von follows the amplitude, then falls at the knee as the
+    stage starts to deliver. The asymptote is the first pair of neighbours
+    past the knee that differ by at most flat_v; its mean is returned with
+    the index of the first of the pair."""
+    if len(amplitudes) != len(vons) or len(vons) < 3:
+        raise FlowError("the Von sweep needs three or more points")
+    knee = None
+    for index in range(1, len(vons)):
+        if vons[index] < vons[index - 1] - flat_v:
+            knee = index
+            break
+    if knee is None:
+        raise FlowError("the Von sweep never passes its knee; raise the amplitude range")
+    for index in range(knee, len(vons) - 1):
+        if abs(vons[index + 1] - vons[index]) <= flat_v:
+            return (vons[index] + vons[index + 1]) / 2, index
+    raise FlowError(f"Von does not settle within {flat_v * 1e3:g} mV between neighbours "
+                    f"up to {amplitudes[-1]:.3f} V")
+
+
+def reflection(z_load, z_source):
+    """Power wave reflection of a load seen from a source."""
+    return (z_load - z_source.conjugate()) / (z_load + z_source)
+
+
+def transmission(z_load, z_source):
+    return 1 - abs(reflection(z_load, z_source)) ** 2
+
+
+def parallel_q(z):
+    admittance = 1 / z
+    return abs(admittance.imag) / admittance.real
+
+
+def bode_fano_q(frequency_hz, band_low_hz, band_high_hz, loss_db):
+    """Greatest load Q that a lossless match can hold to a constant
+    reflection over the band, the reflection being that of loss_db."""
+    gamma = math.sqrt(1 - 10 ** (-loss_db / 10))
+    return math.pi * frequency_hz / ((band_high_hz - band_low_hz) * math.log(1 / gamma))
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def _pump(name, top, bottom, model):
+    return f"X{name} {top} {bottom} {model} w={{side}} l={{side}}"
+
+
+def _mos(name, drain, gate, source, body, model, width, length):
+    return f"X{name} {drain} {gate} {source} {body} {model} w={{{width}}} l={{{length}}}"
+
+
+def stage_subcircuit(spec):
+    devices = spec.devices
+    return "\n".join([
+        ".subckt pump_stage rfp rfn low high",
+        _pump("Cx", "x", "rfp", devices.pump_cap.model),
+        _pump("Cy", "y", "rfn", devices.pump_cap.model),
+        _mos("Mnx", "x", "y", "low", "low", devices.nfet.model, "wn", "ln_um"),
+        _mos("Mny", "y", "x", "low", "low", devices.nfet.model, "wn", "ln_um"),
+        _mos("Mpx", "x", "y", "high", "high", devices.pfet.model, "wp", "lp_um"),
+        _mos("Mpy", "y", "x", "high", "high", devices.pfet.model, "wp", "lp_um"),
+        ".ends pump_stage",
+    ])
+
+
+def device_deck(spec):
+    nfet, pfet = spec.devices.nfet, spec.devices.pfet
+    return f"""
+.param wn=1 wp=1 ln_um={nfet.l_um} lp_um={pfet.l_um}
+.param i_square={I_SQUARE_A} vds={VDS_V} overdrive={OVERDRIVE_V}
+Vdn dn 0 {{vds}}
+Vg  gn 0 0
+Xn  dn gn 0 0 {nfet.model} w={{wn}} l={{ln_um}}
+Vdp dp 0 {{-vds}}
+Egp gp 0 gn 0 -1
+Xp  dp gp 0 0 {pfet.model} w={{wp}} l={{lp_um}}
+
+* constants for the control lines, read as node voltages
+Itn 0 tn {{i_square*wn/ln_um}}
+Rtn tn 0 1
+Itp 0 tp {{i_square*wp/lp_um}}
+Rtp tp 0 1
+Iov 0 ov {{overdrive}}
+Rov ov 0 1
+Isq 0 sq {{(wn/ln_um)/(wp/lp_um)}}
+Rsq sq 0 1
+"""
+
+
+DEVICE_ANALYSIS = """
+dc Vg 0 1.5 0.001
+let idn = abs(i(Vdn))
+let idp = abs(i(Vdp))
+let above_n = idn - v(tn)
+let above_p = idp - v(tp)
+meas dc vt_n find v(gn) when above_n=0
+meas dc vt_p find v(gn) when above_p=0
+let gate_n = vt_n + v(ov)[0]
+let gate_p = vt_p + v(ov)[0]
+meas dc id_n find idn at=$&gate_n
+meas dc id_p find idp at=$&gate_p
+let per_square_ratio = id_n / id_p / v(sq)[0]
+"""
+
+DEVICE_FIGURES = ["vt_n", "vt_p", "id_n", "id_p", "per_square_ratio"]
+
+
+def _periods_control(periods):
+    settle, middle, end = periods
+    return (f"let period = 1/f_carrier\n"
+            f"let t_step = period/{STEPS_A_PERIOD}\n"
+            f"let t_first = {settle}*period\n"
+            f"let t_middle = {middle}*period\n"
+            f"let t_end = {end}*period\n")
+
+
+def single_stage_deck(spec):
+    """One stage driven by an ideal balanced sine, loaded by IL on a small
+    capacitor. The load fades below 0 V so that the operating point with no
+    carrier has a solution."""
+    load = spec.output.il_a + spec.output.detector_budget_a
+    return f"""
+.param vin=0.5 wn=1 wp=1 side=20 ln_um={spec.devices.nfet.l_um} lp_um={spec.devices.pfet.l_um}
+.param f_carrier={spec.carrier.frequency_hz} il={load}
+.csparam f_carrier={{f_carrier}}
+{stage_subcircuit(spec)}
+Vp   rfp 0 dc 0 sin(0 {{vin/2}} {{f_carrier}})
+Vn   0 rfn dc 0 sin(0 {{vin/2}} {{f_carrier}})
+Xone rfp rfn 0 out pump_stage
+Bload out 0 i = {{il}}*0.5*(1 + tanh(v(out)/5m))
+Cout  out 0 2p
+"""
+
+
+SINGLE_ANALYSIS = _periods_control(SINGLE_PERIODS) + """
+tran $&t_step $&t_end
+meas tran vout_first avg v(out) from=$&t_first to=$&t_middle
+meas tran vout avg v(out) from=$&t_middle to=$&t_end
+meas tran x_top max v(xone.x) from=$&t_middle to=$&t_end
+meas tran x_bottom min v(xone.x) from=$&t_middle to=$&t_end
+let drive = x_top - x_bottom
+let von = drive - vout
+"""
+
+SINGLE_FIGURES = ["vout_first", "vout", "drive", "von"]
+
+
+def chain_deck(spec, stages, termination_ohm=None):
+    """The chain with the limiter switch present and off, VL held, driven by
+    a balanced sine that floats on the ESD paths as the harness source does.
+    The amplitude is searched in the deck for the load current."""
+    limiter = spec.limiter
+    units = sum(limiter.segments)
+    load = spec.output.il_a + spec.output.detector_budget_a
+    lines = [
+        f".param vin=0.6 wn=1 wp=1 side=20 ln_um={spec.devices.nfet.l_um} "
+        f"lp_um={spec.devices.pfet.l_um}",
+        f".param f_carrier={spec.carrier.frequency_hz} il_target={load} "
+        f"vl={spec.output.vl_v} vin_first=0.6",
+        ".csparam f_carrier={f_carrier}",
+        ".csparam il_target={il_target}",
+        ".csparam vl={vl}",
+        ".csparam vin_first={vin_first}",
+        stage_subcircuit(spec),
+        "Vdrvp drv_p cm dc 0 sin(0 {vin/2} {f_carrier})",
+        "Vdrvn drv_n cm dc 0 sin(0 {-vin/2} {f_carrier})",
+        "Vinp  drv_p rfp 0",
+        "Vinn  drv_n rfn 0",
+        f"Resdp rfp 0 {spec.package.esd_resistance_ohm}",
+        f"Resdn rfn 0 {spec.package.esd_resistance_ohm}",
+        "Vvl   vl 0 {vl}",
+        "Vgate gate 0 0",
+    ]
+    nodes = ["0"] + [f"n{index}" for index in range(1, stages)] + ["vl"]
+    for index in range(stages):
+        lines.append(f"Xstage{index + 1} rfp rfn {nodes[index]} {nodes[index + 1]} pump_stage")
+    switch = limiter.switch
+    for unit in range(units):
+        lines.append(f"Xsw{unit} rfp gate rfn 0 {switch.model} w={switch.w_um} l={switch.l_um}")
+    return "\n".join(lines) + "\n"
+
+
+CHAIN_ANALYSIS = _periods_control(CHAIN_PERIODS) + f"""
+let points = {STEPS_A_PERIOD}
+let vin_now = vin_first
+let vin_last = 0
+let error_last = 0
+let tries = 0
+let settled = 0
+while tries < {SEARCH_MOST}
+  alterparam vin = $&vin_now
+  reset
+  tran $&t_step $&t_end 0 $&t_step
+  linearize v(rfp) v(rfn) i(Vinp) i(Vinn) i(Vvl)
+  let first = points*{CHAIN_PERIODS[0]}
+  let middle = points*{CHAIN_PERIODS[1]}
+  let last = points*{CHAIN_PERIODS[2]} - 1
+  let il_first = mean(i(Vvl)[first,middle-1])
+  let il = mean(i(Vvl)[middle,last])
+  let vd = v(rfp)[middle,last] - v(rfn)[middle,last]
+  let id = (i(Vinp)[middle,last] - i(Vinn)[middle,last])/2
+  let phase = 2*pi*f_carrier*time[middle,last]
+  let vc = 2*mean(vd*cos(phase))
+  let vs = 2*mean(vd*sin(phase))
+  let ic = 2*mean(id*cos(phase))
+  let is = 2*mean(id*sin(phase))
+  let magnitude = ic*ic + is*is
+  let z_real = (vc*ic + vs*is)/magnitude
+  let z_imag = (vc*is - vs*ic)/magnitude
+  let p_in = mean(vd*id)
+  let il_floor = 0.001*il_target
+  if il < il_floor
+    let il_used = il_floor
+  else
+    let il_used = il
+  end
+  let error_now = ln(il_used/il_target)
+  let tries = tries + 1
+  if abs(error_now) < {IL_TOLERANCE}
+    let settled = 1
+    break
+  end
+  if tries = 1
+    let vin_next = vin_now*1.05
+  else
+    let slope = (error_now - error_last)/(vin_now - vin_last)
+    if slope > 0
+      let vin_next = vin_now - error_now/slope
+    else
+      let vin_next = vin_now*1.05
+    end
+  end
+  if vin_next > 1.3*vin_now
+    let vin_next = 1.3*vin_now
+  end
+  if vin_next < 0.7*vin_now
+    let vin_next = 0.7*vin_now
+  end
+  let vin_last = vin_now
+  let error_last = error_now
+  let vin_now = vin_next
+  destroy all
+end
+let amplitude = vin_now
+let efficiency = vl*il/p_in
+"""
+
+CHAIN_FIGURES = ["settled", "tries", "amplitude", "il", "il_first", "p_in",
+                 "z_real", "z_imag", "efficiency"]
+
+
+# ----------------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------------
+
+@dataclass
+class ChainPoint:
+    corner:     str
+    wn_um:      float
+    wp_um:      float
+    side_um:    float
+    amplitude:  float
+    il_a:       float
+    p_in_w:     float
+    z_ohm:      complex
+    efficiency: float
+
+    def sigma_r(self, z_source):
+        return self.efficiency * transmission(self.z_ohm, z_source)
+
+
+def read_chain(corner, point, figures):
+    if figures["settled"] != 1:
+        raise FlowError(f"corner {corner}, {batch._describe(point)}: IL did not reach its target "
+                        f"within {SEARCH_MOST} transients (last {figures['il'] * 1e6:.3f} uA "
+                        f"at {figures['amplitude']:.4f} V)")
+    drift = abs(figures["il"] - figures["il_first"]) / figures["il"]
+    if drift > 0.05:
+        raise FlowError(f"corner {corner}, {batch._describe(point)}: IL moved by "
+                        f"{drift * 100:.1f} % between its two windows")
+    return ChainPoint(corner, point["wn"], point["wp"], point["side"], figures["amplitude"],
+                      figures["il"], figures["p_in"],
+                      complex(figures["z_real"], figures["z_imag"]), figures["efficiency"])
+
+
+def latin_points(count, lower, upper, seed):
+    """count points spread over a box in log space, from a fixed seed."""
+    sampler = qmc.LatinHypercube(d=len(lower), seed=seed)
+    unit = sampler.random(count)
+    logs = qmc.scale(unit, np.log(lower), np.log(upper))
+    return np.exp(logs)
+
+
+# ----------------------------------------------------------------------------
+# Flow
+# ----------------------------------------------------------------------------
+
+class Flow:
+    """The sizing steps of one spec, each leaving its figures in self.record."""
+
+    def __init__(self, spec, corner_set, folder, area_f_um2, growth_um, progress=None):
+        self.spec = spec
+        self.corners = corner_set
+        self.nominal = corner_set[0]
+        self.folder = folder
+        self.area_f_um2 = area_f_um2
+        self.growth_um = growth_um
+        self.progress = progress or (lambda step, count: None)
+        self.record = {}
+        self.evaluated = []
+
+    # sizes ------------------------------------------------------------------
+
+    def pfet_width(self, wn_um, ratio=None):
+        pfet = self.spec.devices.pfet
+        width = (ratio or self.ratio) * wn_um
+        return on_grid(min(max(width, pfet.w_um_min), pfet.w_um_max))
+
+    def side(self, c_f):
+        return mim_side_um(c_f, self.area_f_um2, self.growth_um)
+
+    def trial(self):
+        nfet, cap = self.spec.devices.nfet, self.spec.devices.pump_cap
+        wn = on_grid(math.sqrt(nfet.w_um_min * nfet.w_um_max), nfet.w_um_min)
+        return wn, math.sqrt(cap.c_f_min * cap.c_f_max)
+
+    def _run(self, title, circuit, analysis, figures, points, corner_set, step):
+        sweep = batch.Sweep(title, circuit, analysis, figures, points,
+                            seed=self.spec.evaluations.seed)
+        self.progress(step, 0)
+        return batch.run(sweep, self.spec.kit, corner_set, self.folder / title,
+                         on_points=lambda count: self.progress(step, count))
+
+    # steps ------------------------------------------------------------------
+
+    def devices(self):
+        nfet, pfet = self.spec.devices.nfet, self.spec.devices.pfet
+        wn, _ = self.trial()
+        squares = self._run("devices", device_deck(self.spec), DEVICE_ANALYSIS, DEVICE_FIGURES,
+                            [{"wn": wn, "wp": on_grid(wn * pfet.l_um / nfet.l_um)}],
+                            self.corners, "width ratio")
+        by_corner = {name: figures[0] for name, figures in squares.items()}
+        self.ratio = width_ratio(by_corner[self.nominal.name]["per_square_ratio"],
+                                 nfet.l_um, pfet.l_um)
+        wp = self.pfet_width(wn)
+
+        threshold = self._run("threshold", device_deck(self.spec), DEVICE_ANALYSIS,
+                              DEVICE_FIGURES, [{"wn": wn, "wp": wp}], self.corners, "Vt,p")
+        self.vt_p = {name: figures[0]["vt_p"] for name, figures in threshold.items()}
+        self.record["devices"] = {
+            "per_square_ratio": {name: round(figures["per_square_ratio"], 4)
+                                 for name, figures in by_corner.items()},
+            "width_ratio": round(self.ratio, 4),
+            "vt_p_v": {name: round(value, 4) for name, value in self.vt_p.items()},
+            "vt_p_at": {"w_um": wp, "l_um": pfet.l_um, "i_square_a": I_SQUARE_A, "vds_v": VDS_V},
+            "overdrive_v": OVERDRIVE_V,
+        }
+
+    def von(self):
+        wn, c_f = self.trial()
+        amplitudes = [round(VON_START_V + VON_STEP_V * index, 6)
+                      for index in range(self.spec.evaluations.von_points)]
+        points = [{"vin": amplitude, "wn": wn, "wp": self.pfet_width(wn), "side": self.side(c_f)}
+                  for amplitude in amplitudes]
+        results = self._run("von", single_stage_deck(self.spec), SINGLE_ANALYSIS,
+                            SINGLE_FIGURES, points, self.corners, "Von")
+        self.von_curves = {name: (amplitudes, [figures["von"] for figures in values])
+                           for name, values in results.items()}
+        self.von_v, self.record["von"] = {}, {}
+        for name, (swept, vons) in self.von_curves.items():
+            try:
+                value, index = von_asymptote(swept, vons)
+            except FlowError as error:
+                raise FlowError(f"corner {name}: {error}") from None
+            self.von_v[name] = value
+            self.record["von"][name] = {"von_v": round(value, 4), "at_vin_v": swept[index]}
+
+        self.stages = stage_count(self.spec.output.vl_v, self.vt_p[self.nominal.name],
+                                  self.von_v[self.nominal.name])
+        devices = self.spec.devices
+        if not devices.stages_min <= self.stages <= devices.stages_max:
+            raise FlowError(f"N = {self.stages} from Vt,p and Von at {self.nominal.name} lies "
+                            f"outside devices.stages [{devices.stages_min}, {devices.stages_max}]")
+
+    def chain(self, title, sizes, corner_set, step):
+        """Chain figures of (wn, ratio, c_f) triples at a set of corners."""
+        points = [{"wn": on_grid(wn, self.spec.devices.nfet.w_um_min),
+                   "wp": self.pfet_width(wn, ratio), "side": self.side(c_f),
+                   "vin_first": self.first_amplitude} for wn, ratio, c_f in sizes]
+        results = self._run(title, chain_deck(self.spec, self.stages), CHAIN_ANALYSIS,
+                            CHAIN_FIGURES, points, corner_set, step)
+        return {name: [read_chain(name, point, figures)
+                       for point, figures in zip(points, values)]
+                for name, values in results.items()}
+
+    def first_pass(self):
+        amplitudes, vons = self.von_curves[self.nominal.name]
+        per_stage = self.spec.output.vl_v / self.stages
+        self.first_amplitude = float(np.interp(per_stage, np.array(amplitudes) - np.array(vons),
+                                               amplitudes))
+        wn, c_f = self.trial()
+        results = self.chain("first_pass", [(wn, self.ratio, c_f)], self.corners, "first pass")
+        by_corner = {name: points[0] for name, points in results.items()}
+        sigma = self.sigma_r(by_corner)
+        self.worst = least(sigma)
+        self.record["first_pass"] = {
+            "wn_um": wn, "wp_um": self.pfet_width(wn), "c_f": c_f,
+            "sigma_r": {name: round(value, 5) for name, value in sigma.items()},
+            "worst_corner": self.worst,
+        }
+        self.record["termination"] = ("spec" if self.spec.source.termination else
+                                      f"conjugate of each point's own input at {self.nominal.name}")
+
+    def source_impedance(self, by_corner):
+        termination = self.spec.source.termination
+        if termination is None:
+            return by_corner[self.nominal.name].z_ohm.conjugate()
+        omega = 2 * math.pi * self.spec.carrier.frequency_hz
+        admittance = 1 / termination.resistance_ohm + 1 / (1j * omega * termination.inductance_h)
+        return 1 / admittance
+
+    def sigma_r(self, by_corner):
+        z_source = self.source_impedance(by_corner)
+        return {name: point.sigma_r(z_source) for name, point in by_corner.items()}
+
+    def refine(self):
+        nfet, cap = self.spec.devices.nfet, self.spec.devices.pump_cap
+        lower = np.array([nfet.w_um_min, self.ratio / RATIO_SPAN, cap.c_f_min])
+        upper = np.array([nfet.w_um_max, self.ratio, cap.c_f_max])
+        names = [self.nominal.name] if self.worst == self.nominal.name else [self.worst, self.nominal.name]
+        corner_set = [corner for corner in self.corners if corner.name in names]
+
+        count = self.spec.evaluations.refinement
+        rounds = [count - 2 * (count // 4), count // 4, count // 4]
+        low, high = np.log(lower), np.log(upper)
+        best = None
+        for number, size in enumerate(rounds):
+            if size <= 0:
+                continue
+            sizes = latin_points(size, np.exp(low), np.exp(high),
+                                 self.spec.evaluations.seed + number)
+            results = self.chain(f"refine_{number + 1}", [tuple(pair) for pair in sizes],
+                                 corner_set, f"refinement {number + 1}")
+            for index, (wn, ratio, c_f) in enumerate(sizes):
+                by_corner = {name: results[name][index] for name in names}
+                score = min(self.sigma_r(by_corner).values())
+                self.evaluated.append(((wn, ratio, c_f), score, by_corner))
+            best = best_within(self.evaluated, lambda entry: entry[1])
+            centre = np.log(np.array(best[0]))
+            half = (high - low) / 4
+            low = np.maximum(centre - half, np.log(lower))
+            high = np.minimum(centre + half, np.log(upper))
+        return best
+
+    def bode_fano(self):
+        carrier = self.spec.carrier
+        q_most = bode_fano_q(carrier.frequency_hz, carrier.band_low_hz, carrier.band_high_hz,
+                             carrier.band_loss_db)
+        def q_of(entry):
+            return parallel_q(entry[2][self.nominal.name].z_ohm)
+
+        best = max(self.evaluated, key=lambda entry: entry[1])
+        chosen = best_within(self.evaluated, lambda entry: entry[1], q_of, q_most)
+        if chosen is not None:
+            self.record["bode_fano"] = {"q": round(q_of(chosen), 2), "q_most": round(q_most, 2),
+                                        "lowered": chosen is not best}
+            return chosen
+        raise FlowError(f"every evaluated point has an input Q over the Bode-Fano bound "
+                        f"{q_most:.1f} for {carrier.band_low_hz / 1e6:g} to "
+                        f"{carrier.band_high_hz / 1e6:g} MHz")

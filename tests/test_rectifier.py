@@ -1,0 +1,252 @@
+# ============================================================================
+# test_rectifier.py            Flow formulas and their simulations
+# ============================================================================
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from pumpsizer import batch, corners, rectifier
+from pumpsizer.spec import load_spec
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+SPEC = ROOT / "designs/harvester915/spec.yaml"
+
+
+# ----------------------------------------------------------------------------
+# Stage count
+# ----------------------------------------------------------------------------
+
+def test_stage_count_matches_hand_value():
+    # 1.2 / (0.3663 - 0.0996) = 4.50, so five stages
+    assert rectifier.stage_count(1.2, 0.3663, 0.0996) == 5, \
+        "stage count N differs from the hand calculation"
+
+
+@pytest.mark.parametrize("vt_p, von, stages", [
+    (0.34, 0.10, 5),        # 1.2 / 0.24 is exactly 5
+    (0.3399, 0.10, 6),      # just past it
+    (0.50, 0.20, 4),
+])
+def test_stage_count_at_whole_ratios(vt_p, von, stages):
+    assert rectifier.stage_count(1.2, vt_p, von) == stages, \
+        "stage count N differs from the hand calculation"
+
+
+@pytest.mark.parametrize("von", [0.3663, 0.4])
+def test_stage_count_refuses_no_headroom(von):
+    with pytest.raises(rectifier.FlowError, match="not above Von"):
+        rectifier.stage_count(1.2, 0.3663, von)
+
+
+# ----------------------------------------------------------------------------
+# Sizes
+# ----------------------------------------------------------------------------
+
+def test_width_ratio_scales_by_lengths():
+    assert rectifier.width_ratio(3.45, 0.15, 0.35) == pytest.approx(8.05)
+
+
+@pytest.mark.parametrize("value, least, size", [
+    (1.8312, None, 1.83), (1.8325, None, 1.835), (0.41, 0.42, 0.42), (0.4226, 0.42, 0.425),
+])
+def test_on_grid(value, least, size):
+    assert rectifier.on_grid(value, least) == pytest.approx(size)
+
+
+def test_mim_side_against_hand_value():
+    # 2 fF/um2 on (22.2 + 0.15)^2 um2 is 0.99905 pF
+    assert rectifier.mim_capacitance(22.2, 2e-15, 0.15) == pytest.approx(0.99905e-12, rel=1e-5)
+    assert rectifier.mim_side_um(0.99905e-12, 2e-15, 0.15) == pytest.approx(22.2)
+
+
+def test_kit_mim_constants():
+    area, growth = corners.mim_constants("sky130A")
+    assert (area, growth) == (pytest.approx(2e-15), pytest.approx(0.15))
+
+
+# ----------------------------------------------------------------------------
+# Picking a worst or best
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values, low, high", [
+    ({"tt_27": 0.21, "ss_m20": 0.18}, "ss_m20", "tt_27"),
+    ({"ss_m20": 0.18, "tt_27": 0.21}, "ss_m20", "tt_27"),
+    ({"ff_85": 0.30, "tt_27": 0.10, "ss_27": 0.20}, "tt_27", "ff_85"),
+    ({"tt_27": 0.10, "ss_27": 0.20, "ff_85": 0.30}, "tt_27", "ff_85"),
+])
+def test_least_and_greatest_in_both_orders(values, low, high):
+    assert rectifier.least(values) == low
+    assert rectifier.greatest(values) == high
+
+
+def test_picking_from_nothing_fails():
+    with pytest.raises(rectifier.FlowError):
+        rectifier.least({})
+    with pytest.raises(rectifier.FlowError):
+        rectifier.greatest({})
+
+
+# ----------------------------------------------------------------------------
+# Von asymptote
+# ----------------------------------------------------------------------------
+
+AMPLITUDES = [0.60, 0.65, 0.70, 0.75, 0.80, 0.85]
+
+
+def test_von_asymptote_after_knee():
+    vons = [0.45, 0.30, 0.13, 0.100, 0.098, 0.107]
+    value, index = rectifier.von_asymptote(AMPLITUDES, vons)
+    assert index == 3 and value == pytest.approx(0.099)
+
+
+def test_von_asymptote_just_past_tolerance():
+    # neighbours 5.1 mV apart are not flat, 4.9 mV apart are
+    vons = [0.45, 0.30, 0.13, 0.100, 0.0951, 0.1100]
+    with pytest.raises(rectifier.FlowError, match="does not settle"):
+        rectifier.von_asymptote(AMPLITUDES, [0.45, 0.30, 0.13, 0.100, 0.1051, 0.1102])
+    assert rectifier.von_asymptote(AMPLITUDES, vons)[1] == 3
+
+
+def test_von_asymptote_needs_a_knee():
+    with pytest.raises(rectifier.FlowError, match="knee"):
+        rectifier.von_asymptote(AMPLITUDES, [0.60, 0.65, 0.70, 0.75, 0.80, 0.85])
+
+
+def test_von_asymptote_refuses_short_or_unequal_input():
+    with pytest.raises(rectifier.FlowError):
+        rectifier.von_asymptote([0.6, 0.7], [0.3, 0.1])
+    with pytest.raises(rectifier.FlowError):
+        rectifier.von_asymptote(AMPLITUDES, [0.3, 0.1])
+
+
+# ----------------------------------------------------------------------------
+# Transmission and Bode-Fano
+# ----------------------------------------------------------------------------
+
+def test_conjugate_source_transmits_all():
+    load = complex(737.2, -4702.1)
+    assert rectifier.transmission(load, load.conjugate()) == pytest.approx(1)
+
+
+def test_reflection_against_hand_value():
+    # 100 ohm load on a 50 ohm source: (100 - 50) / 150
+    assert rectifier.reflection(100, 50) == pytest.approx(1 / 3)
+    assert rectifier.transmission(100, 50) == pytest.approx(8 / 9)
+
+
+def test_parallel_q_against_hand_value():
+    # 32.85 kohm in parallel with 35.93 fF at 915 MHz
+    omega = 2 * math.pi * 915e6
+    admittance = 1 / 32.85e3 + 1j * omega * 35.93e-15
+    assert rectifier.parallel_q(1 / admittance) == pytest.approx(omega * 35.93e-15 * 32.85e3)
+
+
+def test_bode_fano_against_hand_value():
+    # 1 dB of mismatch loss is |Gamma| = 0.4535, ln(1/0.4535) = 0.7907
+    # pi 915 / (26 0.7907) = 139.8
+    assert rectifier.bode_fano_q(915e6, 902e6, 928e6, 1.0) == pytest.approx(139.8, abs=0.1)
+
+
+# ----------------------------------------------------------------------------
+# Simulated figures against decks written apart
+# ----------------------------------------------------------------------------
+
+def _ngspice(deck, name):
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                            timeout=300, cwd=deck.parent)
+    match = re.search(rf"^{name} = (\S+)", result.stdout, re.M)
+    assert match, f"{deck.name} printed no {name}"
+    return float(match.group(1))
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    spec = load_spec(SPEC)
+    corner = corners.pick(corners.read_corners(spec.limits), ["tt_27"])
+    return spec, corner
+
+
+def test_vt_p_against_deck_written_apart(nominal, tmp_path):
+    spec, corner = nominal
+    sweep = batch.Sweep("vt_p", rectifier.device_deck(spec), rectifier.DEVICE_ANALYSIS,
+                        rectifier.DEVICE_FIGURES, [{"wn": 1.83, "wp": 14.8}])
+    tool = batch.run(sweep, spec.kit, corner, tmp_path)["tt_27"][0]["vt_p"]
+    apart = _ngspice(CASES / "vt_p.sp", "vt_p")
+    assert tool == pytest.approx(apart, abs=0.002), "Vt,p differs from the deck written apart"
+
+
+def test_von_against_deck_written_apart(nominal, tmp_path):
+    spec, corner = nominal
+    sweep = batch.Sweep("von", rectifier.single_stage_deck(spec), rectifier.SINGLE_ANALYSIS,
+                        rectifier.SINGLE_FIGURES,
+                        [{"vin": 0.8, "wn": 1.83, "wp": 14.8, "side": 18.45}])
+    tool = batch.run(sweep, spec.kit, corner, tmp_path)["tt_27"][0]["von"]
+    apart = _ngspice(CASES / "single_stage.sp", "von")
+    assert tool == pytest.approx(apart, abs=0.005), "Von differs from the deck written apart"
+
+
+def test_width_ratio_against_deck_written_apart(nominal, tmp_path):
+    spec, corner = nominal
+    sweep = batch.Sweep("ratio", rectifier.device_deck(spec), rectifier.DEVICE_ANALYSIS,
+                        rectifier.DEVICE_FIGURES, [{"wn": 1.83, "wp": 4.27}])
+    tool = batch.run(sweep, spec.kit, corner, tmp_path)["tt_27"][0]["per_square_ratio"]
+    apart = _ngspice(CASES / "mobility.sp", "ratio")
+    assert tool == pytest.approx(apart, rel=0.02), "current ratio differs from the deck written apart"
+
+
+# ----------------------------------------------------------------------------
+# Picking the refined point
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("entries", [
+    [("a", 0.20, 5.0), ("b", 0.25, 9.0), ("c", 0.22, 7.0)],
+    [("c", 0.22, 7.0), ("b", 0.25, 9.0), ("a", 0.20, 5.0)],
+])
+def test_best_within_in_both_orders(entries):
+    def score(entry):
+        return entry[1]
+
+    def q_of(entry):
+        return entry[2]
+
+    assert rectifier.best_within(entries, score)[0] == "b"
+    assert rectifier.best_within(entries, score, q_of, 9.0)[0] == "b"
+    assert rectifier.best_within(entries, score, q_of, 8.99)[0] == "c"
+    assert rectifier.best_within(entries, score, q_of, 4.99) is None
+
+
+# ----------------------------------------------------------------------------
+# Reading a chain point
+# ----------------------------------------------------------------------------
+
+CHAIN = {"settled": 1, "tries": 3, "amplitude": 0.5945, "il": 1.1e-6, "il_first": 1.1e-6,
+         "p_in": 5.75e-6, "z_real": 737.2, "z_imag": -4702.1, "efficiency": 0.2296}
+POINT = {"wn": 2.0, "wp": 6.0, "side": 22.2}
+
+
+def test_chain_point_reads_its_figures():
+    point = rectifier.read_chain("tt_27", POINT, CHAIN)
+    assert point.z_ohm == complex(737.2, -4702.1)
+    assert point.sigma_r(point.z_ohm.conjugate()) == pytest.approx(0.2296)
+
+
+def test_chain_point_that_missed_its_target_is_named():
+    with pytest.raises(rectifier.FlowError, match="corner ss_m20, wn=2, wp=6, side=22.2: IL did not"):
+        rectifier.read_chain("ss_m20", POINT, {**CHAIN, "settled": 0})
+
+
+@pytest.mark.parametrize("first, fails", [(1.1e-6 * 1.049, False), (1.1e-6 * 1.051, True),
+                                          (1.1e-6 * 0.951, False), (1.1e-6 * 0.949, True)])
+def test_chain_point_that_drifts_is_refused(first, fails):
+    figures = {**CHAIN, "il_first": first}
+    if fails:
+        with pytest.raises(rectifier.FlowError, match="moved by"):
+            rectifier.read_chain("tt_27", POINT, figures)
+    else:
+        rectifier.read_chain("tt_27", POINT, figures)
