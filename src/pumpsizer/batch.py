@@ -135,13 +135,33 @@ def run_corner(sweep, kit, corner, folder):
     return read_log(log.read_text(errors="replace"), sweep, corner.name)
 
 
-def run(sweep, kit, corners, folder, workers=None):
-    """Every corner side by side, one ngspice process and one thread each."""
+def points_done(log):
+    try:
+        text = Path(log).read_text(errors="replace")
+    except FileNotFoundError:
+        return 0
+    return text.count(f"{MARK} point ")
+
+
+def run(sweep, kit, corners, folder, workers=None, on_points=None):
+    """Every corner side by side, one ngspice process and one thread each.
+    on_points, where given, hears how many more points have finished."""
     workers = workers or len(corners)
+    logs = [Path(folder) / corner.name / "batch.log" for corner in corners]
+    total = len(sweep.points) * len(corners)
+    told = 0
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {corner.name: pool.submit(run_corner, sweep, kit, corner, folder)
                    for corner in corners}
+        while on_points and not all(future.done() for future in futures.values()):
+            time.sleep(0.5)
+            done = min(sum(points_done(log) for log in logs), total)
+            if done > told:
+                on_points(done - told)
+                told = done
         sweep.results = {name: future.result() for name, future in futures.items()}
+    if on_points and told < total:
+        on_points(total - told)
     return sweep.results
 
 
