@@ -6,6 +6,7 @@ PYTHON   ?= python3
 VENV     := .venv
 PY       := $(VENV)/bin/python
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SPEC     := designs/harvester915/spec.yaml
 SIZING   := designs/harvester915/sizing.json
 NETLIST  := build/netlists/harvester.spice
 GDS      := build/gds/harvester.gds
@@ -13,7 +14,7 @@ LAYOUT   := $(wildcard layout/*.tcl)
 SOURCES  := $(wildcard src/pumpsizer/*.py)
 JOBS     ?= $(shell nproc)
 
-.PHONY: all venv netlist layout unit signoff test clean
+.PHONY: all venv size netlist layout unit signoff test clean
 
 all: netlist layout
 
@@ -28,6 +29,14 @@ $(VENV)/stamp: pyproject.toml
 	touch $@
 
 venv: $(VENV)/stamp
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+
+# Rewrites sizing.json, which is committed, so CI never runs it
+size: $(VENV)/stamp
+	$(VENV)/bin/pumpsizer size $(SPEC) --build build/size
 
 # ----------------------------------------------------------------------------
 # Views
