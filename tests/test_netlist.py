@@ -69,6 +69,16 @@ def test_pfet_length_bound(tmp_path, length, refused):
         load_sizing(path)
 
 
+@pytest.mark.parametrize("width, refused", [(0.495, True), (0.5, False), (4.935, True)])
+def test_size_off_the_drawn_grid_is_refused(tmp_path, width, refused):
+    path = sizing_with(tmp_path, lambda data: data["rectifier"]["pfet"].update(w_um=width))
+    if refused:
+        with pytest.raises(SizingError, match="rectifier.pfet.w_um: .* off the 0.01 um grid"):
+            load_sizing(path)
+    else:
+        assert load_sizing(path)["rectifier"]["pfet"]["w_um"] == width
+
+
 def test_off_grid_size_is_refused(tmp_path):
     path = sizing_with(tmp_path, lambda data: data["rectifier"]["pfet"].update(w_um=6.002))
     with pytest.raises(SizingError, match="off the 0.005 um grid"):
@@ -181,9 +191,9 @@ def test_pump_cap_top_plate_on_the_stage_node():
 
 
 def test_sizes_are_written_exactly(tmp_path):
-    path = sizing_with(tmp_path, lambda data: data["rectifier"]["pfet"].update(w_um=1234.565))
+    path = sizing_with(tmp_path, lambda data: data["rectifier"]["pfet"].update(w_um=1234.57))
     text = block_netlist(load_sizing(path))
-    assert " w=1234.565 l=0.35" in text
+    assert " w=1234.57 l=0.35" in text
     assert " w=2 l=0.15" in text
 
 

@@ -12,6 +12,10 @@ from .devices import SizeError, check_size
 
 PINS = ("rfp", "rfn", "vl", "vss", "vdrv", "sw0", "sw1", "sw2")
 
+# Magic's device generators centre each device, so a size of an odd count of
+# 5 nm steps is drawn 5 nm larger and LVS fails on it.
+DRAWN_GRID_UM = Decimal("0.01")
+
 
 class SizingError(ValueError):
     pass
@@ -38,6 +42,11 @@ def _device(data, path):
         check_size(path, device["model"], device["w_um"], device["l_um"])
     except SizeError as error:
         raise SizingError(f"sizing: {error}") from None
+    for key in ("w_um", "l_um"):
+        if Decimal(repr(float(device[key]))) % DRAWN_GRID_UM != 0:
+            raise SizingError(f"sizing: {path}.{key}: {device[key]} um is off the "
+                              f"{DRAWN_GRID_UM} um grid of the layout generators, which "
+                              f"would draw it 5 nm larger")
     return device
 
 
