@@ -29,6 +29,28 @@ SIDE_ONLY = re.compile(r"still drifting at (\S+) dBm after \d+ periods, side onl
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
+# The stand-ins were placed against the board match of the hand sizing, while
+# the harness's match follows every re-match of the block. The tests therefore
+# run a copy of the bench whose harness keeps the match they were placed on.
+PLACED_MATCH = {"l_match": "51.3n", "c_match": "2.65p"}
+
+
+def _bench_copy():
+    folder = ROOT / "build" / "sensitivity_bench"
+    shutil.rmtree(folder, ignore_errors=True)
+    (folder / "benches").mkdir(parents=True)
+    shutil.copy(ROOT / "benches" / "sensitivity.sp", folder / "benches")
+    text = (ROOT / "benches" / "harness.sp").read_text()
+    for name, value in PLACED_MATCH.items():
+        text, count = re.subn(rf"^\.param\s+{name}\s*=\s*\S+", f".param {name}   = {value}",
+                              text, flags=re.MULTILINE)
+        assert count == 1, f"the harness has no single .param {name}"
+    (folder / "benches" / "harness.sp").write_text(text)
+    return folder
+
+
+BENCH = _bench_copy()
+
 
 # ----------------------------------------------------------------------------
 # Parameters of the harness and the stand-ins
@@ -57,11 +79,11 @@ def _with_parameters(template, destination, **values):
     return destination
 
 
-def _harness(root=ROOT):
+def _harness(root=BENCH):
     return root / "benches" / "harness.sp"
 
 
-def _budget_a(root=ROOT):
+def _budget_a(root=BENCH):
     return _parameter(_harness(root), "i_detector_budget")
 
 
@@ -69,7 +91,7 @@ def _budget_a(root=ROOT):
 # Running the deck on a stand-in block
 # ----------------------------------------------------------------------------
 
-def _deck_with(stand_in, control=None, root=ROOT):
+def _deck_with(stand_in, control=None, root=BENCH):
     """The bench deck with a stand-in block after its title line, as sign-off
     places the models and cells. With control, the .control section of the
     deck is replaced, which keeps the circuit exactly that of the bench."""
@@ -83,7 +105,7 @@ def _deck_with(stand_in, control=None, root=ROOT):
     return "\n".join([lines[0]] + header + body) + "\n"
 
 
-def _run(tmp_path, stand_in, control=None, root=ROOT):
+def _run(tmp_path, stand_in, control=None, root=BENCH):
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     deck = tmp_path / "run.sp"
     deck.write_text(_deck_with(stand_in, control, root))
@@ -116,7 +138,7 @@ def _points(output):
 # Known answer of the square-law stand-ins
 # ----------------------------------------------------------------------------
 
-def _gain(tmp_path, stand_in, root=ROOT, analysis="tran"):
+def _gain(tmp_path, stand_in, root=BENCH, analysis="tran"):
     """Mean square differential pin voltage per watt of available power at
     the harness carrier. The transient runs with the bench's own time step,
     so it gives the answer of the circuit that the search simulates. The
@@ -155,7 +177,7 @@ def _gain(tmp_path, stand_in, root=ROOT, analysis="tran"):
     return square_mean / (1e-3 * 10 ** (pav_dbm / 10))
 
 
-def _expected_pav_dbm(tmp_path, stand_in, root=ROOT, analysis="tran"):
+def _expected_pav_dbm(tmp_path, stand_in, root=BENCH, analysis="tran"):
     """Pav at which the load current reaches the target while the harness
     draws the detector budget. The mean of k*(v^2 - c) over whole periods is
     k*(mean v^2 - c), and mean v^2 is proportional to Pav in the linear
