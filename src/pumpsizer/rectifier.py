@@ -11,7 +11,10 @@ from scipy.stats import qmc
 
 from . import batch
 
-GRID_UM = Decimal("0.005")
+# Sizes go on a 10 nm grid, twice the kit's. Magic's device generators
+# centre each device, so a width of an odd count of 5 nm steps is drawn 5 nm
+# wider and LVS then fails.
+GRID_UM = Decimal("0.01")
 
 # Device figures: constant-current threshold at 100 nA a square, |Vds| of
 # 0.1 V, and the currents per square compared at 0.2 V of overdrive.
@@ -24,11 +27,14 @@ VON_START_V = 0.1
 VON_STEP_V  = 0.025
 VON_FLAT_V  = 0.005
 
-# Refinement: the width ratio is searched down to the mobility ratio over
-# RATIO_SPAN. At equal overdrive the lvt pfet at 0.35 um needs 8.4 times the
-# nfet's width, but its threshold lies 0.2 V under the nfet's at 0.15 um, so
-# at the equal gate swing of a stage that ratio wastes pfet capacitance.
-RATIO_SPAN = 16
+# Refinement: the width ratio is searched from the mobility ratio down to
+# the least that the width bounds allow. At equal overdrive the lvt pfet at
+# 0.35 um needs 8.4 times the nfet's width, but its threshold lies 0.2 V under
+# the nfet's at 0.15 um, so at the equal gate swing of a stage it is the
+# stronger device, and a ratio that large wastes pfet capacitance.
+
+# Most refinement passes; each check at every corner may add a corner
+REFINE_PASSES = 3
 
 # Chain search: relative tolerance on IL and the most transients a point
 IL_TOLERANCE = 0.01
@@ -89,7 +95,7 @@ def width_ratio(per_square_ratio, l_n_um, l_p_um):
 
 
 def on_grid(value_um, least_um=None):
-    """Nearest size on the 5 nm grid, not under least_um."""
+    """Nearest size on the grid, not under least_um."""
     size = (Decimal(repr(float(value_um))) / GRID_UM).quantize(Decimal(1), ROUND_HALF_UP) * GRID_UM
     if least_um is not None:
         floor = Decimal(repr(float(least_um)))
@@ -538,27 +544,51 @@ class Flow:
         return {name: point.sigma_r(z_source) for name, point in by_corner.items()}
 
     def refine(self):
-        nfet, cap = self.spec.devices.nfet, self.spec.devices.pump_cap
-        lower = np.array([nfet.w_um_min, self.ratio / RATIO_SPAN, cap.c_f_min])
+        """Refine at the worst corner and the nominal one, then check the
+        refined point at every corner. A check whose worst corner was left out
+        adds it, and the refinement runs again, at most REFINE_PASSES times."""
+        names = [self.nominal.name]
+        if self.worst != self.nominal.name:
+            names.insert(0, self.worst)
+        self.record["passes"] = []
+        for number in range(1, REFINE_PASSES + 1):
+            best = self.refine_at(names, number)
+            check = self.chain(f"check_{number}", [best[0]], self.corners, f"check {number}")
+            sigma = self.sigma_r({name: points[0] for name, points in check.items()})
+            worst = least(sigma)
+            self.record["passes"].append({
+                "corners": list(names), "sigma_r": round(best[1], 5),
+                "check": {name: round(value, 5) for name, value in sigma.items()},
+                "worst_corner": worst,
+            })
+            if worst in names:
+                break
+            names.insert(0, worst)
+        return best
+
+    def refine_at(self, names, number):
+        nfet, pfet, cap = self.spec.devices.nfet, self.spec.devices.pfet, self.spec.devices.pump_cap
+        lower = np.array([nfet.w_um_min, min(pfet.w_um_min / nfet.w_um_max, self.ratio),
+                          cap.c_f_min])
         upper = np.array([nfet.w_um_max, self.ratio, cap.c_f_max])
-        names = [self.nominal.name] if self.worst == self.nominal.name else [self.worst, self.nominal.name]
         corner_set = [corner for corner in self.corners if corner.name in names]
 
         count = self.spec.evaluations.refinement
         rounds = [count - 2 * (count // 4), count // 4, count // 4]
         low, high = np.log(lower), np.log(upper)
+        self.evaluated = []
         best = None
-        for number, size in enumerate(rounds):
+        for index, size in enumerate(rounds):
             if size <= 0:
                 continue
             sizes = latin_points(size, np.exp(low), np.exp(high),
-                                 self.spec.evaluations.seed + number)
-            results = self.chain(f"refine_{number + 1}", [tuple(pair) for pair in sizes],
-                                 corner_set, f"refinement {number + 1}")
-            for index, (wn, ratio, c_f) in enumerate(sizes):
-                by_corner = {name: results[name][index] for name in names}
+                                 self.spec.evaluations.seed + index)
+            results = self.chain(f"refine_{number}_{index + 1}", [tuple(triple) for triple in sizes],
+                                 corner_set, f"refinement {number}.{index + 1}")
+            for point, triple in enumerate(sizes):
+                by_corner = {name: results[name][point] for name in names}
                 score = min(self.sigma_r(by_corner).values())
-                self.evaluated.append(((wn, ratio, c_f), score, by_corner))
+                self.evaluated.append((tuple(triple), score, by_corner))
             best = best_within(self.evaluated, lambda entry: entry[1])
             centre = np.log(np.array(best[0]))
             half = (high - low) / 4

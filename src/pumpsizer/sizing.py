@@ -18,12 +18,14 @@ def size(spec, spec_path, folder="build/size", show=True):
     corner_set = corners.pick(corners.read_corners(spec.limits), list(spec.corners))
     area, growth = corners.mim_constants(spec.kit)
 
-    # the refinement runs at two corners at most
+    # the first refinement pass runs at two corners; later passes add to the total
     count = len(corner_set)
-    total = count * (3 + spec.evaluations.von_points) + 2 * spec.evaluations.refinement
+    total = count * (4 + spec.evaluations.von_points) + 2 * spec.evaluations.refinement
     bar = tqdm(total=total, desc="pumpsizer size", unit="point", disable=not show)
 
     def advance(step, points):
+        if bar.n + points > bar.total:
+            bar.total = bar.n + points
         bar.set_postfix_str(step)
         bar.update(points)
 
@@ -90,7 +92,7 @@ def write(sizing, path):
 def plot(flow, folder):
     import matplotlib
     matplotlib.use("Agg")
-    from matplotlib import pyplot
+    from matplotlib import pyplot, ticker
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -102,7 +104,7 @@ def plot(flow, folder):
                   color=line.get_color())
     axes.set_xlabel("differential drive amplitude Vin (V)")
     axes.set_ylabel("Von = alpha Vin - Vout (V)")
-    axes.set_title(f"Single-stage Von sweep, marks at the asymptote")
+    axes.set_title("Single-stage Von sweep, marks at the asymptote")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, ncol=3)
     figure.tight_layout()
@@ -119,9 +121,12 @@ def plot(flow, folder):
     axes.plot([best[0][0]], [best[0][2] * 1e12], "r+", markersize=14)
     axes.set_xscale("log")
     axes.set_yscale("log")
+    for axis in (axes.xaxis, axes.yaxis):
+        axis.set_major_formatter(ticker.ScalarFormatter())
+        axis.set_minor_formatter(ticker.NullFormatter())
     axes.set_xlabel("Wn (um)")
     axes.set_ylabel("Cp (pF)")
-    axes.set_title("Refinement: least Sigma_R of the two corners, dot area by Wp/Wn")
+    axes.set_title("Last refinement pass: least Sigma_R of its corners, dot area by Wp/Wn")
     figure.colorbar(dots, label="Sigma_R (%)")
     figure.tight_layout()
     figure.savefig(folder / "refinement.png", dpi=110)
