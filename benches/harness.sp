@@ -11,9 +11,10 @@
 .param r_source  = 50
 .param two_pi    = 6.283185307179586
 
-* L-match from the hand calculation on the extracted block at tt_27
-.param l_match   = 51.3n
-.param c_match   = 2.65p
+* L-match from the hand calculation on the extracted block at tt_27, for the
+* sizing that pumpsizer size wrote
+.param l_match   = 61.2n
+.param c_match   = 2.44p
 .param q_l_match = 30
 .param q_c_match = 100
 
