@@ -53,7 +53,8 @@ def test_width_ratio_scales_by_lengths():
 
 
 @pytest.mark.parametrize("value, least, size", [
-    (1.8312, None, 1.83), (1.8325, None, 1.835), (0.41, 0.42, 0.42), (0.4226, 0.42, 0.425),
+    (1.8312, None, 1.83), (1.835, None, 1.84), (0.41, 0.42, 0.42), (0.4226, 0.42, 0.42), (0.41, 0.425, 0.43),
+    (0.495, None, 0.50), (0.4949, None, 0.49),
 ])
 def test_on_grid(value, least, size):
     assert rectifier.on_grid(value, least) == pytest.approx(size)
@@ -250,3 +251,19 @@ def test_chain_point_that_drifts_is_refused(first, fails):
             rectifier.read_chain("tt_27", POINT, figures)
     else:
         rectifier.read_chain("tt_27", POINT, figures)
+
+
+def test_chain_impedance_against_the_input_impedance_deck(nominal, tmp_path):
+    # benches/input_impedance.sp on the schematic of the hand sizing (N 5,
+    # 2/0.15 and 6/0.35 um, 22.2 um MIM) at tt_27 read 745.5 - j4700.7 ohm at
+    # 0.595 V, where the block gave 1.107 uA (doc/match_hand.rst, section 2)
+    spec, corner = nominal
+    sweep = batch.Sweep("chain", rectifier.chain_deck(spec, 5), rectifier.CHAIN_ANALYSIS,
+                        rectifier.CHAIN_FIGURES,
+                        [{"wn": 2.0, "wp": 6.0, "side": 22.2, "vin_first": 0.595}])
+    figures = batch.run(sweep, spec.kit, corner, tmp_path)["tt_27"][0]
+    point = rectifier.read_chain("tt_27", sweep.points[0], figures)
+    assert point.amplitude == pytest.approx(0.595, abs=0.002)
+    assert point.z_ohm.real == pytest.approx(745.5, rel=0.03)
+    assert point.z_ohm.imag == pytest.approx(-4700.7, rel=0.01)
+    assert point.efficiency == pytest.approx(1.2 * point.il_a / point.p_in_w)
