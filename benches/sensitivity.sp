@@ -46,8 +46,13 @@ let missing    = -1e30
 * A resume restarts the integration with tiny steps, and the match rings for
 * about ten periods after it, so every check at least doubles the last one
 * and its windows start 15 periods or more after that resume.
-compose checks values 80 160 320 640
+compose checks values 80 160 320 640 1280
 let last_check = checks[length(checks) - 1]
+
+* From end_rules on, a point that has not settled may be taken at its least
+* window or by its side. One that neither rule decides runs on to the next
+* check, and at the last check it stops the search.
+let end_rules  = 640
 
 * Phases of the search
 let taking_first  = 0
@@ -186,7 +191,8 @@ while busy
         let il = limit_b
         let waiting = 0
       else
-        if check ge last_check
+        let extend = 1
+        if check ge end_rules
 *         IL falls as the pump capacitors charge and then rises again as the
 *         pin common mode relaxes, which no geometric tail fits. A point whose
 *         windows have turned upward and lie within loose of each other is
@@ -249,17 +255,22 @@ while busy
           end
           if turned
             echo "sensitivity: IL turned upward at $&pav dBm after $&check periods, least window taken"
-            let il = least
+            let il     = least
+            let extend = 0
           end
           if turned eq 0 and (below or above)
             echo "sensitivity: IL still drifting at $&pav dBm after $&check periods, side only"
             let il        = late
             let side_only = 1
             let drifting  = drifting + 1
+            let extend    = 0
           end
-          if turned eq 0 and below eq 0 and above eq 0
+          if extend and check ge last_check
             echo "sensitivity: IL not settled at $&pav dBm after $&check periods"
+            let extend = 0
           end
+        end
+        if extend eq 0
           let waiting = 0
         else
           let turn   = turn + 1

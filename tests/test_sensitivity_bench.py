@@ -451,7 +451,7 @@ def test_ramping_point_away_from_target_gives_side(tmp_path, level, time, side):
         assert "over the target already at -35" in output
         assert _single(figures, "pav_dbm") == 5
     else:
-        assert re.search(r"not settled at -20 dBm after 640 periods", output)
+        assert re.search(r"not settled at -20 dBm after 1280 periods", output)
         assert _single(figures, "settled") == 0
         assert "pav_dbm" not in figures
 
@@ -472,9 +472,25 @@ def test_point_that_turns_upward_is_taken_at_least_window(tmp_path, bow, turned)
         assert expected - 0.01 <= _single(figures, "pav_dbm") <= expected + RESOLUTION_DB
         assert _single(figures, "il_ua") >= 1.0
     else:
-        assert "not settled at -12 dBm after 640 periods" in output
+        assert "not settled at -12 dBm after 1280 periods" in output
         assert _single(figures, "settled") == 0
         assert "pav_dbm" not in figures
+
+
+def test_point_undecided_at_640_runs_on_to_the_last_check(tmp_path):
+    # The answer is placed at -12.5 dBm, so -12 dBm lies just over the target.
+    # With the vertex at 1049.2 ns its windows still fall at 640 periods, over
+    # the target, where no end rule decides, and turn upward at 1280.
+    template = _with_parameters(CASES / "standin_dip.sp", tmp_path / "template.sp",
+                                law_bow="0.6", law_vertex="1049.2n")
+    stand_in, expected = _placed(template, tmp_path, -12.5)
+
+    code, figures, errors, output = _run(tmp_path, stand_in)
+    assert code == 0 and not errors, output[-2000:]
+    assert "turned upward at -12 dBm after 1280 periods, least window taken" in output
+    assert "after 640 periods" not in output
+    assert expected - 0.01 <= _single(figures, "pav_dbm") <= expected + RESOLUTION_DB
+    assert _single(figures, "il_ua") >= 1.0
 
 
 def test_rising_point_far_over_target_fails_the_row(tmp_path):
