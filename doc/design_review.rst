@@ -65,7 +65,7 @@ The plan of pumpsizer and harvester915 was read by reviewers who worked from the
      - not accepted as stated
      - Reading the binned model files suggested that most continuous widths and lengths have no model.
      - The kit's combined library has models for them. Kept: an lvt device under 0.42 um wide is refused, and every size lies on the 5 nm grid.
-     - tests/test_netlist.py refuses an nfet_01v8_lvt 0.415 um wide and accepts 0.42 um, and refuses a size off the grid.
+     - tests/test_spec.py refuses in the spec file, before any run, an lvt width of 0.415 um (0.42 accepted), a pfet_01v8_lvt length of 0.345 um (0.35 accepted) and a size of 0.4225 um off the grid. tests/test_netlist.py does the same for sizing.json, and also refuses a size off the 10 nm grid on which Magic's generators draw (section 5.6).
 
 2 Cases of the later reviews
 ============================
@@ -225,8 +225,11 @@ Every point of the search starts from the operating point with RF off, so IL sta
      - Value
      - Reason
    * - checks
-     - 80, 160, 320, 640 periods
+     - 80, 160, 320, 640, 1280 periods
      - A resume restarts ngspice's integration with tiny steps, and the match rings for about ten periods after it. Each check at least doubles the last, so its windows start 15 periods or more after that resume.
+   * - end rules
+     - from 640 periods
+     - A point that has not settled by then is taken at its least window or by its side where a rule below fits. One that no rule decides runs on to 1280 periods, and only there stops the search unsettled.
    * - agreement of the two limits
      - 0.5 % of IL
      - The reported limit is the later one.
@@ -240,7 +243,7 @@ Every point of the search starts from the operating point with RF off, so IL sta
      - 1e-5 of IL
      - Numerical noise on a settled current is not extrapolated.
    * - point that never fits and turns upward
-     - at the last check, the last step rising and the four window means within 5 %
+     - from 640 periods, the last step rising and the four window means within 5 %
      - IL falls as the pump capacitors charge and rises again as the pin common mode relaxes. The point is taken at its least window mean, a value that IL has reached and leaves upward.
    * - side of a point that never fits
      - both last windows under 0.1 uA, or over 10 uA, or more than a factor of 2 from 1 uA and within 5 % of each other, or under 1 uA and falling
@@ -248,7 +251,9 @@ Every point of the search starts from the operating point with RF off, so IL sta
 
 The old rule took two 20-period windows that agreed within 2 %, and it read the window means with meas avg. That command drops the part steps at the ends of a window, and with the carrier ripple on i(Vvl) of about 10 uA peak it moved a 10-period mean by up to 11 nA, about 1 % of the target, after the first 900 periods of a run. meas find keeps only about seven digits, too few for the fit, so the bench interpolates the integral itself.
 
-The search tests in tests/test_sensitivity_bench.py cover the rule on stand-in blocks. A geometric surge is read at the first check, a surge of two time constants after one or two extensions, a set level 1.2 times the target at the first check and one just under it after an extension, the 3 us tail of 0.4 uA within the resolution of the known answer, a dip is taken at its least window when its windows spread by 4.55 % and left unsettled at 5.27 %, and a drift, a ramp, a wander and a slide each end as a side or as an unsettled point.
+The search tests in tests/test_sensitivity_bench.py cover the rule on stand-in blocks. A geometric surge is read at the first check, a surge of two time constants after one or two extensions, a set level 1.2 times the target at the first check and one just under it after an extension, the 3 us tail of 0.4 uA within the resolution of the known answer, a dip is taken at its least window when its windows spread by 4.55 % and left unsettled at 5.27 %, a dip whose windows still fall over the target at 640 periods is taken at 1280, and a drift, a ramp, a wander and a slide each end as a side or as an unsettled point.
+
+The check at 1280 periods was added when the tool's sizing (section 5) left sample 12 at tt_27 without a figure. Its point at -18.59 dBm still fell over the target at 640 periods (window means 1.051, 1.046, 1.040 and 1.035 uA), so no end rule fitted it. With the check at 1280 its IL turned upward near 1.0 uA, and the sample gave a figure. The stand-ins of the drift and the wander were rescaled so that they still never settle in 1280 periods (a growth time of 400 ns in place of 200 ns, and a wander period of 210 ns in place of 130 ns).
 
 4.2 Check against long runs
 ---------------------------
@@ -302,3 +307,184 @@ A point that settles at the first check is read before the pump capacitors have 
 With the old rule and parasitics "rc" the draw above gave no figure for sample 612220004, and the fixed samples 29 and 30 gave none (``signoff run`` at commit d812291). With the rule above every sample of the draw and of the fixed set gives a figure, and the worst of the draw is -16.58 dBm at sample 612220004.
 
 A source centred on ground holds the pins at 0 V, which is also where the floating source ends once the common mode has relaxed, and the chain then settles within a few thousand periods. tests/cases/long_run.sp run for 3000 periods with the line ``Rcentre src_c 0 1`` added to a copy of the harness gave 1.319 uA at tt_27 and -17.556 dBm, where the bench reports 1.0086 uA, and 2.217 uA at sample 612220004 and -16.5807 dBm, where it reports 1.0002 uA, each still falling by under 0.3 % every 100 periods. The sensitivity figures of the bench are therefore pessimistic against the block's steady state, by an amount that was not measured as a figure. The harness is unchanged in this release, and the common mode stands in the same row of signoff/pending.
+
+5 Rectifier sizing by the tool
+==============================
+
+5.1 Flow
+--------
+
+``pumpsizer size designs/harvester915/spec.yaml`` (``make size``) sizes the rectifier in the steps of the Co-design dissertation, section 4.2. Every simulation is a batch deck a corner, which loads the models of its corner once and steps through its points with alterparam and reset. The load is IL plus the detector budget, 1.1 uA. The run of 2026-12-23 with the tool of commit 179c693, on 8 cores, took 848 s of wall time and wrote the sizing.json that is committed.
+
+1. Width ratio. The drain currents of nfet_01v8_lvt (L 0.15 um) and pfet_01v8_lvt (L 0.35 um) are compared per square at 0.2 V over each one's threshold, with 0.1 V across the channel. The ratio is 3.62 at tt_27, so Wp / Wn = 3.62 x 0.35 / 0.15 = 8.44.
+2. Vt,p. The gate voltage at 100 nA a square and |Vds| = 0.1 V, on the pfet of the first trial (15.45 um).
+3. Von. One stage with the first trial sizes is driven by a balanced sine from 0.1 V upward in steps of 25 mV (48 amplitudes). Von = alpha Vin - Vout is read from the swing of the stage node X and the mean output, and its asymptote is the first pair of neighbours past the knee that differ by 5 mV or less.
+4. N = ceil(VL / (Vt,p - Von)) at tt_27 = ceil(1.2 / (0.3663 - 0.0948)) = ceil(4.42) = 5.
+5. First pass. The chain of N stages with the limiter switch present and off is driven at its pins by a balanced sine that floats on the 10 Mohm ESD paths, with VL held at 1.2 V. The deck searches the amplitude that gives 1.1 uA within 1 %, and reads IL, the input power (mean of v i) and the input impedance (fundamentals) over carrier periods 250 to 300. Sigma_R = eta T is taken with the source terminated in the conjugate of each point's own input at tt_27, so that T measures how far a corner's input moves from the match that the nominal corner sets.
+6. Refinement. Wn, the width ratio and Cp are searched in log space by three rounds of Latin hypercube points (18, 9 and 9 of the 36 evaluations of the spec file, seed 1), each round in a box of half the last one's width around the best point so far. The score of a point is the least Sigma_R over the refined corners, the worst corner of the first pass and tt_27 at first. The refined point is then checked at every corner, and a worst corner that was left out joins the set for a new pass, at most three passes.
+7. Bode-Fano. The parallel Q of the input at tt_27 is compared with pi f0 / (B ln(1 / Gamma)) for 902 to 928 MHz with 1 dB of mismatch loss at the band edges (Gamma = 0.454), which is 139.8.
+
+The device figures of the run are listed below at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 16 16
+
+   * - Corner
+     - Current ratio per square
+     - Vt,p (V)
+     - Von (V)
+   * - tt_27
+     - 3.618
+     - 0.3663
+     - 0.0948
+   * - tt_m20
+     - 3.974
+     - 0.4574
+     - 0.0814
+   * - tt_85
+     - 3.077
+     - 0.2591
+     - 0.1114
+   * - ss_m20
+     - 3.598
+     - 0.5597
+     - 0.0756
+   * - ss_27
+     - 3.325
+     - 0.4683
+     - 0.0887
+   * - ss_85
+     - 2.880
+     - 0.3610
+     - 0.1051
+   * - ff_m20
+     - 4.406
+     - 0.3545
+     - 0.0879
+   * - ff_27
+     - 3.928
+     - 0.2637
+     - 0.1013
+   * - ff_85
+     - 3.268
+     - 0.1566
+     - 0.1186
+
+The first trial (Wn 1.83 um, Wp 15.45 um, Cp 0.69 pF) had its least Sigma_R, 2.7 %, at ff_85. The first pass refined at ff_85 and tt_27 reached 43.7 %, and its check found ss_m20 worst at 33.6 %. The second pass refined at ss_m20, ff_85 and tt_27, reached 34.3 % at ss_m20, and its check found ss_m20 worst again, so the run stopped there. The sizing is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20
+
+   * - Quantity
+     - Value
+   * - stages N
+     - 5
+   * - nfet_01v8_lvt W / L
+     - 2.9 / 0.15 um
+   * - pfet_01v8_lvt W / L
+     - 0.91 / 0.35 um
+   * - width ratio Wp / Wn
+     - 0.314
+   * - pump capacitor
+     - 14.59 um square, 0.435 pF
+   * - Sigma_R, least of ss_m20, ff_85 and tt_27
+     - 34.3 %
+   * - efficiency at tt_27, ss_m20 and ff_85
+     - 40.8, 36.9 and 41.4 %
+   * - input Q at tt_27 against the Bode-Fano bound
+     - 6.8 against 139.8
+
+5.2 Width ratio
+---------------
+
+The mobility ratio sets only the first trial. At equal overdrive the pfet needs 8.44 times the nfet's width, but at these lengths its threshold (0.37 V at tt_27) lies about 0.22 V under the nfet's (0.59 V), so at the equal gate swing of a stage the pfet is the stronger device and a large one only adds capacitance and reverse current. Runs of the tool on 2026-12-23 showed it. With the ratio held at 8.44 and Wn and Cp refined, the best point had an efficiency of 14.8 % at tt_27, where the hand sizing (2 and 6 um, 1 pF) gave 22.9 % in the same deck. With the ratio searched down to 8.44 / 8 and then to 8.44 / 16, the search ended on the lower bound both times, at 27.1 % and 35.5 %. The ratio is therefore searched down to the least that the width bounds of the spec file allow (0.42 / 8 um). The refined ratio of 0.31 lies inside that range.
+
+5.3 Checks of the figures
+-------------------------
+
+Each kind of figure of the flow is compared once with a deck written apart from the tool, run at tt_27 by the unit tests. The comparisons are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 20
+
+   * - Figure
+     - Second simulation or hand value
+     - Tolerance
+   * - Vt,p
+     - tests/cases/vt_p.sp, source and body at 1.8 V and the gate swept downward (0.3663 V at 14.8 um)
+     - 2 mV
+   * - current ratio
+     - tests/cases/mobility.sp, each device swept alone from its own rail (3.618)
+     - 2 %
+   * - Von
+     - tests/cases/single_stage.sp, one stage at 0.8 V with a plain current load and an initial VL (0.0954 V)
+     - 5 mV
+   * - N
+     - hand value, ceil(1.2 / (0.3663 - 0.0996)) = 5, and 6 for a headroom just under 0.24 V
+     - exact
+   * - input impedance
+     - benches/input_impedance.sp on the schematic of the hand sizing at 0.595 V (745.5 - j4700.7 ohm)
+     - 3 % (R), 1 % (X)
+   * - Bode-Fano bound, MIM capacitance, reflection
+     - hand values in tests/test_rectifier.py
+     - 0.1, 1e-5 and exact
+
+The planted fault n_formula (tests/faults/n_formula.patch) turns the headroom into Vt,p + Von. The sign-off applies it to a copy and runs the stage-count tests, which fail with "stage count N differs from the hand calculation".
+
+5.4 Batch runs
+--------------
+
+``pumpsizer time-batch designs/harvester915/spec.yaml`` ran 20 Von points (0.6 to 1.075 V) at tt_27 once as one batch deck and once as 20 decks of one point, one after the other, on 2026-12-23. The batch took 13.4 s and the 20 single decks 20.0 s, a ratio of 1.49, and Von agreed to the printed digits. A deck of its own adds about 0.35 s a point for reading and setting up the models, far less than the 2.6 s a load that the plan assumed, so the saving is smaller than the plan expected.
+
+5.5 Post-layout figures
+-----------------------
+
+The layout generators drew the new sizing, and DRC, LVS and extraction passed with an area of 8 831 um2 (15 423 um2 for the hand sizing). The board match was computed again by hand on the extracted block (doc/match_hand.rst, section 14). ``signoff run signoff/harvester.toml -j 6`` at commit c8f26ae, on 2026-12-23, ended SIGNOFF OPEN with the rows sensitivity and sensitivity_mc met. Its figures are listed below, next to those of the hand sizing in the rehearsal of section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18
+
+   * - Corner
+     - Tool sizing (dBm)
+     - Hand sizing (dBm)
+   * - tt_27
+     - -18.85
+     - -17.56
+   * - tt_m20
+     - -18.43
+     - -17.67
+   * - tt_85
+     - -19.26
+     - -17.46
+   * - ss_m20
+     - -17.72
+     - -17.36
+   * - ss_27
+     - -18.25
+     - -17.58
+   * - ss_85
+     - -18.76
+     - -17.54
+   * - ff_m20
+     - -18.97
+     - -17.81
+   * - ff_27
+     - -19.35
+     - -17.64
+   * - ff_85
+     - -19.73
+     - -17.06
+   * - worst of 30 samples at tt_27
+     - -18.59 (sample 12)
+     - -17.17 (sample 2)
+
+The 39 runs took 1078 s in all by ngspice's elapsed time, six at a time on 8 cores, with a median of 19.7 s and a mean of 27.6 s. Sample 12 took 104 s, because two of its eight points ran on to 1280 periods (section 4.1).
+
+5.6 Limits
+----------
+
+The tool's chain is the schematic. Extraction adds about 76 fF across the pins at tt_27 (97 fF against the schematic's 21 fF) and wiring on the pump capacitors, so the refined Cp of 0.435 pF is judged without the layout's share of alpha, and the match loss is not in Sigma_R at all. Both wait for the co-design and the re-match on the extracted block (part:input-impedance, part:match). The first pass alone gave a sizing (Wn 4.93 um, Wp 0.5 um, Cp 0.837 pF) that reached -16.78 dBm at ss_m20 after layout and a hand re-match, which is why the check at every corner was added. The drive floats on the ESD paths as in the harness, and a point is read over periods 250 to 300, so the common-mode drift of section 4.2 is in the tool's figures too. Sizes are put on a 10 nm grid, because Magic's device generators centre each device and draw a width of an odd count of 5 nm steps 5 nm wider (an LVS failure of the first refined point, Wp 0.495 um). A run of ``make size`` takes 14 min on 8 cores, within the plan's 30 min.

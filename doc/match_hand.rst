@@ -6,25 +6,26 @@ Hand-computed L-match of harvester915
 ========
 
 The board match of harvester915 is a series inductor in each leg of the
-balanced 50 ohm line and a capacitor across the two legs. The harness holds the
-post-layout match, a conjugate match at 915 MHz to the extracted block at
-tt_27, taken at VL = 1.2 V and IL near 1 uA with the limiter switch off. Its
-capacitor is placed across the port, ahead of the inductors. The first match
-was computed on the schematic block and had its capacitor at the board end of
-the bond wires, and it was detuned by the capacitance that extraction adds
-(design review finding R9). Both come from a hand calculation on a simulated
-input impedance, and the harness uses the post-layout values until the sizing
-tool writes the match.
+balanced 50 ohm line and a capacitor across the port, ahead of the inductors.
+The harness holds a conjugate match at 915 MHz to the extracted block at
+tt_27, taken at VL = 1.2 V and IL near 1.1 uA with the limiter switch off. It
+was computed by hand on the simulated input impedance of the block that
+``pumpsizer size`` sized (section 14), and it stands until the tool writes
+the match. The earlier matches of the hand sizing are kept in sections 2 to
+13 with the runs that made them. The first of them was computed on the
+schematic block with its capacitor at the board end of the bond wires, and
+extraction detuned it (design review finding R9).
 
-The two matches are listed below.
+The matches are listed below.
 
-=============================  ============  ============  ================================
-Element                        Post-layout   Schematic     Loss model at 915 MHz
-=============================  ============  ============  ================================
-series inductor, each leg      51.3 nH       70.6 nH       Q = 30 (9.83 and 13.53 ohm)
-capacitor across the legs      2.65 pF       23.4 fF       Q = 100 (0.66 and 74.3 ohm)
-capacitor position             port          bond wires
-=============================  ============  ============  ================================
+=============================  ============  ============  ============  ================================
+Element                        Tool sizing   Hand sizing,  Hand sizing,  Loss model at 915 MHz
+                                             post-layout   schematic
+=============================  ============  ============  ============  ================================
+series inductor, each leg      61.2 nH       51.3 nH       70.6 nH       Q = 30
+capacitor across the legs      2.44 pF       2.65 pF       23.4 fF       Q = 100
+capacitor position             port          port          bond wires
+=============================  ============  ============  ============  ================================
 
 The source in the harness is balanced with a floating centre, as the feed of a
 dipole is. The common mode of the die pins is then held only by the block and
@@ -419,3 +420,48 @@ parasitics "rc" (``signoff run signoff/harvester.toml --only lvs,pex,spec -j 3``
 samples was -17.36 dBm, so both rows still hold. Each run took 18 to 36 s
 against the budget of 20 s, about four times the run with "c", so the
 sign-off keeps "c" and the match was not sized on the "rc" netlist.
+
+14 Match of the tool's sizing
+=============================
+
+``pumpsizer size`` wrote N = 5, nfet 2.9 / 0.15 um, pfet 0.91 / 0.35 um and
+14.59 um pump capacitors (design review, section 5). The block was laid out
+and extracted with ``signoff extract signoff/harvester.toml harvester``, and
+the deck of section 2 was run on it with the amplitudes 0.56 to 0.63 V,
+``HARVESTER_NETLIST=build/extracted/harvester.spice``, at tt_27, on
+2026-12-23. The rows near 1.1 uA, over periods 201 to 291, are listed below.
+
+=======  =======  ========  ========  ===========
+A (V)    IL (uA)  Pin (uW)  R (ohm)   X (ohm)
+=======  =======  ========  ========  ===========
+0.590    0.727    2.315     42.60     -1785.97
+0.600    0.868    2.731     48.54     -1784.96
+0.610    1.027    3.206     55.08     -1783.98
+0.620    1.207    3.750     62.31     -1782.99
+0.630    1.406    4.369     70.25     -1781.94
+=======  =======  ========  ========  ===========
+
+At IL = 1.1 uA, interpolated in ln IL, A = 0.614 V, the block takes
+3.44 uW and Z = 58.16 - j1783.56 ohm, which is 54.8 kohm in parallel with
+97.4 fF. The calculation of section 9 then gives the values below. The die
+with its pads has a Q of 77.7, Zdie = 9.05 - j702.90 ohm, and the board sees
+Zload = 10.18 - j679.90 ohm.
+
+=============================  ==========
+Quantity                       Value
+=============================  ==========
+series reactance, both legs    703.61 ohm
+series inductor, each leg      61.2 nH
+capacitor across the port      2.44 pF
+share reaching the block       26.65 %
+expected sensitivity, tt_27    -18.89 dBm
+=============================  ==========
+
+The arithmetic was done in double precision in Python, used as a calculator,
+and it gives the values of section 9 again from the impedance of section 8.
+The block needs 2.5 dB less power than the hand sizing for the same current
+(3.44 against 6.14 uW, section 8 interpolated at 1.1 uA),
+and the match passes 1.08 dB less of it, because the die Q has risen from 54
+to 78 against the inductors' 30. The sensitivity of the sign-off bench at the
+nine corners is listed in the design review, section 5.5, from -17.72 dBm at
+ss_m20 to -19.73 dBm at ff_85, with -18.85 dBm at tt_27.

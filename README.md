@@ -2,7 +2,7 @@
 
 pumpsizer sizes the RF energy-harvesting input of SKY130 sensor tags: a cross-coupled differential-drive (CCDD) rectifier, its finite-Q L-match and an RF shunt-switch limiter. A team writes a YAML specification, and the tool writes sizing.json, which the netlist and the Magic layout generators read. Its first block, harvester915, is a 915 MHz rectifier with a limiter switch across its differential input, specified in designs/harvester915/spec.yaml.
 
-The main job is the sizing run below. It takes a few minutes on 8 cores, shows its progress, and writes designs/harvester915/sizing.json with the plots of its Von sweep and refinement in build/size/.
+The main job is the sizing run below. It took 14 minutes on 8 cores for harvester915, shows its progress point by point, and writes designs/harvester915/sizing.json with the plots of its Von sweep and refinement in build/size/.
 
 ```
 make size
@@ -12,7 +12,7 @@ make size
 
 The rectifier sizes in designs/harvester915/sizing.json are written by `pumpsizer size`, and the board match in benches/harness.sp was computed by hand on the extracted block (doc/match_hand.rst). The match, co-design and limiter sizing of the tool are not built yet, so the limiter switch keeps the starting sizes that the spec file gives. The limiter detector is not built yet either, and the harness draws its 100 nA budget from VL in its place.
 
-The sign-off extracts the block with wire resistance (parasitics "rc"). In the timed CI rehearsal of 2026-12-23 (doc/design_review.rst, section 3) the block passed DRC, LVS and extraction, and met the rows area, sensitivity and sensitivity_mc on the extracted netlist. The sensitivity search reads IL from a geometric fit of its tail (doc/design_review.rst, section 4). Its figures are pessimistic against the block's steady state, because the common mode of the die pins relaxes through the harness's ESD paths over tens of microseconds, which no point of the search lasts. Every item that is not met or not built is listed in signoff/pending, which CI prints.
+The sign-off extracts the block with wire resistance (parasitics "rc"). In the run of 2026-12-23 at commit c8f26ae (doc/design_review.rst, section 5.5) the block passed DRC, LVS and extraction with an area of 8 831 um2, and met the rows sensitivity (worst -17.72 dBm, at ss_m20) and sensitivity_mc (worst -18.59 dBm, sample 12) on the extracted netlist. The sensitivity search reads IL from a geometric fit of its tail (doc/design_review.rst, section 4). Its figures are pessimistic against the block's steady state, because the common mode of the die pins relaxes through the harness's ESD paths over tens of microseconds, which no point of the search lasts. Every item that is not met or not built is listed in signoff/pending, which CI prints.
 
 ## 2 Tools
 
@@ -42,6 +42,7 @@ The targets below build single views.
 | Target | Output |
 |---|---|
 | `make size` | designs/harvester915/sizing.json from spec.yaml, and build/size/*.png |
+| `pumpsizer time-batch designs/harvester915/spec.yaml` | wall time of 20 Von points as one batch deck and as one deck a point |
 | `make netlist` | build/netlists/harvester.spice, the schematic from sizing.json |
 | `make layout` | build/gds/harvester.gds and build/layout/*.mag |
 | `make unit` | unit tests of the tool |
