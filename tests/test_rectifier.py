@@ -267,3 +267,44 @@ def test_chain_impedance_against_the_input_impedance_deck(nominal, tmp_path):
     assert point.z_ohm.real == pytest.approx(745.5, rel=0.03)
     assert point.z_ohm.imag == pytest.approx(-4700.7, rel=0.01)
     assert point.efficiency == pytest.approx(1.2 * point.il_a / point.p_in_w)
+
+
+# ----------------------------------------------------------------------------
+# Refinement passes
+# ----------------------------------------------------------------------------
+
+class PassFlow(rectifier.Flow):
+    """A flow whose chain and refinement give set efficiencies, all inputs
+    equal, so Sigma_R is the efficiency itself."""
+
+    def __init__(self, spec, corner_set, efficiencies):
+        super().__init__(spec, corner_set, Path("unused"), 2e-15, 0.15)
+        self.efficiencies = efficiencies
+        self.asked = []
+
+    def point(self, name):
+        return rectifier.ChainPoint(name, 2.0, 0.6, 20.0, 0.6, 1.1e-6, 3e-6,
+                                    complex(1000, -8000), self.efficiencies[name])
+
+    def refine_at(self, names, number):
+        self.asked.append(list(names))
+        return (2.0, 0.3, 0.5e-12), 0.0, {name: self.point(name) for name in names}
+
+    def chain(self, title, sizes, corner_set, step):
+        return {corner.name: [self.point(corner.name)] for corner in corner_set}
+
+
+@pytest.mark.parametrize("efficiencies, passes", [
+    ({"tt_27": 0.40, "ss_m20": 0.30, "ff_85": 0.35}, [["ff_85", "tt_27"], ["ss_m20", "ff_85", "tt_27"]]),
+    ({"ss_m20": 0.30, "ff_85": 0.35, "tt_27": 0.40}, [["ff_85", "tt_27"], ["ss_m20", "ff_85", "tt_27"]]),
+    ({"tt_27": 0.40, "ss_m20": 0.36, "ff_85": 0.35}, [["ff_85", "tt_27"]]),
+    ({"tt_27": 0.30, "ss_m20": 0.36, "ff_85": 0.35}, [["ff_85", "tt_27"]]),
+])
+def test_refinement_adds_a_worse_corner_that_was_left_out(nominal, efficiencies, passes):
+    spec, _ = nominal
+    corner_set = corners.pick(corners.read_corners(spec.limits), ["tt_27", "ss_m20", "ff_85"])
+    flow = PassFlow(spec, corner_set, efficiencies)
+    flow.worst = "ff_85"
+    flow.refine()
+    assert flow.asked == passes
+    assert [entry["worst_corner"] for entry in flow.record["passes"]][-1] in passes[-1]

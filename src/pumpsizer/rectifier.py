@@ -265,7 +265,7 @@ let von = drive - vout
 SINGLE_FIGURES = ["vout_first", "vout", "drive", "von"]
 
 
-def chain_deck(spec, stages, termination_ohm=None):
+def chain_deck(spec, stages):
     """The chain with the limiter switch present and off, VL held, driven by
     a balanced sine that floats on the ESD paths as the harness source does.
     The amplitude is searched in the deck for the load current."""
@@ -553,8 +553,10 @@ class Flow:
         self.record["passes"] = []
         for number in range(1, REFINE_PASSES + 1):
             best = self.refine_at(names, number)
-            check = self.chain(f"check_{number}", [best[0]], self.corners, f"check {number}")
-            sigma = self.sigma_r({name: points[0] for name, points in check.items()})
+            others = [corner for corner in self.corners if corner.name not in names]
+            check = (self.chain(f"check_{number}", [best[0]], others, f"check {number}")
+                     if others else {})
+            sigma = self.sigma_r({**best[2], **{name: points[0] for name, points in check.items()}})
             worst = least(sigma)
             self.record["passes"].append({
                 "corners": list(names), "sigma_r": round(best[1], 5),
