@@ -314,14 +314,14 @@ A source centred on ground holds the pins at 0 V, which is also where the floati
 5.1 Flow
 --------
 
-``pumpsizer size designs/harvester915/spec.yaml`` (``make size``) sizes the rectifier in the steps of the Co-design dissertation, section 4.2. Every simulation is a batch deck a corner, which loads the models of its corner once and steps through its points with alterparam and reset. The load is IL plus the detector budget, 1.1 uA. The run of 2026-12-23 with the tool of commit 179c693, on 8 cores, took 848 s of wall time and wrote the sizing.json that is committed.
+``pumpsizer size designs/harvester915/spec.yaml`` (``make size``) sizes the rectifier in the steps of the Co-design dissertation, section 4.2. Every simulation is a batch deck a corner, which loads the models of its corner once and steps through its points with alterparam and reset. The load is IL plus the detector budget, 1.1 uA. The run of 2026-12-23 with the tool of commit 2d21158, on 8 cores, took 923 s of wall time and wrote the sizing.json that is committed. It gave the same sizes and figures as an earlier run with the tool of commit 179c693, which simulated the refined point at every corner in its checks (848 s).
 
 1. Width ratio. The drain currents of nfet_01v8_lvt (L 0.15 um) and pfet_01v8_lvt (L 0.35 um) are compared per square at 0.2 V over each one's threshold, with 0.1 V across the channel. The ratio is 3.62 at tt_27, so Wp / Wn = 3.62 x 0.35 / 0.15 = 8.44.
 2. Vt,p. The gate voltage at 100 nA a square and |Vds| = 0.1 V, on the pfet of the first trial (15.45 um).
 3. Von. One stage with the first trial sizes is driven by a balanced sine from 0.1 V upward in steps of 25 mV (48 amplitudes). Von = alpha Vin - Vout is read from the swing of the stage node X and the mean output, and its asymptote is the first pair of neighbours past the knee that differ by 5 mV or less.
 4. N = ceil(VL / (Vt,p - Von)) at tt_27 = ceil(1.2 / (0.3663 - 0.0948)) = ceil(4.42) = 5.
 5. First pass. The chain of N stages with the limiter switch present and off is driven at its pins by a balanced sine that floats on the 10 Mohm ESD paths, with VL held at 1.2 V. The deck searches the amplitude that gives 1.1 uA within 1 %, and reads IL, the input power (mean of v i) and the input impedance (fundamentals) over carrier periods 250 to 300. Sigma_R = eta T is taken with the source terminated in the conjugate of each point's own input at tt_27, so that T measures how far a corner's input moves from the match that the nominal corner sets.
-6. Refinement. Wn, the width ratio and Cp are searched in log space by three rounds of Latin hypercube points (18, 9 and 9 of the 36 evaluations of the spec file, seed 1), each round in a box of half the last one's width around the best point so far. The score of a point is the least Sigma_R over the refined corners, the worst corner of the first pass and tt_27 at first. The refined point is then checked at every corner, and a worst corner that was left out joins the set for a new pass, at most three passes.
+6. Refinement. Wn, the width ratio and Cp are searched in log space by three rounds of Latin hypercube points (18, 9 and 9 of the 36 evaluations of the spec file, seeds 1 to 3), each round in a box of half the last one's width around the best point so far. The score of a point is the least Sigma_R over the refined corners, the worst corner of the first pass and tt_27 at first. The refined point is then simulated at the corners that the pass left out, and a worst corner among them joins the set for a new pass, at most three passes.
 7. Bode-Fano. The parallel Q of the input at tt_27 is compared with pi f0 / (B ln(1 / Gamma)) for 902 to 928 MHz with 1 dB of mismatch loss at the band edges (Gamma = 0.454), which is 139.8.
 
 The device figures of the run are listed below at each corner.
@@ -489,4 +489,4 @@ A draw of 30 samples with a seed of its own, ``signoff sim signoff/harvester.tom
 5.6 Limits
 ----------
 
-The tool's chain is the schematic. Extraction adds about 76 fF across the pins at tt_27 (97 fF against the schematic's 21 fF) and wiring on the pump capacitors, so the refined Cp of 0.435 pF is judged without the layout's share of alpha, and the match loss is not in Sigma_R at all. Both wait for the co-design and the re-match on the extracted block (part:input-impedance, part:match). The first pass alone gave a sizing (Wn 4.93 um, Wp 0.5 um, Cp 0.837 pF) that reached -16.78 dBm at ss_m20 after layout and a hand re-match, which is why the check at every corner was added. The drive floats on the ESD paths as in the harness, and a point is read over periods 250 to 300, so the common-mode drift of section 4.2 is in the tool's figures too. Sizes are put on a 10 nm grid, because Magic's device generators centre each device and draw a width of an odd count of 5 nm steps 5 nm wider (an LVS failure of the first refined point, Wp 0.495 um). A run of ``make size`` takes 14 min on 8 cores, within the plan's 30 min.
+The tool's chain is the schematic. Extraction adds about 76 fF across the pins at tt_27 (97 fF against the schematic's 21 fF) and wiring on the pump capacitors, so the refined Cp of 0.435 pF is judged without the layout's share of alpha, and the match loss is not in Sigma_R at all. Both wait for the co-design and the re-match on the extracted block (part:input-impedance, part:match). The first pass alone gave a sizing (Wn 4.93 um, Wp 0.5 um, Cp 0.837 pF) that reached -16.78 dBm at ss_m20 after layout and a hand re-match, which is why the check at every corner was added. The drive floats on the ESD paths as in the harness, and a point is read over periods 250 to 300, so the common-mode drift of section 4.2 is in the tool's figures too. Sizes are put on a 10 nm grid, because Magic's device generators centre each device and draw a width of an odd count of 5 nm steps 5 nm wider (an LVS failure of the first refined point, Wp 0.495 um). A run of ``make size`` took 15.4 min on 8 cores, within the plan's 30 min.

@@ -2,7 +2,7 @@
 
 pumpsizer sizes the RF energy-harvesting input of SKY130 sensor tags: a cross-coupled differential-drive (CCDD) rectifier, its finite-Q L-match and an RF shunt-switch limiter. A team writes a YAML specification, and the tool writes sizing.json, which the netlist and the Magic layout generators read. Its first block, harvester915, is a 915 MHz rectifier with a limiter switch across its differential input, specified in designs/harvester915/spec.yaml.
 
-The main job is the sizing run below. It took 14 minutes on 8 cores for harvester915, shows its progress point by point, and writes designs/harvester915/sizing.json with the plots of its Von sweep and refinement in build/size/.
+The main job is the sizing run below. It took 15 minutes on 8 cores for harvester915, shows its progress point by point, and writes designs/harvester915/sizing.json with the plots of its Von sweep and refinement in build/size/.
 
 ```
 make size
