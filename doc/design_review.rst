@@ -484,7 +484,7 @@ The layout generators drew the new sizing, and DRC, LVS and extraction passed wi
 
 The 39 runs took 1078 s in all by ngspice's elapsed time, six at a time on 8 cores, with a median of 19.7 s and a mean of 27.6 s. Sample 12 took 104 s, because two of its eight points ran on to 1280 periods (section 4.1).
 
-.ci/run on a clean clone of commit 836b9a9, laid out as CI lays it and pinned to two cores by ``taskset -c 0,1`` on 2026-12-23, passed with SIGNOFF OPEN in 12 min 52 s of wall time. The unit tests (220) took 68 s and the spec check 665 s. The 39 sensitivity runs took 1308 s by ngspice's elapsed time, two at a time, a mean of 33.5 s against the plan's 30 s. Eleven runs passed 30 s, and sample 12 took 132 s, so the bench stays over its budget per run (the same figures as the row of section 3 of the hand sizing, now with a longer tail).
+.ci/run on a clean clone of commit 836b9a9, laid out as CI lays it and pinned to two cores by ``taskset -c 0,1`` on 2026-12-23, passed with SIGNOFF OPEN in 12 min 52 s of wall time. The unit tests (220) took 68 s and the spec check 665 s. The 39 sensitivity runs took 1308 s by ngspice's elapsed time, two at a time, a mean of 33.5 s against the plan's 30 s. Eleven runs passed 30 s and sample 12 took 132 s, against a mean of 22.5 s and twelve runs over 30 s for the hand sizing in section 3, so the bench stays over its budget per run.
 
 A draw of 30 samples with a seed of its own, ``signoff sim signoff/harvester.toml sensitivity --samples 30 --seed 20261223 --corner tt_27`` at commit c8f26ae on 2026-12-23, gave a figure for every sample, from -18.96 to -18.65 dBm (sample 612230011). It is a score, not a gate.
 
