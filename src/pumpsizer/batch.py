@@ -7,7 +7,7 @@ import re
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
@@ -39,7 +39,6 @@ class Sweep:
     points:   list
     seed:     int = 1
     timeout_s: float = 3600.0
-    results:  dict = field(default_factory=dict)
 
 
 # ----------------------------------------------------------------------------
@@ -159,10 +158,10 @@ def run(sweep, kit, corners, folder, workers=None, on_points=None):
             if done > told:
                 on_points(done - told)
                 told = done
-        sweep.results = {name: future.result() for name, future in futures.items()}
+        results = {name: future.result() for name, future in futures.items()}
     if on_points and told < total:
         on_points(total - told)
-    return sweep.results
+    return results
 
 
 def time_against_single(sweep, kit, corner, folder):

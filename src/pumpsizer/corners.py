@@ -31,9 +31,11 @@ def read_corners(limits_path):
     """Every [[corner]] of a limits file, in its own order."""
     path = Path(limits_path)
     try:
-        data = tomllib.loads(path.read_text())
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
     except FileNotFoundError:
         raise CornerError(f"corners: {path} does not exist") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise CornerError(f"corners: {path} cannot be read ({error})") from None
     except tomllib.TOMLDecodeError as error:
         raise CornerError(f"corners: {path} is not valid TOML ({error})") from None
 
@@ -66,10 +68,10 @@ def pick(corners, names):
 def library_path(kit):
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise CornerError("corners: PDK_ROOT is not set")
+        raise CornerError(f"corners: PDK_ROOT is not set, so kit {kit} cannot be found")
     path = Path(root) / kit / LIBRARY
     if not path.is_file():
-        raise CornerError(f"corners: kit {kit!r} has no {LIBRARY} under {root}")
+        raise CornerError(f"corners: {kit} is not a kit under {root} (no {LIBRARY})")
     return path
 
 

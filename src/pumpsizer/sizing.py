@@ -12,7 +12,6 @@ from . import corners, rectifier
 from .netlist import write_atomic
 
 
-
 def size(spec, spec_path, folder="build/size", show=True):
     folder = Path(folder)
     corner_set = corners.pick(corners.read_corners(spec.limits), list(spec.corners))
@@ -117,7 +116,7 @@ def plot(flow, folder):
     scores = [entry[1] * 100 for entry in flow.evaluated]
     ratios = [entry[0][1] for entry in flow.evaluated]
     dots = axes.scatter(widths, caps, c=scores, s=[12 * ratio for ratio in ratios], cmap="viridis")
-    best = max(flow.evaluated, key=lambda entry: entry[1])
+    best = rectifier.best_within(flow.evaluated, lambda entry: entry[1])
     axes.plot([best[0][0]], [best[0][2] * 1e12], "r+", markersize=14)
     axes.set_xscale("log")
     axes.set_yscale("log")

@@ -2,19 +2,15 @@
 # spec.py                      YAML specification of a harvester block
 # ============================================================================
 
-import os
 import re
-import tomllib
 from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
 import yaml
 
+from .corners import CornerError, library_path, read_corners
 from .devices import RULES, SizeError, check_size
-
-KIT_LIBRARY = "libs.tech/combined/sky130.lib.spice"
-
 
 class SpecError(ValueError):
     pass
@@ -272,29 +268,17 @@ def _read(path):
 def _kit_dir(kit):
     if not isinstance(kit, str) or not re.fullmatch(r"[A-Za-z0-9_.-]+", kit) or kit in (".", ".."):
         _fail("kit", f"expected the name of a kit folder under PDK_ROOT, got {kit!r}")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        _fail("kit", f"PDK_ROOT is not set, so kit {kit} cannot be found")
-    folder = Path(root) / kit
-    if not (folder / KIT_LIBRARY).is_file():
-        _fail("kit", f"{kit} is not a kit under {root} (no {KIT_LIBRARY})")
-    return folder
+    try:
+        return library_path(kit).parents[2]
+    except CornerError as error:
+        _fail("kit", str(error).removeprefix("corners: "))
 
 
 def _corner_names(limits):
     try:
-        data = tomllib.loads(limits.read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        _fail("limits", f"{limits} does not exist")
-    except (OSError, UnicodeDecodeError) as error:
-        _fail("limits", f"{limits} cannot be read ({error})")
-    except tomllib.TOMLDecodeError as error:
-        _fail("limits", f"{limits} is not valid TOML ({error})")
-    tables = data.get("corner", [])
-    names = [table.get("name") for table in tables if isinstance(table, dict)]
-    if not names or not all(isinstance(name, str) for name in names):
-        _fail("limits", f"{limits} names no [[corner]] tables")
-    return names
+        return [corner.name for corner in read_corners(limits)]
+    except CornerError as error:
+        _fail("limits", str(error).removeprefix("corners: "))
 
 
 def _corners(value, known, limits):
