@@ -80,3 +80,12 @@ Resdn  rfn    0      {r_esd}
 * A bench that holds vl with a source reads the load current in that source.
 .param i_detector_budget = 100n
 Idetector_budget vl 0 {i_detector_budget}
+
+* ----------------------------------------------------------------------------
+* Carrier period edges
+* ----------------------------------------------------------------------------
+* Vedge drives nothing. Its corners put a time point on every carrier period
+* edge, so the integrals of IL and of the port power are read there exactly
+* and the carrier ripple cancels window by window.
+Vedge edge 0 pulse(0 1 0 {0.025/f_carrier} {0.025/f_carrier} {0.475/f_carrier} {1/f_carrier})
+Redge edge 0 1meg

@@ -39,7 +39,8 @@ def _bench_copy():
     folder = ROOT / "build" / "sensitivity_bench"
     shutil.rmtree(folder, ignore_errors=True)
     (folder / "benches").mkdir(parents=True)
-    shutil.copy(ROOT / "benches" / "sensitivity.sp", folder / "benches")
+    for script in ["sensitivity.sp", "search.ngs", "point.ngs"]:
+        shutil.copy(ROOT / "benches" / script, folder / "benches")
     text = (ROOT / "benches" / "harness.sp").read_text()
     for name, value in PLACED_MATCH.items():
         text, count = re.subn(rf"^\.param\s+{name}\s*=\s*\S+", f".param {name}   = {value}",
@@ -102,7 +103,10 @@ def _deck_with(stand_in, control=None, root=BENCH):
         start = next(index for index, line in enumerate(body)
                      if line.strip().lower() == ".control")
         body = body[:start] + control
-    return "\n".join([lines[0]] + header + body) + "\n"
+    # signoff writes the project's root in place of $ROOT before ngspice reads
+    # the deck, and so does this copy.
+    text = "\n".join([lines[0]] + header + body) + "\n"
+    return text.replace("$ROOT", str(root))
 
 
 def _run(tmp_path, stand_in, control=None, root=BENCH):
@@ -157,7 +161,7 @@ def _gain(tmp_path, stand_in, root=BENCH, analysis="tran"):
             ".end",
         ]
     else:
-        deck = (root / "benches" / "sensitivity.sp").read_text()
+        deck = (root / "benches" / "point.ngs").read_text()
         match = re.search(r"^let step\s*=\s*period/(\d+)\s*$", deck, re.MULTILINE)
         assert match, "the bench sets no step of the form period/N"
         step = period / int(match.group(1))
@@ -266,7 +270,8 @@ def test_follows_the_harness_carrier(tmp_path):
     # current at the carrier, which only whole-period windows cancel.
     root = tmp_path / "root"
     (root / "benches").mkdir(parents=True)
-    shutil.copy(ROOT / "benches" / "sensitivity.sp", root / "benches")
+    for script in ["sensitivity.sp", "search.ngs", "point.ngs"]:
+        shutil.copy(ROOT / "benches" / script, root / "benches")
     _with_parameters(_harness(), _harness(root), f_carrier="868meg")
     stand_in = CASES / "standin_carrier.sp"
     expected = _expected_pav_dbm(tmp_path / "reference", stand_in, root)
