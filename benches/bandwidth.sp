@@ -1,0 +1,64 @@
+bandwidth of the harvester: least IL over the band at sensitivity + 1 dB
+* ============================================================================
+* bandwidth.sp                 Load current across the band
+* ============================================================================
+* signoff places the models, the temperature, the seed, vdd (the VL target)
+* and the harvester cell after the title line.
+
+.include $ROOT/benches/harness.sp
+
+Xdut  rfp rfn vl 0 vdrv gate gate gate harvester
+Vvl   vl   0 {vdd}
+Vgate gate 0 0
+
+.control
+set bench = bandwidth
+let target = 1e-6
+set benches = $ROOT/benches
+source $benches/search.ngs
+
+* ----------------------------------------------------------------------------
+* Load current at the band edges and the carrier
+* ----------------------------------------------------------------------------
+* The carrier of the source and of the period edges moves with f_carrier.
+* A frequency whose point gives only its side leaves no figure.
+compose band values 902e6 915e6 928e6
+let il_least = 1
+let measured = 0
+if settled and converged
+  let carrier = f_carrier
+  let pav = report + 1
+  let index = 0
+  while index lt length(band)
+    let f_carrier = band[index]
+    alterparam f_carrier = $&f_carrier
+    source $benches/point.ngs
+    if il gt missing/2 and side_only eq 0
+      let measured = measured + 1
+      if il lt il_least
+        let il_least = il
+      end
+      echo "band point at $&f_carrier Hz, $&pav dBm: IL $&il A after $&check periods"
+    else
+      echo "bandwidth: no settled IL at $&f_carrier Hz"
+    end
+    let index = index + 1
+  end
+  let f_carrier = carrier
+  alterparam f_carrier = $&f_carrier
+end
+
+* ----------------------------------------------------------------------------
+* Results
+* ----------------------------------------------------------------------------
+echo "settled = $&settled"
+echo "converged = $&converged"
+echo "measured = $&measured"
+if measured eq length(band)
+  let il_min_ua = 1e6*il_least
+  echo "pav_dbm = $&report"
+  echo "il_min_ua = $&il_min_ua"
+end
+rusage
+.endc
+.end

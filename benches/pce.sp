@@ -1,0 +1,56 @@
+power conversion efficiency of the harvester at VL = vdd and IL = 5 uA
+* ============================================================================
+* pce.sp                       PCE at the 50 ohm port
+* ============================================================================
+* signoff places the models, the temperature, the seed, vdd (the VL target)
+* and the harvester cell after the title line.
+
+.include $ROOT/benches/harness.sp
+
+Xdut  rfp rfn vl 0 vdrv gate gate gate harvester
+Vvl   vl   0 {vdd}
+Vgate gate 0 0
+
+.csparam vl_held = {vdd}
+
+.control
+set bench = pce
+let target = 5e-6
+set benches = $ROOT/benches
+source $benches/search.ngs
+
+* ----------------------------------------------------------------------------
+* Results
+* ----------------------------------------------------------------------------
+* The load power and both port powers come from the same whole periods, the
+* last window of the reported point. A search that did not converge prints
+* no figure, so the rows fail.
+echo "settled = $&settled"
+echo "bracketed = $&bracketed"
+echo "converged = $&converged"
+echo "points = $&points"
+echo "drifting = $&drifting"
+if settled and converged
+  let p_load = vl_held*point_il[report_point]
+  let p_vi   = point_p_vi[report_point]
+  let p_fft  = point_p_fft[report_point]
+  let p_av   = 1e-3*10^(report/10)
+  if p_vi gt 0 and p_fft gt 0 and p_load gt 0
+    source $benches/pce_figures.ngs
+    let il_ua  = 1e6*il_report
+    let pin_uw = 1e6*p_fft
+    echo "pav_dbm = $&report"
+    echo "il_ua = $&il_ua"
+    echo "pin_fft_uw = $&pin_uw"
+    echo "pce_pct = $&pce_pct"
+    echo "pce_vi_pct = $&pce_vi_pct"
+    echo "pce_fft_pct = $&pce_fft_pct"
+    echo "pce_delta_pct = $&pce_delta_pct"
+    echo "pce_available_pct = $&pce_available_pct"
+  else
+    echo "pce: a power of the reported point is not positive (load $&p_load, v*i $&p_vi, fft $&p_fft W)"
+  end
+end
+rusage
+.endc
+.end
