@@ -265,23 +265,18 @@ let von = drive - vout
 SINGLE_FIGURES = ["vout_first", "vout", "drive", "von"]
 
 
-def chain_deck(spec, stages):
-    """The chain with the limiter switch present and off, VL held, driven by
-    a balanced sine that floats on the ESD paths as the harness source does.
-    The amplitude is searched in the deck for the load current."""
-    limiter = spec.limiter
-    units = sum(limiter.segments)
+def drive_lines(spec):
+    """VL held, gates at 0 V, and a balanced sine on rfp and rfn that floats
+    on the ESD paths as the harness source does. The amplitude vin is
+    searched in the deck for the load current and the detector budget."""
     load = spec.output.il_a + spec.output.detector_budget_a
-    lines = [
-        f".param vin=0.6 wn=1 wp=1 side=20 ln_um={spec.devices.nfet.l_um} "
-        f"lp_um={spec.devices.pfet.l_um}",
+    return [
         f".param f_carrier={spec.carrier.frequency_hz} il_target={load} "
         f"vl={spec.output.vl_v} vin_first=0.6",
         ".csparam f_carrier={f_carrier}",
         ".csparam il_target={il_target}",
         ".csparam vl={vl}",
         ".csparam vin_first={vin_first}",
-        stage_subcircuit(spec),
         "Vdrvp drv_p cm dc 0 sin(0 {vin/2} {f_carrier})",
         "Vdrvn drv_n cm dc 0 sin(0 {-vin/2} {f_carrier})",
         "Vinp  drv_p rfp 0",
@@ -290,6 +285,18 @@ def chain_deck(spec, stages):
         f"Resdn rfn 0 {spec.package.esd_resistance_ohm}",
         "Vvl   vl 0 {vl}",
         "Vgate gate 0 0",
+    ]
+
+
+def chain_deck(spec, stages):
+    """The chain with the limiter switch present and off."""
+    limiter = spec.limiter
+    units = sum(limiter.segments)
+    lines = [
+        f".param vin=0.6 wn=1 wp=1 side=20 ln_um={spec.devices.nfet.l_um} "
+        f"lp_um={spec.devices.pfet.l_um}",
+        *drive_lines(spec),
+        stage_subcircuit(spec),
     ]
     nodes = ["0"] + [f"n{index}" for index in range(1, stages)] + ["vl"]
     for index in range(stages):
@@ -398,7 +405,8 @@ def read_chain(corner, point, figures):
     if drift > 0.05:
         raise FlowError(f"corner {corner}, {batch._describe(point)}: IL moved by "
                         f"{drift * 100:.1f} % between its two windows")
-    return ChainPoint(corner, point["wn"], point["wp"], point["side"], figures["amplitude"],
+    return ChainPoint(corner, point.get("wn"), point.get("wp"), point.get("side"),
+                      figures["amplitude"],
                       figures["il"], figures["p_in"],
                       complex(figures["z_real"], figures["z_imag"]), figures["efficiency"])
 
@@ -428,6 +436,7 @@ class Flow:
         self.progress = progress or (lambda step, count: None)
         self.record = {}
         self.evaluated = []
+        self.match_source = None
 
     # sizes ------------------------------------------------------------------
 
@@ -532,6 +541,8 @@ class Flow:
                                       f"conjugate of each point's own input at {self.nominal.name}")
 
     def source_impedance(self, by_corner):
+        if self.match_source is not None:
+            return self.match_source
         termination = self.spec.source.termination
         if termination is None:
             return by_corner[self.nominal.name].z_ohm.conjugate()
