@@ -14,7 +14,7 @@ LAYOUT   := $(wildcard layout/*.tcl)
 SOURCES  := $(wildcard src/pumpsizer/*.py)
 JOBS     ?= $(shell nproc)
 
-.PHONY: all venv size netlist layout unit signoff test clean
+.PHONY: all venv size rematch netlist layout unit match-check signoff test clean
 
 all: netlist layout
 
@@ -34,9 +34,15 @@ venv: $(VENV)/stamp
 # Sizing
 # ----------------------------------------------------------------------------
 
-# Rewrites sizing.json, which is committed, so CI never runs it
+# Rewrites sizing.json and benches/match.sp, which are committed, so CI
+# never runs these two
 size: $(VENV)/stamp
 	$(VENV)/bin/pumpsizer size $(SPEC) --build build/size
+
+# Final match round on the extracted block of the committed layout
+rematch: $(VENV)/stamp netlist layout
+	signoff extract signoff/harvester.toml harvester --out build/extract
+	$(VENV)/bin/pumpsizer rematch $(SPEC) --build build/rematch
 
 # ----------------------------------------------------------------------------
 # Views
@@ -65,10 +71,15 @@ layout: $(GDS)
 unit: $(VENV)/stamp
 	$(PY) -m pytest -q
 
+# The committed match against the freshly extracted block (design review R9)
+match-check: $(VENV)/stamp netlist layout
+	signoff extract signoff/harvester.toml harvester --out build/extract
+	$(VENV)/bin/pumpsizer check-match $(SPEC) --build build/check_match
+
 signoff: netlist layout
 	signoff run signoff/harvester.toml -j $(JOBS)
 
-test: netlist layout unit signoff
+test: netlist layout unit match-check signoff
 
 clean:
 	rm -rf build

@@ -9,6 +9,7 @@ from pathlib import Path
 from .batch import BatchError
 from .corners import CornerError
 from .netlist import SizingError, write_block
+from .match import MatchError
 from .rectifier import FlowError
 from .spec import SpecError, load_spec
 
@@ -26,6 +27,24 @@ def main(argv=None):
     size.add_argument("spec", help="spec.yaml of the design")
     size.add_argument("-o", "--output", help="sizing.json to write (default: beside the spec)")
     size.add_argument("--build", default="build/size", help="folder of the runs and plots")
+    size.add_argument("--match", default="benches/match.sp",
+                      help="include of the board match that the harness reads")
+
+    final = commands.add_parser("rematch",
+                                help="size the match again on the extracted block")
+    final.add_argument("spec", help="spec.yaml of the design")
+    final.add_argument("--sizing", help="sizing.json (default: beside the spec)")
+    final.add_argument("--netlist", default="build/extracted/harvester.spice")
+    final.add_argument("--match", default="benches/match.sp")
+    final.add_argument("--build", default="build/rematch", help="folder of the run")
+
+    check = commands.add_parser("check-match",
+                                help="fail when the committed match is detuned from the "
+                                     "extracted block")
+    check.add_argument("spec", help="spec.yaml of the design")
+    check.add_argument("--sizing", help="sizing.json (default: beside the spec)")
+    check.add_argument("--netlist", default="build/extracted/harvester.spice")
+    check.add_argument("--build", default="build/check_match", help="folder of the run")
 
     timing = commands.add_parser("time-batch",
                                  help="time a 20-point Von sweep as one batch and as one run a point")
@@ -40,27 +59,32 @@ def main(argv=None):
                   f"({sizing['rectifier']['stages']} stages)")
         elif arguments.command == "size":
             return run_size(arguments)
+        elif arguments.command == "rematch":
+            return run_rematch(arguments)
+        elif arguments.command == "check-match":
+            return run_check(arguments)
         elif arguments.command == "time-batch":
             return run_timing(arguments)
-    except (SizingError, SpecError, CornerError, BatchError, FlowError) as error:
+    except (SizingError, SpecError, CornerError, BatchError, FlowError, MatchError) as error:
         print(f"pumpsizer: error: {error}", file=sys.stderr)
         return 2
     return 0
 
 
 def run_size(arguments):
-    from . import sizing
+    from . import match, sizing
 
     spec = load_spec(arguments.spec)
     output = Path(arguments.output) if arguments.output else Path(arguments.spec).with_name("sizing.json")
-    result, flow = sizing.size(spec, arguments.spec, arguments.build)
+    result, flow, found = sizing.size(spec, arguments.spec, arguments.build)
     sizing.write(result, output)
-    sizing.plot(flow, arguments.build)
+    sizing.write_match(result, match.MatchParams.from_spec(spec), arguments.match)
+    sizing.plot(flow, arguments.build, result["flow"]["codesign"])
 
     rectifier = result["rectifier"]
     record = result["flow"]
     nominal = flow.nominal.name
-    print(f"pumpsizer: wrote {output} and the plots in {arguments.build}")
+    print(f"pumpsizer: wrote {output}, {arguments.match} and the plots in {arguments.build}")
     print(f"  N = {rectifier['stages']}, Wn = {rectifier['nfet']['w_um']} um, "
           f"Wp = {rectifier['pfet']['w_um']} um, Cp = {record['pump_cap_f'] * 1e12:.3f} pF "
           f"(side {rectifier['pump_cap']['w_um']} um)")
@@ -69,6 +93,53 @@ def run_size(arguments):
     print(f"  Sigma_R {record['refined']['sigma_r'] * 100:.2f} %, worst corner of the first pass "
           f"{record['first_pass']['worst_corner']}, Q {record['bode_fano']['q']} "
           f"against {record['bode_fano']['q_most']}, {record['seconds']} s")
+    board = result["match"]
+    values = ", ".join(f"{key} {value:.4g}" for key, value in board["values"].items())
+    print(f"  match {board['topology']} ({values}): GA {board['ga_db']} dB, T {board['t_db']} dB, "
+          f"Sigma_M {board['sigma_m_db']} dB after {len(record['codesign']['rounds'])} rounds; "
+          f"worst Pav {max(corner['pav_dbm'] for corner in record['refined']['corners'].values()):.2f} dBm "
+          f"at {record['codesign']['worst_corner']}")
+    return 0
+
+
+def _sizing_path(arguments):
+    return Path(arguments.sizing) if arguments.sizing else Path(arguments.spec).with_name("sizing.json")
+
+
+def run_rematch(arguments):
+    from . import match, sizing
+
+    spec = load_spec(arguments.spec)
+    path = _sizing_path(arguments)
+    result, found, measured = sizing.rematch(spec, arguments.spec, path, arguments.netlist,
+                                             arguments.build)
+    sizing.write(result, path)
+    sizing.write_match(result, match.MatchParams.from_spec(spec), arguments.match)
+    board = result["match"]
+    values = ", ".join(f"{key} {value:.4g}" for key, value in board["values"].items())
+    print(f"pumpsizer: wrote {path} and {arguments.match}")
+    print(f"  extracted block at {measured.corner}: {measured.amplitude_v:.4f} V, "
+          f"IL {measured.il_a * 1e6:.3f} uA, Z {measured.z_ohm.real:.2f} "
+          f"{measured.z_ohm.imag:+.2f}j ohm")
+    print(f"  match {board['topology']} ({values}): GA {board['ga_db']} dB, T {board['t_db']} dB, "
+          f"Sigma_M {board['sigma_m_db']} dB; detuning {board['extracted']['detuning_before']} "
+          f"before, {board['extracted']['detuning']} after")
+    return 0
+
+
+def run_check(arguments):
+    from . import match, sizing
+
+    spec = load_spec(arguments.spec)
+    try:
+        value, measured = sizing.check_match(spec, _sizing_path(arguments), arguments.netlist,
+                                             arguments.build)
+    except match.MatchError as error:
+        print(f"pumpsizer: check-match FAILED: {error}", file=sys.stderr)
+        return 1
+    print(f"pumpsizer: check-match passed: |dB| / G_tot = {value:.4f} (limit "
+          f"{match.DETUNE_LIMIT}) for the extracted block at {measured.corner}, "
+          f"{measured.amplitude_v:.4f} V, IL {measured.il_a * 1e6:.3f} uA")
     return 0
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from tqdm import tqdm
 
-from . import corners, rectifier
+from . import admittance, codesign, corners, match, rectifier
 from .netlist import write_atomic
 
 
@@ -17,9 +17,12 @@ def size(spec, spec_path, folder="build/size", show=True):
     corner_set = corners.pick(corners.read_corners(spec.limits), list(spec.corners))
     area, growth = corners.mim_constants(spec.kit)
 
-    # the first refinement pass runs at two corners; later passes add to the total
+    # the first refinement pass runs at two corners, and the co-design takes
+    # about three local rounds at three; later passes and rounds add to the total
     count = len(corner_set)
-    total = count * (4 + spec.evaluations.von_points) + 2 * spec.evaluations.refinement
+    local = max(spec.evaluations.refinement // 4, 4)
+    total = (count * (4 + spec.evaluations.von_points) + 2 * spec.evaluations.refinement
+             + 9 * local)
     bar = tqdm(total=total, desc="pumpsizer size", unit="point", disable=not show)
 
     def advance(step, points):
@@ -34,8 +37,16 @@ def size(spec, spec_path, folder="build/size", show=True):
     flow.von()
     flow.first_pass()
     flow.refine()
-    (wn, ratio, c_f), score, by_corner = flow.bode_fano()
-    z_source = flow.source_impedance(by_corner)
+    chosen = flow.bode_fano()
+
+    params = match.MatchParams.from_spec(spec)
+    names = flow.record["passes"][-1]["corners"]
+    rounds = codesign.Codesign(flow, params)
+    chosen, found = rounds.rounds(chosen, names)
+    chosen, found = rounds.step_stages(chosen, found, names)
+    everywhere, pav = rounds.check(chosen, found, names)
+    (wn, ratio, c_f), score, by_corner = chosen
+    z_source = found.z_out
     bar.total = bar.n
     bar.refresh()
     bar.close()
@@ -60,6 +71,8 @@ def size(spec, spec_path, folder="build/size", show=True):
             "segments": list(spec.limiter.segments),
         },
         "vdrv_stage": spec.limiter.vdrv_stage,
+        "match": match_record(found, params, by_corner[flow.nominal.name].z_ohm,
+                              f"schematic chain at {flow.nominal.name}, IL at its target"),
         "flow": {
             **flow.record,
             "stages_formula": "ceil(VL / (Vt,p - Von)) at " + flow.nominal.name,
@@ -70,14 +83,102 @@ def size(spec, spec_path, folder="build/size", show=True):
                 "corners": {name: {"amplitude_v": round(point.amplitude, 4),
                                    "efficiency": round(point.efficiency, 4),
                                    "z_ohm": [round(point.z_ohm.real, 1), round(point.z_ohm.imag, 1)],
-                                   "sigma_r": round(point.sigma_r(z_source), 5)}
-                            for name, point in by_corner.items()},
+                                   "sigma_r": round(point.sigma_r(z_source), 5),
+                                   "pav_dbm": round(pav[name], 3)}
+                            for name, point in everywhere.items()},
                 "evaluations": len(flow.evaluated),
             },
+            "codesign": rounds.record,
             "seconds": round(time.monotonic() - start, 1),
         },
     }
-    return sizing, flow
+    return sizing, flow, found
+
+
+def match_record(found, params, load_ohm, load_from):
+    return {
+        "topology": found.topology,
+        "values": {key: float(f"{value:.4g}") for key, value in found.values.items()},
+        "inductor_q": params.inductor_q,
+        "capacitor_q": params.capacitor_q,
+        "load_ohm": [round(load_ohm.real, 2), round(load_ohm.imag, 2)],
+        "load_from": load_from,
+        "ga_db": round(found.ga_db, 3),
+        "t_db": round(found.t_db, 3),
+        "sigma_m_db": round(found.sigma_m_db, 3),
+        "gamma_out": [round(found.gamma_out.real, 4), round(found.gamma_out.imag, 4)],
+    }
+
+
+def stored_match(sizing, params):
+    """The committed match of a sizing.json, with its figures into the load
+    it was sized for."""
+    record = sizing.get("match")
+    if not record:
+        raise match.MatchError("sizing.json holds no match; run pumpsizer size")
+    load = complex(*record["load_ohm"])
+    return match.figures(record["topology"], record["values"], load, params)
+
+
+def write_match(sizing, params, path):
+    """The harness's include, from the match that sizing.json holds."""
+    write_atomic(path, match.include_text(stored_match(sizing, params), params))
+
+
+# ----------------------------------------------------------------------------
+# Final round on the extracted block
+# ----------------------------------------------------------------------------
+
+def _read(sizing_path):
+    try:
+        return json.loads(Path(sizing_path).read_text())
+    except FileNotFoundError:
+        raise match.MatchError(f"{sizing_path} does not exist; run pumpsizer size") from None
+    except json.JSONDecodeError as error:
+        raise match.MatchError(f"{sizing_path} is not valid JSON ({error})") from None
+
+
+def _measure(spec, sizing, netlist, folder):
+    nominal = corners.pick(corners.read_corners(spec.limits), [spec.corners[0]])[0]
+    record = sizing.get("match", {})
+    start = record.get("extracted", {}).get("amplitude_v")
+    if start is None:
+        start = sizing["flow"]["refined"]["corners"][nominal.name]["amplitude_v"]
+    return admittance.measure(spec, netlist, nominal, folder, start)
+
+
+def rematch(spec, spec_path, sizing_path, netlist, folder):
+    """The match sized again on the extracted block at sensitivity."""
+    sizing = _read(sizing_path)
+    params = match.MatchParams.from_spec(spec)
+    measured = _measure(spec, sizing, netlist, folder)
+    before = (round(match.detuning(measured.y_s, stored_match(sizing, params), params), 4)
+              if sizing.get("match") else None)
+    found = match.best(measured.z_ohm, params)
+    record = match_record(found, params, measured.z_ohm,
+                          f"extracted block at {measured.corner}, IL at its target")
+    record["extracted"] = {
+        "netlist": str(netlist),
+        "amplitude_v": round(measured.amplitude_v, 4),
+        "il_a": measured.il_a,
+        "p_in_w": measured.p_in_w,
+        "y_s": [measured.y_s.real, measured.y_s.imag],
+        "detuning_before": before,
+        "detuning": round(match.detuning(measured.y_s, found, params), 4),
+    }
+    sizing["about"] = (f"Generated by `pumpsizer size {spec_path}`, and its match by "
+                       f"`pumpsizer rematch {spec_path}`. Do not edit; run them again.")
+    sizing["match"] = record
+    return sizing, found, measured
+
+
+def check_match(spec, sizing_path, netlist, folder):
+    """Detuning of the committed match from the freshly extracted block;
+    a MatchError when it reaches the limit."""
+    sizing = _read(sizing_path)
+    params = match.MatchParams.from_spec(spec)
+    measured = _measure(spec, sizing, netlist, folder)
+    return match.check_detuning(measured.y_s, stored_match(sizing, params), params), measured
 
 
 def write(sizing, path):
@@ -88,7 +189,7 @@ def write(sizing, path):
 # Plots
 # ----------------------------------------------------------------------------
 
-def plot(flow, folder):
+def plot(flow, folder, codesign_record=None):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot, ticker
@@ -129,4 +230,40 @@ def plot(flow, folder):
     figure.colorbar(dots, label="Sigma_R (%)")
     figure.tight_layout()
     figure.savefig(folder / "refinement.png", dpi=110)
+    pyplot.close(figure)
+
+    if codesign_record:
+        plot_codesign(codesign_record, folder, pyplot)
+
+
+def plot_codesign(record, folder, pyplot):
+    import numpy as np
+
+    figure, (left, right) = pyplot.subplots(1, 2, figsize=(10, 4.5))
+    circle = np.exp(1j * np.linspace(0, 2 * np.pi, 200))
+    left.plot(circle.real, circle.imag, color="grey", linewidth=0.8)
+    for stages in sorted({entry["stages"] for entry in record["rounds"]}):
+        rounds = [entry for entry in record["rounds"] if entry["stages"] == stages]
+        gammas = [complex(*entry["gamma_out"]) for entry in rounds]
+        left.plot([gamma.real for gamma in gammas], [gamma.imag for gamma in gammas], "o-",
+                  markersize=4, label=f"N = {stages}")
+        for number, gamma in enumerate(gammas, 1):
+            left.annotate(str(number), (gamma.real, gamma.imag), fontsize=7,
+                          xytext=(3, 3), textcoords="offset points")
+    left.set_aspect("equal")
+    left.set_xlabel("Re Gamma_out")
+    left.set_ylabel("Im Gamma_out")
+    left.set_title("Match output reflection by round (50 ohm)")
+    left.grid(True, alpha=0.3)
+    left.legend(fontsize=7)
+
+    steps = record["stages"]
+    right.plot([entry["stages"] for entry in steps], [entry["worst_pav_dbm"] for entry in steps],
+               "s", markersize=7)
+    right.set_xlabel("stages N")
+    right.set_ylabel("worst Pav for IL (dBm, schematic chain)")
+    right.set_title("Stage count steps")
+    right.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(folder / "codesign.png", dpi=110)
     pyplot.close(figure)
