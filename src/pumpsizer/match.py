@@ -404,7 +404,12 @@ def include_text(match, spec_or_params):
             value = _loss_ohm(parts[key], value, params)
         rows.append((name, first, second, f"{value:.6g}"))
     widths = [max(len(row[column]) for row in rows) for column in range(3)]
-    lines = [HEADER]
+    lines = ["* " + "=" * 76,
+             "* match.sp                     Board match of the harness",
+             "* " + "=" * 76,
+             HEADER,
+             f"* {match.topology}: GA {match.ga_db:.3f} dB, T {match.t_db:.3f} dB, "
+             f"Sigma_M {match.sigma_m_db:.3f} dB into the load it was sized for"]
     for row in rows:
         lines.append(" ".join(text.ljust(width) for text, width in zip(row, widths)) + " " + row[3])
     return "\n".join(lines) + "\n"
