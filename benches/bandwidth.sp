@@ -21,11 +21,16 @@ source $benches/search.ngs
 * Load current at the band edges and the carrier
 * ----------------------------------------------------------------------------
 * The carrier of the source and of the period edges moves with f_carrier.
-* A frequency whose point gives only its side leaves no figure.
+* A frequency whose point gives only its side leaves no figure. The band
+* points take four times the search's steps a period, because at 40 the
+* trapezoidal rule moves the match's resonance down enough to shift IL at a
+* band edge by several per cent, and they settle to the tight agreement.
 compose band values 902e6 915e6 928e6
 let il_least = 1
 let measured = 0
 if settled and converged
+  let steps_per_period = 160
+  let loose_allowed    = 0
   let carrier = f_carrier
   let pav = report + 1
   let index = 0
