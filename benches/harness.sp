@@ -11,13 +11,6 @@
 .param r_source  = 50
 .param two_pi    = 6.283185307179586
 
-* L-match from the hand calculation on the extracted block at tt_27, for the
-* sizing that pumpsizer size wrote
-.param l_match   = 61.2n
-.param c_match   = 2.44p
-.param q_l_match = 30
-.param q_c_match = 100
-
 .param l_bond    = 2n
 .param q_bond    = 20
 .param f_bond    = 900meg
@@ -26,8 +19,6 @@
 
 * open-circuit differential amplitude for the available power
 .param v_source  = {sqrt(8*r_source*1e-3*pow(10, pav_dbm/10))}
-.param r_l_match = {two_pi*f_carrier*l_match/q_l_match}
-.param r_c_match = {1/(two_pi*f_carrier*c_match*q_c_match)}
 .param r_bond    = {two_pi*f_bond*l_bond/q_bond}
 
 * carrier for the .control sections
@@ -48,15 +39,9 @@ Rsrcn src_n port_n {r_source/2}
 * ----------------------------------------------------------------------------
 * L-match on the board
 * ----------------------------------------------------------------------------
-* The capacitor is placed across the port, ahead of the inductors. The
-* extracted block and its pads already hold more susceptance than a 50 ohm
-* match needs at the board end, so a capacitor there cannot match them.
-Cmat  port_p cmat   {c_match}
-Rmat  cmat   port_n {r_c_match}
-Lmatp port_p lmat_p {l_match}
-Rmatp lmat_p brd_p  {r_l_match}
-Lmatn port_n lmat_n {l_match}
-Rmatn lmat_n brd_n  {r_l_match}
+* pumpsizer writes the match between port_p/port_n and brd_p/brd_n, with
+* the loss of each element at the carrier as a resistor of its own.
+.include match.sp
 
 * ----------------------------------------------------------------------------
 * Bond wires and pads

@@ -2,206 +2,66 @@
 # test_sensitivity_bench.py    Search and settling logic of the sensitivity deck
 # ============================================================================
 
-import math
-import os
 import re
 import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+import benchrun
+
+CASES = benchrun.CASES
 
 TARGET_A = 1e-6
-RESOLUTION_DB = 0.05
-TIME_LIMIT_S = 50
+RESOLUTION_DB = benchrun.RESOLUTION_DB
+MEASUREMENT_DB = benchrun.MEASUREMENT_DB
+DECK = "sensitivity.sp"
 
-# Settled points of the stand-ins read their laws to about 0.03 %, near
-# 0.001 dB of Pav on a square law, so a reported Pav may sit this far under
-# the exact root and no further.
-MEASUREMENT_DB = 0.003
-
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 POINT = re.compile(r"^point \d+ at (\S+) dBm: IL (\S+) A after (\d+) periods", re.MULTILINE)
 SIDE_ONLY = re.compile(r"still drifting at (\S+) dBm after \d+ periods, side only")
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
-         "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
-# The stand-ins were placed against the board match of the hand sizing, while
-# the harness's match follows every re-match of the block. The tests therefore
-# run a copy of the bench whose harness keeps the match they were placed on.
-PLACED_MATCH = {"l_match": "51.3n", "c_match": "2.65p"}
-
-
-def _bench_copy():
-    folder = ROOT / "build" / "sensitivity_bench"
-    shutil.rmtree(folder, ignore_errors=True)
-    (folder / "benches").mkdir(parents=True)
-    for script in ["sensitivity.sp", "search.ngs", "point.ngs"]:
-        shutil.copy(ROOT / "benches" / script, folder / "benches")
-    text = (ROOT / "benches" / "harness.sp").read_text()
-    for name, value in PLACED_MATCH.items():
-        text, count = re.subn(rf"^\.param\s+{name}\s*=\s*\S+", f".param {name}   = {value}",
-                              text, flags=re.MULTILINE)
-        assert count == 1, f"the harness has no single .param {name}"
-    (folder / "benches" / "harness.sp").write_text(text)
-    return folder
-
-
-BENCH = _bench_copy()
+SCRIPTS = ["sensitivity.sp", "search.ngs", "point.ngs", "harness.sp"]
+BENCH = benchrun.bench_copy(benchrun.ROOT / "build" / "sensitivity_bench", SCRIPTS)
 
 
 # ----------------------------------------------------------------------------
-# Parameters of the harness and the stand-ins
+# Harness, runs and known answers of this deck
 # ----------------------------------------------------------------------------
 
-def _spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?",
-                         text.strip().lower())
-    assert match, f"not a plain SPICE number: {text}"
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
-def _parameter(path, name):
-    match = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)", path.read_text(), re.MULTILINE)
-    assert match, f"{path} has no .param {name}"
-    return _spice_number(match.group(1))
-
-
-def _with_parameters(template, destination, **values):
-    text = template.read_text()
-    for name, value in values.items():
-        text, count = re.subn(rf"^\.param\s+{name}\s*=\s*\S+", f".param {name} = {value}",
-                              text, flags=re.MULTILINE)
-        assert count == 1, f"{template.name} has no single .param {name}"
-    destination.write_text(text)
-    return destination
+_parameter = benchrun.parameter
+_with_parameters = benchrun.with_parameters
+_single = benchrun.single
 
 
 def _harness(root=BENCH):
-    return root / "benches" / "harness.sp"
+    return benchrun.harness(root)
 
 
 def _budget_a(root=BENCH):
-    return _parameter(_harness(root), "i_detector_budget")
-
-
-# ----------------------------------------------------------------------------
-# Running the deck on a stand-in block
-# ----------------------------------------------------------------------------
-
-def _deck_with(stand_in, control=None, root=BENCH):
-    """The bench deck with a stand-in block after its title line, as sign-off
-    places the models and cells. With control, the .control section of the
-    deck is replaced, which keeps the circuit exactly that of the bench."""
-    lines = (root / "benches" / "sensitivity.sp").read_text().splitlines()
-    header = [".param vdd = 1.2", f".include {stand_in}"]
-    body = lines[1:]
-    if control is not None:
-        start = next(index for index, line in enumerate(body)
-                     if line.strip().lower() == ".control")
-        body = body[:start] + control
-    # signoff writes the project's root in place of $ROOT before ngspice reads
-    # the deck, and so does this copy.
-    text = "\n".join([lines[0]] + header + body) + "\n"
-    return text.replace("$ROOT", str(root))
+    return benchrun.budget_a(root)
 
 
 def _run(tmp_path, stand_in, control=None, root=BENCH):
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    deck = tmp_path / "run.sp"
-    deck.write_text(_deck_with(stand_in, control, root))
-    environment = dict(os.environ, ROOT=str(root), SPICE_USERINIT_DIR=str(tmp_path))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, env=environment,
-                            capture_output=True, text=True, timeout=TIME_LIMIT_S)
-    output = result.stdout + result.stderr
-    (tmp_path / "run.log").write_text(output)
+    return benchrun.run(tmp_path, stand_in, DECK, root, control)
 
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures.setdefault(match.group(1), []).append(float(match.group(2)))
-    errors = [line for line in output.splitlines() if "error" in line.lower()]
-    return result.returncode, figures, errors, output
-
-
-def _single(figures, name):
-    values = figures.get(name, [])
-    assert len(values) == 1, f"{name} printed {len(values)} times: {values}"
-    return values[0]
-
-
-def _points(output):
-    return [(float(pav), float(il), int(periods)) for pav, il, periods in POINT.findall(output)]
-
-
-# ----------------------------------------------------------------------------
-# Known answer of the square-law stand-ins
-# ----------------------------------------------------------------------------
 
 def _gain(tmp_path, stand_in, root=BENCH, analysis="tran"):
-    """Mean square differential pin voltage per watt of available power at
-    the harness carrier. The transient runs with the bench's own time step,
-    so it gives the answer of the circuit that the search simulates. The
-    trapezoidal rule at that step raises the pin amplitude of a high-Q match
-    by a fraction of a per cent, which the AC analysis does not."""
-    tmp_path.mkdir(exist_ok=True)
-    frequency = _parameter(_harness(root), "f_carrier")
-    period = 1 / frequency
-    if analysis == "ac":
-        control = [
-            ".control",
-            f"ac lin 1 {frequency:.9g} {frequency:.9g}",
-            "let mean = mag(v(rfp) - v(rfn))^2/2",
-            'echo "square_mean = $&mean"',
-            ".endc",
-            ".end",
-        ]
-    else:
-        deck = (root / "benches" / "point.ngs").read_text()
-        match = re.search(r"^let step\s*=\s*period/(\d+)\s*$", deck, re.MULTILINE)
-        assert match, "the bench sets no step of the form period/N"
-        step = period / int(match.group(1))
-        control = [
-            ".control",
-            f"tran {step:.9g} {600 * period:.9g} 0 {step:.9g}",
-            "let square = (v(rfp) - v(rfn))^2",
-            f"meas tran mean avg square from={300 * period:.9g} to={600 * period:.9g}",
-            'echo "square_mean = $&mean"',
-            ".endc",
-            ".end",
-        ]
-    code, figures, errors, output = _run(tmp_path, stand_in, control, root)
-    assert code == 0 and not errors, output[-2000:]
-    square_mean = _single(figures, "square_mean")
-    pav_dbm = _parameter(_harness(root), "pav_dbm")
-    return square_mean / (1e-3 * 10 ** (pav_dbm / 10))
+    return benchrun.gain(tmp_path, stand_in, DECK, root, analysis)
 
 
 def _expected_pav_dbm(tmp_path, stand_in, root=BENCH, analysis="tran"):
-    """Pav at which the load current reaches the target while the harness
-    draws the detector budget. The mean of k*(v^2 - c) over whole periods is
-    k*(mean v^2 - c), and mean v^2 is proportional to Pav in the linear
-    harness."""
-    gain = _gain(tmp_path, stand_in, root, analysis)
-    slope = _parameter(stand_in, "law_k")
-    offset = _parameter(stand_in, "law_c")
-    square_mean = (TARGET_A + _budget_a(root)) / slope + offset
-    return 10 * math.log10(square_mean / gain / 1e-3)
+    return benchrun.expected_pav_dbm(tmp_path, stand_in, TARGET_A, DECK, root, analysis)
 
 
 def _placed(template, tmp_path, answer_dbm):
-    """A copy of a square-law stand-in whose law_k puts the answer at
-    answer_dbm."""
-    slope = _parameter(template, "law_k")
-    slope *= 10 ** ((_expected_pav_dbm(tmp_path / "probe", template) - answer_dbm) / 10)
-    stand_in = _with_parameters(template, tmp_path / template.name, law_k=f"{slope:.6g}")
-    expected = _expected_pav_dbm(tmp_path / "reference", stand_in)
-    assert abs(expected - answer_dbm) < 0.01
-    return stand_in, expected
+    return benchrun.placed(template, tmp_path, answer_dbm, TARGET_A, DECK, BENCH)
+
+
+# ----------------------------------------------------------------------------
+# Figures of the search
+# ----------------------------------------------------------------------------
+
+def _points(output):
+    return [(float(pav), float(il), int(periods)) for pav, il, periods in POINT.findall(output)]
 
 
 def _assert_sensitivity(figures, expected):
@@ -270,8 +130,8 @@ def test_follows_the_harness_carrier(tmp_path):
     # current at the carrier, which only whole-period windows cancel.
     root = tmp_path / "root"
     (root / "benches").mkdir(parents=True)
-    for script in ["sensitivity.sp", "search.ngs", "point.ngs"]:
-        shutil.copy(ROOT / "benches" / script, root / "benches")
+    for script in SCRIPTS + ["match.sp"]:
+        shutil.copy(BENCH / "benches" / script, root / "benches")
     _with_parameters(_harness(), _harness(root), f_carrier="868meg")
     stand_in = CASES / "standin_carrier.sp"
     expected = _expected_pav_dbm(tmp_path / "reference", stand_in, root)
