@@ -245,6 +245,9 @@ Every point of the search starts from the operating point with RF off, so IL sta
    * - point that never fits and turns upward
      - from 640 periods, the last step rising and the four window means within 5 %
      - IL falls as the pump capacitors charge and rises again as the pin common mode relaxes. The point is taken at its least window mean, a value that IL has reached and leaves upward.
+   * - point that never fits and creeps upward over the target
+     - from 640 periods, the last step rising, every window mean at or over the target and the four within 0.5 %
+     - The pin common mode still relaxes. The point is taken at its least window mean, which is a value that IL has reached and leaves upward, and it lies within the agreement of the rest.
    * - side of a point that never fits
      - both last windows under 0.1 uA, or over 10 uA, or more than a factor of 2 from 1 uA and within 5 % of each other, or under 1 uA and falling
      - Such a point may close the bracket but is never reported.
@@ -254,6 +257,8 @@ The old rule took two 20-period windows that agreed within 2 %, and it read the 
 The search tests in tests/test_sensitivity_bench.py cover the rule on stand-in blocks. A geometric surge is read at the first check, a surge of two time constants after one or two extensions, a set level 1.2 times the target at the first check and one just under it after an extension, the 3 us tail of 0.4 uA within the resolution of the known answer, a dip is taken at its least window when its windows spread by 4.55 % and left unsettled at 5.27 %, a dip whose windows still fall over the target at 640 periods is taken at 1280, and a drift, a ramp, a wander and a slide each end as a side or as an unsettled point.
 
 The check at 1280 periods was added when the tool's sizing (section 5) left sample 12 at tt_27 without a figure. Its point at -18.59 dBm still fell over the target at 640 periods (window means 1.051, 1.046, 1.040 and 1.035 uA), so no end rule fitted it. With the check at 1280 its IL turned upward near 1.0 uA, and the sample gave a figure. The stand-ins of the drift and the wander were rescaled so that they still never settle in 1280 periods (a growth time of 400 ns in place of 200 ns, and a wander period of 210 ns in place of 130 ns).
+
+The rule for a point that creeps upward over the target was added when the co-designed sizing (section 6) left sample 22 at tt_27 without a figure. Its point at -18.55 dBm held IL within 0.1 % of 1.197 uA from 320 periods on, but its window means first fell (1.1985 to 1.1960 uA at 640 periods) and then rose (1.1950 to 1.1962 uA at 1280 periods), which neither the fit nor another end rule accepts. A ramp stand-in of 1.3 uA is taken at its least window at 640 periods when its four windows lie 0.35 % apart, and left unsettled at 0.68 %.
 
 4.2 Check against long runs
 ---------------------------
@@ -492,3 +497,103 @@ A draw of 30 samples with a seed of its own, ``signoff sim signoff/harvester.tom
 ----------
 
 The tool's chain is the schematic. Extraction adds about 76 fF across the pins at tt_27 (97 fF against the schematic's 21 fF) and wiring on the pump capacitors, so the refined Cp of 0.435 pF is judged without the layout's share of alpha, and the match loss is not in Sigma_R at all. Both wait for the co-design and the re-match on the extracted block (part:input-impedance, part:match). The first pass alone gave a sizing (Wn 4.93 um, Wp 0.5 um, Cp 0.837 pF) that reached -16.78 dBm at ss_m20 after layout and a hand re-match, which is why the check at every corner was added. The drive floats on the ESD paths as in the harness, and a point is read over periods 250 to 300, so the common-mode drift of section 4.2 is in the tool's figures too. Sizes are put on a 10 nm grid, because Magic's device generators centre each device and draw a width of an odd count of 5 nm steps 5 nm wider (an LVS failure of the first refined point, Wp 0.495 um). A run of ``make size`` took 15.4 min on 8 cores, within the plan's 30 min.
+
+6 Input impedance, match and co-design
+======================================
+
+6.1 Input impedance
+-------------------
+
+pumpsizer.waveform reads the settled transient of the pins over whole carrier periods. The fundamentals of v and i are the integrals of the piecewise-linear waveform against exp(-j w t), the impedance is V1 / I1, and the port power is taken both as the mean of v i and as 0.5 Re(V1 I1*). Note that the linear interpolant of a sine sampled at step h is smaller by sinc^2(f h), 0.2 % at 40 steps a period, which leaves the impedance as it is but lowers 0.5 Re(V1 I1*). The checks of the unit tests are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 20
+
+   * - Figure
+     - Second simulation or hand value
+     - Result
+   * - impedance of 760 ohm in parallel with 1.5 pF at 915 MHz, from a transient
+     - ngspice AC analysis of the same network, 17.29 - j113.32 ohm, and the hand value
+     - 17.22 - j113.10 ohm, -0.20 % in magnitude, 0.018 degrees
+   * - impedance of 760 ohm in parallel with 20 nH
+     - hand value, 17.01 + j112.41 ohm
+     - 17.08 + j112.63 ohm, opposite sign of reactance
+   * - power of 0.5 V into 1 kohm at 200 steps a period
+     - hand value, 125 uW
+     - 125.0000 uW (v i) and 124.979 uW (fundamental)
+   * - block input at sensitivity (pumpsizer.admittance) on a stand-in of 32.85 kohm in parallel with 35.9 fF
+     - hand value, 699.4 - j4742.0 ohm at A = 0.7071 V
+     - 697.7 - j4732.3 ohm (0.20 %) at 0.7063 V
+
+pumpsizer.admittance finds the amplitude at which a block delivers IL and the detector budget (1.1 uA) into VL held at 1.2 V, with the drive floating on the ESD paths as in the chain decks, and reads the impedance over periods 250 to 299 from the written waveform. It also checks that figure against the one that the deck works out itself, within 1 %. On the extracted block of the earlier sizing it read 58.41 - j1782.39 ohm at 0.6147 V, against 58.16 - j1783.56 ohm from benches/input_impedance.sp in the hand calculation of the match (Hand calculation of the L-match, section 14).
+
+6.2 Match
+---------
+
+pumpsizer.match builds the board match, the bond wires (2 nH, Q 20 at 900 MHz) and the pads (300 fF a pin) as a differential two-port with scikit-rf, with inductors at Q 30 and capacitors at Q 100, each loss a series resistance at the carrier. GA = |S21|^2 / (1 - |S22|^2), T = (1 - |Gamma_out|^2)(1 - |Gamma_L|^2) / |1 - Gamma_out Gamma_L|^2 with Gamma_out = S22, and Sigma_M = GA T (Batteryless RF transceiver dissertation, section 2.1.3). Five L-sections are searched by Nelder-Mead on the log of both values from nine starting points, within 0.1 to 100 nH and 10 fF to 100 pF. Chip inductors much over 100 nH resonate on their own capacitance below the carrier, so none is offered.
+
+The tests reproduce Gamma = 0.613 - j0.652 for 760 ohm in parallel with 1.5 pF at 915 MHz within 0.002 (a load 2 % off misses it), Sigma_M = -2.45 dB from GA = -1.56 dB and T = -0.89 dB, and the lossless limit: with every Q at 1e5 the best match gives GA -0.0034 dB and T 0.0000 dB with Gamma_out within 3e-6 of conj(Gamma_L). GA, T and Sigma_M of every topology agree with a plain ABCD calculation within 1e-9, and the power that an ngspice AC analysis delivers into the load through the written include agrees with Sigma_M Pav within 1e-5.
+
+The include benches/match.sp is written from sizing.json by ``pumpsizer size`` and ``pumpsizer rematch``, and a unit test checks that the committed include is the committed match.
+
+6.3 Co-design
+-------------
+
+After the refinement of section 5, pumpsizer.codesign sizes the match on the input of the refined point at tt_27, then refines the rectifier again at the source impedance that the match, bond wires and pads present at the pins. Each round runs 9 Latin hypercube points in a box of 1/8 of the search range around the last point, at the corners of the last refinement pass, and scores every point evaluated so far at the new source. The rounds end when Gamma_out of the match moves by less than 0.01. The stage count is then stepped, first upward and then downward, each new count with its own rounds, while the worst Pav of the refined corners improves by 0.05 dB or more. The Pav that a point needs is its input power over the Sigma_M of the match into that point's own input, at each corner.
+
+The run of ``make size`` with the tool of commit a379395 on 2026-12-23 took 22.0 min on 8 cores. Its rounds are listed below (schematic chain, worst of ss_m20, ff_85 and tt_27).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 10 10 22 12 12 12
+
+   * - N
+     - Wn (um)
+     - Wp / Wn
+     - Cp (pF)
+     - Match (C across the port, L a leg)
+     - Sigma_M (dB)
+     - Gamma_out moved
+     - Worst Pav (dBm)
+   * - 5
+     - 2.90
+     - 0.314
+     - 0.435
+     - 10 fF, 85.9 nH
+     - -4.52
+     - first
+     - -19.39
+   * - 5
+     - 2.80
+     - 0.739
+     - 0.991
+     - 10 fF, 83.5 nH
+     - -3.98
+     - 0.0027
+     - -19.67
+   * - 6
+     - 2.98
+     - 0.652
+     - 0.995
+     - 10 fF, 81.2 nH
+     - -3.73
+     - 0.0020
+     - -19.38
+   * - 4
+     - 2.83
+     - 0.738
+     - 1.148
+     - 10 fF, 85.7 nH
+     - -4.47
+     - 0.0018
+     - -19.93
+
+Two rounds settled each stage count. Six stages were worse than five, and four better, so the tool took N = 4, one fewer than the formula of section 5.1. Fewer were not tried, because the limiter switch's gate drive is tapped after stage 3 and the chain must have an inner node there. An earlier run of the same flow without that bound went on to three stages, which it found better again, and failed at two, where a point of ff_85 gave no figure. The best match of the schematic chain puts its capacitor at the 10 fF bound, so it is a series inductor in each leg, with the pads as its shunt element. At Q 30 the match costs GA = -2.25 dB, about as much as its mismatch T = -2.22 dB.
+
+6.4 Final match round on the extracted block
+--------------------------------------------
+
+``make rematch`` extracts the block with ``signoff extract`` and sizes the match again on its input at sensitivity at tt_27. On the layout of the co-designed sizing (commit 9fd2390) it read 40.49 - j1545.66 ohm at 0.6034 V and 1.106 uA. Extraction adds about 90 fF across the pins, the MIM bottom plates, the rf buses and the switch wiring, against the schematic chain's 1146 - j7787 ohm. The match of the schematic was detuned from it by abs(dB) / G_tot = 5.29, the failure of design review finding R9. The final match is 2.607 pF across the port and 57.52 nH a leg, with GA -2.40 dB, T -3.78 dB and Sigma_M -6.18 dB, and a detuning of 0.039, because the loss of the match moves its optimum off the conjugate.
+
+``make match-check``, a part of ``make test``, extracts the block again, measures its input at sensitivity and fails when the committed match is detuned from it by 0.2 or more. Its unit tests put loads at 0.199 and 0.201 of both signs. Fault builds never run the match again, so a fault that adds capacitance at the pins still detunes the block.

@@ -2,17 +2,23 @@
 
 pumpsizer sizes the RF energy-harvesting input of SKY130 sensor tags: a cross-coupled differential-drive (CCDD) rectifier, its finite-Q L-match and an RF shunt-switch limiter. A team writes a YAML specification, and the tool writes sizing.json, which the netlist and the Magic layout generators read. Its first block, harvester915, is a 915 MHz rectifier with a limiter switch across its differential input, specified in designs/harvester915/spec.yaml.
 
-The main job is the sizing run below. It took 15 minutes on 8 cores for harvester915, shows its progress point by point, and writes designs/harvester915/sizing.json with the plots of its Von sweep and refinement in build/size/.
+The main job is the sizing run below. It shows its progress point by point and writes designs/harvester915/sizing.json and the board match that the benches include (benches/match.sp), with plots of its Von sweep, refinement and co-design rounds in build/size/. It took 22 minutes on 8 cores for harvester915.
 
 ```
 make size
 ```
 
+The match is then sized once more on the extracted block of the committed layout, which rewrites the match in both files.
+
+```
+make rematch
+```
+
 ## 1 Status
 
-The rectifier sizes in designs/harvester915/sizing.json are written by `pumpsizer size`, and the board match in benches/harness.sp was computed by hand on the extracted block (doc/match_hand.rst). The match, co-design and limiter sizing of the tool are not built yet, so the limiter switch keeps the starting sizes that the spec file gives. The limiter detector is not built yet either, and the harness draws its 100 nA budget from VL in its place.
+The rectifier sizes and the board match in designs/harvester915/sizing.json are written by `pumpsizer size` and `pumpsizer rematch`. The limiter sizing of the tool is not built yet, so the limiter switch keeps the starting sizes that the spec file gives, and its gate drive tap after stage 3 bounds the stage count from below. The limiter detector is not built yet either, and the harness draws its 100 nA budget from VL in its place.
 
-The sign-off extracts the block with wire resistance (parasitics "rc"). In the run of 2026-12-23 at commit c8f26ae (doc/design_review.rst, section 5.5) the block passed DRC, LVS and extraction with an area of 8 831 um2, and met the rows sensitivity (worst -17.72 dBm, at ss_m20) and sensitivity_mc (worst -18.59 dBm, sample 12) on the extracted netlist. The sensitivity search reads IL from a geometric fit of its tail (doc/design_review.rst, section 4). Its figures are pessimistic against the block's steady state, because the common mode of the die pins relaxes through the harness's ESD paths over tens of microseconds, which no point of the search lasts. Every item that is not met or not built is listed in signoff/pending, which CI prints.
+The sign-off extracts the block with wire resistance (parasitics "rc"). The figures of the latest run, with the commit that made them, are in doc/design_review.rst, section 6. The sensitivity search reads IL from a geometric fit of its tail (doc/design_review.rst, section 4). Its figures are pessimistic against the block's steady state, because the common mode of the die pins relaxes through the harness's ESD paths over tens of microseconds, which no point of the search lasts. Every item that is not met or not built is listed in signoff/pending, which CI prints.
 
 ## 2 Tools
 
@@ -25,13 +31,13 @@ The project needs the tools in the table below. They come with the chip machine 
 | netgen, KLayout | LVS and DRC, called by `signoff` |
 | ngspice 45 | benches |
 | Python 3.11, pytest | the tool and its unit tests |
-| numpy, scipy, PyYAML, spicelib, matplotlib, tqdm | the sizing run: arrays, Latin hypercube points, the spec reader, batch ngspice runs, plots, the progress bar |
+| numpy, scipy, scikit-rf, PyYAML, spicelib, matplotlib, tqdm | the sizing run: arrays, Latin hypercube points and the match search, the match networks, the spec reader, batch ngspice runs, plots, the progress bar |
 
 Only a run of `signoff run signoff/harvester.toml` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## 3 Commands
 
-The test command builds every netlist and layout from source, runs the unit tests and then the whole sign-off.
+The test command builds every netlist and layout from source, runs the unit tests, checks the committed match against the freshly extracted block, and then runs the whole sign-off.
 
 ```
 make test
@@ -41,7 +47,9 @@ The targets below build single views.
 
 | Target | Output |
 |---|---|
-| `make size` | designs/harvester915/sizing.json from spec.yaml, and build/size/*.png |
+| `make size` | designs/harvester915/sizing.json and benches/match.sp from spec.yaml, and build/size/*.png |
+| `make rematch` | the match in sizing.json and benches/match.sp, sized again on the extracted block |
+| `make match-check` | fails when the committed match is detuned from the extracted block by abs(dB) / G_tot of 0.2 or more |
 | `pumpsizer time-batch designs/harvester915/spec.yaml` | wall time of 20 Von points as one batch deck and as one deck a point |
 | `make netlist` | build/netlists/harvester.spice, the schematic from sizing.json |
 | `make layout` | build/gds/harvester.gds and build/layout/*.mag |
