@@ -526,7 +526,7 @@ pumpsizer.waveform reads the settled transient of the pins over whole carrier pe
      - hand value, 699.4 - j4742.0 ohm at A = 0.7071 V
      - 697.7 - j4732.3 ohm (0.20 %) at 0.7063 V
 
-pumpsizer.admittance finds the amplitude at which a block delivers IL and the detector budget (1.1 uA) into VL held at 1.2 V, with the drive floating on the ESD paths as in the chain decks, and reads the impedance over periods 250 to 299 from the written waveform. It also checks that figure against the one that the deck works out itself, within 1 %. On the extracted block of the earlier sizing it read 58.41 - j1782.39 ohm at 0.6147 V, against 58.16 - j1783.56 ohm from benches/input_impedance.sp in the hand calculation of the match (Hand calculation of the L-match, section 14).
+pumpsizer.admittance finds the amplitude at which a block delivers IL and the detector budget (1.1 uA) into VL held at 1.2 V, with the drive floating on the ESD paths as in the chain decks, and reads the impedance over periods 250 to 299 from the written waveform. It also checks that figure against the one that the deck works out itself, within 1 %. On the extracted block of the earlier sizing it read 58.41 - j1782.39 ohm at 0.6147 V, against 58.16 - j1783.56 ohm from benches/input_impedance.sp in the hand calculation of the match (Hand-computed L-match of harvester915, section 14).
 
 6.2 Match
 ---------
@@ -597,3 +597,106 @@ Two rounds settled each stage count. Six stages were worse than five, and four b
 ``make rematch`` extracts the block with ``signoff extract`` and sizes the match again on its input at sensitivity at tt_27. On the layout of the co-designed sizing (commit 9fd2390) it read 40.49 - j1545.66 ohm at 0.6034 V and 1.106 uA. Extraction adds about 90 fF across the pins, the MIM bottom plates, the rf buses and the switch wiring, against the schematic chain's 1146 - j7787 ohm. The match of the schematic was detuned from it by abs(dB) / G_tot = 5.29, the failure of design review finding R9. The final match is 2.607 pF across the port and 57.52 nH a leg, with GA -2.40 dB, T -3.78 dB and Sigma_M -6.18 dB, and a detuning of 0.039, because the loss of the match moves its optimum off the conjugate.
 
 ``make match-check``, a part of ``make test``, extracts the block again, measures its input at sensitivity and fails when the committed match is detuned from it by 0.2 or more. Its unit tests put loads at 0.199 and 0.201 of both signs. Fault builds never run the match again, so a fault that adds capacitance at the pins still detunes the block.
+
+6.5 PCE bench
+-------------
+
+benches/pce.sp runs the search of the sensitivity bench for IL = 5 uA (benches/search.ngs and benches/point.ngs, which both benches source). At every point the port voltage and the loop current of the source are put on an even grid of 40 steps a period, and the port power is taken over the whole periods of the point's last window as the mean of v i and as 0.5 Re(V1 I1*). PL is VL times the mean load current of the same window. pce_pct is the lower of the two results and pce_delta_pct = 100 abs(pce_vi - pce_fft) / pce_fft (design review finding R8). The bench also prints pce_available_pct = PL / Pav, pav_dbm and il_ua.
+
+Sums over the simulator's own uneven steps read a reactive port badly. On a stand-in whose port carries 30 times more reactive than real power they gave 43.90 and 42.83 uW against 44.16 uW from an AC analysis, so the bench resamples first. The tests in tests/test_pce_bench.py check the R8 arithmetic in both orders (20 % against 21 % gives 4.76 and 5.00, both positive, with 20 % reported), a difference of 10.01 % that fails the row and 9.99 % that meets it, and the figures on two square-law stand-ins against the port power of an AC analysis at the reported Pav within 0.5 %. A stand-in with one diode across its pins returns DC and even harmonics to the source, and the bench then reads pce_vi 2.530 % over pce_fft 2.420 % and reports the lower.
+
+6.6 Bandwidth bench
+-------------------
+
+benches/bandwidth.sp runs the sensitivity search at 915 MHz and then reads IL at 902, 915 and 928 MHz at that Pav + 1 dB, and prints the least as il_min_ua. The band points take 160 steps a period and the tight agreement of 0.5 %. At 40 steps the trapezoidal rule moves the match's resonance down, and on a stand-in whose response falls at 928 MHz the mean square pin voltage was 2.22 %, 0.59 % and 0.15 % under the AC value at 40, 80 and 160 steps a period. The tests in tests/test_bandwidth_bench.py compare il_min_ua with the AC analysis of the harness at each frequency within 1 %, on a stand-in whose least lies at 902 MHz and on one whose least lies at 928 MHz.
+
+6.7 Post-layout figures
+-----------------------
+
+``signoff run signoff/harvester.toml -j 8`` at commit 45d53e3, on 2026-12-23, ended SIGNOFF OPEN with every built row met. DRC, LVS and extraction passed, with an area of 13 005 um2 (8 831 um2 for the sizing of section 5, whose pump capacitors were 0.435 pF). The figures at each corner are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 16 18 18
+
+   * - Corner
+     - Sensitivity (dBm)
+     - PCE (%)
+     - pce_delta_pct
+     - Bandwidth, least IL (uA)
+   * - tt_27
+     - -18.86
+     - 22.36
+     - 0.00018
+     - 1.563
+   * - tt_m20
+     - -18.55
+     - 21.18
+     - 0.00019
+     - 1.435
+   * - tt_85
+     - -19.16
+     - 23.32
+     - 0.00016
+     - 1.331
+   * - ss_m20
+     - -18.06
+     - 18.69
+     - 0.00017
+     - 1.454
+   * - ss_27
+     - -18.46
+     - 20.15
+     - 0.00017
+     - 1.559
+   * - ss_85
+     - -18.85
+     - 21.61
+     - 0.00017
+     - 1.376
+   * - ff_m20
+     - -18.90
+     - 23.17
+     - 0.00020
+     - 1.549
+   * - ff_27
+     - -19.20
+     - 24.04
+     - 0.00019
+     - 1.439
+   * - ff_85
+     - -19.34
+     - 24.71
+     - 0.00016
+     - 1.286
+
+The worst of the 30 fixed-seed samples at tt_27 was -18.56 dBm (sample 18). A draw of 30 samples with a seed of its own, ``signoff sim signoff/harvester.toml sensitivity --samples 30 --seed 20261224 --corner tt_27`` at the same commit, gave a figure for every sample, from -19.07 to -18.37 dBm (sample 612240015). It is a score, not a gate. The two port powers of the block differ by about 2e-6, because the series inductors and the capacitor across the port keep the harmonics of the rectifier from the source. The schematic chain had predicted a worst Pav of -19.93 dBm behind the schematic's own match (section 6.3). After layout the worst corner lies 1.9 dB higher, about the 1.7 dB by which the extracted input lowers Sigma_M (-6.18 against -4.47 dB). At tt_27 the co-designed block is no better than that of section 5 (-18.86 against -18.85 dBm), and at ss_m20 it is 0.34 dB better.
+
+The processor time of each run, by ngspice's elapsed time with eight runs at a time on 8 cores, is listed below against the budgets of the plan (pumpsizer and the harvester915 block, section 4.3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 16 16 16
+
+   * - Bench
+     - Runs
+     - Mean (s)
+     - Longest (s)
+     - Budget a run (s)
+   * - sensitivity
+     - 39
+     - 38.9
+     - 120.4
+     - 30
+   * - pce
+     - 9
+     - 14.8
+     - 17.8
+     - 45
+   * - bandwidth
+     - 9
+     - 61.4
+     - 78.5
+     - 60
+
+The pce bench is well within its budget. The bandwidth bench is just over it, because its three band points take four times the search's steps, and the sensitivity bench is further over it than on the sizing of section 5 (a mean of 27.6 s), because more points of the co-designed block run on to 1280 periods. ``make match-check`` took 15 s, and gave abs(dB) / G_tot = 0.0394 on the committed layout.

@@ -7,11 +7,12 @@ Hand-computed L-match of harvester915
 
 The board match of harvester915 is a series inductor in each leg of the
 balanced 50 ohm line and a capacitor across the port, ahead of the inductors.
-The harness holds a conjugate match at 915 MHz to the extracted block at
-tt_27, taken at VL = 1.2 V and IL near 1.1 uA with the limiter switch off. It
-was computed by hand on the simulated input impedance of the block that
-``pumpsizer size`` sized (section 14), and it stands until the tool writes
-the match. The earlier matches of the hand sizing are kept in sections 2 to
+Each match of this document is a conjugate match at 915 MHz to the block at
+tt_27, taken at VL = 1.2 V and IL near 1.1 uA with the limiter switch off, and
+each was computed by hand on the simulated input impedance of the block. The
+last (section 14) stood in the harness until the tool wrote the match, which
+the harness now reads from the include that ``pumpsizer rematch`` writes
+(design review, section 6.4). The earlier matches of the hand sizing are kept in sections 2 to
 13 with the runs that made them. The first of them was computed on the
 schematic block with its capacitor at the board end of the bond wires, and
 extraction detuned it (design review finding R9).
