@@ -14,7 +14,7 @@ Vgate gate 0 0
 .control
 set bench = bandwidth
 let target = 1e-6
-set benches = $ROOT/benches
+setcs benches = "$ROOT/benches"
 source $benches/search.ngs
 
 * ----------------------------------------------------------------------------

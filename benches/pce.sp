@@ -16,7 +16,7 @@ Vgate gate 0 0
 .control
 set bench = pce
 let target = 5e-6
-set benches = $ROOT/benches
+setcs benches = "$ROOT/benches"
 source $benches/search.ngs
 
 * ----------------------------------------------------------------------------

@@ -12,9 +12,10 @@ Vvl   vl   0 {vdd}
 Vgate gate 0 0
 
 .control
+* setcs keeps the case of the path, which set would lower
 set bench = sensitivity
 let target = 1e-6
-set benches = $ROOT/benches
+setcs benches = "$ROOT/benches"
 source $benches/search.ngs
 
 * ----------------------------------------------------------------------------
