@@ -188,6 +188,14 @@ def test_stage_count_stops_at_the_gate_drive_tap(spec, params):
     assert flow.stages == 4
 
 
+def test_stage_count_under_the_gate_drive_tap_fails(spec, params):
+    flow = model(spec, 5, 3)
+    rounds, chosen = started(flow, params)
+    chosen, board = rounds.rounds(chosen, NAMES)
+    with pytest.raises(FlowError, match="no inner node for the switch's gate drive after stage 3"):
+        rounds.step_stages(chosen, board, NAMES)
+
+
 def test_check_covers_every_corner(spec, params):
     every = corners.pick(corners.read_corners(spec.limits), ["tt_27", "ss_m20", "ff_85"])
     flow = model(spec, 5, 5)

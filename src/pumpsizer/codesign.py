@@ -125,6 +125,9 @@ class Codesign:
                 list(flow.evaluated))
         # the switch's gate drive is tapped from an inner node of the chain
         fewest = max(flow.spec.devices.stages_min, flow.spec.limiter.vdrv_stage + 1)
+        if start < fewest:
+            raise FlowError(f"N = {start} leaves no inner node for the switch's gate drive "
+                            f"after stage {flow.spec.limiter.vdrv_stage} (limiter.vdrv_stage)")
         self.record["stages"].append({"stages": start, "worst_pav_dbm": round(best[2], 3)})
         self.record["fewest_stages"] = fewest
         for direction in (1, -1):
