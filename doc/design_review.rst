@@ -700,3 +700,5 @@ The processor time of each run, by ngspice's elapsed time with eight runs at a t
      - 60
 
 The pce bench is well within its budget. The bandwidth bench is just over it, because its three band points take four times the search's steps, and the sensitivity bench is further over it than on the sizing of section 5 (a mean of 27.6 s), because more points of the co-designed block run on to 1280 periods. ``make match-check`` took 15 s, and gave abs(dB) / G_tot = 0.0394 on the committed layout.
+
+.ci/run on a clean clone of commit 8093afd, laid out as CI lays it and pinned to two cores by ``taskset -c 0,1`` on 2026-12-23, passed with SIGNOFF OPEN in 20 min 2 s of wall time. The unit tests (374) took 108 s and the spec check 1047 s. Two runs at a time, the sensitivity runs took a mean of 36.3 s (18 of 39 over 30 s, the longest 121.2 s), the pce runs 12.2 s (the longest 15.8 s) and the bandwidth runs 61.0 s (6 of 9 over 60 s, the longest 81.1 s). The bandwidth bench therefore runs just over its budget even without other runs beside it.
