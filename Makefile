@@ -14,9 +14,9 @@ LAYOUT   := $(wildcard layout/*.tcl)
 SOURCES  := $(wildcard src/pumpsizer/*.py)
 JOBS     ?= $(shell nproc)
 
-.PHONY: all venv size rematch netlist layout unit match-check signoff test clean
+.PHONY: all venv size rematch netlist rtl layout unit match-check signoff test clean
 
-all: netlist layout
+all: netlist layout rtl
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -53,6 +53,19 @@ $(NETLIST): $(SIZING) $(SOURCES) $(VENV)/stamp
 
 netlist: $(NETLIST)
 
+# Verilator build of the controller for d_cosim, which the benches load
+CONTROLLER := build/rtl/limiter_controller.so
+
+$(CONTROLLER): rtl/limiter_controller.v
+	mkdir -p build/rtl
+	rm -rf build/rtl/limiter_controller_obj_dir
+	cd build/rtl && ngspice -- /usr/local/share/ngspice/scripts/vlnggen \
+	    ../../rtl/limiter_controller.v > vlnggen.log 2>&1 \
+	    || { tail -30 vlnggen.log; exit 1; }
+	test -s $@
+
+rtl: $(CONTROLLER)
+
 $(GDS): $(SIZING) $(LAYOUT)
 	mkdir -p build/layout build/gds
 	rm -f build/layout/*.mag $@
@@ -68,7 +81,7 @@ layout: $(GDS)
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-unit: $(VENV)/stamp
+unit: $(VENV)/stamp $(CONTROLLER)
 	$(PY) -m pytest -q
 
 # The committed match against the freshly extracted block (design review R9)
@@ -76,10 +89,10 @@ match-check: $(VENV)/stamp netlist layout
 	signoff extract signoff/harvester.toml harvester --out build/extract
 	$(VENV)/bin/pumpsizer check-match $(SPEC) --build build/check_match
 
-signoff: netlist layout
+signoff: netlist layout rtl
 	signoff run signoff/harvester.toml -j $(JOBS)
 
-test: netlist layout unit match-check signoff
+test: netlist layout rtl unit match-check signoff
 
 clean:
 	rm -rf build
