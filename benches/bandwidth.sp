@@ -6,6 +6,7 @@ bandwidth of the harvester: least IL over the band at sensitivity + 1 dB
 * and the harvester cell after the title line.
 
 .include $ROOT/benches/harness.sp
+.include $ROOT/benches/source.sp
 
 Xdut  rfp rfn vl 0 vdrv gate gate gate harvester
 Vvl   vl   0 {vdd}

@@ -6,6 +6,7 @@ power conversion efficiency of the harvester at VL = vdd and IL = 5 uA
 * and the harvester cell after the title line.
 
 .include $ROOT/benches/harness.sp
+.include $ROOT/benches/source.sp
 
 Xdut  rfp rfn vl 0 vdrv gate gate gate harvester
 Vvl   vl   0 {vdd}

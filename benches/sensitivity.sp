@@ -6,10 +6,15 @@ sensitivity of the harvester: Pav for IL = 1 uA at VL = vdd
 * and the harvester cell after the title line.
 
 .include $ROOT/benches/harness.sp
+.include $ROOT/benches/source.sp
+.include $ROOT/benches/limiter.sp
+.model controller d_cosim(simulation="$ROOT/build/rtl/limiter_controller.so")
 
-Xdut  rfp rfn vl 0 vdrv gate gate gate harvester
+* The limiter is idle: with no detector yet, over stays low, as a disabled
+* detector reads, and the controller holds code 0 with its clock stopped.
+Xdut  rfp rfn vl 0 vdrv sw0 sw1 sw2 harvester
 Vvl   vl   0 {vdd}
-Vgate gate 0 0
+Vover over 0 0
 
 .control
 * setcs keeps the case of the path, which set would lower

@@ -51,6 +51,10 @@ def bench_copy(folder, scripts, values=PLACED_MATCH, topology=PLACED_TOPOLOGY):
     for script in scripts:
         shutil.copy(ROOT / "benches" / script, folder / "benches")
     write_match(folder, values, topology)
+
+    # the controller's Verilator build, which make builds ahead of the tests
+    (folder / "build").mkdir()
+    (folder / "build" / "rtl").symlink_to(ROOT / "build" / "rtl", target_is_directory=True)
     return folder
 
 

@@ -1,0 +1,67 @@
+* ============================================================================
+* limiter.sp                   Bench parts of the limiter around the block
+* ============================================================================
+* The bench places the block, drives the net over from its detector or a
+* stand-in (0 or 1 V), and holds the line
+*   .model controller d_cosim(simulation="$ROOT/build/rtl/limiter_controller.so")
+* because the path is written in the deck. The code leaves as code0 to
+* code2 (0 or 1 V), the clock as clock and its gate as run.
+
+* ----------------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------------
+* The release clock runs at 4 MHz with a spread of 30 % either way, so the
+* slow end is 2.8 MHz and the fast end 5.2 MHz.
+.param f_release  = 4meg
+.param f_drawn    = {f_release}
+.param c_clock    = 250f
+.param v_por      = 1.0
+.param r_driver   = 1k
+
+* ----------------------------------------------------------------------------
+* Power-on reset
+* ----------------------------------------------------------------------------
+* The controller is held at code 0 while VL is under v_por.
+Bpor  por 0 V = {0.5*(1 - tanh(200*(v(vl) - v_por)))}
+Ain   [por over] [reset_d over_d] bridge_in
+.model bridge_in adc_bridge(in_low=0.4 in_high=0.6)
+
+* ----------------------------------------------------------------------------
+* Release clock
+* ----------------------------------------------------------------------------
+* The oscillator is gated by the controller's active output and by the
+* power-on reset, so it stops at code 0 and while VL is low. It draws
+* C V f from VL while it runs, at f_drawn, which the overstress bench sets
+* to the fast end while the clock runs at the slow one.
+Vosc  osc_control 0 1
+Aosc  osc_control osc_d oscillator
+.model oscillator d_osc(cntl_array=[0 2] freq_array=[{f_release} {f_release}] duty_cycle=0.5)
+Anot  reset_d powered_d gate_not
+Arun  [active_d powered_d] run_d gate_and
+Aclk  [osc_d run_d] clock_d gate_and
+.model gate_and d_and
+.model gate_not d_inverter
+Bclock vl 0 I = {c_clock*f_drawn}*v(vl)*v(run)
+
+* ----------------------------------------------------------------------------
+* Controller
+* ----------------------------------------------------------------------------
+Actrl [over_d clock_d reset_d] [code0_d code1_d code2_d active_d] controller
+Aout  [code0_d code1_d code2_d active_d run_d clock_d] [code0 code1 code2 active run clock] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high=1 t_rise=100p t_fall=100p)
+
+* ----------------------------------------------------------------------------
+* Gate drivers
+* ----------------------------------------------------------------------------
+* Each segment gate is pulled up to vdrv or down to 0 V through r_driver,
+* so the gate charge comes from vdrv.
+.model driver sw(vt=0.5 vh=0.1 ron={r_driver} roff=1g)
+Bnot0 low0 0 V = 1 - v(code0)
+Bnot1 low1 0 V = 1 - v(code1)
+Bnot2 low2 0 V = 1 - v(code2)
+Sup0  vdrv sw0 code0 0 driver
+Sdn0  sw0  0   low0  0 driver
+Sup1  vdrv sw1 code1 0 driver
+Sdn1  sw1  0   low1  0 driver
+Sup2  vdrv sw2 code2 0 driver
+Sdn2  sw2  0   low2  0 driver
