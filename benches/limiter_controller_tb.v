@@ -232,6 +232,17 @@ module limiter_controller_tb;
         expect_code(3'd0, "code after both fall");
         end_case;
 
+        // The power-on reset may let go while the detector already reports
+        // over, and the switch must then close without a clock edge.
+        start_case("reset falls with over high");
+        set_reset(1'b1);
+        set_over(1'b1);
+        expect_code(3'd0, "code in reset with over high");
+        set_reset(1'b0);
+        expect_change_at(3'd7, event_at, "code as reset falls with over high");
+        set_over(1'b0);
+        end_case;
+
         if (errors != 0)
             $fatal(1, "limiter_controller_tb: %0d checks failed", errors);
         $display("limiter_controller_tb: all cases passed");

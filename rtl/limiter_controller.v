@@ -14,10 +14,14 @@ module limiter_controller (
 
     // Over is an asynchronous set, so the attack needs no clock edge. Reset
     // is tested first because it must hold the switch open while VL rises.
-    always @(posedge clock or posedge over or posedge reset) begin
+    // The set is gated by reset, so that a reset which lets go while over is
+    // still asserted sets code 7 at once as well.
+    wire set = over & ~reset;
+
+    always @(posedge clock or posedge set or posedge reset) begin
         if (reset)
             code <= 3'd0;
-        else if (over)
+        else if (set)
             code <= 3'd7;
         else if (code != 3'd0)
             code <= code - 3'd1;

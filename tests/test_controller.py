@@ -25,6 +25,7 @@ CASES = [
     "over during release",
     "stopped clock",
     "reset over attack",
+    "reset falls with over high",
 ]
 ALL_PASSED = "limiter_controller_tb: all cases passed"
 
