@@ -54,8 +54,11 @@ Aout  [code0_d code1_d code2_d active_d run_d clock_d] [code0 code1 code2 active
 * Gate drivers
 * ----------------------------------------------------------------------------
 * Each segment gate is pulled up to vdrv or down to 0 V through r_driver,
-* so the gate charge comes from vdrv.
-.model driver sw(vt=0.5 vh=0.1 ron={r_driver} roff=1g)
+* so the gate charge comes from vdrv. An open driver must leak far under a
+* picoampere, because vdrv is held only by the chain's own leakage. With
+* 1 Gohm the operating point put vdrv at 4 mV in place of 0.9 V, and the
+* chain at ss_m20 then started only from -17.3 dBm.
+.model driver sw(vt=0.5 vh=0.1 ron={r_driver} roff=1e15)
 Bnot0 low0 0 V = 1 - v(code0)
 Bnot1 low1 0 V = 1 - v(code1)
 Bnot2 low2 0 V = 1 - v(code2)
