@@ -46,7 +46,8 @@ Bclock vl 0 I = {c_clock*f_drawn}*v(vl)*v(run)
 * ----------------------------------------------------------------------------
 * Controller
 * ----------------------------------------------------------------------------
-Actrl [over_d clock_d reset_d] [code0_d code1_d code2_d active_d] controller
+* d_cosim takes a vector port most significant bit first.
+Actrl [over_d clock_d reset_d] [code2_d code1_d code0_d active_d] controller
 Aout  [code0_d code1_d code2_d active_d run_d clock_d] [code0 code1 code2 active run clock] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high=1 t_rise=100p t_fall=100p)
 

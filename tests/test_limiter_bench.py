@@ -47,6 +47,10 @@ def run(tmp_path, **parameters):
 def test_release_in_seven_edges_of_the_clock(tmp_path, frequency):
     figures = run(tmp_path, f_release=f"{frequency:g}")
 
+    # one code down at each edge, each bit on its own segment
+    trace = [round(figures[f"code_after_edge_{edge}"]) for edge in range(1, 8)]
+    assert trace == [6, 5, 4, 3, 2, 1, 0]
+
     # seven edges, six periods apart, and code 0 at the seventh
     assert figures["t_edge7"] - figures["t_edge1"] == pytest.approx(6 / frequency, rel=0.005)
     assert 0 <= figures["t_released"] - figures["t_edge7"] < 5e-9

@@ -32,6 +32,14 @@ meas tran i_idle avg i(Vvl) from=5u to=6u
 meas tran gate_high avg v(sw2) from=150n to=200n
 meas tran gate_low avg v(sw2) from=5u to=6u
 meas tran clock_after max v(clock) from=5u to=6u
+let edge = 1
+while edge le 7
+  meas tran t_read when v(clock)=0.5 rise=$&edge td=200n
+  let t_read = t_read + 20n
+  meas tran code_read find code at=$&t_read
+  echo "code_after_edge_$&edge = $&code_read"
+  let edge = edge + 1
+end
 echo "t_attack = $&t_attack"
 echo "t_released = $&t_released"
 echo "t_edge1 = $&t_edge1"
