@@ -88,12 +88,12 @@ A second reading of the plan raised four cases against the first limiter, whose 
      - critical
      - With the clock divided from the carrier across rfp and rfn, where the switch sits, a fall from +5 to -15 dBm at code 7 leaves too little amplitude to clock the divider. The code sticks at 7 and the block delivers only nA. Reset to code 7 set the same trap at start-up.
      - Asynchronous attack to code 7, release clock powered from VL and running while the code is not 0, reset to code 0.
-     - The case was shown on the extracted block at tt_27 with parasitics "c", the post-layout hand match and the gates at vdrv (0.74 V). At -15 dBm the pins carry 122 mV peak and the block delivers 9 nA at VL = 1.2 V, and +5 dBm is clamped to 377 mV with 36 nA (``HARVESTER_NETLIST=build/extracted/harvester.spice ngspice -b benches/review_s1.sp``, 2026-12-22). The fix will be covered by overstress run 1, which falls from +5 to -15 dBm and holds it for 6 us, with row regulation. Not built: part:controller, listed with miss:review2-clock-lockup.
+     - The case was shown on the extracted block at tt_27 with parasitics "c", the post-layout hand match and the gates at vdrv (0.74 V). At -15 dBm the pins carry 122 mV peak and the block delivers 9 nA at VL = 1.2 V, and +5 dBm is clamped to 377 mV with 36 nA (a run of 2026-12-22). The fix is shown by the recorded run of section 7.3, in which the code released from 7 to 0 at -15 dBm in 2.39 us at the slow clock with VL at or over 1.428 V. Overstress run 1 will cover it at every corner with row regulation.
    * - S2
      - major
      - 5 fF switched at 1.2 V and 915 MHz draws 5.5 uA, and a 57 MHz controller more, against a 1 uA load at sensitivity. No bench counted it.
      - The release clock and controller draw nothing while idle and at most 2.5 uA while running, and every bench with the limiter draws that current from VL.
-     - Held by hand calculation (5 fF x 1.2 V x 915 MHz = 5.5 uA). The fix will be covered by the sensitivity bench with the limiter idle and the overstress bench with the clock current of the fast end. Not built: part:cosim, listed with miss:review2-control-current.
+     - Held by hand calculation (5 fF x 1.2 V x 915 MHz = 5.5 uA). Every bench with the limiter now draws C V f from VL while the clock runs (section 7.2), the sensitivity bench runs with the limiter idle (section 7.4), and the run of section 7.3 draws the current of the fast end. The overstress bench will do the same at every corner.
    * - S3
      - major
      - Inside one deep n-well the stages' p-wells form one piece of p-type silicon, so the p-tap rings would short the low nodes of all stages together, while the planned deep n-well check still passed.
@@ -702,3 +702,129 @@ The processor time of each run, by ngspice's elapsed time with eight runs at a t
 The pce bench is well within its budget. The bandwidth bench is just over it, because its three band points take four times the search's steps, and the sensitivity bench is further over it than on the sizing of section 5 (a mean of 27.6 s), because more points of the co-designed block run on to 1280 periods. ``make match-check`` took 15 s, and gave abs(dB) / G_tot = 0.0394 on the committed layout.
 
 .ci/run on a clean clone of commit 8093afd, laid out as CI lays it and pinned to two cores by ``taskset -c 0,1`` on 2026-12-23, passed with SIGNOFF OPEN in 20 min 2 s of wall time. The unit tests (374) took 108 s and the spec check 1047 s. Two runs at a time, the sensitivity runs took a mean of 36.3 s (18 of 39 over 30 s, the longest 121.2 s), the pce runs 12.2 s (the longest 15.8 s) and the bandwidth runs 61.0 s (6 of 9 over 60 s, the longest 81.1 s). The bandwidth bench therefore runs just over its budget even without other runs beside it.
+
+7 Limiter controller
+====================
+
+7.1 Controller
+--------------
+
+rtl/limiter_controller.v holds a 3-bit code. While over is asserted the code is set to 7 through an asynchronous set, with no clock edge. While it is not, each rising edge of the release clock steps the code down by one, and the code holds at 0. Reset, the power-on reset of the benches, sets code 0 and wins over over. The set is gated by reset, so that a reset which lets go while over is still asserted sets code 7 at once. The first version waited for the next clock edge there, and the clock is stopped at code 0, so the switch would have stayed open. The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 60
+
+   * - Port
+     - Direction
+     - Function
+   * - over
+     - input
+     - detector decision, VL over the threshold
+   * - clock
+     - input
+     - release clock, running only while active
+   * - reset
+     - input
+     - power-on reset, active high
+   * - code[2:0]
+     - output
+     - switch segments of 4, 2 and 1 units (sw2, sw1, sw0)
+   * - active
+     - output
+     - code not 0, which gates the release clock
+
+The Icarus testbench benches/limiter_controller_tb.v, run by tests/test_controller.py in ``make test``, checks nine cases and names the failing one: reset, code 7 in the time step of over with the clock stopped (design review R1), code 7 held through clock edges, release in exactly seven edges, hold at 0, over during release, no change with the clock stopped, reset against over, and reset falling with over high. tests/faults/ctrl_direction.patch inverts the direction (over sets 0, each edge steps up), and the test applies it to a copy and sees 32 checks fail. Its [[fault]] entry comes with the overstress bench. ``verilator --lint-only -Wall`` reports nothing.
+
+7.2 Bench parts
+---------------
+
+benches/limiter.sp places the controller through d_cosim on the Verilator build that ``make rtl`` writes with ngspice's vlnggen script, and the bench parts around it. The parts are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60
+
+   * - Part
+     - Model
+   * - power-on reset
+     - reset asserted while VL is under 1.0 V
+   * - release clock
+     - digital oscillator at f_release (4 MHz, 2.8 and 5.2 MHz at the ends), gated by active and by the power-on reset, drawing C V f with C = 250 fF from VL at f_drawn while it runs
+   * - gate drivers
+     - one switch to vdrv and one to ground for each segment gate, 1 kohm on, so the gate charge comes from vdrv
+
+An open driver must leak far under a picoampere, because vdrv is held only by the chain's own leakage. With 1 Gohm in the open switches the operating point put vdrv at 4 mV in place of 0.9 V, and at ss_m20 the chain then started only from -17.3 dBm. The open switches are therefore 1e15 ohm. Note that d_cosim takes a vector port most significant bit first, so the code leaves as code2, code1 and code0. The first version had them reversed, and the release ran through 7, 3, 5, 1, 6, 2, 4 and 0 on the segments.
+
+tests/test_limiter_bench.py runs the parts on fixed supplies (tests/cases/limiter_clock.sp). The checks against hand values are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 34 20
+
+   * - Figure
+     - Hand value
+     - Tolerance
+   * - code after each of seven edges
+     - 6, 5, 4, 3, 2, 1, 0
+     - exact
+   * - first to seventh edge at 2.8, 4 and 5.2 MHz
+     - 6 / f
+     - 0.5 %
+   * - release from over falling to code 0
+     - over 6 / f and at most 7 / f
+     - 5 ns
+   * - VL current while the clock runs, 4 MHz, and 2.8 MHz drawn as 5.2 MHz
+     - C V f, 1.20 uA and 1.56 uA at 1.2 V
+     - 1 %
+   * - VL current at code 0
+     - 0
+     - 1 pA
+   * - attack, over to code 7
+     - at most 10 ns
+     - 
+   * - code under a VL ramp of 2 us with over high
+     - 0 until VL passes 1.0 V at 1.667 us
+     - 20 ns
+
+7.3 Release after a fall of Pav (review case S1)
+------------------------------------------------
+
+``HARVESTER_NETLIST=build/extracted/harvester.spice ngspice -b benches/review_s1.sp`` is a recorded run, not a test. It drives the extracted block of commit 9fd2390 at tt_27 from the harness with the controller in d_cosim, 100 pF and 1 uA on VL from 1.2 V, the clock at 2.8 MHz with its current drawn as at 5.2 MHz, and a stand-in comparator that reports over above 1.5 V until the detector replaces it. Pav is +5 dBm for 1.5 us and then -15 dBm for 6 us. The run of 2026-12-23 took 159 s, and its code trace is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 20
+
+   * - Time (us)
+     - Event
+     - VL (V)
+   * - 0.199
+     - attack 1 at +5 dBm, code 7
+     - 1.500
+   * - 0.537 to 2.680
+     - seven clock edges, code 6 down to 0
+     - 1.494 to 1.430
+   * - 1.5
+     - Pav falls to -15 dBm at code 3
+     - 
+   * - 2.680 to 4.202
+     - code 0, clock stopped, VL rising
+     - 1.428 least
+   * - 4.202
+     - attack 2 at -15 dBm, code 7
+     - 1.500
+   * - 4.465 to 6.608
+     - seven clock edges, code 6 down to 0
+     - 1.493 to 1.428
+   * - 6.608 to 7.5
+     - code 0, clock stopped
+     - 1.469 at the end
+
+After attack 2 the code released from 7 to 0 at -15 dBm in 2.39 us, within the 2.5 us of the slow clock, the least VL after the fall was 1.428 V, and the clock stayed stopped at code 0. The clamp at codes 4 to 6 already pulls VL down at +5 dBm, so the code had released to 3 when Pav fell.
+
+7.4 Sensitivity with the limiter idle
+-------------------------------------
+
+The sensitivity bench now places the limiter parts with over held low, as a disabled detector reads, so the controller holds code 0 with its clock stopped and the segment gates are driven to 0 V. ``signoff sim signoff/harvester.toml sensitivity --samples 0 -j 8`` with the limiter parts of commit f94d83f gave the figures of the grounded gates in section 6.7 to the printed digits at every corner: -18.86, -18.55, -19.16, -18.06, -18.46, -18.85, -18.90, -19.20 and -19.34 dBm at tt_27, tt_m20, tt_85, ss_m20, ss_27, ss_85, ff_m20, ff_27 and ff_85. Its runs took 13 to 48 s by ngspice's elapsed time, nine at a time on 8 cores.
+

@@ -16,7 +16,7 @@ make rematch
 
 ## 1 Status
 
-The rectifier sizes and the board match in designs/harvester915/sizing.json are written by `pumpsizer size` and `pumpsizer rematch`. The limiter sizing of the tool is not built yet, so the limiter switch keeps the starting sizes that the spec file gives, and its gate drive tap after stage 3 bounds the stage count from below. The limiter detector is not built yet either, and the harness draws its 100 nA budget from VL in its place.
+The rectifier sizes and the board match in designs/harvester915/sizing.json are written by `pumpsizer size` and `pumpsizer rematch`. The limiter sizing of the tool is not built yet, so the limiter switch keeps the starting sizes that the spec file gives, and its gate drive tap after stage 3 bounds the stage count from below. The limiter controller (rtl/limiter_controller.v) has an Icarus testbench and runs in the benches through d_cosim on a Verilator build, with the release clock, power-on reset and gate drivers of benches/limiter.sp. The limiter detector is not built yet, so the sensitivity bench holds the controller's over input low (the limiter idle), and the harness draws the detector's 100 nA budget from VL in its place.
 
 The sign-off extracts the block with wire resistance (parasitics "rc"). The figures of the latest run, with the commit that made them, are in doc/design_review.rst, section 6. The sensitivity search reads IL from a geometric fit of its tail (doc/design_review.rst, section 4). Its figures are pessimistic against the block's steady state, because the common mode of the die pins relaxes through the harness's ESD paths over tens of microseconds, which no point of the search lasts. Every item that is not met or not built is listed in signoff/pending, which CI prints.
 
@@ -31,6 +31,7 @@ The project needs the tools in the table below. They come with the chip machine 
 | netgen, KLayout | LVS and DRC, called by `signoff` |
 | ngspice 45 | benches |
 | Python 3.11, pytest | the tool and its unit tests |
+| Icarus Verilog, Verilator | the controller's testbench, and its build for ngspice's d_cosim |
 | numpy, scipy, scikit-rf, PyYAML, spicelib, matplotlib, tqdm | the sizing run: arrays, Latin hypercube points and the match search, the match networks, the spec reader, batch ngspice runs, plots, the progress bar |
 
 Only a run of `signoff run signoff/harvester.toml` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -52,6 +53,7 @@ The targets below build single views.
 | `make match-check` | fails when the committed match is detuned from the extracted block by abs(dB) / G_tot of 0.2 or more |
 | `pumpsizer time-batch designs/harvester915/spec.yaml` | wall time of 20 Von points as one batch deck and as one deck a point |
 | `make netlist` | build/netlists/harvester.spice, the schematic from sizing.json |
+| `make rtl` | build/rtl/limiter_controller.so, the controller for d_cosim |
 | `make layout` | build/gds/harvester.gds and build/layout/*.mag |
 | `make unit` | unit tests of the tool |
 | `make signoff` | `signoff run signoff/harvester.toml` |
@@ -63,6 +65,7 @@ The targets below build single views.
 | src/pumpsizer/ | the tool |
 | designs/harvester915/ | spec.yaml of the block and the sizing.json generated from it |
 | layout/ | Magic Tcl generators |
+| rtl/ | the limiter controller in Verilog |
 | benches/ | ngspice decks and the shared harness |
 | signoff/ | harvester.toml, the copy of the locked limits, the pending list |
 | tests/ | unit tests, with tests/cases/ for inputs the project writes and tests/fixtures/ for files from elsewhere |
