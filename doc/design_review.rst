@@ -828,3 +828,10 @@ After attack 2 the code released from 7 to 0 at -15 dBm in 2.39 us, within the 2
 
 The sensitivity bench now places the limiter parts with over held low, as a disabled detector reads, so the controller holds code 0 with its clock stopped and the segment gates are driven to 0 V. ``signoff sim signoff/harvester.toml sensitivity --samples 0 -j 8`` with the limiter parts of commit f94d83f gave the figures of the grounded gates in section 6.7 to the printed digits at every corner: -18.86, -18.55, -19.16, -18.06, -18.46, -18.85, -18.90, -19.20 and -19.34 dBm at tt_27, tt_m20, tt_85, ss_m20, ss_27, ss_85, ff_m20, ff_27 and ff_85. Its runs took 13 to 48 s by ngspice's elapsed time, nine at a time on 8 cores.
 
+
+8 Leakage bench
+===============
+
+benches/leakage.sp holds VL at vdd with RF off and reads the current into the block's vl pin through an ammeter, with the match and the package in place, the source ports terminated in 25 ohm each and the limiter idle. The figure is the mean over 100 to 200 ns of a transient from the operating point, and it is printed only when it agrees with the operating point within 1 %. The harness's detector budget is drawn from vl outside the ammeter. The detector is not built yet (part:detector), so the bench prints no detector current beside ileak_na. tests/test_leakage_bench.py checks the figure on a stand-in of 12 and 60 Mohm from vl against 1.2 V / R within 0.1 %, refuses a current that moves 1.5 % after the operating point, and gives no figure for a missing or garbled stand-in.
+
+``signoff sim signoff/harvester.toml leakage --samples 0`` on 2026-12-23, with the block of commit 9fd2390, read 121.8 nA at ff_85, so the stretch row leakage (at most 20 nA at ff_85) is missed. The same bench read 1.95 nA at tt_27 and 0.004 nA at ss_m20. The current is the subthreshold leakage of the lvt devices of the four stages, which grows by about two decades from tt_27 to ff_85. Each run took under 4 s.
