@@ -76,7 +76,7 @@ def run_size(arguments):
 
     spec = load_spec(arguments.spec)
     output = Path(arguments.output) if arguments.output else Path(arguments.spec).with_name("sizing.json")
-    result, flow, found = sizing.size(spec, arguments.spec, arguments.build)
+    result, flow = sizing.size(spec, arguments.spec, arguments.build)
     sizing.write(result, output)
     sizing.write_match(result, match.MatchParams.from_spec(spec), arguments.match)
     sizing.plot(flow, arguments.build, result["flow"]["codesign"])
@@ -93,13 +93,16 @@ def run_size(arguments):
     print(f"  Sigma_R {record['refined']['sigma_r'] * 100:.2f} %, worst corner of the first pass "
           f"{record['first_pass']['worst_corner']}, Q {record['bode_fano']['q']} "
           f"against {record['bode_fano']['q_most']}, {record['seconds']} s")
-    board = result["match"]
-    values = ", ".join(f"{key} {value:.4g}" for key, value in board["values"].items())
-    print(f"  match {board['topology']} ({values}): GA {board['ga_db']} dB, T {board['t_db']} dB, "
-          f"Sigma_M {board['sigma_m_db']} dB after {len(record['codesign']['rounds'])} rounds; "
+    print(f"  {_match_line(result['match'])} after {len(record['codesign']['rounds'])} rounds; "
           f"worst Pav {max(corner['pav_dbm'] for corner in record['refined']['corners'].values()):.2f} dBm "
           f"at {record['codesign']['worst_corner']}")
     return 0
+
+
+def _match_line(board):
+    values = ", ".join(f"{key} {value:.4g}" for key, value in board["values"].items())
+    return (f"match {board['topology']} ({values}): GA {board['ga_db']} dB, "
+            f"T {board['t_db']} dB, Sigma_M {board['sigma_m_db']} dB")
 
 
 def _sizing_path(arguments):
@@ -111,18 +114,16 @@ def run_rematch(arguments):
 
     spec = load_spec(arguments.spec)
     path = _sizing_path(arguments)
-    result, found, measured = sizing.rematch(spec, arguments.spec, path, arguments.netlist,
-                                             arguments.build)
+    result, measured = sizing.rematch(spec, arguments.spec, path, arguments.netlist,
+                                      arguments.build)
     sizing.write(result, path)
     sizing.write_match(result, match.MatchParams.from_spec(spec), arguments.match)
     board = result["match"]
-    values = ", ".join(f"{key} {value:.4g}" for key, value in board["values"].items())
     print(f"pumpsizer: wrote {path} and {arguments.match}")
     print(f"  extracted block at {measured.corner}: {measured.amplitude_v:.4f} V, "
           f"IL {measured.il_a * 1e6:.3f} uA, Z {measured.z_ohm.real:.2f} "
           f"{measured.z_ohm.imag:+.2f}j ohm")
-    print(f"  match {board['topology']} ({values}): GA {board['ga_db']} dB, T {board['t_db']} dB, "
-          f"Sigma_M {board['sigma_m_db']} dB; detuning {board['extracted']['detuning_before']} "
+    print(f"  {_match_line(board)}; detuning {board['extracted']['detuning_before']} "
           f"before, {board['extracted']['detuning']} after")
     return 0
 

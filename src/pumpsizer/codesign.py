@@ -97,11 +97,7 @@ class Codesign:
                 "wn_um": round(sizes[0], 3), "wp_over_wn": round(sizes[1], 4),
                 "c_f": sizes[2], "sigma_r": round(score, 5),
                 "load_ohm": [round(load.real, 2), round(load.imag, 2)],
-                "topology": found.topology,
-                "values": {key: float(f"{value:.4g}") for key, value in found.values.items()},
-                "ga_db": round(found.ga_db, 3), "t_db": round(found.t_db, 3),
-                "sigma_m_db": round(found.sigma_m_db, 3),
-                "gamma_out": [round(found.gamma_out.real, 4), round(found.gamma_out.imag, 4)],
+                **match.summary(found),
                 "moved": None if moved is None else round(moved, 4),
                 "worst_pav_dbm": round(worst, 3), "worst_corner": corner,
             })

@@ -265,6 +265,18 @@ def figures(topology, values, load_z, spec_or_params):
     return _figures(network(topology, values, params), topology, values, load, params.source_ohm)
 
 
+def summary(found):
+    """Topology, values and figures of a match as sizing.json keeps them."""
+    return {
+        "topology": found.topology,
+        "values": {key: float(f"{value:.4g}") for key, value in found.values.items()},
+        "ga_db": round(found.ga_db, 3),
+        "t_db": round(found.t_db, 3),
+        "sigma_m_db": round(found.sigma_m_db, 3),
+        "gamma_out": [round(found.gamma_out.real, 4), round(found.gamma_out.imag, 4)],
+    }
+
+
 # ----------------------------------------------------------------------------
 # Search
 # ----------------------------------------------------------------------------
