@@ -69,6 +69,10 @@ def test_instance_loads_in_si_units():
     assert (spec.devices.stages_min, spec.devices.stages_max) == (2, 12)
     assert (spec.limiter.switch.w_um, spec.limiter.switch.l_um) == (2.0, 0.15)
     assert (spec.limiter.segments, spec.limiter.vdrv_stage) == ((1, 2, 4), 3)
+    detector = spec.limiter.detector
+    assert (detector.current_a, detector.offset_v, detector.delay_s, detector.sense_v) \
+        == pytest.approx((90e-9, 0.01, 5e-9, 0.15))
+    assert (detector.resistor_w_um, detector.hold_f) == pytest.approx((0.35, 1e-12))
     assert (spec.evaluations.von_points, spec.evaluations.refinement,
             spec.evaluations.seed) == (48, 36, 1)
 
@@ -112,7 +116,7 @@ TERMINATION = {"resistance": "760 ohm", "inductance": "20 nH"}
 BOUNDS = [
     ("output.vl",                       "0 V",        "1e-12 V"),
     ("output.il",                       "0 A",        "1e-12 A"),
-    ("output.detector_budget",          "-1e-12 A",   "0 A"),
+    ("output.detector_budget",          "0 A",        "90 nA"),
     ("carrier.frequency",               "0 Hz",       {"carrier.frequency": "1e-12 Hz",
                                                        "carrier.band": ["1e-15 Hz", "1 Hz"]}),
     ("carrier.band",                    ["915 MHz", "928 MHz"], ["914999999 Hz", "928 MHz"]),
@@ -147,6 +151,13 @@ BOUNDS = [
     ("limiter.segments[0]",             0,            1),
     ("limiter.vdrv_stage",              0,            1),
     ("limiter.vdrv_stage",              12,           11),
+    ("limiter.detector.current",        "100.001 nA", "100 nA"),
+    ("limiter.detector.divider_share",  1,            0.999),
+    ("limiter.detector.compensation",   0.999,        1),
+    ("limiter.detector.offset",         "0 V",        "1e-12 V"),
+    ("limiter.detector.dither",         "-1e-12 V",   "0 V"),
+    ("limiter.detector.hold",           "0 F",        "1e-12 pF"),
+    ("limiter.detector.track_delay",    "0 s",        "1e-12 ns"),
     ("evaluations.von_points",          0,            1),
     ("evaluations.refinement",          0,            1),
     ("evaluations.seed",                -1,           0),
@@ -183,6 +194,13 @@ def test_bound(tmp_path, field, bad, good):
     ("devices.pump_cap.model",  "sky130_fd_pr__nfet_01v8",      "a capacitor model"),
     ("limiter.switch.model",    "sky130_fd_pr__pfet_01v8",      "an nfet model"),
     ("devices.nfet.model",      "sky130_fd_pr__nfet_05v0_nvt",  "an nfet model"),
+    ("limiter.detector.resistor.w", "0.36 um",                "comes in the widths"),
+    ("limiter.detector.resistor.model", "sky130_fd_pr__res_high_po", "resistor model"),
+    ("limiter.detector.reference", "sky130_fd_pr__npn_05v5_W1p00L1p00", "pnp model"),
+    ("limiter.detector.capacitor", "sky130_fd_pr__nfet_01v8",   "a capacitor model"),
+    ("limiter.detector.delay",  "5 nV",                         "in s"),
+    ("limiter.detector.holds",  "1 pF",                         "unknown field"),
+    ("limiter.detector",        DELETE,                         "field is missing"),
     ("block",                   "harvester 915",                "cell name"),
     ("corners",                 [],                             "list of corner names"),
     ("corners[1]",              "tt_27",                        "listed twice"),

@@ -19,6 +19,14 @@ RULES = {
     "sky130_fd_pr__cap_mim_m3_1":      ("2.0",  "2.0"),
 }
 
+# Poly resistors come in the kit's fixed widths only
+RESISTOR_WIDTHS_UM = {
+    "sky130_fd_pr__res_xhigh_po": (0.35, 0.69, 1.41, 2.85, 5.73),
+}
+
+# Bipolar references, which have one fixed size each
+REFERENCES = ("sky130_fd_pr__pnp_05v5_W0p68L0p68", "sky130_fd_pr__pnp_05v5_W3p40L3p40")
+
 # The kit's MIM generator stops at 30 um a side
 MIM_MAX_UM = Decimal("30")
 

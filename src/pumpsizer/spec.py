@@ -10,7 +10,7 @@ from pathlib import Path
 import yaml
 
 from .corners import CornerError, library_path, read_corners
-from .devices import RULES, SizeError, check_size
+from .devices import REFERENCES, RESISTOR_WIDTHS_UM, RULES, SizeError, check_size
 
 class SpecError(ValueError):
     pass
@@ -99,10 +99,31 @@ class Switch:
 
 
 @dataclass(frozen=True)
+class Detector:
+    resistor:      str
+    resistor_w_um: float
+    reference:     str
+    capacitor:     str
+    current_a:     float
+    divider_share: float
+    offset_v:      float
+    delay_s:       float
+    sense_v:       float
+    dither_v:      float
+    overshoot_v:   float
+    guard_v:       float
+    ceiling_v:     float
+    compensation:  float
+    hold_f:        float
+    track_delay_s: float
+
+
+@dataclass(frozen=True)
 class Limiter:
     switch:     Switch
     segments:   tuple[int, int, int]
     vdrv_stage: int
+    detector:   Detector
 
 
 @dataclass(frozen=True)
@@ -138,7 +159,7 @@ PREFIXES = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "": 0, "k": 3, "M": 6
 
 QUANTITY = re.compile(r"""
     \s*(?P<number>[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*
-    (?:(?P<prefix>[fpnumkMG]?)(?P<unit>V|A|Hz|ohm|F|H|m)|(?P<decibel>dB))\s*
+    (?:(?P<prefix>[fpnumkMG]?)(?P<unit>V|A|Hz|ohm|F|H|m|s)|(?P<decibel>dB))\s*
     """, re.VERBOSE)
 
 
@@ -359,8 +380,61 @@ def _devices(node):
                    stages_min=stages_min, stages_max=stages_max)
 
 
-def _limiter(node, stages_max):
-    _fields(node, "limiter", ("switch", "segments", "vdrv_stage"))
+DETECTOR_FIELDS = ("resistor", "reference", "capacitor", "current", "divider_share", "offset",
+                   "delay", "carrier_sense", "dither", "overshoot", "guard", "ceiling",
+                   "compensation", "hold", "track_delay")
+
+
+def _fraction(value, path):
+    share = _number(value, path)
+    if share >= 1:
+        _fail(path, f"must be under 1, got {value}")
+    return share
+
+
+def _detector(node, budget_a):
+    path = "limiter.detector"
+    _fields(node, path, DETECTOR_FIELDS)
+    resistor = _fields(node["resistor"], f"{path}.resistor", ("model", "w"))
+    model = resistor["model"]
+    if model not in RESISTOR_WIDTHS_UM:
+        _fail(f"{path}.resistor.model", f"expected a resistor model of the kit "
+                                        f"({', '.join(sorted(RESISTOR_WIDTHS_UM))}), got {model!r}")
+    width = _length_um(resistor["w"], f"{path}.resistor.w")
+    widths = RESISTOR_WIDTHS_UM[model]
+    if width not in widths:
+        _fail(f"{path}.resistor.w", f"{model} comes in the widths "
+                                    f"{', '.join(f'{known:g} um' for known in widths)}, "
+                                    f"got {resistor['w']}")
+    if node["reference"] not in REFERENCES:
+        _fail(f"{path}.reference", f"expected a pnp model of the kit "
+                                   f"({', '.join(REFERENCES)}), got {node['reference']!r}")
+    current = _quantity(node["current"], f"{path}.current", "A")
+    if current > budget_a:
+        _fail(f"{path}.current", f"{node['current']} is over output.detector_budget "
+                                 f"({budget_a * 1e9:g} nA)")
+    compensation = _number(node["compensation"], f"{path}.compensation")
+    if compensation < 1:
+        _fail(f"{path}.compensation", f"must be 1 or more, got {compensation:g}")
+    return Detector(
+        resistor=model, resistor_w_um=width, reference=node["reference"],
+        capacitor=_model(node["capacitor"], f"{path}.capacitor", "cap"),
+        current_a=current,
+        divider_share=_fraction(node["divider_share"], f"{path}.divider_share"),
+        offset_v=_quantity(node["offset"], f"{path}.offset", "V"),
+        delay_s=_quantity(node["delay"], f"{path}.delay", "s"),
+        sense_v=_quantity(node["carrier_sense"], f"{path}.carrier_sense", "V"),
+        dither_v=_quantity(node["dither"], f"{path}.dither", "V", inclusive=True),
+        overshoot_v=_quantity(node["overshoot"], f"{path}.overshoot", "V", inclusive=True),
+        guard_v=_quantity(node["guard"], f"{path}.guard", "V", inclusive=True),
+        ceiling_v=_quantity(node["ceiling"], f"{path}.ceiling", "V"),
+        compensation=compensation,
+        hold_f=_quantity(node["hold"], f"{path}.hold", "F"),
+        track_delay_s=_quantity(node["track_delay"], f"{path}.track_delay", "s"))
+
+
+def _limiter(node, stages_max, budget_a):
+    _fields(node, "limiter", ("switch", "segments", "vdrv_stage", "detector"))
     switch = _fields(node["switch"], "limiter.switch", ("model", "w", "l"))
     model = _model(switch["model"], "limiter.switch.model", "nfet")
     segments = node["segments"]
@@ -373,7 +447,8 @@ def _limiter(node, stages_max):
                                  w_um=_size(switch["w"], "limiter.switch.w", model, "w"),
                                  l_um=_size(switch["l"], "limiter.switch.l", model, "l")),
                    segments=tuple(segments),
-                   vdrv_stage=_whole(node["vdrv_stage"], "limiter.vdrv_stage", 1, stages_max - 1))
+                   vdrv_stage=_whole(node["vdrv_stage"], "limiter.vdrv_stage", 1, stages_max - 1),
+                   detector=_detector(node["detector"], budget_a))
 
 
 # ----------------------------------------------------------------------------
@@ -391,7 +466,7 @@ def _output(node):
     return Output(vl_v=_quantity(node["vl"], "output.vl", "V"),
                   il_a=_quantity(node["il"], "output.il", "A"),
                   detector_budget_a=_quantity(node["detector_budget"], "output.detector_budget",
-                                              "A", inclusive=True))
+                                              "A"))
 
 
 def _carrier(node):
@@ -477,15 +552,16 @@ def load_spec(path, root=None):
     limits = root / data["limits"]
     corners = _corners(data["corners"], _corner_names(limits), data["limits"])
     devices = _devices(data["devices"])
+    output = _output(data["output"])
 
     return Spec(path=path, block=block, kit=data["kit"], kit_dir=_kit_dir(data["kit"]),
                 limits=limits,
-                output=_output(data["output"]),
+                output=output,
                 carrier=_carrier(data["carrier"]),
                 corners=corners,
                 source=_source(data["source"]),
                 package=_package(data["package"]),
                 match=_match(data.get("match", {})),
                 devices=devices,
-                limiter=_limiter(data["limiter"], devices.stages_max),
+                limiter=_limiter(data["limiter"], devices.stages_max, output.detector_budget_a),
                 evaluations=_evaluations(data["evaluations"]))
