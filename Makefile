@@ -14,7 +14,7 @@ LAYOUT   := $(wildcard layout/*.tcl)
 SOURCES  := $(wildcard src/pumpsizer/*.py)
 JOBS     ?= $(shell nproc)
 
-.PHONY: all venv size rematch netlist rtl layout unit match-check signoff test clean
+.PHONY: all venv size limiter rematch netlist rtl layout unit match-check signoff test clean
 
 all: netlist layout rtl
 
@@ -34,10 +34,14 @@ venv: $(VENV)/stamp
 # Sizing
 # ----------------------------------------------------------------------------
 
-# Rewrites sizing.json and benches/match.sp, which are committed, so CI
-# never runs these two
+# Rewrite sizing.json and the bench includes, which are committed, so CI
+# never runs these three
 size: $(VENV)/stamp
 	$(VENV)/bin/pumpsizer size $(SPEC) --build build/size
+
+# Detector sizes in sizing.json and benches/detector_sizes.sp
+limiter: $(VENV)/stamp
+	$(VENV)/bin/pumpsizer limiter $(SPEC) --build build/limiter
 
 # Final match round on the extracted block of the committed layout
 rematch: $(VENV)/stamp netlist layout

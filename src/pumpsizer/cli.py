@@ -9,6 +9,7 @@ from pathlib import Path
 from .batch import BatchError
 from .corners import CornerError
 from .netlist import SizingError, write_block
+from .limiter import DetectorError
 from .match import MatchError
 from .rectifier import FlowError
 from .spec import SpecError, load_spec
@@ -29,6 +30,8 @@ def main(argv=None):
     size.add_argument("--build", default="build/size", help="folder of the runs and plots")
     size.add_argument("--match", default="benches/match.sp",
                       help="include of the board match that the harness reads")
+    size.add_argument("--detector", default="benches/detector_sizes.sp",
+                      help="include of the detector's sizes that detector.sp reads")
 
     final = commands.add_parser("rematch",
                                 help="size the match again on the extracted block")
@@ -37,6 +40,14 @@ def main(argv=None):
     final.add_argument("--netlist", default="build/extracted/harvester.spice")
     final.add_argument("--match", default="benches/match.sp")
     final.add_argument("--build", default="build/rematch", help="folder of the run")
+
+    detector = commands.add_parser("limiter",
+                                   help="size the limiter's detector into sizing.json")
+    detector.add_argument("spec", help="spec.yaml of the design")
+    detector.add_argument("--sizing", help="sizing.json (default: beside the spec)")
+    detector.add_argument("--include", default="benches/detector_sizes.sp",
+                          help="include of the detector's sizes that detector.sp reads")
+    detector.add_argument("--build", default="build/limiter", help="folder of the runs")
 
     check = commands.add_parser("check-match",
                                 help="fail when the committed match is detuned from the "
@@ -61,11 +72,14 @@ def main(argv=None):
             return run_size(arguments)
         elif arguments.command == "rematch":
             return run_rematch(arguments)
+        elif arguments.command == "limiter":
+            return run_limiter(arguments)
         elif arguments.command == "check-match":
             return run_check(arguments)
         elif arguments.command == "time-batch":
             return run_timing(arguments)
-    except (SizingError, SpecError, CornerError, BatchError, FlowError, MatchError) as error:
+    except (SizingError, SpecError, CornerError, BatchError, FlowError, MatchError,
+            DetectorError) as error:
         print(f"pumpsizer: error: {error}", file=sys.stderr)
         return 2
     return 0
@@ -79,12 +93,14 @@ def run_size(arguments):
     result, flow = sizing.size(spec, arguments.spec, arguments.build)
     sizing.write(result, output)
     sizing.write_match(result, match.MatchParams.from_spec(spec), arguments.match)
+    sizing.write_detector(result, arguments.detector)
     sizing.plot(flow, arguments.build, result["flow"]["codesign"])
 
     rectifier = result["rectifier"]
     record = result["flow"]
     nominal = flow.nominal.name
-    print(f"pumpsizer: wrote {output}, {arguments.match} and the plots in {arguments.build}")
+    print(f"pumpsizer: wrote {output}, {arguments.match}, {arguments.detector} and the plots "
+          f"in {arguments.build}")
     print(f"  N = {rectifier['stages']}, Wn = {rectifier['nfet']['w_um']} um, "
           f"Wp = {rectifier['pfet']['w_um']} um, Cp = {record['pump_cap_f'] * 1e12:.3f} pF "
           f"(side {rectifier['pump_cap']['w_um']} um)")
@@ -96,6 +112,30 @@ def run_size(arguments):
     print(f"  {_match_line(result['match'])} after {len(record['codesign']['rounds'])} rounds; "
           f"worst Pav {max(corner['pav_dbm'] for corner in record['refined']['corners'].values()):.2f} dBm "
           f"at {record['codesign']['worst_corner']}")
+    print(f"  {_detector_line(result['limiter']['detector'])}")
+    return 0
+
+
+def _detector_line(record):
+    corners = record["corners"]
+    high, low = record["highest_rising"], record["lowest_falling"]
+    return (f"detector ratio {record['ratio']['chosen']} in {record['ratio']['least']} to "
+            f"{record['ratio']['most']}: rising {corners[high]['rising_v']} V at {high}, "
+            f"falling {corners[low]['falling_v']} V at {low}, in {record['window_v'][0]} to "
+            f"{record['window_v'][1]} V; at most "
+            f"{corners[record['heaviest']]['current_a'] * 1e9:.1f} nA at {record['heaviest']}")
+
+
+def run_limiter(arguments):
+    from . import sizing
+
+    spec = load_spec(arguments.spec)
+    path = _sizing_path(arguments)
+    result = sizing.size_detector(spec, arguments.spec, path, arguments.build)
+    sizing.write(result, path)
+    sizing.write_detector(result, arguments.include)
+    print(f"pumpsizer: wrote {path} and {arguments.include}")
+    print(f"  {_detector_line(result['limiter']['detector'])}")
     return 0
 
 
