@@ -7,13 +7,18 @@ bandwidth of the harvester: least IL over the band at sensitivity + 1 dB
 
 .include $ROOT/benches/harness.sp
 .include $ROOT/benches/source.sp
+.include $ROOT/benches/limiter.sp
+.include $ROOT/benches/detector.sp
+.model controller d_cosim(simulation="$ROOT/build/rtl/limiter_controller.so")
 
-Xdut  rfp rfn vl 0 vdrv gate gate gate harvester
+* The limiter is idle and its detector enabled, as in the sensitivity bench.
+Xdut  rfp rfn vl 0 vdrv sw0 sw1 sw2 harvester
 Vvl   vl   0 {vdd}
-Vgate gate 0 0
+.ic v(det_sense) = 1
 
 .control
 set bench = bandwidth
+set detector_probe
 let target = 1e-6
 setcs benches = "$ROOT/benches"
 source $benches/search.ngs

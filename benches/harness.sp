@@ -1,5 +1,5 @@
 * ============================================================================
-* harness.sp                   Source, match, package and detector budget
+* harness.sp                   Source, match and package
 * ============================================================================
 * The block is instantiated by the bench on the die pins rfp and rfn. The
 * bench also includes a source, source.sp or one of its own, between src_p,
@@ -44,15 +44,6 @@ Cpadn  rfn    0      {c_pad}
 * pad ESD leakage, the only DC path of the pins
 Resdp  rfp    0      {r_esd}
 Resdn  rfn    0      {r_esd}
-
-* ----------------------------------------------------------------------------
-* Detector budget on VL
-* ----------------------------------------------------------------------------
-* The detector (divider, pnp reference, comparator) is not built yet, so a
-* sink draws its whole budget from vl in its place. The detector replaces it.
-* A bench that holds vl with a source reads the load current in that source.
-.param i_detector_budget = 100n
-Idetector_budget vl 0 {i_detector_budget}
 
 * ----------------------------------------------------------------------------
 * Carrier period edges

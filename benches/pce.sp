@@ -7,15 +7,20 @@ power conversion efficiency of the harvester at VL = vdd and IL = 5 uA
 
 .include $ROOT/benches/harness.sp
 .include $ROOT/benches/source.sp
+.include $ROOT/benches/limiter.sp
+.include $ROOT/benches/detector.sp
+.model controller d_cosim(simulation="$ROOT/build/rtl/limiter_controller.so")
 
-Xdut  rfp rfn vl 0 vdrv gate gate gate harvester
+* The limiter is idle and its detector enabled, as in the sensitivity bench.
+Xdut  rfp rfn vl 0 vdrv sw0 sw1 sw2 harvester
 Vvl   vl   0 {vdd}
-Vgate gate 0 0
+.ic v(det_sense) = 1
 
 .csparam vl_held = {vdd}
 
 .control
 set bench = pce
+set detector_probe
 let target = 5e-6
 setcs benches = "$ROOT/benches"
 source $benches/search.ngs

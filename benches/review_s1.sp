@@ -5,14 +5,15 @@ review case S1: release from code 7 after +5 dBm falls to -15 dBm, TT 27 C
 * Run from the project root after make rtl, with HARVESTER_NETLIST set to the
 * block's netlist, for example
 *   HARVESTER_NETLIST=build/extracted/harvester.spice ngspice -b benches/review_s1.sp
-* The comparator is a stand-in that reports over above 1.5 V until the
-* detector replaces it. The release clock runs at the slow end (2.8 MHz) and
-* draws its current as at the fast end (5.2 MHz).
+* The detector of detector.sp decides over, enabled by the carrier at the
+* die pins. The release clock runs at the slow end (2.8 MHz) and draws its
+* current as at the fast end (5.2 MHz).
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $HARVESTER_NETLIST
 .include benches/harness.sp
 .include benches/limiter.sp
+.include benches/detector.sp
 .model controller d_cosim(simulation="build/rtl/limiter_controller.so")
 .temp 27
 
@@ -30,15 +31,14 @@ Rsrcp src_p port_p {r_source/2}
 Rsrcn src_n port_n {r_source/2}
 
 * ----------------------------------------------------------------------------
-* Block, load and stand-in comparator
+* Block and load
 * ----------------------------------------------------------------------------
 .param f_release = 2.8meg
 .param f_drawn   = 5.2meg
 Xdut  rfp rfn vl 0 vdrv sw0 sw1 sw2 harvester
 Cvl   vl   0 100p
 Iload vl   0 1u
-Bover over 0 V = 0.5*(1 + tanh(500*(v(vl) - 1.5)))
-.ic v(vl)=1.2
+.ic v(vl)=1.2 v(det_sense)=1
 
 .control
 set num_threads=1

@@ -8,17 +8,20 @@ sensitivity of the harvester: Pav for IL = 1 uA at VL = vdd
 .include $ROOT/benches/harness.sp
 .include $ROOT/benches/source.sp
 .include $ROOT/benches/limiter.sp
+.include $ROOT/benches/detector.sp
 .model controller d_cosim(simulation="$ROOT/build/rtl/limiter_controller.so")
 
-* The limiter is idle: with no detector yet, over stays low, as a disabled
-* detector reads, and the controller holds code 0 with its clock stopped.
+* The limiter is idle: VL at vdd lies under the detector's threshold, so the
+* controller holds code 0 with its clock stopped. The tag has run with a
+* carrier before, so the detector is enabled with its reference settled.
 Xdut  rfp rfn vl 0 vdrv sw0 sw1 sw2 harvester
 Vvl   vl   0 {vdd}
-Vover over 0 0
+.ic v(det_sense) = 1
 
 .control
 * setcs keeps the case of the path, which set would lower
 set bench = sensitivity
+set detector_probe
 let target = 1e-6
 setcs benches = "$ROOT/benches"
 source $benches/search.ngs
@@ -29,7 +32,8 @@ source $benches/search.ngs
 * An unbracketed search prints the top of the range, so the row fails at
 * whichever end the search ran out. A search that did not settle or did
 * not converge prints no figure at all, and IL is printed only from a
-* settled point.
+* settled point. The detector's current comes from the last window of the
+* reported point, with its least enable level (1 when enabled throughout).
 let il_ua = 1e6*il_report
 echo "settled = $&settled"
 echo "bracketed = $&bracketed"
@@ -46,6 +50,10 @@ if settled
   if converged
     echo "pav_dbm = $&report"
     echo "il_ua = $&il_ua"
+    let detector_na = 1e9*point_detector[report_point]
+    let detector_enabled = point_enabled[report_point]
+    echo "detector_na = $&detector_na"
+    echo "detector_enabled = $&detector_enabled"
   end
 end
 rusage

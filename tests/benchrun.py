@@ -45,11 +45,15 @@ def write_match(root, values=PLACED_MATCH, topology=PLACED_TOPOLOGY):
     (root / "benches" / "match.sp").write_text(match.include_text(board, params))
 
 
+# Bench parts that need the kit's models are replaced by stand-ins
+STAND_INS = {"detector.sp": CASES / "detector_standin.sp"}
+
+
 def bench_copy(folder, scripts, values=PLACED_MATCH, topology=PLACED_TOPOLOGY):
     shutil.rmtree(folder, ignore_errors=True)
     (folder / "benches").mkdir(parents=True)
     for script in scripts:
-        shutil.copy(ROOT / "benches" / script, folder / "benches")
+        shutil.copy(STAND_INS.get(script, ROOT / "benches" / script), folder / "benches" / script)
     write_match(folder, values, topology)
 
     # the controller's Verilator build, which make builds ahead of the tests
@@ -90,7 +94,7 @@ def harness(root):
 
 
 def budget_a(root):
-    return parameter(harness(root), "i_detector_budget")
+    return parameter(root / "benches" / "detector.sp", "i_detector_budget")
 
 
 # ----------------------------------------------------------------------------

@@ -9,7 +9,7 @@ import benchrun
 CASES = benchrun.CASES
 DECK  = "leakage.sp"
 
-SCRIPTS = ["leakage.sp", "harness.sp", "limiter.sp"]
+SCRIPTS = ["leakage.sp", "harness.sp", "limiter.sp", "detector.sp"]
 BENCH = benchrun.bench_copy(benchrun.ROOT / "build" / "leakage_bench", SCRIPTS)
 
 VL_V = 1.2
@@ -23,13 +23,14 @@ def run(tmp_path, **values):
 
 @pytest.mark.parametrize("resistance", [12e6, 60e6])
 def test_leak_against_hand_value(tmp_path, resistance):
-    # The harness's detector budget is drawn outside the ammeter, so only the
-    # block's own current is read.
+    # The stand-in detector draws its budget from vl outside the ammeter, so
+    # only the block's own current is read, and the detector's beside it.
     code, figures, errors, output = run(tmp_path, law_r=f"{resistance:g}")
     assert code == 0 and not errors, output[-2000:]
     assert benchrun.single(figures, "ileak_na") == pytest.approx(1e9 * VL_V / resistance,
                                                                  rel=1e-3)
-    assert "detector_na" not in figures
+    assert benchrun.single(figures, "detector_na") == pytest.approx(
+        1e9 * benchrun.budget_a(BENCH), rel=1e-6)
 
 
 @pytest.mark.parametrize("ramp, settled", [(1e-3, True), (1e-2, False)])

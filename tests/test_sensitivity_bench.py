@@ -19,7 +19,8 @@ DECK = "sensitivity.sp"
 POINT = re.compile(r"^point \d+ at (\S+) dBm: IL (\S+) A after (\d+) periods", re.MULTILINE)
 SIDE_ONLY = re.compile(r"still drifting at (\S+) dBm after \d+ periods, side only")
 
-SCRIPTS = ["sensitivity.sp", "search.ngs", "point.ngs", "harness.sp", "source.sp", "limiter.sp"]
+SCRIPTS = ["sensitivity.sp", "search.ngs", "point.ngs", "harness.sp", "source.sp", "limiter.sp",
+           "detector.sp"]
 BENCH = benchrun.bench_copy(benchrun.ROOT / "build" / "sensitivity_bench", SCRIPTS)
 
 
@@ -92,6 +93,10 @@ def test_search_lands_on_known_answer(tmp_path):
     _assert_sensitivity(figures, expected)
     assert abs(_single(figures, "pav_dbm") - exact) <= RESOLUTION_DB
     assert abs(_single(figures, "il_ua") - 1.0) <= 0.05
+
+    # the stand-in detector's own current, read over the reported point
+    assert _single(figures, "detector_na") == pytest.approx(1e9 * _budget_a(), rel=1e-4)
+    assert _single(figures, "detector_enabled") == 1
 
 
 def test_detector_budget_is_drawn_from_the_load(tmp_path):
