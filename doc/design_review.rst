@@ -24,13 +24,13 @@ The plan of pumpsizer and harvester915 was read by reviewers who worked from the
    * - R2
      - major
      - With VBE at a fixed 50 nA, one offset sign and a fixed VL_th window, no divider ratio fits once the bias current and the resistor temperature coefficient move.
-     - The threshold window is derived from the rows and the measured dither and overshoot. VBE is computed at its real bias at every corner, the offset applied at both signs, and the tool stops with a clear error when no ratio fits.
-     - Not built: part:detector (unit tests of the ratio search, overstress and regulation at both offset signs).
+     - The threshold window is derived from the rows and the dither and overshoot. VBE is computed at its real bias at every corner, the offset applied at both signs, and the tool stops with a clear error when no ratio fits.
+     - tests/test_limiter.py: the ratio search in both orders and just past closing, a window with no ratio, thresholds just past each end, and a sizing run with 250 mV of dither that stops with the error. The committed ratio 0.421455 lies in 0.416309 to 0.426665 (section 9.2). The window ends still take the estimated dither and overshoot, and overstress and regulation are not run yet (rows pending).
    * - R3
      - major
      - A divider of about 24 Mohm with 0.24 pF at its midpoint lags by more than 1 us, longer than the counter's range, so VL peaks near 1.96 V on the ramp.
-     - MIM capacitors across both divider arms in the ratio of the arms.
-     - Not built: part:detector (a detector bench that ramps VL through the threshold at 0.13 and 1 V/us at every corner).
+     - MIM capacitors across both divider arms in the ratio of the arms, the midpoint's own 0.113 pF counted in C2.
+     - tests/test_detector_bench.py ramps VL at 0.13 and 1 V/us at every corner. Every decision lay within 6.6 mV of the tool's threshold (section 9.3).
    * - R4
      - major
      - A ramp that starts below every threshold never shows an inverted controller, so the planted fault ctrl_direction could not be caught.
@@ -49,8 +49,8 @@ The plan of pumpsizer and harvester915 was read by reviewers who worked from the
    * - R7
      - minor
      - The detector alone drew 119 nA at ff_85 in the leakage bench, against the 20 nA row and its own 100 nA budget.
-     - The detector is enabled only with the carrier present, sized at its worst corner for 100 nA, and ileak_na is the current into the block's vl pin with the detector's current printed beside it.
-     - Not built: part:detector and the leakage bench. Until the detector exists, the harness draws its 100 nA budget from VL in every bench.
+     - The detector is enabled only with the carrier present, sized at its worst corner for 90 nA, and ileak_na is the current into the block's vl pin with the detector's current printed beside it.
+     - tests/test_detector_bench.py holds the current at every corner to (VL - VBE) / Rb + VL / Rdiv within 5 % and to 100 nA, and to under 1 fA while disabled. The sensitivity bench prints detector_na and the leakage bench prints it beside ileak_na (section 9.4). Note that the kit's res_xhigh_po simulates with no temperature coefficient here, so the resistors are not lower at ff_85, and the hot corners draw the most through VBE alone.
    * - R8
      - minor
      - A signed PCE difference fails the agreement row only by being negative.
@@ -103,7 +103,7 @@ A second reading of the plan raised four cases against the first limiter, whose 
      - major
      - Release from code 7 took 7 x 16 x 17.5 ns = 1.96 us of a 2 us carrier gap, and the disabled comparator's output was undefined, so the worst carrier return (code 0 at +5 dBm) could go untested.
      - A disabled detector reads under the threshold, release takes at most 2.5 us at the slowest clock, the gap is 4 us, and overstress run 1 fails unless the code is 0 when the carrier returns.
-     - Held by calculation. Will be covered by overstress run 1, which prints code_at_return. Not built: part:detector and part:controller, listed with miss:review2-gap-code.
+     - Held by calculation. A disabled detector reads under the threshold at every corner (tests/test_detector_bench.py). Will be covered by overstress run 1, which prints code_at_return, listed with miss:review2-gap-code.
 
 2.2 Findings of the limiter review
 ----------------------------------
@@ -128,12 +128,12 @@ One reviewer read the requirements and the revised limiter, by reading and hand 
      - critical
      - With its bias cut, the VBE node of about 2 fF falls about 0.2 V within 1 us through the pnp junction, while the compensated divider is right at once. At enable the comparator sees about +0.18 V and sets code 7, after every gap and at a steady -15 dBm, and VL falls toward the power-on reset.
      - While disabled, the divider and bias paths are open and the VBE node is held on a MIM capacitor behind a switch with no DC path. The -15 dBm segment of overstress run 1 lasts 6 us.
-     - Not built: part:detector (a detector test in which an enable after a 4 us gap with VL under the threshold gives no over) and overstress run 1 at every corner.
+     - tests/test_detector_bench.py at every corner: an enable after a 4 us gap with VL 20 mV under the falling decision gives no over, and one with VL 20 mV over the rising decision gives over 6.4 to 6.8 ns after the enable. Overstress run 1 is not built yet (row pending).
    * - L3
      - major
      - Overstress is worst with the offset at +10 mV and cold, regulation with -10 mV and hot. One offset a comparator needed two runs a corner, 121 core-minutes in all, past 60 minutes of CI on 2 cores.
      - The comparator decides a rise at +10 mV and a fall at -10 mV, so one run holds the worse sign for each row.
-     - Not built: part:detector (a detector bench with both decision points against a hand value from the divider ratio and VBE).
+     - tests/test_detector_bench.py: both decision points at every corner and both ramps within 10 mV of (VBE +- 10 mV) / ratio, which the tool keeps per corner, and tests/test_limiter.py checks that value against its ratio and VBE within 0.1 mV.
    * - L4
      - major
      - Sensitivity runs with wire resistance took 18 to 36 s on 2 cores against 30 s, and pce repeats the same search, so the simulation of one sign-off passed its budget.
@@ -790,7 +790,7 @@ tests/test_limiter_bench.py runs the parts on fixed supplies (tests/cases/limite
 7.3 Release after a fall of Pav (review case S1)
 ------------------------------------------------
 
-``HARVESTER_NETLIST=build/extracted/harvester.spice ngspice -b benches/review_s1.sp`` is a recorded run, not a test. It drives the extracted block of commit 9fd2390 at tt_27 from the harness with the controller in d_cosim, 100 pF and 1 uA on VL from 1.2 V, the clock at 2.8 MHz with its current drawn as at 5.2 MHz, and a stand-in comparator that reports over above 1.5 V until the detector replaces it. Pav is +5 dBm for 1.5 us and then -15 dBm for 6 us. The run of 2026-12-23 took 159 s, and its code trace is listed below.
+``HARVESTER_NETLIST=build/extracted/harvester.spice ngspice -b benches/review_s1.sp`` is a recorded run, not a test. It drives the extracted block (layout of commit 9fd2390, benches of commit d8c1831) at tt_27 from the harness with the controller in d_cosim and the detector of section 9, 100 pF and 1 uA on VL from 1.2 V, and the clock at 2.8 MHz with its current drawn as at 5.2 MHz. Pav is +5 dBm for 1.5 us and then -15 dBm for 6 us. The run of 2026-12-23 took 163 s, and its code trace is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -799,39 +799,289 @@ tests/test_limiter_bench.py runs the parts on fixed supplies (tests/cases/limite
    * - Time (us)
      - Event
      - VL (V)
-   * - 0.199
+   * - 0.296
      - attack 1 at +5 dBm, code 7
-     - 1.500
-   * - 0.537 to 2.680
-     - seven clock edges, code 6 down to 0
-     - 1.494 to 1.430
+     - 1.645
+   * - 0.30 to 1.25
+     - four clock edges with over still asserted, code 7
+     - 1.649 to 1.618
    * - 1.5
-     - Pav falls to -15 dBm at code 3
+     - Pav falls to -15 dBm at code 7
      - 
-   * - 2.680 to 4.202
-     - code 0, clock stopped, VL rising
-     - 1.428 least
-   * - 4.202
-     - attack 2 at -15 dBm, code 7
-     - 1.500
-   * - 4.465 to 6.608
+   * - 1.61 to 3.75
      - seven clock edges, code 6 down to 0
-     - 1.493 to 1.428
-   * - 6.608 to 7.5
-     - code 0, clock stopped
-     - 1.469 at the end
+     - 1.607 to 1.540
+   * - 3.75 to 5.955
+     - code 0, clock stopped, VL rising
+     - 1.540 least
+   * - 5.955
+     - attack 2 at -15 dBm, code 7
+     - 1.638
+   * - 6.25 to 7.32
+     - four clock edges, code 6 down to 3, until the run ends at 7.5 us
+     - 1.628 to 1.595
 
-After attack 2 the code released from 7 to 0 at -15 dBm in 2.39 us, within the 2.5 us of the slow clock, the least VL after the fall was 1.428 V, and the clock stayed stopped at code 0. The clamp at codes 4 to 6 already pulls VL down at +5 dBm, so the code had released to 3 when Pav fell.
+The code released from 7 to 0 in 2.25 us after Pav fell, within the 2.5 us of the slow clock. At -15 dBm the clamped pins carry less than the carrier sense's 150 mV, so the detector is disabled and reads under the threshold, and the code releases at once, as it does after attack 2. The least VL after the fall was 1.540 V, and the clock stayed stopped at code 0. The attacks came at VL 1.645 and 1.638 V, at the rising decision of 1.637 V at tt_27 (section 9.2).
 
 7.4 Sensitivity with the limiter idle
 -------------------------------------
 
-The sensitivity bench now places the limiter parts with over held low, as a disabled detector reads, so the controller holds code 0 with its clock stopped and the segment gates are driven to 0 V. ``signoff sim signoff/harvester.toml sensitivity --samples 0 -j 8`` with the limiter parts of commit f94d83f gave the figures of the grounded gates in section 6.7 to the printed digits at every corner: -18.86, -18.55, -19.16, -18.06, -18.46, -18.85, -18.90, -19.20 and -19.34 dBm at tt_27, tt_m20, tt_85, ss_m20, ss_27, ss_85, ff_m20, ff_27 and ff_85. Its runs took 13 to 48 s by ngspice's elapsed time, nine at a time on 8 cores.
+The sensitivity bench places the limiter parts with VL at vdd, under every threshold of the detector, so the controller holds code 0 with its clock stopped and the segment gates are driven to 0 V. Before the detector, over was held low and the harness drew a 100 nA sink, and that bench gave the figures of the grounded gates in section 6.7 to the printed digits at every corner. Section 9.4 gives the figures with the detector.
 
 
 8 Leakage bench
 ===============
 
-benches/leakage.sp holds VL at vdd with RF off and reads the current into the block's vl pin through an ammeter, with the match and the package in place, the source ports terminated in 25 ohm each and the limiter idle. The figure is the mean over 100 to 200 ns of a transient from the operating point, and it is printed only when it agrees with the operating point within 1 %. The harness's detector budget is drawn from vl outside the ammeter. The detector is not built yet (part:detector), so the bench prints no detector current beside ileak_na. tests/test_leakage_bench.py checks the figure on a stand-in of 12 and 60 Mohm from vl against 1.2 V / R within 0.1 %, refuses a current that moves 1.5 % after the operating point, and gives no figure for a missing or garbled stand-in.
+benches/leakage.sp holds VL at vdd with RF off and reads the current into the block's vl pin through an ammeter, with the match and the package in place, the source ports terminated in 25 ohm each and the limiter idle. The figure is the mean over 100 to 200 ns of a transient from the operating point, and it is printed only when it agrees with the operating point within 1 %. The detector hangs on vl outside the ammeter, disabled with no carrier, and its own current is printed beside ileak_na as detector_na. tests/test_leakage_bench.py checks the figure on a stand-in of 12 and 60 Mohm from vl against 1.2 V / R within 0.1 %, with a stand-in detector whose 100 nA is printed beside it, refuses a current that moves 1.5 % after the operating point, and gives no figure for a missing or garbled stand-in.
 
 ``signoff sim signoff/harvester.toml leakage --samples 0`` on 2026-12-23, with the block of commit 9fd2390, read 121.8 nA at ff_85, so the stretch row leakage (at most 20 nA at ff_85) is missed. The same bench read 1.95 nA at tt_27 and 0.004 nA at ss_m20. The current is the subthreshold leakage of the lvt devices of the four stages, which grows by about two decades from tt_27 to ff_85. Each run took under 4 s.
+
+9 Detector
+==========
+
+9.1 Circuit
+-----------
+
+The detector is bench level in this release (benches/detector.sp), and every bench with the limiter places it on vl and the die pins. A res_xhigh_po divider of VL with MIM capacitors across both arms is compared with the VBE of a pnp_05v5_W0p68L0p68 biased from VL through res_xhigh_po. The comparator decides a rise at +10 mV and a fall at -10 mV, each 5 ns after the crossing, and drives the controller's over input. The parts are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60
+
+   * - Part
+     - Model
+   * - divider
+     - res_xhigh_po 0.35 um wide, 4185.56 um over 3048.265 um, with MIM capacitors of 20.12 um and 22.38 um a side across the arms (0.822 and 1.015 pF)
+   * - reference
+     - pnp_05v5_W0p68L0p68 with base and collector grounded, biased through res_xhigh_po of 1285.385 um
+   * - held reference
+     - a unit buffer of VBE (the comparator's input stage) charges a MIM capacitor of 22.21 um a side (1.000 pF) through a switch that closes 200 ns after an enable and opens with the disable
+   * - carrier sense
+     - peak follower on abs(v(rfp) - v(rfn)) that decays with 100 ns, enabling the detector over 150 mV; it reads about 1.4 % under the peak of a sine
+   * - enable switches
+     - 1 kohm on and 1e15 ohm off, in series with the divider and the bias, so a disabled detector draws nothing
+   * - comparator
+     - set at +10 mV and reset at -10 mV of v(mid) - v(ref), 5 ns latch delay, gated by the enable so that a disabled detector reads under the threshold
+
+The hold switch waits 200 ns after an enable, because VBE falls through the pnp during a gap, by 0.15 V at tt_27 and 0.17 V at ff_85 in 4 us (a run of the detector bench that also read VBE), and a hold capacitor joined at once would share that charge. Until then the comparator uses the reference held before the gap. A gap only lowers VL, so that reference lies high and errs toward no over. A bench that starts from VL at its value as a running tag holds ``.ic v(det_sense) = 1``, so that the detector is enabled at the operating point with its reference settled.
+
+9.2 Sizing by the tool
+----------------------
+
+``pumpsizer limiter designs/harvester915/spec.yaml`` (``make limiter``, also part of ``make size``) writes the detector into sizing.json and benches/detector_sizes.sp in under 2 s on 8 cores. It takes the threshold window from the rows, 1.2 V + 60 mV of dither + 20 mV = 1.28 V up to 1.95 V - 50 mV of overshoot - 20 mV = 1.88 V, with the dither and overshoot of the plan's estimates until the overstress bench measures them. One batch deck a corner, run three times, gives the steps below.
+
+1. Equal trial lengths give each corner's resistance per um and VBE at VL = 1.2 V. The divider takes 25 % of 90 nA at the corner of the least resistance, and the bias length makes the heaviest corner draw 90 nA.
+2. With those lengths, a DC sweep of VL gives VBE at both window ends at every corner. The least ratio is (VBE at 1.88 V + 10 mV) / 1.88 at the corner of the greatest VBE there, and the most is (VBE at 1.28 V - 10 mV) / 1.28 at the corner of the least. The tool stops with an error where the least exceeds the most.
+3. The geometric middle of the two, corrected by the simulated ratio of the last run, sets the arms. A last sweep gives both decisions at every corner, which must lie in the window, and the current, which must lie within the 100 nA budget.
+4. An AC probe gives the resistors' own capacitance at the midpoint, 113 fF. The capacitance at the midpoint is ten times that, and C1 R1 = C2 R2 with C2 counting it (25.36 and 25.36 us).
+
+The ratio window is 0.416309 (set by ss_m20) to 0.426665 (set by ff_85), and the chosen ratio is 0.421455. The figures of every corner are listed below. The process corner moves VBE by under 0.5 mV, and the kit's res_xhigh_po simulates with no temperature coefficient, so the three temperatures set the spread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 14 14 14
+
+   * - Corner
+     - VBE at 1.28 V (V)
+     - VBE at 1.88 V (V)
+     - Rising decision (V)
+     - Falling decision (V)
+     - Current at 1.2 V (nA)
+   * - tt_27
+     - 0.6681
+     - 0.6861
+     - 1.6373
+     - 1.5865
+     - 79.0
+   * - tt_m20
+     - 0.7554
+     - 0.7723
+     - 1.8548
+     - 1.8049
+     - 69.8
+   * - tt_85
+     - 0.5564
+     - 0.5753
+     - 1.3506
+     - 1.2982
+     - 90.8
+   * - ss_m20
+     - 0.7557
+     - 0.7727
+     - 1.8557
+     - 1.8058
+     - 69.8
+   * - ss_27
+     - 0.6683
+     - 0.6863
+     - 1.6381
+     - 1.5872
+     - 79.0
+   * - ss_85
+     - 0.5566
+     - 0.5755
+     - 1.3512
+     - 1.2988
+     - 90.8
+   * - ff_m20
+     - 0.7550
+     - 0.7720
+     - 1.8539
+     - 1.8040
+     - 69.8
+   * - ff_27
+     - 0.6678
+     - 0.6858
+     - 1.6366
+     - 1.5857
+     - 79.0
+   * - ff_85
+     - 0.5561
+     - 0.5750
+     - 1.3500
+     - 1.2976
+     - 90.8
+
+9.3 Detector bench
+------------------
+
+benches/threshold.sp is run by tests/test_detector_bench.py at every corner with the kit's models, in ``make test``. VL ramps from 1.2 to 2.0 V and back at 0.13 and 1 V/us, and the decisions are read where over rises and falls. Then the carrier is removed for 4 us and returns with VL held 20 mV under the falling decision and 20 mV over the rising one. The carrier sense sees a constant differential level in these runs, and a short run on a 915 MHz carrier checks that 160 mV peak keeps it enabled and 140 mV does not. The test holds each decision within 10 mV of the tool's threshold, no over after the enable under the threshold, over within 10 ns of the enable over it, under 1 fA while disabled, and the current within 5 % of (VL - VBE) / Rb + VL / Rdiv, with Rb and Rdiv from the tool's DC run. A missing or garbled sizes include gives no figure. The figures of a run at commit 081d385 are listed below, about 7 s of ngspice a corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 13 13 13 13 13 13
+
+   * - Corner
+     - Rising, 0.13 V/us (V)
+     - Rising, 1 V/us (V)
+     - Falling, 0.13 V/us (V)
+     - Falling, 1 V/us (V)
+     - Enable to over (ns)
+     - Current (nA)
+   * - tt_27
+     - 1.6384
+     - 1.6428
+     - 1.5856
+     - 1.5812
+     - 6.63
+     - 79.00
+   * - tt_m20
+     - 1.8559
+     - 1.8608
+     - 1.8041
+     - 1.7997
+     - 6.79
+     - 69.78
+   * - tt_85
+     - 1.3514
+     - 1.3558
+     - 1.2971
+     - 1.2932
+     - 6.42
+     - 90.77
+   * - ss_m20
+     - 1.8569
+     - 1.8613
+     - 1.8051
+     - 1.8002
+     - 6.79
+     - 69.75
+   * - ss_27
+     - 1.6389
+     - 1.6433
+     - 1.5866
+     - 1.5822
+     - 6.63
+     - 78.97
+   * - ss_85
+     - 1.3519
+     - 1.3563
+     - 1.2981
+     - 1.2937
+     - 6.42
+     - 90.75
+   * - ff_m20
+     - 1.8549
+     - 1.8598
+     - 1.8031
+     - 1.7987
+     - 6.79
+     - 69.82
+   * - ff_27
+     - 1.6374
+     - 1.6423
+     - 1.5851
+     - 1.5807
+     - 6.63
+     - 79.03
+   * - ff_85
+     - 1.3509
+     - 1.3548
+     - 1.2966
+     - 1.2927
+     - 6.42
+     - 90.80
+
+Every decision lies within 6.6 mV of the tool's threshold, and the faster ramp moves it by about the 5 ns of the comparator. The current agreed with (VL - VBE) / Rb + VL / Rdiv within 0.02 % at every corner.
+
+9.4 Sign-off with the detector
+------------------------------
+
+``signoff run signoff/harvester.toml -j 8`` at commit d8c1831 (layout of commit 9fd2390) ended SIGNOFF OPEN with every built row met, in 5 min 23 s. The sensitivity, pce and bandwidth benches place the limiter idle with the detector enabled, and the sensitivity bench prints the detector's current over the last window of the reported point, with its least enable level, which was 1 in every run. The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 18 18 18
+
+   * - Corner
+     - Sensitivity (dBm)
+     - detector_na
+     - PCE (%)
+     - Bandwidth IL min (uA)
+   * - tt_27
+     - -18.89
+     - 79.0
+     - 22.48
+     - 1.557
+   * - tt_m20
+     - -18.58
+     - 69.8
+     - 21.23
+     - 1.429
+   * - tt_85
+     - -19.17
+     - 90.8
+     - 23.35
+     - 1.329
+   * - ss_m20
+     - -18.10
+     - 69.7
+     - 18.78
+     - 1.439
+   * - ss_27
+     - -18.49
+     - 79.0
+     - 20.21
+     - 1.543
+   * - ss_85
+     - -18.86
+     - 90.7
+     - 21.63
+     - 1.374
+   * - ff_m20
+     - -18.94
+     - 69.8
+     - 23.28
+     - 1.539
+   * - ff_27
+     - -19.23
+     - 79.0
+     - 24.11
+     - 1.433
+   * - ff_85
+     - -19.35
+     - 90.8
+     - 24.74
+     - 1.283
+
+The worst of the 30 fixed-seed samples was -18.65 dBm (tt_27 sample 30), and their detector current lay from 78.8 to 79.2 nA. The leakage bench read ileak_na = 121.8 nA at ff_85 with detector_na = 2.4e-06 nA beside it, so the disabled detector adds nothing to the stretch row, which stays missed by the chain's own leakage. By ngspice's elapsed time, eight runs at a time on 8 cores, sensitivity runs took 39.9 s on average (72.2 s at most), pce runs 13.7 s, bandwidth runs 67.2 s (95.1 s at most) and the leakage run 1.6 s.

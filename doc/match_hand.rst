@@ -376,8 +376,8 @@ The search was then given three more rules. A point under 1 uA whose current
 is still falling at the last window decides only its side, because IL starts
 high from the operating point and falls as the pump capacitors charge, while a
 rising point still flags the run. A figure comes only from a settled point at
-or above the target. The harness draws the 100 nA detector budget from VL, so
-the block must deliver 1 uA to the load on top of it. The sign-off of the CI
+or above the target. The harness then drew the 100 nA detector budget from VL,
+so the block had to deliver 1 uA to the load on top of it. The sign-off of the CI
 rehearsal (``bash .ci/run`` on a clean clone of commit 65f1e0e, pinned to two
 cores, 2026-12-22) then measured the rows on the extracted block as listed
 below.
