@@ -119,11 +119,30 @@ class Detector:
 
 
 @dataclass(frozen=True)
+class Clamp:
+    current_a:       float
+    power_dbm:       float
+    gate_drain_v:    float
+    off_capacitance: float
+
+
+@dataclass(frozen=True)
+class Clock:
+    capacitance_f: float
+    spread:        float
+    release_s:     float
+    current_a:     float
+    load_f:        float
+
+
+@dataclass(frozen=True)
 class Limiter:
     switch:     Switch
     segments:   tuple[int, int, int]
     vdrv_stage: int
     detector:   Detector
+    clamp:      Clamp
+    clock:      Clock
 
 
 @dataclass(frozen=True)
@@ -159,7 +178,7 @@ PREFIXES = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "": 0, "k": 3, "M": 6
 
 QUANTITY = re.compile(r"""
     \s*(?P<number>[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*
-    (?:(?P<prefix>[fpnumkMG]?)(?P<unit>V|A|Hz|ohm|F|H|m|s)|(?P<decibel>dB))\s*
+    (?:(?P<prefix>[fpnumkMG]?)(?P<unit>V|A|Hz|ohm|F|H|m|s)|(?P<decibel>dBm|dB))\s*
     """, re.VERBOSE)
 
 
@@ -433,8 +452,27 @@ def _detector(node, budget_a):
         track_delay_s=_quantity(node["track_delay"], f"{path}.track_delay", "s"))
 
 
+def _clamp(node):
+    path = "limiter.clamp"
+    _fields(node, path, ("current", "power", "gate_drain", "off_capacitance"))
+    return Clamp(current_a=_quantity(node["current"], f"{path}.current", "A"),
+                 power_dbm=float(parse_quantity(node["power"], f"{path}.power", "dBm")),
+                 gate_drain_v=_quantity(node["gate_drain"], f"{path}.gate_drain", "V"),
+                 off_capacitance=_fraction(node["off_capacitance"], f"{path}.off_capacitance"))
+
+
+def _clock(node):
+    path = "limiter.clock"
+    _fields(node, path, ("capacitance", "spread", "release", "current", "load"))
+    return Clock(capacitance_f=_quantity(node["capacitance"], f"{path}.capacitance", "F"),
+                 spread=_fraction(node["spread"], f"{path}.spread"),
+                 release_s=_quantity(node["release"], f"{path}.release", "s"),
+                 current_a=_quantity(node["current"], f"{path}.current", "A"),
+                 load_f=_quantity(node["load"], f"{path}.load", "F"))
+
+
 def _limiter(node, stages_max, budget_a):
-    _fields(node, "limiter", ("switch", "segments", "vdrv_stage", "detector"))
+    _fields(node, "limiter", ("switch", "segments", "vdrv_stage", "detector", "clamp", "clock"))
     switch = _fields(node["switch"], "limiter.switch", ("model", "w", "l"))
     model = _model(switch["model"], "limiter.switch.model", "nfet")
     segments = node["segments"]
@@ -448,7 +486,9 @@ def _limiter(node, stages_max, budget_a):
                                  l_um=_size(switch["l"], "limiter.switch.l", model, "l")),
                    segments=tuple(segments),
                    vdrv_stage=_whole(node["vdrv_stage"], "limiter.vdrv_stage", 1, stages_max - 1),
-                   detector=_detector(node["detector"], budget_a))
+                   detector=_detector(node["detector"], budget_a),
+                   clamp=_clamp(node["clamp"]),
+                   clock=_clock(node["clock"]))
 
 
 # ----------------------------------------------------------------------------
