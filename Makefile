@@ -39,7 +39,7 @@ venv: $(VENV)/stamp
 size: $(VENV)/stamp
 	$(VENV)/bin/pumpsizer size $(SPEC) --build build/size
 
-# Detector sizes in sizing.json and benches/detector_sizes.sp
+# Limiter sizes in sizing.json and benches/limiter_sizes.sp
 limiter: $(VENV)/stamp
 	$(VENV)/bin/pumpsizer limiter $(SPEC) --build build/limiter
 

@@ -7,10 +7,8 @@
 * starts as a tag already running with a carrier holds the line
 *   .ic v(det_sense) = 1
 * so that the detector is enabled at the operating point. The sizes come
-* from detector_sizes.sp, which pumpsizer writes. The kit's models come
-* from the bench.
-
-.include detector_sizes.sp
+* from limiter_sizes.sp, which pumpsizer writes and limiter.sp includes. The
+* kit's models come from the bench.
 
 * ----------------------------------------------------------------------------
 * Parameters

@@ -10,19 +10,21 @@
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
-* The release clock runs at 4 MHz with a spread of 30 % either way, so the
-* slow end is 2.8 MHz and the fast end 5.2 MHz.
-.param f_release  = 4meg
+* pumpsizer writes the release clock's frequency f_release and switched
+* capacitance c_clock into limiter_sizes.sp, with the detector's sizes. The
+* clock spreads 30 % either way around f_release.
+.include limiter_sizes.sp
 .param f_drawn    = {f_release}
-.param c_clock    = 250f
 .param v_por      = 1.0
 .param r_driver   = 1k
 
 * ----------------------------------------------------------------------------
 * Power-on reset
 * ----------------------------------------------------------------------------
-* The controller is held at code 0 while VL is under v_por.
-Bpor  por 0 V = {0.5*(1 - tanh(200*(v(vl) - v_por)))}
+* The controller is held at code 0 while VL is under v_por, and until
+* t_reset, which a bench sets to start the controller from reset.
+.param t_reset    = 0
+Bpor  por 0 V = {max(0.5*(1 - tanh(200*(v(vl) - v_por))), time < t_reset ? 1 : 0)}
 Ain   [por over] [reset_d over_d] bridge_in
 .model bridge_in adc_bridge(in_low=0.4 in_high=0.6)
 

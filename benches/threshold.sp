@@ -7,6 +7,7 @@ threshold of the limiter detector: VL ramps, enables after a gap and current
 * in place of the carrier in the ramps and the enables, so those runs take
 * long steps, and the longest step is 0.5 mV of a ramp. A short run with a real carrier checks the sense alone.
 
+.include $ROOT/benches/limiter_sizes.sp
 .include $ROOT/benches/detector.sp
 
 * ----------------------------------------------------------------------------

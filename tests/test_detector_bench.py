@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "designs/harvester915/spec.yaml"
 SIZING = ROOT / "designs/harvester915/sizing.json"
 DECK = "threshold.sp"
-SCRIPTS = ["threshold.sp", "detector.sp", "detector_sizes.sp"]
+SCRIPTS = ["threshold.sp", "detector.sp", "limiter_sizes.sp"]
 
 TIME_LIMIT_S = 120
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
@@ -160,7 +160,7 @@ def test_current_within_the_budget_and_against_hand_value(benches, record, corne
 @pytest.mark.parametrize("sizes", [None, ".param det_w = \n.param det_l_top = 4x\n"])
 def test_missing_or_garbled_sizes_fail(tmp_path, sizes):
     root = bench_copy(tmp_path / "root")
-    target = root / "benches" / "detector_sizes.sp"
+    target = root / "benches" / "limiter_sizes.sp"
     if sizes is None:
         target.unlink()
     else:

@@ -9,7 +9,7 @@ import benchrun
 CASES = benchrun.CASES
 DECK  = "leakage.sp"
 
-SCRIPTS = ["leakage.sp", "harness.sp", "limiter.sp", "detector.sp"]
+SCRIPTS = ["leakage.sp", "harness.sp", "limiter.sp", "limiter_sizes.sp", "detector.sp"]
 BENCH = benchrun.bench_copy(benchrun.ROOT / "build" / "leakage_bench", SCRIPTS)
 
 VL_V = 1.2

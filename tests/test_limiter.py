@@ -2,6 +2,7 @@
 # test_limiter.py              Detector sizing of the limiter
 # ============================================================================
 
+import dataclasses
 import json
 import math
 import os
@@ -19,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "designs/harvester915/spec.yaml"
 SIZING = ROOT / "designs/harvester915/sizing.json"
 LIMITS = ROOT / "signoff/harvester.limits.toml"
-INCLUDE = ROOT / "benches/detector_sizes.sp"
+INCLUDE = ROOT / "benches/limiter_sizes.sp"
 
 WINDOW = Window(1.28, 1.88)
 OFFSET_V = 0.01
@@ -202,7 +203,7 @@ def _record():
 
 
 def test_committed_include_follows_sizing_json():
-    assert INCLUDE.read_text() == limiter.include_text(_record())
+    assert INCLUDE.read_text() == limiter.include_text(json.loads(SIZING.read_text())["limiter"])
 
 
 def test_committed_thresholds_inside_the_window():
@@ -317,3 +318,204 @@ def test_vbe_against_a_current_source_and_a_decade(corner_set, tmp_path):
     # a decade of current moves VBE by nf kT/q ln 10, 61.2 mV at 27 C (nf 1.028)
     decade = 1.028 * 1.380649e-23 * (273.15 + nominal.temp_c) / 1.602176634e-19 * math.log(10)
     assert float(values["vbe_tenfold"]) - float(values["vbe"]) == pytest.approx(decade, abs=2e-3)
+
+
+# ----------------------------------------------------------------------------
+# Switch: Thevenin source at the pins
+# ----------------------------------------------------------------------------
+
+THEVENIN_DECK = """thevenin source at the die pins
+.include {root}/benches/harness.sp
+.include {root}/benches/source.sp
+.control
+set num_threads=1
+alterparam pav_dbm = 5
+reset
+ac lin 1 915meg 915meg
+let open_re = real(v(rfp) - v(rfn))
+let open_im = imag(v(rfp) - v(rfn))
+echo "open_re = $&open_re"
+echo "open_im = $&open_im"
+destroy all
+.endc
+.end
+"""
+
+SHORT_LINE = "Vshort rfp rfn 0\n"
+
+
+def test_thevenin_against_the_harness_in_ngspice(tmp_path):
+    # The open-circuit voltage at the pins from the harness's own source,
+    # match, bond wires and pads (ESD paths of 10 Mohm included), against
+    # the scikit-rf network of the committed match. The harness's AC
+    # sources give each leg half the source amplitude, as the sine does.
+    spec = load_spec(SPEC)
+    record = json.loads(SIZING.read_text())["match"]
+    v_th, z_th = limiter.thevenin(record["topology"], record["values"],
+                                  limiter.match.MatchParams.from_spec(spec), 5)
+    text = THEVENIN_DECK.format(root=ROOT)
+    shorted = text.replace(".control", SHORT_LINE + ".control").replace(
+        "let open_re = real(v(rfp) - v(rfn))", "let open_re = real(i(Vshort))").replace(
+        "let open_im = imag(v(rfp) - v(rfn))", "let open_im = imag(i(Vshort))")
+    found = []
+    for name, deck_text in (("open", text), ("short", shorted)):
+        deck = tmp_path / f"{name}.sp"
+        deck.write_text(deck_text)
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path,
+                                capture_output=True, text=True, timeout=60)
+        values = dict(line.split(" = ") for line in result.stdout.splitlines()
+                      if line.startswith(("open_re = ", "open_im = ")))
+        found.append(complex(float(values["open_re"]), float(values["open_im"])))
+    open_v, short_a = found
+    assert abs(v_th - open_v) <= 0.01 * abs(open_v)
+    assert abs(z_th - open_v / short_a) <= 0.01 * abs(z_th)
+
+
+@pytest.mark.parametrize("needed, expected", [(4.0, 3 / 100), (0.5, 0.0), (1.0, 0.0)])
+def test_conductance_against_hand_values(needed, expected):
+    # a 100 ohm source and no load: 1 + 100 G = V / A
+    assert limiter.conductance_needed(1.0, 100, 0, 1 / needed) == pytest.approx(expected)
+
+
+def test_conductance_holds_the_amplitude():
+    v_th, z_th, y_load = 2.07 - 0.3j, 294 + 1503j, 2e-5 + 6.5e-4j
+    conductance = limiter.conductance_needed(v_th, z_th, y_load, 0.45)
+    assert abs(v_th / (1 + z_th * (y_load + conductance))) == pytest.approx(0.45, rel=1e-9)
+
+
+def test_conductance_of_no_amplitude_is_refused():
+    with pytest.raises(DetectorError, match="above 0 V"):
+        limiter.conductance_needed(1.0, 100, 0, 0)
+
+
+# ----------------------------------------------------------------------------
+# Switch: picking and budgets
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("current, held", [(99.99e-9, True), (100e-9, True), (100.01e-9, False)])
+def test_clamp_just_past_its_current(current, held):
+    delivered = {1.0: {"ss_85": current, "tt_27": 10e-9}, 1.2: {"ss_85": 20e-9, "tt_27": 5e-9}}
+    found = limiter.least_clamping([1.2, 1.0], delivered, 100e-9)
+    assert found[0] == (1.0 if held else 1.2)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_clamp_judges_the_worst_corner_in_both_orders(reverse):
+    rows = [("ss_85", 150e-9), ("ff_85", -50e-9)]
+    delivered = {1.0: dict(reversed(rows) if reverse else rows)}
+    assert limiter.least_clamping([1.0], delivered, 100e-9) is None
+    with pytest.raises(DetectorError, match="150.0 nA at ss_85"):
+        limiter.check_clamp(1.0, delivered[1.0], 100e-9)
+
+
+@pytest.mark.parametrize("stress, fits", [(1.8999, True), (1.90, True), (1.9001, False)])
+def test_stress_just_past_its_budget(stress, fits):
+    values = {"ff_85": stress, "ss_m20": 1.5}
+    if fits:
+        assert limiter.check_stress(values, 1.90) == "ff_85"
+    else:
+        with pytest.raises(DetectorError, match="gate to drain at ff_85"):
+            limiter.check_stress(values, 1.90)
+
+
+@pytest.mark.parametrize("off, fits", [(9.999e-15, True), (10e-15, True), (10.001e-15, False)])
+def test_off_capacitance_just_past_its_share(off, fits):
+    if fits:
+        limiter.check_off_capacitance(off, 100e-15, 0.1)
+    else:
+        with pytest.raises(DetectorError, match="off capacitance"):
+            limiter.check_off_capacitance(off, 100e-15, 0.1)
+
+
+# ----------------------------------------------------------------------------
+# Release clock
+# ----------------------------------------------------------------------------
+
+def limiter_spec_clock():
+    return load_spec(SPEC).limiter.clock
+
+
+def _clock(**changes):
+    return dataclasses.replace(limiter_spec_clock(), **changes)
+
+
+def test_release_clock_against_hand_values():
+    # seven codes in 2.5 us at the slow end: 2.8 MHz, so 4 MHz and 5.2 MHz;
+    # 240 fF x 1.95 V x 5.2 MHz = 2.4336 uA, and the dither is
+    # (1 uA x 2.5 us + 7 x 240 fF x 1.95 V) / 100 pF = 57.76 mV
+    choice = limiter.release_clock(limiter_spec_clock(), 1e-6, 1.95, 0.06)
+    assert choice.frequency_hz == pytest.approx(4e6)
+    assert (choice.slow_hz, choice.fast_hz) == pytest.approx((2.8e6, 5.2e6))
+    assert choice.current_a == pytest.approx(2.4336e-6)
+    assert choice.dither_v == pytest.approx(0.05776)
+
+
+def test_release_clock_of_the_plan_breaks_its_current_budget():
+    # 250 fF x 1.95 V x 5.2 MHz = 2.535 uA, over 2.5 uA
+    with pytest.raises(DetectorError, match="2.535 uA at 1.95 V, over the budget of 2.5 uA"):
+        limiter.release_clock(_clock(capacitance_f=250e-15), 1e-6, 1.95, 0.06)
+
+
+def test_release_clock_raised_by_the_dither():
+    # 40 mV leaves 4 pC - 3.276 pC = 0.724 pC for IL, so 7 x 1 uA / 0.724 pC at
+    # the slow end, which the current budget then refuses
+    with pytest.raises(DetectorError, match="over the budget"):
+        limiter.release_clock(limiter_spec_clock(), 1e-6, 1.95, 0.04)
+    choice = limiter.release_clock(_clock(current_a=20e-6), 1e-6, 1.95, 0.04)
+    assert choice.slow_hz == pytest.approx(7e-6 / (0.04 * 100e-12 - 7 * 240e-15 * 1.95))
+    assert choice.dither_v == pytest.approx(0.04)
+
+
+def test_release_clock_with_no_room_for_dither():
+    with pytest.raises(DetectorError, match="leaves no room"):
+        limiter.release_clock(limiter_spec_clock(), 1e-6, 1.95, 0.03)
+
+
+# ----------------------------------------------------------------------------
+# Switch: the rule of stress alone
+# ----------------------------------------------------------------------------
+
+# The least width of the model is the first the older rule tries
+STRESS_ONLY_WIDTHS = [0.42]
+
+
+def test_width_of_the_stress_only_rule_is_refused(tmp_path):
+    # The older rule took the narrowest switch whose on segment keeps vdrv
+    # plus half the clamped amplitude within 1.90 V, with VL at 1.95 V. At
+    # the hot corners, where the switch is weakest and vdrv highest, the
+    # block then still delivers far over 0.1 uA into the lowest threshold
+    # (62 uA at ss_85 when the test was written, with 1.88 V of stress).
+    spec = load_spec(SPEC)
+    sizing = json.loads(SIZING.read_text())
+    corner_set = corners.pick(corners.read_corners(LIMITS), ["ss_85", "ff_85"])
+    text = limiter.switch_netlist(sizing, sizing["vdrv_stage"])
+    stressed = limiter._clamp_runs(spec, text, corner_set, tmp_path, "stress",
+                                   STRESS_ONLY_WIDTHS, 1.95)
+    old_rule = next(width for width in STRESS_ONLY_WIDTHS
+                    if all(max(figures["stress_p"], figures["stress_n"]) <= 1.90
+                           for figures in stressed[width].values()))
+    clamped = limiter._clamp_runs(spec, text, corner_set, tmp_path, "clamp", [old_rule], 1.28)
+    delivered = {corner: figures["il_late"] for corner, figures in clamped[old_rule].items()}
+    with pytest.raises(DetectorError, match="over the clamp strength"):
+        limiter.check_clamp(old_rule, delivered, spec.limiter.clamp.current_a)
+
+
+def test_switch_sizing_needs_the_match(tmp_path):
+    sizing = json.loads(SIZING.read_text())
+    del sizing["match"]
+    spec = load_spec(SPEC)
+    with pytest.raises(DetectorError, match="holds no match"):
+        limiter.size_switch(spec, sizing, [], tmp_path,
+                            limiter.threshold_window(LIMITS, spec.limiter.detector))
+
+
+def test_garbled_clamp_run_names_its_point(tmp_path):
+    # a clamp deck whose harness is missing prints no figure
+    spec = load_spec(SPEC)
+    sizing = json.loads(SIZING.read_text())
+    nominal = corners.pick(corners.read_corners(LIMITS), ["tt_27"])
+    deck = limiter.clamp_deck(spec, limiter.switch_netlist(sizing, 3), tmp_path)
+    sweep = limiter.batch.Sweep("clamp", deck, limiter.clamp_analysis(), limiter.CLAMP_FIGURES,
+                                [{"w_switch": 1.0, "vl_held": 1.28, "pav_dbm": 5}])
+    with pytest.raises(limiter.batch.BatchError, match="point 0"):
+        limiter.batch.run(sweep, spec.kit, nominal, tmp_path / "runs")

@@ -16,7 +16,10 @@ CONTROLLER = ROOT / "build/rtl/limiter_controller.so"
 TIME_LIMIT_S = 60
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 
-C_CLOCK_F = 250e-15
+# The clock's switched capacitance, as pumpsizer wrote it for the benches
+SIZES = ROOT / "benches/limiter_sizes.sp"
+C_CLOCK_F = float(re.search(r"^\.param\s+c_clock\s*=\s*(\S+)", SIZES.read_text(),
+                            re.MULTILINE).group(1))
 VL_V = 1.2
 VDRV_V = 0.7
 OVER_FALLS_S = 200.1e-9

@@ -191,8 +191,10 @@ def test_pump_cap_top_plate_on_the_stage_node():
 
 
 def test_sizes_are_written_exactly(tmp_path):
-    path = sizing_with(tmp_path, lambda data: data["rectifier"]["pfet"].update(w_um=1234.57))
-    text = block_netlist(load_sizing(path))
+    def change(data):
+        data["rectifier"]["pfet"].update(w_um=1234.57)
+        data["limiter"]["switch"].update(w_um=2.0)
+    text = block_netlist(load_sizing(sizing_with(tmp_path, change)))
     assert " w=1234.57 l=0.35" in text
     assert " w=2 l=0.15" in text
 

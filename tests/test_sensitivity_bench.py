@@ -20,7 +20,7 @@ POINT = re.compile(r"^point \d+ at (\S+) dBm: IL (\S+) A after (\d+) periods", r
 SIDE_ONLY = re.compile(r"still drifting at (\S+) dBm after \d+ periods, side only")
 
 SCRIPTS = ["sensitivity.sp", "search.ngs", "point.ngs", "harness.sp", "source.sp", "limiter.sp",
-           "detector.sp"]
+           "limiter_sizes.sp", "detector.sp"]
 BENCH = benchrun.bench_copy(benchrun.ROOT / "build" / "sensitivity_bench", SCRIPTS)
 
 

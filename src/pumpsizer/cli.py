@@ -30,8 +30,8 @@ def main(argv=None):
     size.add_argument("--build", default="build/size", help="folder of the runs and plots")
     size.add_argument("--match", default="benches/match.sp",
                       help="include of the board match that the harness reads")
-    size.add_argument("--detector", default="benches/detector_sizes.sp",
-                      help="include of the detector's sizes that detector.sp reads")
+    size.add_argument("--limiter", default="benches/limiter_sizes.sp",
+                      help="include of the limiter's bench sizes that limiter.sp reads")
 
     final = commands.add_parser("rematch",
                                 help="size the match again on the extracted block")
@@ -42,11 +42,12 @@ def main(argv=None):
     final.add_argument("--build", default="build/rematch", help="folder of the run")
 
     detector = commands.add_parser("limiter",
-                                   help="size the limiter's detector into sizing.json")
+                                   help="size the limiter's switch, clock and detector into "
+                                        "sizing.json")
     detector.add_argument("spec", help="spec.yaml of the design")
     detector.add_argument("--sizing", help="sizing.json (default: beside the spec)")
-    detector.add_argument("--include", default="benches/detector_sizes.sp",
-                          help="include of the detector's sizes that detector.sp reads")
+    detector.add_argument("--include", default="benches/limiter_sizes.sp",
+                          help="include of the limiter's bench sizes that limiter.sp reads")
     detector.add_argument("--build", default="build/limiter", help="folder of the runs")
 
     check = commands.add_parser("check-match",
@@ -93,13 +94,13 @@ def run_size(arguments):
     result, flow = sizing.size(spec, arguments.spec, arguments.build)
     sizing.write(result, output)
     sizing.write_match(result, match.MatchParams.from_spec(spec), arguments.match)
-    sizing.write_detector(result, arguments.detector)
+    sizing.write_limiter(result, arguments.limiter)
     sizing.plot(flow, arguments.build, result["flow"]["codesign"])
 
     rectifier = result["rectifier"]
     record = result["flow"]
     nominal = flow.nominal.name
-    print(f"pumpsizer: wrote {output}, {arguments.match}, {arguments.detector} and the plots "
+    print(f"pumpsizer: wrote {output}, {arguments.match}, {arguments.limiter} and the plots "
           f"in {arguments.build}")
     print(f"  N = {rectifier['stages']}, Wn = {rectifier['nfet']['w_um']} um, "
           f"Wp = {rectifier['pfet']['w_um']} um, Cp = {record['pump_cap_f'] * 1e12:.3f} pF "
@@ -126,15 +127,24 @@ def _detector_line(record):
             f"{corners[record['heaviest']]['current_a'] * 1e9:.1f} nA at {record['heaviest']}")
 
 
+def _switch_line(result):
+    clamp, clock = result["limiter"]["clamp"], result["limiter"]["clock"]
+    return (f"switch unit {clamp['w_um']} um (estimate {clamp['estimate_um']} um), gates from "
+            f"the tap after stage {clamp['tap']}: {clamp['worst_delivered_a'] * 1e9:.1f} nA at "
+            f"{clamp['worst_corner']}, gate to drain {clamp['gate_drain_v'][clamp['worst_stress_corner']]} V "
+            f"at {clamp['worst_stress_corner']}; release clock {clock['frequency_hz'] / 1e6:.3f} MHz")
+
+
 def run_limiter(arguments):
     from . import sizing
 
     spec = load_spec(arguments.spec)
     path = _sizing_path(arguments)
-    result = sizing.size_detector(spec, arguments.spec, path, arguments.build)
+    result = sizing.size_limiter(spec, arguments.spec, path, arguments.build)
     sizing.write(result, path)
-    sizing.write_detector(result, arguments.include)
+    sizing.write_limiter(result, arguments.include)
     print(f"pumpsizer: wrote {path} and {arguments.include}")
+    print(f"  {_switch_line(result)}")
     print(f"  {_detector_line(result['limiter']['detector'])}")
     return 0
 

@@ -307,7 +307,13 @@ def chain_deck(spec, stages):
     return "\n".join(lines) + "\n"
 
 
-CHAIN_ANALYSIS = _periods_control(CHAIN_PERIODS) + f"""
+def chain_analysis(means=None):
+    """The amplitude search of the chain. means maps more figures to the
+    vectors whose mean over the second window each one is."""
+    means = means or {}
+    extra = "".join(f" {vector}" for vector in means.values())
+    lines = "".join(f"  let {name} = mean({vector}[middle,last])\n" for name, vector in means.items())
+    return _periods_control(CHAIN_PERIODS) + f"""
 let points = {STEPS_A_PERIOD}
 let vin_now = vin_first
 let vin_last = 0
@@ -318,13 +324,13 @@ while tries < {SEARCH_MOST}
   alterparam vin = $&vin_now
   reset
   tran $&t_step $&t_end 0 $&t_step
-  linearize v(rfp) v(rfn) i(Vinp) i(Vinn) i(Vvl)
+  linearize v(rfp) v(rfn) i(Vinp) i(Vinn) i(Vvl){extra}
   let first = points*{CHAIN_PERIODS[0]}
   let middle = points*{CHAIN_PERIODS[1]}
   let last = points*{CHAIN_PERIODS[2]} - 1
   let il_first = mean(i(Vvl)[first,middle-1])
   let il = mean(i(Vvl)[middle,last])
-  let vd = v(rfp)[middle,last] - v(rfn)[middle,last]
+{lines}  let vd = v(rfp)[middle,last] - v(rfn)[middle,last]
   let id = (i(Vinp)[middle,last] - i(Vinn)[middle,last])/2
   let phase = 2*pi*f_carrier*time[middle,last]
   let vc = 2*mean(vd*cos(phase))
@@ -371,6 +377,9 @@ end
 let amplitude = vin_now
 let efficiency = vl*il/p_in
 """
+
+
+CHAIN_ANALYSIS = chain_analysis()
 
 CHAIN_FIGURES = ["settled", "tries", "amplitude", "il", "il_first", "p_in",
                  "z_real", "z_imag", "efficiency"]
