@@ -1,0 +1,419 @@
+# ============================================================================
+# overstress.py                Overstress bench over every MOS terminal pair
+# ============================================================================
+
+import itertools
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+PORTS = ("rfp", "rfn", "vl", "vss", "vdrv", "sw0", "sw1", "sw2")
+
+# Nets of the bench that the block's ports are tied to
+BENCH_NETS = {"vss": "0"}
+
+# A run stops once VL passes this, which fails the row at once. VL is the
+# pair that an inverted or stuck controller drives first, and a watch over
+# every pair in the deck cost four times the run.
+STOP_V = 2.2
+
+# Stimulus of run 1 (architecture section 4.2), times in s and powers in dBm
+RAMP_FROM_DBM  = -16
+RAMP_TO_DBM    = 5
+RAMP_DB_PER_S  = 6e6
+HOLD_S         = 2e-6
+GAP_S          = 4e-6
+RETURN_S       = 2e-6
+LOW_DBM        = -15
+LOW_S          = 6e-6
+SETTLE_AFTER_S = 1e-6
+
+# Run 2 starts above every threshold
+RUN2_VL_V = 1.90
+RUN2_S    = 2e-6
+
+# Both runs start with the controller at code 0. The reset lets go in the
+# first picosecond, so an attack comes one comparator delay and one driver
+# edge after the detector decides, as in the block.
+RESET_S = 1e-12
+
+# The step is 1/40 of a carrier period where the carrier's own error control
+# asks for it, and may grow to four times that, so the carrier gap and the
+# quiet spans cost little.
+STEPS_A_PERIOD = 40
+LONGEST_STEPS  = 4
+
+
+class OverstressError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# MOS terminal pairs of a netlist
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Device:
+    name:      str
+    terminals: tuple
+    model:     str
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def devices(text, cell="harvester"):
+    """MOS instances of the cell's subcircuit, with drain, gate, source and
+    body nets."""
+    found, inside, seen_cell = [], False, False
+    for line in _logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            seen_cell |= inside
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or keyword[0] not in "xm":
+            continue
+        models = [word for word in words[1:] if re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", word)]
+        if not models:
+            continue
+        position = words.index(models[0])
+        if position != 5:
+            raise OverstressError(f"overstress: cannot read the terminals of {words[0]}: "
+                                  f"{line[:80]}")
+        found.append(Device(words[0], tuple(words[1:5]), models[0]))
+    if not seen_cell:
+        raise OverstressError(f"overstress: the netlist holds no subcircuit {cell}")
+    if not found:
+        raise OverstressError(f"overstress: the subcircuit {cell} holds no MOS device")
+    return found
+
+
+def pairs(found):
+    """Every pair of distinct nets that share a MOS device, each once."""
+    unique = set()
+    for device in found:
+        for first, second in itertools.combinations(device.terminals, 2):
+            if first != second:
+                unique.add(tuple(sorted((first, second))))
+    return sorted(unique)
+
+
+def probe(net, ports=PORTS):
+    """The bench's name for a net of the block placed as xdut."""
+    if net in ports:
+        return "0" if BENCH_NETS.get(net) == "0" else BENCH_NETS.get(net, net)
+    return f"xdut.{net}"
+
+
+def voltage(net):
+    name = probe(net)
+    return "0" if name == "0" else f"v({name})"
+
+
+def difference(pair):
+    first, second = (voltage(net) for net in pair)
+    if second == "0":
+        return f"abs({first})"
+    if first == "0":
+        return f"abs({second})"
+    return f"abs({first} - {second})"
+
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+
+def run1_times():
+    ramp = (RAMP_TO_DBM - RAMP_FROM_DBM) / RAMP_DB_PER_S
+    gap_start = ramp + HOLD_S
+    gap_end = gap_start + GAP_S
+    fall = gap_end + RETURN_S
+    return {"ramp_end": ramp, "gap_start": gap_start, "gap_end": gap_end, "fall": fall,
+            "end": fall + LOW_S}
+
+
+def run1_power():
+    """Power in dBm and carrier presence as pwl points of run 1."""
+    times = run1_times()
+    edge = 1e-9
+    power = [(0, RAMP_FROM_DBM), (times["ramp_end"], RAMP_TO_DBM),
+             (times["fall"], RAMP_TO_DBM), (times["fall"] + edge, LOW_DBM),
+             (times["end"], LOW_DBM)]
+    present = [(0, 1), (times["gap_start"], 1), (times["gap_start"] + edge, 0),
+               (times["gap_end"], 0), (times["gap_end"] + edge, 1), (times["end"], 1)]
+    return power, present
+
+
+def counted_windows():
+    """Spans of run 1 in which Pav is at least -15 dBm and VL counts for the
+    regulation row: from -15 dBm on the ramp to the gap, and from 1 us after
+    the carrier returns to the end."""
+    times = run1_times()
+    crossing = (LOW_DBM - RAMP_FROM_DBM) / RAMP_DB_PER_S
+    return [(crossing, times["gap_start"]), (times["gap_end"] + SETTLE_AFTER_S, times["end"])]
+
+
+def _pwl(points):
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def deck(header, netlist, root, pair_list, run):
+    """One run of the bench: 1 from VL = 1.2 V over the stimulus of section
+    4.2, or 2 from VL = 1.90 V at +5 dBm."""
+    benches = Path(root).resolve() / "benches"
+    if run == 1:
+        power, present = run1_power()
+        vl_start = None
+        stop = run1_times()["end"]
+    else:
+        power, present = [(0, RAMP_TO_DBM), (RUN2_S, RAMP_TO_DBM)], [(0, 1), (RUN2_S, 1)]
+        vl_start = RUN2_VL_V
+        stop = RUN2_S
+    lines = [
+        f"overstress run {run} of the harvester",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {benches / 'harness.sp'}",
+        f".include {benches / 'limiter.sp'}",
+        f".include {benches / 'detector.sp'}",
+        f'.model controller d_cosim(simulation="{Path(root).resolve()}/build/rtl/limiter_controller.so")',
+        "",
+        "* release clock at the slow end, its current drawn as at the fast end",
+        ".param f_release = {f_slow}",
+        ".param f_drawn   = {f_fast}",
+        f".param t_reset   = {RESET_S:g}",
+        "",
+        "* source of stepped power, its centre floating as in source.sp",
+        f"Vpower pdbm    0 pwl({_pwl(power)})",
+        f"Vpresent present 0 pwl({_pwl(present)})",
+        "Benv  envelope 0 V = v(present)*sqrt(8*r_source*1e-3*pow(10, v(pdbm)/10))",
+        "Bsrcp src_p src_c V = v(envelope)/2*sin(two_pi*f_carrier*time)",
+        "Bsrcn src_c src_n V = v(envelope)/2*sin(two_pi*f_carrier*time)",
+        "Rsrcp src_p port_p {r_source/2}",
+        "Rsrcn src_n port_n {r_source/2}",
+        "",
+        "* block, 100 pF and 1 uA on VL",
+        "Xdut  rfp rfn vl 0 vdrv sw0 sw1 sw2 harvester",
+        "Cvl   vl  0 100p",
+        "Iload vl  0 1u",
+    ]
+    nets = sorted({probe(net) for pair in pair_list for net in pair} - {"0"} | {"vl"})
+    lines.append(".save " + " ".join(f"v({net})" for net in nets)
+                 + " v(code0) v(code1) v(code2)")
+    # Run 1 starts as a tag running at VL = 1.2 V, its detector enabled with
+    # the reference settled. Run 2 switches the carrier on with the detector
+    # disabled, so it decides once the carrier sense sees the carrier.
+    ic = [f"v(vl)={vl_start if vl_start is not None else 1.2}"]
+    if run == 1:
+        ic.append("v(det_sense)=1")
+    lines.append(".ic " + " ".join(ic))
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        f"let step = 1/({STEPS_A_PERIOD}*f_carrier)",
+        f"let longest = {LONGEST_STEPS}*step",
+        f"stop when v(vl) > {STOP_V}",
+        f"tran $&step {stop:g} 0 $&longest",
+        "let t_last = time[length(time) - 1]",
+        'echo "@overstress t_last $&t_last"',
+    ]
+    for index, pair in enumerate(pair_list):
+        lines.append(f"let pair_v = vecmax({difference(pair)})")
+        lines.append(f'echo "@overstress pair {index} $&pair_v"')
+    lines.append("let vl_v = vecmax(abs(v(vl)))")
+    lines.append('echo "@overstress pair vl $&vl_v"')
+    if run == 1:
+        for index, (start, end) in enumerate(counted_windows()):
+            lines.append(f"if t_last gt {end * (1 - 1e-6):.9g}")
+            lines.append(f"  meas tran vl_least_{index} min v(vl) from={start:g} to={end:g}")
+            lines.append(f'  echo "@overstress vl_least {index} $&vl_least_{index}"')
+            lines.append("end")
+        return_time = run1_times()["gap_end"]
+        lines += [
+            f"if t_last gt {return_time:g}",
+            "  let code = v(code0) + 2*v(code1) + 4*v(code2)",
+            f"  meas tran code_return find code at={return_time:g}",
+            '  echo "@overstress code_at_return $&code_return"',
+            "end",
+        ]
+    else:
+        lines += [
+            "meas tran vl_least_2 min v(vl) from=0 to=$&t_last",
+            'echo "@overstress vl_least 2 $&vl_least_2"',
+        ]
+    lines += ["rusage", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Reading a run
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Run:
+    stopped:        bool
+    pair_v:         dict
+    vl_least:       dict
+    code_at_return: float | None
+
+
+def _number(text, what):
+    try:
+        return float(text)
+    except ValueError:
+        raise OverstressError(f"overstress: {what} is {text!r}, not a number") from None
+
+
+def read_run(text, pair_count, stop_s):
+    marks = [line.split()[1:] for line in text.splitlines() if line.startswith("@overstress ")]
+    if not marks:
+        raise OverstressError("overstress: the run printed no figure")
+    values = {}
+    pair_v, vl_least, code = {}, {}, None
+    for words in marks:
+        if len(words) < 2:
+            raise OverstressError(f"overstress: unreadable line @overstress {' '.join(words)}")
+        key = words[0]
+        if key == "pair" and len(words) == 3:
+            pair_v[words[1]] = _number(words[2], f"pair {words[1]}")
+        elif key == "vl_least" and len(words) == 3:
+            vl_least[words[1]] = _number(words[2], "the least VL")
+        elif key == "code_at_return" and len(words) == 2:
+            code = _number(words[1], "the code at the carrier's return")
+        elif key == "t_last" and len(words) == 2:
+            values[key] = _number(words[1], key)
+        else:
+            raise OverstressError(f"overstress: unreadable line @overstress {' '.join(words)}")
+    if "t_last" not in values:
+        raise OverstressError("overstress: the run printed no t_last")
+    missing = [str(index) for index in range(pair_count) if str(index) not in pair_v]
+    if missing or "vl" not in pair_v:
+        raise OverstressError(f"overstress: no figure for pairs {', '.join(missing) or 'vl'}")
+    stopped = values["t_last"] < stop_s * (1 - 1e-6)
+    if stopped and pair_v["vl"] <= STOP_V:
+        raise OverstressError(f"overstress: the run ended at {values['t_last']:.4g} s, before "
+                              f"{stop_s:.4g} s, with VL under {STOP_V} V")
+    return Run(stopped, pair_v, vl_least, code)
+
+
+@dataclass
+class Result:
+    vmax_v:         float
+    worst_pair:     str
+    vl_min_v:       float | None
+    code_at_return: float | None
+    stopped:        bool
+
+
+def combine(runs, pair_list):
+    """The greatest difference over both runs with its pair, and the least VL
+    of the counted spans. A run that stopped early leaves the spans it did
+    not reach uncounted."""
+    names = {str(index): f"{first} {second}" for index, (first, second) in enumerate(pair_list)}
+    names["vl"] = "vl 0"
+    worst_value, worst_name = None, None
+    for run in runs:
+        for key, value in run.pair_v.items():
+            if worst_value is None or value > worst_value:
+                worst_value, worst_name = value, names[key]
+    least = [value for run in runs for value in run.vl_least.values()]
+    return Result(worst_value, worst_name, min(least) if least else None,
+                  runs[0].code_at_return, any(run.stopped for run in runs))
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def verdict(result):
+    """The lines the bench prints and its exit code. A code other than 0
+    when the carrier returns fails the run, naming the code."""
+    lines = [f"vmax_v = {result.vmax_v:.6g}", f"worst_pair: {result.worst_pair}"]
+    if result.vl_min_v is not None:
+        lines.append(f"vl_min_v = {result.vl_min_v:.6g}")
+    if result.code_at_return is not None:
+        lines.append(f"code_at_return = {result.code_at_return:.0f}")
+        if round(result.code_at_return) != 0:
+            lines.append(f"overstress: the code was {result.code_at_return:.0f}, not 0, when "
+                         f"the carrier returned")
+            return lines, 1
+    elif not result.stopped:
+        lines.append("overstress: no code was read at the carrier's return")
+        return lines, 1
+    return lines, 0
+
+
+def simulate(deck_text, folder, name):
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                            text=True)
+    output = result.stdout + result.stderr
+    (Path(folder) / f"{name}.log").write_text(output)
+    errors = [line for line in output.splitlines()
+              if re.search(r"\berror\b", line, re.I) and not line.startswith("@overstress")]
+    if result.returncode != 0 or errors:
+        detail = errors[-1] if errors else f"exit {result.returncode}"
+        raise OverstressError(f"overstress: {name} failed ({detail})")
+    return output
+
+
+def main(argv=None):
+    root = Path.cwd()
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as error:
+        print(f"overstress: {error.args[0]} is not set; run the bench from signoff",
+              file=sys.stderr)
+        return 2
+    try:
+        pair_list = pairs(devices(Path(netlist).read_text()))
+        print(f"overstress: {len(pair_list)} terminal pairs of "
+              f"{len(devices(Path(netlist).read_text()))} MOS devices, and VL")
+        runs = []
+        for run in (1, 2):
+            stop_s = run1_times()["end"] if run == 1 else RUN2_S
+            output = simulate(deck(header, netlist, root, pair_list, run), folder, f"run{run}")
+            runs.append(read_run(output, len(pair_list), stop_s))
+            elapsed = re.findall(r"Total elapsed time \(seconds\) = (\S+)", output)
+            print(f"overstress: run {run} took {elapsed[-1] if elapsed else '?'} s")
+            if runs[-1].stopped:
+                print(f"overstress: run {run} stopped early, a pair passed {STOP_V} V")
+                break
+        result = combine(runs, pair_list)
+    except (OverstressError, OSError) as error:
+        print(error, file=sys.stderr)
+        return 1
+
+    lines, code = verdict(result)
+    for line in lines:
+        print(line, file=sys.stderr if line.startswith("overstress:") else sys.stdout)
+    return code
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,154 @@
+# ============================================================================
+# test_overstress.py           Pairs, deck and verdict of the overstress bench
+# ============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from pumpsizer import overstress
+from pumpsizer.overstress import OverstressError
+
+ROOT = Path(__file__).resolve().parents[1]
+BLOCK = ROOT / "tests/cases/overstress_block.spice"
+
+
+# ----------------------------------------------------------------------------
+# Pairs
+# ----------------------------------------------------------------------------
+
+def test_pairs_against_hand_count():
+    found = overstress.devices(BLOCK.read_text())
+    assert [device.name for device in found] == ["X0", "X1", "X2"]
+    assert found[1].terminals == ("a", "b", "vl", "vl")
+    pairs = overstress.pairs(found)
+    assert len(pairs) == 11
+    assert ("vl", "vl") not in pairs and ("a", "b") in pairs
+
+
+def test_probe_names():
+    assert overstress.voltage("vss") == "0"
+    assert overstress.voltage("rfp") == "v(rfp)"
+    assert overstress.voltage("xstage1_x") == "v(xdut.xstage1_x)"
+    assert overstress.difference(("a", "vss")) == "abs(v(xdut.a))"
+    assert overstress.difference(("rfn", "rfp")) == "abs(v(rfn) - v(rfp))"
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("", "no subcircuit harvester"),
+    (".subckt harvester rfp rfn vl vss vdrv sw0 sw1 sw2\nC1 rfp 0 1f\n.ends\n", "no MOS device"),
+    (".subckt harvester rfp rfn vl vss vdrv sw0 sw1 sw2\nX0 a b sky130_fd_pr__nfet_01v8 w=1\n"
+     ".ends\n", "cannot read the terminals"),
+])
+def test_bad_netlists_are_refused(text, reason):
+    with pytest.raises(OverstressError, match=reason):
+        overstress.devices(text)
+
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+
+def test_run1_times_against_hand_values():
+    # -16 to +5 dBm at 6 dB/us takes 3.5 us, then 2 us, a 4 us gap, 2 us
+    # and 6 us at -15 dBm
+    times = overstress.run1_times()
+    assert times == pytest.approx({"ramp_end": 3.5e-6, "gap_start": 5.5e-6, "gap_end": 9.5e-6,
+                                   "fall": 11.5e-6, "end": 17.5e-6})
+    # -15 dBm is passed 1/6 us into the ramp, and 1 us after the return is
+    # left out
+    spans = [value for span in overstress.counted_windows() for value in span]
+    assert spans == pytest.approx([1e-6 / 6, 5.5e-6, 10.5e-6, 17.5e-6])
+
+
+def test_deck_saves_every_pair_net():
+    pairs = overstress.pairs(overstress.devices(BLOCK.read_text()))
+    text = overstress.deck("header.sp", "block.spice", ROOT, pairs, 1)
+    save = next(line for line in text.splitlines() if line.startswith(".save "))
+    for net in ("v(xdut.a)", "v(xdut.b)", "v(rfp)", "v(rfn)", "v(sw0)", "v(vl)"):
+        assert net in save.split()
+    assert f"stop when v(vl) > {overstress.STOP_V}" in text
+    assert ".ic v(vl)=1.2" in text
+    # the span after the return is read only when the run reached its end
+    assert "if t_last gt 1.74999825e-05" in text
+    assert ".ic v(vl)=1.9" in overstress.deck("header.sp", "block.spice", ROOT, pairs, 2)
+
+
+# ----------------------------------------------------------------------------
+# Reading and combining runs
+# ----------------------------------------------------------------------------
+
+def _output(pair_values, vl, t_last=17.5e-6, least=(1.3, 1.25), code=0):
+    lines = [f"@overstress t_last {t_last}"]
+    lines += [f"@overstress pair {index} {value}" for index, value in enumerate(pair_values)]
+    lines.append(f"@overstress pair vl {vl}")
+    lines += [f"@overstress vl_least {index} {value}" for index, value in enumerate(least)]
+    if code is not None:
+        lines.append(f"@overstress code_at_return {code}")
+    return "\n".join(lines) + "\n"
+
+
+PAIRS = [("a", "b"), ("a", "vl")]
+
+
+@pytest.mark.parametrize("values, worst", [([1.7, 1.2], "a b"), ([1.2, 1.7], "a vl")])
+def test_greatest_pair_in_both_orders(values, worst):
+    run = overstress.read_run(_output(values, 1.6), 2, 17.5e-6)
+    result = overstress.combine([run], PAIRS)
+    assert (result.vmax_v, result.worst_pair) == (1.7, worst)
+
+
+@pytest.mark.parametrize("first, second", [((1.30, 1.25), (1.22,)), ((1.22, 1.30), (1.25,))])
+def test_least_vl_in_both_orders(first, second):
+    runs = [overstress.read_run(_output([1.0, 1.0], 1.5, least=first), 2, 17.5e-6),
+            overstress.read_run(_output([1.0, 1.0], 1.95, least=second, code=None), 2, 2e-6)]
+    result = overstress.combine(runs, PAIRS)
+    assert result.vl_min_v == 1.22
+    assert (result.vmax_v, result.worst_pair) == (1.95, "vl 0")
+
+
+def test_run_that_stopped_early_on_vl():
+    run = overstress.read_run(_output([1.0, 2.0], 2.21, t_last=3e-6, least=(1.3,), code=None),
+                              2, 17.5e-6)
+    assert run.stopped
+    result = overstress.combine([run], PAIRS)
+    lines, code = overstress.verdict(result)
+    assert code == 0 and "vmax_v = 2.21" in lines
+
+
+def test_run_that_ended_early_without_cause_fails():
+    with pytest.raises(OverstressError, match="ended at 3e-06 s"):
+        overstress.read_run(_output([1.0, 1.0], 1.5, t_last=3e-6), 2, 17.5e-6)
+
+
+@pytest.mark.parametrize("code, exit_code", [(0, 0), (1, 1), (7, 1)])
+def test_code_at_the_return_decides(code, exit_code):
+    run = overstress.read_run(_output([1.0, 1.0], 1.5, code=code), 2, 17.5e-6)
+    lines, result_code = overstress.verdict(overstress.combine([run], PAIRS))
+    assert result_code == exit_code
+    if exit_code:
+        assert any(f"the code was {code}, not 0" in line for line in lines)
+
+
+def test_missing_code_fails():
+    run = overstress.read_run(_output([1.0, 1.0], 1.5, code=None), 2, 17.5e-6)
+    lines, code = overstress.verdict(overstress.combine([run], PAIRS))
+    assert code == 1 and "no code was read" in lines[-1]
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("", "printed no figure"),
+    ("@overstress t_last 1e-5\n@overstress pair 0 1.0\n@overstress pair vl 1.2\n",
+     "no figure for pairs 1"),
+    (_output([1.0, "nan?"], 1.2), "not a number"),
+    (_output([1.0, 1.0], 1.2) + "@overstress mystery 3\n", "unreadable line"),
+])
+def test_garbled_output_is_refused(text, reason):
+    with pytest.raises(OverstressError, match=reason):
+        overstress.read_run(text, 2, 17.5e-6)
+
+
+def test_missing_environment_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert overstress.main() == 2
+    assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
