@@ -20,7 +20,7 @@ The plan of pumpsizer and harvester915 was read by reviewers who worked from the
      - critical
      - A controller that steps up one code per 140 ns clock from code 0 lets VL on 100 pF pass 1.95 V when +5 dBm returns after a carrier gap or at power-on. A 1 dB/us ramp never shows it.
      - The attack sets code 7 at once through an asynchronous set, with no clock edge, and release steps down one code per edge of a release clock. The overstress stimulus adds a carrier gap and a return at +5 dBm, and the stretch row poweron switches +5 dBm on from 0 V. Case S1 below replaced the first fix, a clocked attack at 915 MHz / 16.
-     - Not built: part:controller, part:cosim, and the rows overstress and regulation stay pending.
+     - The Icarus testbench (section 7.1) and the overstress bench at every corner (section 10.2): the code was 0 at every carrier return, and the attack at the return held VL at or under 1.868 V. Overstress is missed at ss_m20 in run 2's switch-on, which no attack can reach (section 10.2); poweron is not built.
    * - R2
      - major
      - With VBE at a fixed 50 nA, one offset sign and a fixed VL_th window, no divider ratio fits once the bias current and the resistor temperature coefficient move.
@@ -34,8 +34,8 @@ The plan of pumpsizer and harvester915 was read by reviewers who worked from the
    * - R4
      - major
      - A ramp that starts below every threshold never shows an inverted controller, so the planted fault ctrl_direction could not be caught.
-     - A second overstress run starts from VL = 1.80 V at +5 dBm.
-     - Not built: part:fault-ctrl-direction and the row overstress.
+     - A second overstress run starts from VL = 1.90 V at +5 dBm, above the whole threshold window.
+     - A recorded run with the patched controller stopped in run 1 with VL at 2.2 V (section 10.2). The [[fault]] entry cannot count the catch while the row fails on the clean block, so it is pending.
    * - R5
      - major
      - An .ic on an inner pump node names a net that a layout fault removes, so the run is voided and no fault is caught.
@@ -88,7 +88,7 @@ A second reading of the plan raised four cases against the first limiter, whose 
      - critical
      - With the clock divided from the carrier across rfp and rfn, where the switch sits, a fall from +5 to -15 dBm at code 7 leaves too little amplitude to clock the divider. The code sticks at 7 and the block delivers only nA. Reset to code 7 set the same trap at start-up.
      - Asynchronous attack to code 7, release clock powered from VL and running while the code is not 0, reset to code 0.
-     - The case was shown on the extracted block at tt_27 with parasitics "c", the post-layout hand match and the gates at vdrv (0.74 V). At -15 dBm the pins carry 122 mV peak and the block delivers 9 nA at VL = 1.2 V, and +5 dBm is clamped to 377 mV with 36 nA (a run of 2026-12-22). The fix is shown by the recorded run of section 7.3, in which the code released from 7 to 0 at -15 dBm in 2.39 us at the slow clock with VL at or over 1.428 V. Overstress run 1 will cover it at every corner with row regulation.
+     - The case was shown on the extracted block at tt_27 with parasitics "c", the post-layout hand match and the gates at vdrv (0.74 V). At -15 dBm the pins carry 122 mV peak and the block delivers 9 nA at VL = 1.2 V, and +5 dBm is clamped to 377 mV with 36 nA (a run of 2026-12-22). Overstress run 1 falls to -15 dBm at code 7 at every corner, and row regulation was met at every corner (section 10.2).
    * - S2
      - major
      - 5 fF switched at 1.2 V and 915 MHz draws 5.5 uA, and a 57 MHz controller more, against a 1 uA load at sensitivity. No bench counted it.
@@ -103,7 +103,7 @@ A second reading of the plan raised four cases against the first limiter, whose 
      - major
      - Release from code 7 took 7 x 16 x 17.5 ns = 1.96 us of a 2 us carrier gap, and the disabled comparator's output was undefined, so the worst carrier return (code 0 at +5 dBm) could go untested.
      - A disabled detector reads under the threshold, release takes at most 2.5 us at the slowest clock, the gap is 4 us, and overstress run 1 fails unless the code is 0 when the carrier returns.
-     - Held by calculation. A disabled detector reads under the threshold at every corner (tests/test_detector_bench.py). Will be covered by overstress run 1, which prints code_at_return, listed with miss:review2-gap-code.
+     - A disabled detector reads under the threshold at every corner (tests/test_detector_bench.py), and overstress run 1 printed code_at_return = 0 at every corner (section 10.2).
 
 2.2 Findings of the limiter review
 ----------------------------------
@@ -123,7 +123,7 @@ One reviewer read the requirements and the revised limiter, by reading and hand 
      - critical
      - The narrowest switch that keeps vdrv plus half the clamped amplitude under 1.90 V accepts 2.2 V of differential amplitude at 85 C and 1.48 V at the cold corners, while the rectifier needs only about 0.6 V to deliver 1.2 uA at 1.2 V. At code 7 VL keeps rising and overstress fails at every corner.
      - Clamp strength is a budget of its own. At code 7, +5 dBm and the weakest-switch corner the block delivers at most 0.1 uA into VL held at the lowest threshold, and the stress and off-capacitance budgets are checked after it, with a clear error on a conflict.
-     - Not built: part:switch-sizing (a tool test that refuses the width of the old rule) and row overstress at every corner. The present switch of 7 units of 2/0.15 um delivers 8 to 49 nA in that condition with parasitics "c" (tool notes of the plan, section 5), which was not repeated with "rc".
+     - tests/test_limiter.py refuses the width of the old rule (0.42 um, 62 uA at ss_85). The tool sized 1.05 um units, which deliver at most 91.5 nA (ss_85) on the schematic, and the overstress bench found VL at or under 1.868 V after every attack (section 10).
    * - L2
      - critical
      - With its bias cut, the VBE node of about 2 fF falls about 0.2 V within 1 us through the pnp junction, while the compensated divider is right at once. At enable the comparator sees about +0.18 V and sets code 7, after every gap and at a steady -15 dBm, and VL falls toward the power-on reset.
@@ -868,7 +868,7 @@ The hold switch waits 200 ns after an enable, because VBE falls through the pnp 
 9.2 Sizing by the tool
 ----------------------
 
-``pumpsizer limiter designs/harvester915/spec.yaml`` (``make limiter``, also part of ``make size``) writes the detector into sizing.json and benches/detector_sizes.sp in under 2 s on 8 cores. It takes the threshold window from the rows, 1.2 V + 60 mV of dither + 20 mV = 1.28 V up to 1.95 V - 50 mV of overshoot - 20 mV = 1.88 V, with the dither and overshoot of the plan's estimates until the overstress bench measures them. One batch deck a corner, run three times, gives the steps below.
+``pumpsizer limiter designs/harvester915/spec.yaml`` (``make limiter``, also part of ``make size``) writes the detector into sizing.json and benches/limiter_sizes.sp after the switch (section 10.1), and the detector's part takes under 2 s on 8 cores. It takes the threshold window from the rows, 1.2 V + 60 mV of dither + 20 mV = 1.28 V up to 1.95 V - 50 mV of overshoot - 20 mV = 1.88 V, with the dither and overshoot of the plan's estimates until the overstress bench measures them. One batch deck a corner, run three times, gives the steps below.
 
 1. Equal trial lengths give each corner's resistance per um and VBE at VL = 1.2 V. The divider takes 25 % of 90 nA at the corner of the least resistance, and the bias length makes the heaviest corner draw 90 nA.
 2. With those lengths, a DC sweep of VL gives VBE at both window ends at every corner. The least ratio is (VBE at 1.88 V + 10 mV) / 1.88 at the corner of the greatest VBE there, and the most is (VBE at 1.28 V - 10 mV) / 1.28 at the corner of the least. The tool stops with an error where the least exceeds the most.
@@ -1085,3 +1085,167 @@ Every decision lies within 6.6 mV of the tool's threshold, and the faster ramp m
      - 1.283
 
 The worst of the 30 fixed-seed samples was -18.65 dBm (tt_27 sample 30), and their detector current lay from 78.8 to 79.2 nA. The leakage bench read ileak_na = 121.8 nA at ff_85 with detector_na = 2.4e-06 nA beside it, so the disabled detector adds nothing to the stretch row, which stays missed by the chain's own leakage. By ngspice's elapsed time, eight runs at a time on 8 cores, sensitivity runs took 39.9 s on average (72.2 s at most), pce runs 13.7 s, bandwidth runs 67.2 s (95.1 s at most) and the leakage run 1.6 s.
+
+10 Switch sizing and overstress
+===============================
+
+10.1 Switch sizing by the tool
+------------------------------
+
+``pumpsizer limiter designs/harvester915/spec.yaml`` (``make limiter``) sizes the switch before the detector, in 2 minutes on 8 cores. The steps are listed below.
+
+1. The committed match, bond wires and pads give the source at the die pins at +5 dBm, 2.069 V open-circuit differential behind 294.14 + j1502.69 ohm. tests/test_limiter.py holds both figures within 1 % of an AC run of the harness with the pins open and shorted.
+2. At every corner the block with its switch off is driven for 0.1 uA into VL = 1.28 V, the low end of the threshold window, which gives the pin amplitude that the clamp must hold and the block's input there. The conductance across the pins that holds that amplitude, over the on-resistance per um of nfet_01v8 at that corner's v(vdrv), gives the Thevenin estimate of the unit width.
+3. Transients of 800 ns of the block at code 7 (gates at vdrv) from the harness at +5 dBm, with VL held at 1.28 V, over twelve widths from 0.6 to 2.5 times the estimate and four more between the last that failed and the first that held, give the least width at which no corner delivers over 0.1 uA (mean of the last 200 ns).
+4. At that width and VL = 1.95 V the greatest v(vdrv) - v(rfp) or v(vdrv) - v(rfn) must stay within 1.90 V, else the next lower tap is tried. The off capacitance of the seven units must stay within 10 % of the rectifier's input, read from the last match round's extracted block where it has one (106.2 fF without the switch), because the schematic lacks the plates and buses.
+5. The release clock is the least nominal frequency whose slow end (30 % under) releases seven codes within 2.5 us and keeps the dither (IL x 7 / f_slow + 7 x C x 1.95 V) / 100 pF within the 60 mV that the window assumes, and its fast end must draw at most 2.5 uA at 1.95 V.
+
+The tool chose a unit width of 1.05 um (the estimate was 1.585 um at ss_85) at the tap after stage 3, where the old width was 2 um. The off capacitance is 3.27 fF. The release clock is 4 MHz (2.8 to 5.2 MHz), releasing in 2.5 us with a dither of 57.8 mV, and draws 2.434 uA at its fast end. The plan's 250 fF of switched capacitance would draw 2.535 uA there, over its own 2.5 uA budget, so the spec file gives the clock 240 fF, and a tool test shows the error for 250 fF. The figures of every corner at 1.05 um are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 18 18 18
+
+   * - Corner
+     - Estimate (um)
+     - Delivered at 1.28 V (nA)
+     - Clamped amplitude (V)
+     - Gate to drain at 1.95 V (V)
+   * - tt_27
+     - 1.168
+     - 15.1
+     - 0.388
+     - 1.575
+   * - tt_m20
+     - 1.023
+     - 28.2
+     - 0.372
+     - 1.558
+   * - tt_85
+     - 1.367
+     - 39.8
+     - 0.418
+     - 1.598
+   * - ss_m20
+     - 1.198
+     - 30.8
+     - 0.441
+     - 1.570
+   * - ss_27
+     - 1.396
+     - 26.0
+     - 0.449
+     - 1.591
+   * - ss_85
+     - 1.585
+     - 91.5
+     - 0.477
+     - 1.617
+   * - ff_m20
+     - 0.848
+     - 11.9
+     - 0.316
+     - 1.546
+   * - ff_27
+     - 0.997
+     - -0.8
+     - 0.339
+     - 1.561
+   * - ff_85
+     - 1.168
+     - -48.6
+     - 0.370
+     - 1.645
+
+The width of the older rule, which kept only the gate-to-drain stress within 1.90 V, is the least the model allows, 0.42 um, with 1.88 V of stress at ss_85. tests/test_limiter.py shows that the clamp check refuses it, because the block then delivers 62 uA at ss_85. The switch and the new match were then built, and the final match round on the extracted block (``make rematch``) gave 2.537 pF and 58.56 nH, with a detuning of 0.1524 before and 0.0388 after.
+
+10.2 Overstress bench
+---------------------
+
+The bench is a command (``python -m pumpsizer.overstress``, bench overstress of signoff/harvester.toml). It reads the extracted netlist, lists every MOS instance of the cell and every pair of distinct nets that one of them spans, and writes a deck of each run of architecture section 4.2 with the harness, the limiter, the detector, 100 pF and 1 uA on VL, the clock at its slow end drawing as at its fast end, and the controller starting from reset. The extracted block has 23 MOS devices (7 nfet_01v8, 8 nfet_01v8_lvt and 8 pfet_01v8_lvt), and every terminal of each is a net piece of its own with wire resistance, so the bench measures 23 x 6 = 138 pairs, the count made by hand from the netlist, and VL. A run stops when VL passes 2.2 V. A watch over every pair inside the deck cost four times the run, so the pairs are read from the saved nodes after it. The step is 1/40 of a carrier period where the carrier's error control asks for it and may grow to four times that. A run of 20 ns at 160 steps a period moved the worst pair of run 2 at ss_m20 from 1.963 to 1.971 V. tests/test_overstress.py checks the pair count of a small netlist against a hand count, the stimulus times, the greatest pair and least VL in both orders, the early stop, and that a code other than 0 at the carrier's return fails the run.
+
+``signoff run signoff/harvester.toml -j 8`` with the switch of 1.05 um (the run of section 10.3) gave the figures below. The least VL over the counted spans comes from the start of run 1, where VL begins at 1.2 V, and the column after it is the least VL from 1 us after the carrier returns to the end of the -15 dBm segment.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 18 12 14 10 16
+
+   * - Corner
+     - vmax_v (V)
+     - Worst pair
+     - vl_min_v (V)
+     - Least VL after the return (V)
+     - Code at the return
+     - Run 1 + run 2 (s)
+   * - tt_27
+     - 1.915
+     - VL
+     - 1.207
+     - 1.521
+     - 0
+     - 317 + 37
+   * - tt_m20
+     - 1.919
+     - X and Y of stage 4
+     - 1.206
+     - 1.726
+     - 0
+     - 320 + 36
+   * - tt_85
+     - 1.915
+     - VL
+     - 1.207
+     - 1.243
+     - 0
+     - 322 + 48
+   * - ss_m20
+     - 1.964
+     - X and Y of stage 4
+     - 1.205
+     - 1.728
+     - 0
+     - 340 + 37
+   * - ss_27
+     - 1.945
+     - X and Y of stage 4
+     - 1.206
+     - 1.522
+     - 0
+     - 333 + 44
+   * - ss_85
+     - 1.915
+     - VL
+     - 1.206
+     - 1.251
+     - 0
+     - 327 + 39
+   * - ff_m20
+     - 1.915
+     - VL
+     - 1.207
+     - 1.723
+     - 0
+     - 313 + 37
+   * - ff_27
+     - 1.915
+     - VL
+     - 1.207
+     - 1.518
+     - 0
+     - 305 + 37
+   * - ff_85
+     - 1.915
+     - VL
+     - 1.207
+     - 1.246
+     - 0
+     - 301 + 34
+
+Regulation is met at every corner, and the code was 0 at every return (review case S4). Overstress is missed at ss_m20 by 14 mV. The worst pair there is the top stage's pump nodes X and Y in the first 2.2 ns of run 2, where +5 dBm is switched on at VL = 1.90 V with the code at 0. The pins swing to 1.87 V differential before the carrier sense and the comparator's 5 ns delay allow an attack, which came at 7.6 ns, so no switch width and no threshold mends it. It stays in signoff/pending with its figure. Each run 1 took 300 to 340 s and each run 2 34 to 48 s by ngspice's elapsed time, eight runs at a time on 8 cores, against a budget of 200 s for both.
+
+The planted fault ctrl_direction has its [[fault]] entry (``build = "make rtl"``, fails spec:overstress). signoff reports that the row fails without the fault too, so the entry cannot count a catch and stays pending. A recorded run of the bench on the extracted block at tt_27 with the patched controller (built by vlnggen in a scratch copy, 60 s) stopped in run 1 when VL passed 2.2 V, with vmax_v = 2.200 V.
+
+10.3 Sign-off with the sized switch
+-----------------------------------
+
+``signoff run signoff/harvester.toml -j 8`` after the switch, its layout and the final match round ended SIGNOFF FAIL in 16 min 38 s, because of the overstress row and the fault entry above. The sensitivity rows were met at every corner: -19.00, -18.66, -19.28, -18.18, -18.57, -18.96, -19.03, -19.34 and -19.46 dBm at tt_27, tt_m20, tt_85, ss_m20, ss_27, ss_85, ff_m20, ff_27 and ff_85, about 0.1 dB better than with the 2 um switch. The worst of the 30 fixed-seed samples was -18.80 dBm (sample 5). PCE lay from 18.99 % (ss_m20) to 25.40 % (ff_85), bandwidth from 1.270 uA (ff_85) to 1.569 uA, and the detector drew 69.7 to 90.8 nA. With the overstress runs sharing the 8 cores, sensitivity runs took 46.0 s on average (116.4 s at most), pce runs 16.1 s and bandwidth runs 83.2 s.

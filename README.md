@@ -2,7 +2,7 @@
 
 pumpsizer sizes the RF energy-harvesting input of SKY130 sensor tags: a cross-coupled differential-drive (CCDD) rectifier, its finite-Q L-match and an RF shunt-switch limiter. A team writes a YAML specification, and the tool writes sizing.json, which the netlist and the Magic layout generators read. Its first block, harvester915, is a 915 MHz rectifier with a limiter switch across its differential input, specified in designs/harvester915/spec.yaml.
 
-The main job is the sizing run below. It shows its progress point by point and writes designs/harvester915/sizing.json and the board match and detector sizes that the benches include (benches/match.sp and benches/detector_sizes.sp), with plots of its Von sweep, refinement and co-design rounds in build/size/. It took 22 minutes on 8 cores for harvester915.
+The main job is the sizing run below. It shows its progress point by point and writes designs/harvester915/sizing.json and the board match and limiter sizes that the benches include (benches/match.sp and benches/limiter_sizes.sp), with plots of its Von sweep, refinement and co-design rounds in build/size/. It took 22 minutes on 8 cores for harvester915.
 
 ```
 make size
@@ -16,7 +16,7 @@ make rematch
 
 ## 1 Status
 
-The rectifier sizes and the board match in designs/harvester915/sizing.json are written by `pumpsizer size` and `pumpsizer rematch`, and the limiter's detector by `pumpsizer limiter`. The switch sizing of the tool is not built yet, so the limiter switch keeps the starting sizes that the spec file gives, and its gate drive tap after stage 3 bounds the stage count from below. The limiter controller (rtl/limiter_controller.v) has an Icarus testbench and runs in the benches through d_cosim on a Verilator build, with the release clock, power-on reset and gate drivers of benches/limiter.sp. The detector is bench level in this release (benches/detector.sp, sized by benches/detector_sizes.sp). The sensitivity, pce and bandwidth benches place it with the limiter idle, and it draws its own current from VL. Its threshold window still takes the plan's estimates of dither and overshoot, because the overstress bench is not built yet.
+The rectifier sizes and the board match in designs/harvester915/sizing.json are written by `pumpsizer size` and `pumpsizer rematch`, and the limiter (switch unit width, gate drive tap, release clock and detector) by `pumpsizer limiter`. The limiter controller (rtl/limiter_controller.v) has an Icarus testbench and runs in the benches through d_cosim on a Verilator build, with the release clock, power-on reset and gate drivers of benches/limiter.sp. The detector is bench level in this release (benches/detector.sp). The bench sizes of the limiter are in benches/limiter_sizes.sp, which pumpsizer writes. The sensitivity, pce and bandwidth benches place the limiter idle, and the detector draws its own current from VL. The detector's threshold window still takes the plan's estimates of dither and overshoot. The overstress bench is a command (`python -m pumpsizer.overstress`) over every MOS terminal pair of the extracted block. Overstress is missed at ss_m20 by 14 mV, in the first nanoseconds after +5 dBm is switched on (signoff/pending).
 
 The sign-off extracts the block with wire resistance (parasitics "rc"). The figures of the latest run, with the commit that made them, are in doc/design_review.rst, section 6. The sensitivity search reads IL from a geometric fit of its tail (doc/design_review.rst, section 4). Its figures are pessimistic against the block's steady state, because the common mode of the die pins relaxes through the harness's ESD paths over tens of microseconds, which no point of the search lasts. Every item that is not met or not built is listed in signoff/pending, which CI prints.
 
@@ -48,9 +48,9 @@ The targets below build single views.
 
 | Target | Output |
 |---|---|
-| `make size` | designs/harvester915/sizing.json, benches/match.sp and benches/detector_sizes.sp from spec.yaml, and build/size/*.png |
+| `make size` | designs/harvester915/sizing.json, benches/match.sp and benches/limiter_sizes.sp from spec.yaml, and build/size/*.png |
 | `make rematch` | the match in sizing.json and benches/match.sp, sized again on the extracted block |
-| `make limiter` | the detector in sizing.json and benches/detector_sizes.sp |
+| `make limiter` | the limiter in sizing.json and benches/limiter_sizes.sp |
 | `make match-check` | fails when the committed match is detuned from the extracted block by abs(dB) / G_tot of 0.2 or more |
 | `pumpsizer time-batch designs/harvester915/spec.yaml` | wall time of 20 Von points as one batch deck and as one deck a point |
 | `make netlist` | build/netlists/harvester.spice, the schematic from sizing.json |
