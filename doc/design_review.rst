@@ -20,7 +20,7 @@ The plan of pumpsizer and harvester915 was read by reviewers who worked from the
      - critical
      - A controller that steps up one code per 140 ns clock from code 0 lets VL on 100 pF pass 1.95 V when +5 dBm returns after a carrier gap or at power-on. A 1 dB/us ramp never shows it.
      - The attack sets code 7 at once through an asynchronous set, with no clock edge, and release steps down one code per edge of a release clock. The overstress stimulus adds a carrier gap and a return at +5 dBm, and the stretch row poweron switches +5 dBm on from 0 V. Case S1 below replaced the first fix, a clocked attack at 915 MHz / 16.
-     - The Icarus testbench (section 7.1) and the overstress bench at every corner (section 10.2): the code was 0 at every carrier return, and the attack at the return held VL at or under 1.868 V. Overstress is missed at ss_m20 in run 2's switch-on, which no attack can reach (section 10.2); poweron is not built.
+     - The Icarus testbench (section 7.1) and the overstress bench at every corner (section 10.2): the code was 0 at every carrier return, and the attack at the return held VL at or under 1.867 V in run 1. Overstress is missed at ss_m20 in run 2's switch-on, which no attack can reach (section 10.2); poweron is not built.
    * - R2
      - major
      - With VBE at a fixed 50 nA, one offset sign and a fixed VL_th window, no divider ratio fits once the bias current and the resistor temperature coefficient move.
@@ -123,7 +123,7 @@ One reviewer read the requirements and the revised limiter, by reading and hand 
      - critical
      - The narrowest switch that keeps vdrv plus half the clamped amplitude under 1.90 V accepts 2.2 V of differential amplitude at 85 C and 1.48 V at the cold corners, while the rectifier needs only about 0.6 V to deliver 1.2 uA at 1.2 V. At code 7 VL keeps rising and overstress fails at every corner.
      - Clamp strength is a budget of its own. At code 7, +5 dBm and the weakest-switch corner the block delivers at most 0.1 uA into VL held at the lowest threshold, and the stress and off-capacitance budgets are checked after it, with a clear error on a conflict.
-     - tests/test_limiter.py refuses the width of the old rule (0.42 um, 62 uA at ss_85). The tool sized 1.05 um units, which deliver at most 91.5 nA (ss_85) on the schematic, and the overstress bench found VL at or under 1.868 V after every attack (section 10).
+     - tests/test_limiter.py refuses the width of the old rule (0.42 um, 62 uA at ss_85). The tool sized 1.05 um units, which deliver at most 91.5 nA (ss_85) on the schematic, and the overstress bench found VL at or under 1.867 V after every attack of run 1 (section 10).
    * - L2
      - critical
      - With its bias cut, the VBE node of about 2 fF falls about 0.2 V within 1 us through the pnp junction, while the compensated divider is right at once. At enable the comparator sees about +0.18 V and sets code 7, after every gap and at a steady -15 dBm, and VL falls toward the power-on reset.
@@ -1164,7 +1164,7 @@ The width of the older rule, which kept only the gate-to-drain stress within 1.9
 
 The bench is a command (``python -m pumpsizer.overstress``, bench overstress of signoff/harvester.toml). It reads the extracted netlist, lists every MOS instance of the cell and every pair of distinct nets that one of them spans, and writes a deck of each run of architecture section 4.2 with the harness, the limiter, the detector, 100 pF and 1 uA on VL, the clock at its slow end drawing as at its fast end, and the controller starting from reset. The extracted block has 23 MOS devices (7 nfet_01v8, 8 nfet_01v8_lvt and 8 pfet_01v8_lvt), and every terminal of each is a net piece of its own with wire resistance, so the bench measures 23 x 6 = 138 pairs, the count made by hand from the netlist, and VL. A run stops when VL passes 2.2 V. A watch over every pair inside the deck cost four times the run, so the pairs are read from the saved nodes after it. The step is 1/40 of a carrier period where the carrier's error control asks for it and may grow to four times that. A run of 20 ns at 160 steps a period moved the worst pair of run 2 at ss_m20 from 1.963 to 1.971 V. tests/test_overstress.py checks the pair count of a small netlist against a hand count, the stimulus times, the greatest pair and least VL in both orders, the early stop, and that a code other than 0 at the carrier's return fails the run.
 
-``signoff run signoff/harvester.toml -j 8`` with the switch of 1.05 um (the run of section 10.3) gave the figures below. The least VL over the counted spans comes from the start of run 1, where VL begins at 1.2 V, and the column after it is the least VL from 1 us after the carrier returns to the end of the -15 dBm segment.
+The .ci/run of section 10.3 gave the figures below. The least VL over the counted spans comes from the start of run 1, where VL begins at 1.2 V, and the column after it is the least VL from 1 us after the carrier returns to the end of the -15 dBm segment.
 
 .. list-table::
    :header-rows: 1
@@ -1178,74 +1178,74 @@ The bench is a command (``python -m pumpsizer.overstress``, bench overstress of 
      - Code at the return
      - Run 1 + run 2 (s)
    * - tt_27
-     - 1.915
-     - VL
+     - 1.903
+     - X and Y of stage 4
      - 1.207
      - 1.521
      - 0
-     - 317 + 37
+     - 255 + 30
    * - tt_m20
      - 1.919
      - X and Y of stage 4
      - 1.206
      - 1.726
      - 0
-     - 320 + 36
+     - 263 + 30
    * - tt_85
-     - 1.915
-     - VL
+     - 1.900
+     - VL (its start in run 2)
      - 1.207
      - 1.243
      - 0
-     - 322 + 48
+     - 255 + 32
    * - ss_m20
-     - 1.964
+     - 1.963
      - X and Y of stage 4
      - 1.205
      - 1.728
      - 0
-     - 340 + 37
+     - 271 + 30
    * - ss_27
-     - 1.945
+     - 1.944
      - X and Y of stage 4
      - 1.206
      - 1.522
      - 0
-     - 333 + 44
+     - 262 + 31
    * - ss_85
-     - 1.915
-     - VL
+     - 1.909
+     - X and Y of stage 4
      - 1.206
      - 1.251
      - 0
-     - 327 + 39
+     - 260 + 32
    * - ff_m20
-     - 1.915
-     - VL
+     - 1.900
+     - VL (its start in run 2)
      - 1.207
      - 1.723
      - 0
-     - 313 + 37
+     - 248 + 31
    * - ff_27
-     - 1.915
-     - VL
+     - 1.900
+     - VL (its start in run 2)
      - 1.207
      - 1.518
      - 0
-     - 305 + 37
+     - 252 + 30
    * - ff_85
-     - 1.915
-     - VL
+     - 1.900
+     - VL (its start in run 2)
      - 1.207
      - 1.246
      - 0
-     - 301 + 34
+     - 245 + 31
 
-Regulation is met at every corner, and the code was 0 at every return (review case S4). Overstress is missed at ss_m20 by 14 mV. The worst pair there is the top stage's pump nodes X and Y in the first 2.2 ns of run 2, where +5 dBm is switched on at VL = 1.90 V with the code at 0. The pins swing to 1.87 V differential before the carrier sense and the comparator's 5 ns delay allow an attack, which came at 7.6 ns, so no switch width and no threshold mends it. It stays in signoff/pending with its figure. Each run 1 took 300 to 340 s and each run 2 34 to 48 s by ngspice's elapsed time, eight runs at a time on 8 cores, against a budget of 200 s for both.
+Regulation is met at every corner, and the code was 0 at every return (review case S4). Overstress is missed at ss_m20 by 14 mV. The worst pair there is the top stage's pump nodes X and Y in the first 2.2 ns of run 2, where +5 dBm is switched on at VL = 1.90 V with the code at 0. The pins swing to 1.87 V differential before the carrier sense and the comparator's 5 ns delay allow an attack, which came at 7.6 ns, so no switch width and no threshold mends it. It stays in signoff/pending with its figure. An earlier version of the bench held the controller in reset for the first 10 ns, which delayed the attack past the comparator's and let VL rise to 1.915 V in run 2; the reset now lets go in the first picosecond and run 2 starts with the detector disabled, so the attack follows the carrier sense and the comparator, as in the block. Each run 1 took 245 to 271 s and each run 2 30 to 32 s by ngspice's elapsed time, eight runs at a time on 8 cores, against a budget of 200 s for both.
 
 The planted fault ctrl_direction has its [[fault]] entry (``build = "make rtl"``, fails spec:overstress). signoff reports that the row fails without the fault too, so the entry cannot count a catch and stays pending. A recorded run of the bench on the extracted block at tt_27 with the patched controller (built by vlnggen in a scratch copy, 60 s) stopped in run 1 when VL passed 2.2 V, with vmax_v = 2.200 V.
 
 10.3 Sign-off with the sized switch
 -----------------------------------
 
-``signoff run signoff/harvester.toml -j 8`` after the switch, its layout and the final match round ended SIGNOFF FAIL in 16 min 38 s, because of the overstress row and the fault entry above. The sensitivity rows were met at every corner: -19.00, -18.66, -19.28, -18.18, -18.57, -18.96, -19.03, -19.34 and -19.46 dBm at tt_27, tt_m20, tt_85, ss_m20, ss_27, ss_85, ff_m20, ff_27 and ff_85, about 0.1 dB better than with the 2 um switch. The worst of the 30 fixed-seed samples was -18.80 dBm (sample 5). PCE lay from 18.99 % (ss_m20) to 25.40 % (ff_85), bandwidth from 1.270 uA (ff_85) to 1.569 uA, and the detector drew 69.7 to 90.8 nA. With the overstress runs sharing the 8 cores, sensitivity runs took 46.0 s on average (116.4 s at most), pce runs 16.1 s and bandwidth runs 83.2 s.
+.ci/run on a clean clone of commit 6e9ddd8 (8 cores, empty HOME, CI=true) took 16 min 50 s (91.4 core-minutes) and exited 0 with SIGNOFF OPEN, the overstress row and the fault entry open as above. All 541 unit tests passed in 136 s. The sensitivity rows were met at every corner: -19.00, -18.66, -19.28, -18.18, -18.57, -18.96, -19.03, -19.34 and -19.46 dBm at tt_27, tt_m20, tt_85, ss_m20, ss_27, ss_85, ff_m20, ff_27 and ff_85, about 0.1 dB better than with the 2 um switch. The worst of the 30 fixed-seed samples was -18.80 dBm (sample 5). PCE lay from 18.99 % (ss_m20) to 25.40 % (ff_85), bandwidth from 1.270 uA (ff_85) to 1.569 uA, and the detector drew 69.7 to 90.8 nA. With the overstress runs sharing the 8 cores, sensitivity runs took 37.2 s on average (99.0 s at most), pce runs 13.0 s and bandwidth runs 69.6 s.
