@@ -1,5 +1,5 @@
 # ============================================================================
-# limiter.py                   Detector divider, reference bias and caps
+# limiter.py                   Switch, release clock and detector sizing
 # ============================================================================
 
 import json
@@ -514,7 +514,6 @@ PROBE_GATES_V = [round(0.3 + 0.05 * step, 2) for step in range(31)]
 # Transient of the clamp runs, and the window whose mean IL is judged
 CLAMP_STOP_S   = 800e-9
 CLAMP_WINDOW_S = (600e-9, 800e-9)
-CLAMP_EARLY_S  = (400e-9, 600e-9)
 
 # Widths of the first clamp runs, as factors of the estimate, and how many
 # more are run between the last that failed and the first that held
@@ -563,11 +562,10 @@ def clamp_deck(spec, netlist_text, root):
 
 
 def clamp_analysis():
-    early, late = CLAMP_EARLY_S, CLAMP_WINDOW_S
+    late = CLAMP_WINDOW_S
     return f"""
 let t_step = 1/(40*f_carrier)
 tran $&t_step {CLAMP_STOP_S:g} 0 $&t_step
-meas tran il_early avg i(Vvl) from={early[0]:g} to={early[1]:g}
 meas tran il_late avg i(Vvl) from={late[0]:g} to={late[1]:g}
 let gate_p = v(vdrv) - v(rfp)
 let gate_n = v(vdrv) - v(rfn)
@@ -576,11 +574,11 @@ meas tran stress_p max gate_p from={late[0]:g} to={late[1]:g}
 meas tran stress_n max gate_n from={late[0]:g} to={late[1]:g}
 meas tran amplitude max pins from={late[0]:g} to={late[1]:g}
 meas tran vdrv_v avg v(vdrv) from={late[0]:g} to={late[1]:g}
-{_keep(["il_early", "il_late", "stress_p", "stress_n", "amplitude", "vdrv_v"])}
+{_keep(["il_late", "stress_p", "stress_n", "amplitude", "vdrv_v"])}
 """
 
 
-CLAMP_FIGURES = ["il_early", "il_late", "stress_p", "stress_n", "amplitude", "vdrv_v"]
+CLAMP_FIGURES = ["il_late", "stress_p", "stress_n", "amplitude", "vdrv_v"]
 
 
 def switch_netlist(sizing, tap, width_param=True):
@@ -646,10 +644,6 @@ def spec_root(spec):
                         f"{Path.cwd()}")
 
 
-def on_width_grid(value_um, least_um):
-    return rectifier.on_grid(value_um, least_um)
-
-
 def size_switch(spec, sizing, corner_set, folder, window, report=None):
     """Least unit width of the switch that holds the block to the clamp
     current at code 7, at the highest gate drive tap whose gate-to-drain
@@ -694,7 +688,7 @@ def size_switch(spec, sizing, corner_set, folder, window, report=None):
 
         # confirming runs, first over a wide span, then between the last two
         text = switch_netlist(sizing, tap)
-        widths = sorted({on_width_grid(estimate * factor, least_um) for factor in WIDTH_FACTORS})
+        widths = sorted({rectifier.on_grid(estimate * factor, least_um) for factor in WIDTH_FACTORS})
         runs = _clamp_runs(spec, text, corner_set, folder / f"tap{tap}", "span", widths,
                            window.low_v)
         delivered = {width: {corner: figures["il_late"] for corner, figures in rows.items()}
@@ -706,7 +700,7 @@ def size_switch(spec, sizing, corner_set, folder, window, report=None):
         above = [width for width in widths if width < found[0]]
         if above:
             low = above[-1]
-            more = sorted({on_width_grid(low + (found[0] - low) * step / (REFINE_WIDTHS + 1),
+            more = sorted({rectifier.on_grid(low + (found[0] - low) * step / (REFINE_WIDTHS + 1),
                                          least_um) for step in range(1, REFINE_WIDTHS + 1)}
                           - set(widths))
             if more:

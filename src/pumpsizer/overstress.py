@@ -119,7 +119,7 @@ def pairs(found):
 def probe(net, ports=PORTS):
     """The bench's name for a net of the block placed as xdut."""
     if net in ports:
-        return "0" if BENCH_NETS.get(net) == "0" else BENCH_NETS.get(net, net)
+        return BENCH_NETS.get(net, net)
     return f"xdut.{net}"
 
 
@@ -392,9 +392,10 @@ def main(argv=None):
               file=sys.stderr)
         return 2
     try:
-        pair_list = pairs(devices(Path(netlist).read_text()))
-        print(f"overstress: {len(pair_list)} terminal pairs of "
-              f"{len(devices(Path(netlist).read_text()))} MOS devices, and VL")
+        found = devices(Path(netlist).read_text())
+        pair_list = pairs(found)
+        print(f"overstress: {len(pair_list)} terminal pairs of {len(found)} MOS devices, "
+              f"and VL")
         runs = []
         for run in (1, 2):
             stop_s = run1_times()["end"] if run == 1 else RUN2_S

@@ -185,7 +185,7 @@ def size_limiter(spec, spec_path, sizing_path, folder, show=True):
     width and gate drive tap, the release clock and the detector."""
     sizing = _read(sizing_path)
     if "limiter" not in sizing:
-        raise match.MatchError(f"{sizing_path} holds no limiter; run pumpsizer size")
+        raise limiter.DetectorError(f"{sizing_path} holds no limiter; run pumpsizer size")
     sizing["limiter"].update(limiter_record(spec, sizing, Path(folder), show))
     sizing["vdrv_stage"] = sizing["limiter"]["clamp"]["tap"]
     sizing["limiter"]["switch"]["w_um"] = sizing["limiter"]["clamp"]["w_um"]
