@@ -1249,3 +1249,8 @@ The planted fault ctrl_direction has its [[fault]] entry (``build = "make rtl"``
 -----------------------------------
 
 .ci/run on a clean clone of commit 6e9ddd8 (8 cores, empty HOME, CI=true) took 16 min 50 s (91.4 core-minutes) and exited 0 with SIGNOFF OPEN, the overstress row and the fault entry open as above. All 541 unit tests passed in 136 s. The sensitivity rows were met at every corner: -19.00, -18.66, -19.28, -18.18, -18.57, -18.96, -19.03, -19.34 and -19.46 dBm at tt_27, tt_m20, tt_85, ss_m20, ss_27, ss_85, ff_m20, ff_27 and ff_85, about 0.1 dB better than with the 2 um switch. The worst of the 30 fixed-seed samples was -18.80 dBm (sample 5). PCE lay from 18.99 % (ss_m20) to 25.40 % (ff_85), bandwidth from 1.270 uA (ff_85) to 1.569 uA, and the detector drew 69.7 to 90.8 nA. With the overstress runs sharing the 8 cores, sensitivity runs took 37.2 s on average (99.0 s at most), pce runs 13.0 s and bandwidth runs 69.6 s.
+
+A timed run of .ci/run on a clean clone of commit 401504d, pinned to two cores with ``taskset -c 0,1`` (empty HOME, CI=true) while a mismatch draw used the other six, took 51 min 47 s and exited 0 with SIGNOFF OPEN. The unit tests took 163 s, the spec rows 2369 s and the faults 534 s. By ngspice's elapsed time, overstress run 1 took 250 s on average (263 s at most) and run 2 30 s, sensitivity runs 37.1 s (103.2 s at most), pce runs 12.8 s and bandwidth runs 70.9 s. CI is therefore 8 minutes inside its 60-minute limit on 2 cores before the power-on and start-up benches and the fault limiter_upsized are added, and the overstress bench runs at 1.4 times its budget of 200 s a corner.
+
+A draw of 30 mismatch samples with a new seed, ``signoff sim signoff/harvester.toml sensitivity --samples 30 --seed 20261225 --corner tt_27 -j 6`` at commit 401504d, gave a figure for every sample, from -19.16 to -18.77 dBm (worst sample 612250016), with the detector drawing 78.7 to 79.2 nA. One reported point read 1.229 uA against the 1 uA target, the mode switch of review finding T3.
+
