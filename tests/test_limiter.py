@@ -243,7 +243,7 @@ def corner_set():
 
 
 def test_sizing_reproduces_the_committed_detector(corner_set, tmp_path):
-    found = limiter.size(load_spec(SPEC), corner_set, tmp_path)
+    found = limiter.size_detector(load_spec(SPEC), corner_set, tmp_path)
     record = _record()
     assert found["resistor"] == record["resistor"]
     assert found["capacitors"]["top_side_um"] == record["capacitors"]["top_side_um"]
@@ -257,7 +257,7 @@ def test_sizing_with_no_ratio_stops(corner_set, tmp_path):
     # 1.39:1 that VBE spans over temperature
     spec = spec_with(tmp_path, dither="250 mV")
     with pytest.raises(DetectorError, match="no divider ratio fits the threshold window 1.470"):
-        limiter.size(spec, corner_set, tmp_path / "runs")
+        limiter.size_detector(spec, corner_set, tmp_path / "runs")
 
 
 def test_cli_reports_no_ratio(tmp_path, capsys):
@@ -425,6 +425,20 @@ def test_off_capacitance_just_past_its_share(off, fits):
     else:
         with pytest.raises(DetectorError, match="off capacitance"):
             limiter.check_off_capacitance(off, 100e-15, 0.1)
+
+
+def test_off_capacitance_from_the_extracted_input():
+    # 112 fF at the pins with seven units of 2 um at 0.3 fF/um built in leaves
+    # 107.8 fF of rectifier, and seven units of 1 um add 2.1 fF to it
+    spec = load_spec(SPEC)
+    omega = 2 * math.pi * spec.carrier.frequency_hz
+    record = {"w_um": 1.0, "off_capacitance_f_um": 0.3e-15}
+    limiter.off_capacitance(spec, record, 2.0, complex(1e-5, omega * 112e-15))
+    assert record["rectifier_input_f"] == pytest.approx(107.8e-15)
+    assert record["off_capacitance_f"] == pytest.approx(2.1e-15)
+    record["w_um"] = 6.0
+    with pytest.raises(DetectorError, match="off capacitance 12.60 fF"):
+        limiter.off_capacitance(spec, record, 2.0, complex(1e-5, omega * 112e-15))
 
 
 # ----------------------------------------------------------------------------

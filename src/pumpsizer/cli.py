@@ -185,7 +185,7 @@ def run_check(arguments):
     try:
         value, measured = sizing.check_match(spec, _sizing_path(arguments), arguments.netlist,
                                              arguments.build)
-    except match.MatchError as error:
+    except (match.MatchError, DetectorError) as error:
         print(f"pumpsizer: check-match FAILED: {error}", file=sys.stderr)
         return 1
     print(f"pumpsizer: check-match passed: |dB| / G_tot = {value:.4f} (limit "

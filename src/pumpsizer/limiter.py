@@ -9,6 +9,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import admittance, batch, corners, match, netlist, rectifier
 from .devices import RULES
 from .netlist import write_atomic
@@ -51,17 +53,22 @@ def _row_bound(rows, name, bound, path):
     raise DetectorError(f"limiter: {path} has no row {name}")
 
 
+def _limit_rows(path):
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text(encoding="utf-8")).get("spec", [])
+    except FileNotFoundError:
+        raise DetectorError(f"limiter: {path} does not exist") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise DetectorError(f"limiter: {path} cannot be read ({error})") from None
+
+
 def threshold_window(limits_path, detector):
     """VL_th must lie over the regulation row by the dither and a guard, and
     under the overstress row by the overshoot and a guard, and under the
     ceiling where the second overstress run starts."""
     path = Path(limits_path)
-    try:
-        rows = tomllib.loads(path.read_text(encoding="utf-8")).get("spec", [])
-    except FileNotFoundError:
-        raise DetectorError(f"limiter: {path} does not exist") from None
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise DetectorError(f"limiter: {path} cannot be read ({error})") from None
+    rows = _limit_rows(path)
     regulation = _row_bound(rows, "regulation", "min", path)
     overstress = _row_bound(rows, "overstress", "max", path)
     low = regulation + detector.dither_v + detector.guard_v
@@ -257,7 +264,7 @@ def run(spec, corner_set, folder, window, point, name, progress=None):
 # Sizing
 # ----------------------------------------------------------------------------
 
-def size(spec, corner_set, folder, progress=None):
+def size_detector(spec, corner_set, folder, progress=None):
     """Lengths of the divider and bias resistors, the divider ratio and the
     compensation and hold capacitors, with the figures of every corner."""
     detector = spec.limiter.detector
@@ -616,11 +623,7 @@ def _interpolate(xs, ys, x):
     if not xs[0] <= x <= xs[-1]:
         raise DetectorError(f"limiter: gate voltage {x:.3f} V lies outside the probed "
                             f"{xs[0]} to {xs[-1]} V")
-    for index in range(1, len(xs)):
-        if x <= xs[index]:
-            share = (x - xs[index - 1]) / (xs[index] - xs[index - 1])
-            return ys[index - 1] + share * (ys[index] - ys[index - 1])
-    return ys[-1]
+    return float(np.interp(x, xs, ys))
 
 
 def _clamp_runs(spec, text, corner_set, folder, name, widths, vl_v):
@@ -727,25 +730,7 @@ def size_switch(spec, sizing, corner_set, folder, window, report=None):
             continue
         break
 
-    # off capacitance against the rectifier's input at sensitivity, from the
-    # extracted block where the last match round measured one, because the
-    # schematic lacks the plates and buses that the match sees
-    omega = 2 * math.pi * spec.carrier.frequency_hz
-    measured = stored.get("extracted", {}).get("y_s")
-    if measured:
-        input_f, input_from = measured[1] / omega, "extracted block"
-    else:
-        nominal = corner_set[0]
-        point = _chain(spec, folder / f"tap{tap}" / "harvester.spice", [nominal],
-                       folder / f"tap{tap}", "input",
-                       spec.output.il_a + spec.output.detector_budget_a, spec.output.vl_v,
-                       0.6)[nominal.name][0]
-        input_f, input_from = (1 / point.z_ohm).imag / omega, "schematic chain"
-    rectifier_f = input_f - units * sizing["limiter"]["switch"]["w_um"] * c_off_um
-    off_f = units * width * c_off_um
-    check_off_capacitance(off_f, rectifier_f, clamp.off_capacitance)
-
-    return {
+    record = {
         "tap": tap,
         "w_um": width,
         "thevenin": {"amplitude_v": round(abs(v_th), 4),
@@ -759,17 +744,36 @@ def size_switch(spec, sizing, corner_set, folder, window, report=None):
         "worst_corner": worst_corner,
         "gate_drain_v": {corner: round(value, 4) for corner, value in stress.items()},
         "worst_stress_corner": stressed,
-        "off_capacitance_f": off_f,
-        "rectifier_input_f": rectifier_f,
-        "rectifier_input_from": input_from,
+        "off_capacitance_f_um": c_off_um,
         "clamped_amplitude_v": {corner: round(figures["amplitude"], 4)
                                 for corner, figures in runs[width].items()},
     }
 
+    # The off capacitance is held to the rectifier's input as the match sees
+    # it, on the extracted block, because the schematic lacks the plates and
+    # buses. Before the first layout the final match round checks it.
+    measured = stored.get("extracted", {}).get("y_s")
+    if measured:
+        off_capacitance(spec, record, sizing["limiter"]["switch"]["w_um"], complex(*measured))
+    return record
+
+
+def off_capacitance(spec, record, built_w_um, y_s):
+    """Checks the sized switch's off capacitance against the rectifier's input
+    from y_s, the admittance of an extracted block whose switch units are
+    built_w_um wide, and keeps both figures in record."""
+    units = sum(spec.limiter.segments)
+    per_um = record["off_capacitance_f_um"]
+    input_f = y_s.imag / (2 * math.pi * spec.carrier.frequency_hz)
+    rectifier_f = input_f - units * built_w_um * per_um
+    off_f = units * record["w_um"] * per_um
+    check_off_capacitance(off_f, rectifier_f, spec.limiter.clamp.off_capacitance)
+    record["off_capacitance_f"] = off_f
+    record["rectifier_input_f"] = rectifier_f
+
 
 def overstress_limit(spec):
-    rows = tomllib.loads(Path(spec.limits).read_text(encoding="utf-8")).get("spec", [])
-    return _row_bound(rows, "overstress", "max", spec.limits)
+    return _row_bound(_limit_rows(spec.limits), "overstress", "max", spec.limits)
 
 
 def clock_record(choice, clock):
