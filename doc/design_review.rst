@@ -123,7 +123,7 @@ One reviewer read the requirements and the revised limiter, by reading and hand 
      - critical
      - The narrowest switch that keeps vdrv plus half the clamped amplitude under 1.90 V accepts 2.2 V of differential amplitude at 85 C and 1.48 V at the cold corners, while the rectifier needs only about 0.6 V to deliver 1.2 uA at 1.2 V. At code 7 VL keeps rising and overstress fails at every corner.
      - Clamp strength is a budget of its own. At code 7, +5 dBm and the weakest-switch corner the block delivers at most 0.1 uA into VL held at the lowest threshold, and the stress and off-capacitance budgets are checked after it, with a clear error on a conflict.
-     - tests/test_limiter.py refuses the width of the old rule (0.42 um, 62 uA at ss_85). The tool sized 1.05 um units, which deliver at most 91.5 nA (ss_85) on the schematic, and the overstress bench found VL at or under 1.867 V after every attack of run 1 (section 10).
+     - tests/test_limiter.py refuses the width of the old rule (0.42 um, 62 uA at ss_85). The tool sized 1.04 um units, which deliver at most 95.1 nA (ss_85) on the schematic, and the overstress bench found VL at or under 1.867 V after every attack of run 1 (section 10).
    * - L2
      - critical
      - With its bias cut, the VBE node of about 2 fF falls about 0.2 V within 1 us through the pnp junction, while the compensated divider is right at once. At enable the comparator sees about +0.18 V and sets code 7, after every gap and at a steady -15 dBm, and VL falls toward the power-on reset.
@@ -1092,15 +1092,16 @@ The worst of the 30 fixed-seed samples was -18.65 dBm (tt_27 sample 30), and the
 10.1 Switch sizing by the tool
 ------------------------------
 
-``pumpsizer limiter designs/harvester915/spec.yaml`` (``make limiter``) sizes the switch before the detector, in 2 minutes on 8 cores. The steps are listed below.
+``pumpsizer limiter designs/harvester915/spec.yaml`` (``make limiter``) sizes the detector, the release clock and then the switch, in 2 minutes on 8 cores. The steps of the switch are listed below.
 
-1. The committed match, bond wires and pads give the source at the die pins at +5 dBm, 2.069 V open-circuit differential behind 294.14 + j1502.69 ohm. tests/test_limiter.py holds both figures within 1 % of an AC run of the harness with the pins open and shorted.
+1. The committed match, bond wires and pads give the source at the die pins at +5 dBm, 2.1408 V open-circuit differential behind 314.57 + j1566.79 ohm. tests/test_limiter.py holds both figures within 1 % of an AC run of the harness with the pins open and shorted.
 2. At every corner the block with its switch off is driven for 0.1 uA into VL = 1.28 V, the low end of the threshold window, which gives the pin amplitude that the clamp must hold and the block's input there. The conductance across the pins that holds that amplitude, over the on-resistance per um of nfet_01v8 at that corner's v(vdrv), gives the Thevenin estimate of the unit width.
 3. Transients of 800 ns of the block at code 7 (gates at vdrv) from the harness at +5 dBm, with VL held at 1.28 V, over twelve widths from 0.6 to 2.5 times the estimate and four more between the last that failed and the first that held, give the least width at which no corner delivers over 0.1 uA (mean of the last 200 ns).
-4. At that width and VL = 1.95 V the greatest v(vdrv) - v(rfp) or v(vdrv) - v(rfn) must stay within 1.90 V, else the next lower tap is tried. The off capacitance of the seven units must stay within 10 % of the rectifier's input, read from the last match round's extracted block where it has one (106.2 fF without the switch), because the schematic lacks the plates and buses.
-5. The release clock is the least nominal frequency whose slow end (30 % under) releases seven codes within 2.5 us and keeps the dither (IL x 7 / f_slow + 7 x C x 1.95 V) / 100 pF within the 60 mV that the window assumes, and its fast end must draw at most 2.5 uA at 1.95 V.
+4. At that width and VL = 1.95 V the greatest v(vdrv) - v(rfp) or v(vdrv) - v(rfn) must stay within 1.90 V, else the next lower tap is tried.
+5. The off capacitance of the seven units must stay within 10 % of the rectifier's input as the match sees it, on the extracted block, because the schematic lacks the plates and buses (22 fF there against about 104 fF extracted). The check runs where sizing.json holds an extracted admittance, and again in the final match round (``make rematch``) and in ``make match-check``.
+6. The release clock is the least nominal frequency whose slow end (30 % under) releases seven codes within 2.5 us and keeps the dither (IL x 7 / f_slow + 7 x C x 1.95 V) / 100 pF within the 60 mV that the window assumes, and its fast end must draw at most 2.5 uA at 1.95 V.
 
-The tool chose a unit width of 1.05 um (the estimate was 1.585 um at ss_85) at the tap after stage 3, where the old width was 2 um. The off capacitance is 3.27 fF. The release clock is 4 MHz (2.8 to 5.2 MHz), releasing in 2.5 us with a dither of 57.8 mV, and draws 2.434 uA at its fast end. The plan's 250 fF of switched capacitance would draw 2.535 uA there, over its own 2.5 uA budget, so the spec file gives the clock 240 fF, and a tool test shows the error for 250 fF. The figures of every corner at 1.05 um are listed below.
+The switch depends on the match, and the final match round on the switch. The first run, on the match sized for the 2 um switch, chose 1.05 um. The run on the final-round match of that layout chose 1.04 um, and the run after the final round of the 1.04 um layout chose 1.04 um again, which is committed with its layout and its final match (2.536 pF and 58.57 nH, detuning 0.0388). The estimate was 1.568 um at ss_85, at the tap after stage 3. The off capacitance is 3.24 fF against 104.4 fF of rectifier input. The release clock is 4 MHz (2.8 to 5.2 MHz), releasing in 2.5 us with a dither of 57.8 mV, and draws 2.434 uA at its fast end. The plan's 250 fF of switched capacitance would draw 2.535 uA there, over its own 2.5 uA budget, so the spec file gives the clock 240 fF, and a tool test shows the error for 250 fF. The figures of every corner at 1.04 um are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1112,52 +1113,52 @@ The tool chose a unit width of 1.05 um (the estimate was 1.585 um at ss_85) at t
      - Clamped amplitude (V)
      - Gate to drain at 1.95 V (V)
    * - tt_27
-     - 1.168
-     - 15.1
-     - 0.388
+     - 1.155
+     - 15.2
+     - 0.389
      - 1.575
    * - tt_m20
-     - 1.023
+     - 1.009
      - 28.2
-     - 0.372
+     - 0.373
      - 1.558
    * - tt_85
-     - 1.367
-     - 39.8
-     - 0.418
+     - 1.355
+     - 41.8
+     - 0.419
      - 1.598
    * - ss_m20
-     - 1.198
-     - 30.8
-     - 0.441
-     - 1.570
+     - 1.172
+     - 31.1
+     - 0.442
+     - 1.571
    * - ss_27
-     - 1.396
-     - 26.0
-     - 0.449
+     - 1.374
+     - 26.2
+     - 0.450
      - 1.591
    * - ss_85
-     - 1.585
-     - 91.5
-     - 0.477
-     - 1.617
+     - 1.568
+     - 95.1
+     - 0.479
+     - 1.618
    * - ff_m20
-     - 0.848
+     - 0.840
      - 11.9
-     - 0.316
+     - 0.317
      - 1.546
    * - ff_27
-     - 0.997
-     - -0.8
-     - 0.339
+     - 0.989
+     - -0.5
+     - 0.340
      - 1.561
    * - ff_85
-     - 1.168
-     - -48.6
-     - 0.370
+     - 1.158
+     - -47.7
+     - 0.371
      - 1.645
 
-The width of the older rule, which kept only the gate-to-drain stress within 1.90 V, is the least the model allows, 0.42 um, with 1.88 V of stress at ss_85. tests/test_limiter.py shows that the clamp check refuses it, because the block then delivers 62 uA at ss_85. The switch and the new match were then built, and the final match round on the extracted block (``make rematch``) gave 2.537 pF and 58.56 nH, with a detuning of 0.1524 before and 0.0388 after.
+The width of the older rule, which kept only the gate-to-drain stress within 1.90 V, is the least the model allows, 0.42 um, with 1.88 V of stress at ss_85. tests/test_limiter.py shows that the clamp check refuses it, because the block then delivers 62 uA at ss_85.
 
 10.2 Overstress bench
 ---------------------
@@ -1178,79 +1179,78 @@ The .ci/run of section 10.3 gave the figures below. The least VL over the counte
      - Code at the return
      - Run 1 + run 2 (s)
    * - tt_27
-     - 1.903
+     - 1.904
      - X and Y of stage 4
      - 1.207
      - 1.521
      - 0
-     - 255 + 30
+     - 251 + 30
    * - tt_m20
      - 1.919
      - X and Y of stage 4
      - 1.206
      - 1.726
      - 0
-     - 263 + 30
+     - 258 + 29
    * - tt_85
      - 1.900
      - VL (its start in run 2)
      - 1.207
-     - 1.243
+     - 1.244
      - 0
-     - 255 + 32
+     - 250 + 30
    * - ss_m20
-     - 1.963
+     - 1.964
      - X and Y of stage 4
      - 1.205
      - 1.728
      - 0
-     - 271 + 30
+     - 267 + 30
    * - ss_27
      - 1.944
      - X and Y of stage 4
      - 1.206
      - 1.522
      - 0
-     - 262 + 31
+     - 257 + 31
    * - ss_85
      - 1.909
      - X and Y of stage 4
      - 1.206
-     - 1.251
+     - 1.270
      - 0
-     - 260 + 32
+     - 253 + 32
    * - ff_m20
      - 1.900
      - VL (its start in run 2)
      - 1.207
      - 1.723
      - 0
-     - 248 + 31
+     - 245 + 30
    * - ff_27
      - 1.900
      - VL (its start in run 2)
      - 1.207
      - 1.518
      - 0
-     - 252 + 30
+     - 248 + 30
    * - ff_85
      - 1.900
      - VL (its start in run 2)
      - 1.207
      - 1.246
      - 0
-     - 245 + 31
+     - 251 + 31
 
-Regulation is met at every corner, and the code was 0 at every return (review case S4). Overstress is missed at ss_m20 by 14 mV. The worst pair there is the top stage's pump nodes X and Y in the first 2.2 ns of run 2, where +5 dBm is switched on at VL = 1.90 V with the code at 0. The pins swing to 1.87 V differential before the carrier sense and the comparator's 5 ns delay allow an attack, which came at 7.6 ns, so no switch width and no threshold mends it. It stays in signoff/pending with its figure. An earlier version of the bench held the controller in reset for the first 10 ns, which delayed the attack past the comparator's and let VL rise to 1.915 V in run 2; the reset now lets go in the first picosecond and run 2 starts with the detector disabled, so the attack follows the carrier sense and the comparator, as in the block. Each run 1 took 245 to 271 s and each run 2 30 to 32 s by ngspice's elapsed time, eight runs at a time on 8 cores, against a budget of 200 s for both.
+Regulation is met at every corner, and the code was 0 at every return (review case S4). VL stayed at or under 1.867 V in run 1. Overstress is missed at ss_m20 by 14 mV. The worst pair there is the top stage's pump nodes X and Y in the first 2.2 ns of run 2, where +5 dBm is switched on at VL = 1.90 V with the code at 0. The pins swing to 1.87 V differential before the carrier sense and the comparator's 5 ns delay allow an attack, which came at 7.6 ns, so no switch width and no threshold mends it. It stays in signoff/pending with its figure. An earlier version of the bench held the controller in reset for the first 10 ns, which delayed the attack past the comparator's and let VL rise to 1.915 V in run 2. The reset now lets go in the first picosecond and run 2 starts with the detector disabled, so the attack follows the carrier sense and the comparator, as in the block. Each run 1 took 245 to 267 s and each run 2 29 to 32 s by ngspice's elapsed time, eight runs at a time on 8 cores, against a budget of 200 s for both.
 
-The planted fault ctrl_direction has its [[fault]] entry (``build = "make rtl"``, fails spec:overstress). signoff reports that the row fails without the fault too, so the entry cannot count a catch and stays pending. A recorded run of the bench on the extracted block at tt_27 with the patched controller (built by vlnggen in a scratch copy, 60 s) stopped in run 1 when VL passed 2.2 V, with vmax_v = 2.200 V.
+The planted fault ctrl_direction has its [[fault]] entry (``build = "make rtl"``, fails spec:overstress). signoff reports that the row fails without the fault too, so the entry cannot count a catch and stays pending. A recorded run of the bench on the extracted block at tt_27 with the patched controller (built by vlnggen in a scratch copy, 60 s, switch of 1.05 um) stopped in run 1 when VL passed 2.2 V, with vmax_v = 2.200 V.
 
 10.3 Sign-off with the sized switch
 -----------------------------------
 
-.ci/run on a clean clone of commit 6e9ddd8 (8 cores, empty HOME, CI=true) took 16 min 50 s (91.4 core-minutes) and exited 0 with SIGNOFF OPEN, the overstress row and the fault entry open as above. All 541 unit tests passed in 136 s. The sensitivity rows were met at every corner: -19.00, -18.66, -19.28, -18.18, -18.57, -18.96, -19.03, -19.34 and -19.46 dBm at tt_27, tt_m20, tt_85, ss_m20, ss_27, ss_85, ff_m20, ff_27 and ff_85, about 0.1 dB better than with the 2 um switch. The worst of the 30 fixed-seed samples was -18.80 dBm (sample 5). PCE lay from 18.99 % (ss_m20) to 25.40 % (ff_85), bandwidth from 1.270 uA (ff_85) to 1.569 uA, and the detector drew 69.7 to 90.8 nA. With the overstress runs sharing the 8 cores, sensitivity runs took 37.2 s on average (99.0 s at most), pce runs 13.0 s and bandwidth runs 69.6 s.
+.ci/run on a clean clone of commit 7388f81, laid out with the shared lock beside it (8 cores, empty HOME, CI=true), took 16 min 33 s (91.4 core-minutes) and exited 0 with SIGNOFF OPEN, the overstress row and the fault entry open as above. All 542 unit tests passed in 139 s. The sensitivity rows were met at every corner: -19.00, -18.66, -19.28, -18.18, -18.57, -18.96, -19.03, -19.34 and -19.46 dBm at tt_27, tt_m20, tt_85, ss_m20, ss_27, ss_85, ff_m20, ff_27 and ff_85, about 0.1 dB better than with the 2 um switch. The worst of the 30 fixed-seed samples was -18.76 dBm (sample 25). PCE lay from 18.99 % (ss_m20) to 25.41 % (ff_85), bandwidth from 1.270 uA (ff_85) to 1.569 uA, and the detector drew 69.7 to 90.8 nA. With the overstress runs sharing the 8 cores, sensitivity runs took 37.3 s on average (86.3 s at most), pce runs 13.6 s and bandwidth runs 71.6 s.
 
-A timed run of .ci/run on a clean clone of commit 401504d, pinned to two cores with ``taskset -c 0,1`` (empty HOME, CI=true) while a mismatch draw used the other six, took 51 min 47 s and exited 0 with SIGNOFF OPEN. The unit tests took 163 s, the spec rows 2369 s and the faults 534 s. By ngspice's elapsed time, overstress run 1 took 250 s on average (263 s at most) and run 2 30 s, sensitivity runs 37.1 s (103.2 s at most), pce runs 12.8 s and bandwidth runs 70.9 s. CI is therefore 8 minutes inside its 60-minute limit on 2 cores before the power-on and start-up benches and the fault limiter_upsized are added, and the overstress bench runs at 1.4 times its budget of 200 s a corner.
+A timed run of .ci/run on a clean clone of commit 401504d, whose switch units were 1.05 um, pinned to two cores with ``taskset -c 0,1`` (empty HOME, CI=true) while a mismatch draw used the other six, took 51 min 47 s and exited 0 with SIGNOFF OPEN. The unit tests took 163 s, the spec rows 2369 s and the faults 534 s. By ngspice's elapsed time, overstress run 1 took 250 s on average (263 s at most) and run 2 30 s, sensitivity runs 37.1 s (103.2 s at most), pce runs 12.8 s and bandwidth runs 70.9 s. CI is therefore 8 minutes inside its 60-minute limit on 2 cores before the power-on and start-up benches and the fault limiter_upsized are added, and the overstress bench runs at 1.4 times its budget of 200 s a corner.
 
 A draw of 30 mismatch samples with a new seed, ``signoff sim signoff/harvester.toml sensitivity --samples 30 --seed 20261225 --corner tt_27 -j 6`` at commit 401504d, gave a figure for every sample, from -19.16 to -18.77 dBm (worst sample 612250016), with the detector drawing 78.7 to 79.2 nA. One reported point read 1.229 uA against the 1 uA target, the mode switch of review finding T3.
-
