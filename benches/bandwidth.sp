@@ -6,6 +6,7 @@ bandwidth of the harvester: least IL over the band at sensitivity + 1 dB
 * and the harvester cell after the title line.
 
 .include $ROOT/benches/harness.sp
+.include $ROOT/benches/edges.sp
 .include $ROOT/benches/source.sp
 .include $ROOT/benches/limiter.sp
 .include $ROOT/benches/detector.sp

@@ -44,12 +44,3 @@ Cpadn  rfn    0      {c_pad}
 * pad ESD leakage, the only DC path of the pins
 Resdp  rfp    0      {r_esd}
 Resdn  rfn    0      {r_esd}
-
-* ----------------------------------------------------------------------------
-* Carrier period edges
-* ----------------------------------------------------------------------------
-* Vedge drives nothing. Its corners put a time point on every carrier period
-* edge, so the integrals of IL and of the port power are read there exactly
-* and the carrier ripple cancels window by window.
-Vedge edge 0 pulse(0 1 0 {0.025/f_carrier} {0.025/f_carrier} {0.475/f_carrier} {1/f_carrier})
-Redge edge 0 1meg

@@ -9,6 +9,7 @@ power delivered through the hand-computed match, TT 27 C
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $HARVESTER_NETLIST
 .include benches/harness.sp
+.include benches/edges.sp
 .temp 27
 
 * ammeters between the die pins and the block

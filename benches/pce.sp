@@ -6,6 +6,7 @@ power conversion efficiency of the harvester at VL = vdd and IL = 5 uA
 * and the harvester cell after the title line.
 
 .include $ROOT/benches/harness.sp
+.include $ROOT/benches/edges.sp
 .include $ROOT/benches/source.sp
 .include $ROOT/benches/limiter.sp
 .include $ROOT/benches/detector.sp

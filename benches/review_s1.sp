@@ -12,6 +12,7 @@ review case S1: release from code 7 after +5 dBm falls to -15 dBm, TT 27 C
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $HARVESTER_NETLIST
 .include benches/harness.sp
+.include benches/edges.sp
 .include benches/limiter.sp
 .include benches/detector.sp
 .model controller d_cosim(simulation="build/rtl/limiter_controller.so")

@@ -6,6 +6,7 @@ sensitivity of the harvester: Pav for IL = 1 uA at VL = vdd
 * and the harvester cell after the title line.
 
 .include $ROOT/benches/harness.sp
+.include $ROOT/benches/edges.sp
 .include $ROOT/benches/source.sp
 .include $ROOT/benches/limiter.sp
 .include $ROOT/benches/detector.sp

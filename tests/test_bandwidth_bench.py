@@ -14,8 +14,8 @@ DECK  = "bandwidth.sp"
 BAND_HZ = (902e6, 915e6, 928e6)
 ABOVE_SENSITIVITY_DB = 1
 
-SCRIPTS = ["bandwidth.sp", "search.ngs", "point.ngs", "harness.sp", "source.sp", "limiter.sp",
-           "limiter_sizes.sp", "detector.sp"]
+SCRIPTS = ["bandwidth.sp", "search.ngs", "point.ngs", "harness.sp", "edges.sp", "source.sp",
+           "limiter.sp", "limiter_sizes.sp", "detector.sp"]
 
 # Band copies carry the capacitor of a series_l_shunt_c match across the
 # board end, where it adds to the pads and moves the resonance. With 50 fF

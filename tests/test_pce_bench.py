@@ -14,9 +14,8 @@ DECK  = "pce.sp"
 TARGET_A = 5e-6
 VL_V     = 1.2
 
-SCRIPTS = ["pce.sp", "search.ngs", "point.ngs", "pce_figures.ngs", "harness.sp", "source.sp",
-           "limiter.sp",
-           "limiter_sizes.sp", "detector.sp"]
+SCRIPTS = ["pce.sp", "search.ngs", "point.ngs", "pce_figures.ngs", "harness.sp", "edges.sp",
+           "source.sp", "limiter.sp", "limiter_sizes.sp", "detector.sp"]
 
 # The placed match leaves the port of standin_law far from 50 ohm, with
 # about 30 times more reactive than real power. The matched copy carries

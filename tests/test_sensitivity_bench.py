@@ -19,8 +19,8 @@ DECK = "sensitivity.sp"
 POINT = re.compile(r"^point \d+ at (\S+) dBm: IL (\S+) A after (\d+) periods", re.MULTILINE)
 SIDE_ONLY = re.compile(r"still drifting at (\S+) dBm after \d+ periods, side only")
 
-SCRIPTS = ["sensitivity.sp", "search.ngs", "point.ngs", "harness.sp", "source.sp", "limiter.sp",
-           "limiter_sizes.sp", "detector.sp"]
+SCRIPTS = ["sensitivity.sp", "search.ngs", "point.ngs", "harness.sp", "edges.sp", "source.sp",
+           "limiter.sp", "limiter_sizes.sp", "detector.sp"]
 BENCH = benchrun.bench_copy(benchrun.ROOT / "build" / "sensitivity_bench", SCRIPTS)
 
 

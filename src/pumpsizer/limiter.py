@@ -561,6 +561,7 @@ def clamp_deck(spec, netlist_text, root):
     return "\n".join([
         ".param w_switch=1 vl_held=1.2",
         f".include {benches.resolve() / 'harness.sp'}",
+        f".include {benches.resolve() / 'edges.sp'}",
         f".include {benches.resolve() / 'source.sp'}",
         netlist_text,
         "Xdut rfp rfn vl 0 vdrv vdrv vdrv vdrv harvester",
