@@ -74,6 +74,21 @@ def test_deck_saves_every_pair_net():
     assert ".ic v(vl)=1.9" in overstress.deck("header.sp", "block.spice", ROOT, pairs, 2)
 
 
+def test_poweron_deck_starts_every_node_at_zero():
+    pairs = overstress.pairs(overstress.devices(BLOCK.read_text()))
+    text = overstress.deck("header.sp", "block.spice", ROOT, pairs, overstress.POWERON)
+    assert text.startswith("power-on run of the harvester")
+    assert not any(line.startswith(".ic") for line in text.splitlines())
+    assert "tran $&step 1e-06 0 $&longest uic" in text
+    assert "Vpower pdbm    0 pwl(0 5 1e-06 5)" in text
+    assert "vl_least" not in text and "code_at_return" not in text
+
+
+def test_unknown_run_is_refused():
+    with pytest.raises(OverstressError, match="no run 3"):
+        overstress.run_length(3)
+
+
 # ----------------------------------------------------------------------------
 # Reading and combining runs
 # ----------------------------------------------------------------------------
@@ -107,6 +122,13 @@ def test_least_vl_in_both_orders(first, second):
     assert (result.vmax_v, result.worst_pair) == (1.95, "vl 0")
 
 
+def test_code_is_read_from_run1_in_either_place():
+    run1 = overstress.read_run(_output([1.0, 1.0], 1.5, code=3), 2, 17.5e-6)
+    run2 = overstress.read_run(_output([1.0, 1.0], 1.95, least=(1.9,), code=None), 2, 2e-6)
+    for runs in ([run1, run2], [run2, run1]):
+        assert overstress.combine(runs, PAIRS).code_at_return == 3
+
+
 def test_run_that_stopped_early_on_vl():
     run = overstress.read_run(_output([1.0, 2.0], 2.21, t_last=3e-6, least=(1.3,), code=None),
                               2, 17.5e-6)
@@ -130,6 +152,13 @@ def test_code_at_the_return_decides(code, exit_code):
         assert any(f"the code was {code}, not 0" in line for line in lines)
 
 
+def test_poweron_reads_no_code():
+    run = overstress.read_run(_output([1.0, 1.8], 1.5, t_last=1e-6, least=(), code=None),
+                              2, 1e-6)
+    lines, code = overstress.verdict(overstress.combine([run], PAIRS), poweron=True)
+    assert code == 0 and lines == ["vmax_v = 1.8", "worst_pair: a vl"]
+
+
 def test_missing_code_fails():
     run = overstress.read_run(_output([1.0, 1.0], 1.5, code=None), 2, 17.5e-6)
     lines, code = overstress.verdict(overstress.combine([run], PAIRS))
@@ -150,5 +179,5 @@ def test_garbled_output_is_refused(text, reason):
 
 def test_missing_environment_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    assert overstress.main() == 2
+    assert overstress.main([]) == 2
     assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err

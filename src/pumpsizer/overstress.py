@@ -2,6 +2,7 @@
 # overstress.py                Overstress bench over every MOS terminal pair
 # ============================================================================
 
+import argparse
 import itertools
 import os
 import re
@@ -35,16 +36,24 @@ SETTLE_AFTER_S = 1e-6
 RUN2_VL_V = 1.90
 RUN2_S    = 2e-6
 
+# The power-on run switches +5 dBm on with every node at 0 V (architecture
+# section 4.3)
+POWERON = "poweron"
+POWERON_S = 1e-6
+
 # Both runs start with the controller at code 0. The reset lets go in the
 # first picosecond, so an attack comes one comparator delay and one driver
 # edge after the detector decides, as in the block.
 RESET_S = 1e-12
 
 # The step is 1/40 of a carrier period where the carrier's own error control
-# asks for it, and may grow to four times that, so the carrier gap and the
-# quiet spans cost little.
+# asks for it, and may grow to twice that. The deck leaves out the period
+# edges of edges.sp, which would hold the step at 1/40 throughout: on run 1
+# at ss_m20 that cut the run by a third and moved the greatest pair by
+# 0.6 mV. Steps of up to four times 1/40 were rejected so often that the
+# run took longer.
 STEPS_A_PERIOD = 40
-LONGEST_STEPS  = 4
+LONGEST_STEPS  = 2
 
 
 class OverstressError(RuntimeError):
@@ -162,6 +171,14 @@ def run1_power():
     return power, present
 
 
+def run_length(run):
+    """Stop time of run 1, run 2 or the power-on run."""
+    lengths = {1: run1_times()["end"], 2: RUN2_S, POWERON: POWERON_S}
+    if run not in lengths:
+        raise OverstressError(f"overstress: no run {run!r}; the runs are 1, 2 and {POWERON}")
+    return lengths[run]
+
+
 def counted_windows():
     """Spans of run 1 in which Pav is at least -15 dBm and VL counts for the
     regulation row: from -15 dBm on the ramp to the gap, and from 1 us after
@@ -181,18 +198,17 @@ def _pwl(points):
 
 def deck(header, netlist, root, pair_list, run):
     """One run of the bench: 1 from VL = 1.2 V over the stimulus of section
-    4.2, or 2 from VL = 1.90 V at +5 dBm."""
+    4.2, 2 from VL = 1.90 V at +5 dBm, or the power-on run from every node
+    at 0 V at +5 dBm."""
     benches = Path(root).resolve() / "benches"
+    stop = run_length(run)
     if run == 1:
         power, present = run1_power()
-        vl_start = None
-        stop = run1_times()["end"]
     else:
-        power, present = [(0, RAMP_TO_DBM), (RUN2_S, RAMP_TO_DBM)], [(0, 1), (RUN2_S, 1)]
-        vl_start = RUN2_VL_V
-        stop = RUN2_S
+        power, present = [(0, RAMP_TO_DBM), (stop, RAMP_TO_DBM)], [(0, 1), (stop, 1)]
+    title = "power-on run" if run == POWERON else f"overstress run {run}"
     lines = [
-        f"overstress run {run} of the harvester",
+        f"{title} of the harvester",
         f".include {header}",
         f".include {netlist}",
         f".include {benches / 'harness.sp'}",
@@ -224,11 +240,14 @@ def deck(header, netlist, root, pair_list, run):
                  + " v(code0) v(code1) v(code2)")
     # Run 1 starts as a tag running at VL = 1.2 V, its detector enabled with
     # the reference settled. Run 2 switches the carrier on with the detector
-    # disabled, so it decides once the carrier sense sees the carrier.
-    ic = [f"v(vl)={vl_start if vl_start is not None else 1.2}"]
+    # disabled, so it decides once the carrier sense sees the carrier. The
+    # power-on run sets no initial condition and skips the operating point,
+    # so every node starts at 0 V.
     if run == 1:
-        ic.append("v(det_sense)=1")
-    lines.append(".ic " + " ".join(ic))
+        lines.append(".ic v(vl)=1.2 v(det_sense)=1")
+    elif run == 2:
+        lines.append(f".ic v(vl)={RUN2_VL_V}")
+    uic = " uic" if run == POWERON else ""
     lines += [
         "",
         ".control",
@@ -236,7 +255,7 @@ def deck(header, netlist, root, pair_list, run):
         f"let step = 1/({STEPS_A_PERIOD}*f_carrier)",
         f"let longest = {LONGEST_STEPS}*step",
         f"stop when v(vl) > {STOP_V}",
-        f"tran $&step {stop:g} 0 $&longest",
+        f"tran $&step {stop:g} 0 $&longest{uic}",
         "let t_last = time[length(time) - 1]",
         'echo "@overstress t_last $&t_last"',
     ]
@@ -259,7 +278,7 @@ def deck(header, netlist, root, pair_list, run):
             '  echo "@overstress code_at_return $&code_return"',
             "end",
         ]
-    else:
+    elif run == 2:
         lines += [
             "meas tran vl_least_2 min v(vl) from=0 to=$&t_last",
             'echo "@overstress vl_least 2 $&vl_least_2"',
@@ -340,18 +359,22 @@ def combine(runs, pair_list):
             if worst_value is None or value > worst_value:
                 worst_value, worst_name = value, names[key]
     least = [value for run in runs for value in run.vl_least.values()]
+    codes = [run.code_at_return for run in runs if run.code_at_return is not None]
     return Result(worst_value, worst_name, min(least) if least else None,
-                  runs[0].code_at_return, any(run.stopped for run in runs))
+                  codes[0] if codes else None, any(run.stopped for run in runs))
 
 
 # ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
 
-def verdict(result):
-    """The lines the bench prints and its exit code. A code other than 0
-    when the carrier returns fails the run, naming the code."""
+def verdict(result, poweron=False):
+    """The lines the bench prints and its exit code. In the overstress
+    bench a code other than 0 when the carrier returns fails the run, naming
+    the code. The power-on run reads no code."""
     lines = [f"vmax_v = {result.vmax_v:.6g}", f"worst_pair: {result.worst_pair}"]
+    if poweron:
+        return lines, 0
     if result.vl_min_v is not None:
         lines.append(f"vl_min_v = {result.vl_min_v:.6g}")
     if result.code_at_return is not None:
@@ -382,6 +405,15 @@ def simulate(deck_text, folder, name):
 
 
 def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m pumpsizer.overstress",
+        description="Overstress bench (runs 1 and 2 of architecture section 4.2), or with "
+                    "--poweron the power-on bench, over every MOS terminal pair of the "
+                    "extracted block. Run from signoff, which sets SIGNOFF_HEADER, "
+                    "SIGNOFF_NETLIST and SIGNOFF_DIR.")
+    parser.add_argument("--poweron", action="store_true",
+                        help="switch +5 dBm on for 1 us with every node at 0 V")
+    args = parser.parse_args(argv)
     root = Path.cwd()
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -396,22 +428,25 @@ def main(argv=None):
         pair_list = pairs(found)
         print(f"overstress: {len(pair_list)} terminal pairs of {len(found)} MOS devices, "
               f"and VL")
+        # Run 2 goes first: an inverted or stuck controller lets VL pass
+        # 2.2 V within about 100 ns of it, which ends the bench before the
+        # 17.5 us of run 1.
         runs = []
-        for run in (1, 2):
-            stop_s = run1_times()["end"] if run == 1 else RUN2_S
-            output = simulate(deck(header, netlist, root, pair_list, run), folder, f"run{run}")
-            runs.append(read_run(output, len(pair_list), stop_s))
+        for run in (POWERON,) if args.poweron else (2, 1):
+            name = run if run == POWERON else f"run{run}"
+            output = simulate(deck(header, netlist, root, pair_list, run), folder, name)
+            runs.append(read_run(output, len(pair_list), run_length(run)))
             elapsed = re.findall(r"Total elapsed time \(seconds\) = (\S+)", output)
-            print(f"overstress: run {run} took {elapsed[-1] if elapsed else '?'} s")
+            print(f"overstress: {name} took {elapsed[-1] if elapsed else '?'} s")
             if runs[-1].stopped:
-                print(f"overstress: run {run} stopped early, a pair passed {STOP_V} V")
+                print(f"overstress: {name} stopped early, VL passed {STOP_V} V")
                 break
         result = combine(runs, pair_list)
     except (OverstressError, OSError) as error:
         print(error, file=sys.stderr)
         return 1
 
-    lines, code = verdict(result)
+    lines, code = verdict(result, poweron=args.poweron)
     for line in lines:
         print(line, file=sys.stderr if line.startswith("overstress:") else sys.stdout)
     return code
