@@ -79,9 +79,10 @@ def test_poweron_deck_starts_every_node_at_zero():
     text = overstress.deck("header.sp", "block.spice", ROOT, pairs, overstress.POWERON)
     assert text.startswith("power-on run of the harvester")
     assert not any(line.startswith(".ic") for line in text.splitlines())
-    assert "tran $&step 1e-06 0 $&longest uic" in text
-    assert "Vpower pdbm    0 pwl(0 5 1e-06 5)" in text
+    assert "tran $&step 2e-06 0 $&longest uic" in text
+    assert "Vpower pdbm    0 pwl(0 5 2e-06 5)" in text
     assert "vl_least" not in text and "code_at_return" not in text
+    assert "meas tran t_attack when v(code2)=0.5 rise=1" in text
 
 
 def test_unknown_run_is_refused():
@@ -138,6 +139,16 @@ def test_run_that_stopped_early_on_vl():
     assert code == 0 and "vmax_v = 2.21" in lines
 
 
+def test_stop_read_at_six_digits_counts():
+    # ngspice stopped past 2.2 V, and the echo rounded VL to 2.2
+    run = overstress.read_run(_output([1.0, 2.0], 2.2, t_last=2.18e-7, least=(), code=None),
+                              2, 2e-6)
+    assert run.stopped
+    with pytest.raises(OverstressError, match="with VL under 2.2 V"):
+        overstress.read_run(_output([1.0, 2.0], 2.1997, t_last=2.18e-7, least=(), code=None),
+                            2, 2e-6)
+
+
 def test_run_that_ended_early_without_cause_fails():
     with pytest.raises(OverstressError, match="ended at 3e-06 s"):
         overstress.read_run(_output([1.0, 1.0], 1.5, t_last=3e-6), 2, 17.5e-6)
@@ -152,11 +163,26 @@ def test_code_at_the_return_decides(code, exit_code):
         assert any(f"the code was {code}, not 0" in line for line in lines)
 
 
-def test_poweron_reads_no_code():
-    run = overstress.read_run(_output([1.0, 1.8], 1.5, t_last=1e-6, least=(), code=None),
-                              2, 1e-6)
+def test_poweron_prints_the_attack():
+    text = _output([1.0, 1.8], 1.5, t_last=2e-6, least=(), code=None)
+    run = overstress.read_run(text + "@overstress attack 1.25e-06\n", 2, 2e-6)
     lines, code = overstress.verdict(overstress.combine([run], PAIRS), poweron=True)
-    assert code == 0 and lines == ["vmax_v = 1.8", "worst_pair: a vl"]
+    assert code == 0 and lines == ["vmax_v = 1.8", "worst_pair: a vl", "t_attack_us = 1.25"]
+
+
+def test_poweron_without_an_attack_fails():
+    run = overstress.read_run(_output([1.0, 1.8], 1.5, t_last=2e-6, least=(), code=None),
+                              2, 2e-6)
+    lines, code = overstress.verdict(overstress.combine([run], PAIRS), poweron=True)
+    assert code == 1 and "no attack within 2 us" in lines[0]
+    assert not any(line.startswith("vmax_v") for line in lines)
+
+
+def test_poweron_stopped_on_vl_needs_no_attack():
+    run = overstress.read_run(_output([1.0, 1.8], 2.21, t_last=1.6e-6, least=(), code=None),
+                              2, 2e-6)
+    lines, code = overstress.verdict(overstress.combine([run], PAIRS), poweron=True)
+    assert code == 0 and lines == ["vmax_v = 2.21", "worst_pair: vl 0"]
 
 
 def test_missing_code_fails():

@@ -36,10 +36,12 @@ SETTLE_AFTER_S = 1e-6
 RUN2_VL_V = 1.90
 RUN2_S    = 2e-6
 
-# The power-on run switches +5 dBm on with every node at 0 V (architecture
-# section 4.3)
+# The power-on run switches +5 dBm on with every node at 0 V. VL rises at
+# about 1.5 V/us there, not 5 V/us, so 1 us ended at ss_m20 with VL at 1.50 V
+# before the first attack. 2 us holds the first attack at every corner, and
+# a run without one prints no figure.
 POWERON = "poweron"
-POWERON_S = 1e-6
+POWERON_S = 2e-6
 
 # Both runs start with the controller at code 0. The reset lets go in the
 # first picosecond, so an attack comes one comparator delay and one driver
@@ -278,7 +280,15 @@ def deck(header, netlist, root, pair_list, run):
             '  echo "@overstress code_at_return $&code_return"',
             "end",
         ]
-    elif run == 2:
+    else:
+        lines += [
+            "let code_top = vecmax(v(code2))",
+            "if code_top gt 0.5",
+            "  meas tran t_attack when v(code2)=0.5 rise=1",
+            '  echo "@overstress attack $&t_attack"',
+            "end",
+        ]
+    if run == 2:
         lines += [
             "meas tran vl_least_2 min v(vl) from=0 to=$&t_last",
             'echo "@overstress vl_least 2 $&vl_least_2"',
@@ -297,6 +307,7 @@ class Run:
     pair_v:         dict
     vl_least:       dict
     code_at_return: float | None
+    attack_s:       float | None = None
 
 
 def _number(text, what):
@@ -311,7 +322,7 @@ def read_run(text, pair_count, stop_s):
     if not marks:
         raise OverstressError("overstress: the run printed no figure")
     values = {}
-    pair_v, vl_least, code = {}, {}, None
+    pair_v, vl_least, code, attack = {}, {}, None, None
     for words in marks:
         if len(words) < 2:
             raise OverstressError(f"overstress: unreadable line @overstress {' '.join(words)}")
@@ -322,6 +333,8 @@ def read_run(text, pair_count, stop_s):
             vl_least[words[1]] = _number(words[2], "the least VL")
         elif key == "code_at_return" and len(words) == 2:
             code = _number(words[1], "the code at the carrier's return")
+        elif key == "attack" and len(words) == 2:
+            attack = _number(words[1], "the time of the first attack")
         elif key == "t_last" and len(words) == 2:
             values[key] = _number(words[1], key)
         else:
@@ -331,11 +344,12 @@ def read_run(text, pair_count, stop_s):
     missing = [str(index) for index in range(pair_count) if str(index) not in pair_v]
     if missing or "vl" not in pair_v:
         raise OverstressError(f"overstress: no figure for pairs {', '.join(missing) or 'vl'}")
+    # The echo keeps six digits, so VL just past the stop can read 2.2
     stopped = values["t_last"] < stop_s * (1 - 1e-6)
-    if stopped and pair_v["vl"] <= STOP_V:
+    if stopped and pair_v["vl"] < STOP_V * (1 - 1e-4):
         raise OverstressError(f"overstress: the run ended at {values['t_last']:.4g} s, before "
                               f"{stop_s:.4g} s, with VL under {STOP_V} V")
-    return Run(stopped, pair_v, vl_least, code)
+    return Run(stopped, pair_v, vl_least, code, attack)
 
 
 @dataclass
@@ -345,6 +359,7 @@ class Result:
     vl_min_v:       float | None
     code_at_return: float | None
     stopped:        bool
+    attack_s:       float | None = None
 
 
 def combine(runs, pair_list):
@@ -360,8 +375,10 @@ def combine(runs, pair_list):
                 worst_value, worst_name = value, names[key]
     least = [value for run in runs for value in run.vl_least.values()]
     codes = [run.code_at_return for run in runs if run.code_at_return is not None]
+    attacks = [run.attack_s for run in runs if run.attack_s is not None]
     return Result(worst_value, worst_name, min(least) if least else None,
-                  codes[0] if codes else None, any(run.stopped for run in runs))
+                  codes[0] if codes else None, any(run.stopped for run in runs),
+                  attacks[0] if attacks else None)
 
 
 # ----------------------------------------------------------------------------
@@ -374,7 +391,12 @@ def verdict(result, poweron=False):
     the code. The power-on run reads no code."""
     lines = [f"vmax_v = {result.vmax_v:.6g}", f"worst_pair: {result.worst_pair}"]
     if poweron:
-        return lines, 0
+        if result.attack_s is not None:
+            return lines + [f"t_attack_us = {result.attack_s * 1e6:.6g}"], 0
+        if result.stopped:
+            return lines, 0
+        return [f"overstress: no attack within {POWERON_S * 1e6:g} us of power-on, so the "
+                f"run ended before the limiter acted and vmax_v is not the worst"], 1
     if result.vl_min_v is not None:
         lines.append(f"vl_min_v = {result.vl_min_v:.6g}")
     if result.code_at_return is not None:
@@ -438,6 +460,8 @@ def main(argv=None):
             runs.append(read_run(output, len(pair_list), run_length(run)))
             elapsed = re.findall(r"Total elapsed time \(seconds\) = (\S+)", output)
             print(f"overstress: {name} took {elapsed[-1] if elapsed else '?'} s")
+            if runs[-1].attack_s is not None:
+                print(f"overstress: {name} attacked at {runs[-1].attack_s * 1e9:.4g} ns")
             if runs[-1].stopped:
                 print(f"overstress: {name} stopped early, VL passed {STOP_V} V")
                 break
