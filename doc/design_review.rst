@@ -20,7 +20,7 @@ The plan of pumpsizer and harvester915 was read by reviewers who worked from the
      - critical
      - A controller that steps up one code per 140 ns clock from code 0 lets VL on 100 pF pass 1.95 V when +5 dBm returns after a carrier gap or at power-on. A 1 dB/us ramp never shows it.
      - The attack sets code 7 at once through an asynchronous set, with no clock edge, and release steps down one code per edge of a release clock. The overstress stimulus adds a carrier gap and a return at +5 dBm, and the stretch row poweron switches +5 dBm on from 0 V. Case S1 below replaced the first fix, a clocked attack at 915 MHz / 16.
-     - The Icarus testbench (section 7.1) and the overstress bench at every corner (section 10.2): the code was 0 at every carrier return, and the attack at the return held VL at or under 1.867 V in run 1. Overstress is missed at ss_m20 in run 2's switch-on, which no attack can reach (section 10.2); poweron is not built.
+     - The Icarus testbench (section 7.1) and the overstress bench at every corner (section 10.2): the code was 0 at every carrier return, and the attack at the return held VL at or under 1.867 V in run 1. Overstress is missed at ss_m20 in run 2's switch-on, which no attack can reach (section 10.2). The stretch row poweron is missed at every corner, because the pins' common mode rises with VL at power-on (section 11.1, miss:poweron-pin-common-mode).
    * - R2
      - major
      - With VBE at a fixed 50 nA, one offset sign and a fixed VL_th window, no divider ratio fits once the bias current and the resistor temperature coefficient move.
@@ -45,7 +45,7 @@ The plan of pumpsizer and harvester915 was read by reviewers who worked from the
      - major
      - Per-bench budgets times the run count of one sign-off gave 97.6 core-minutes, past 60 minutes of CI on 2 cores.
      - Budgets set from the run counts, 69 core-minutes of simulation in all.
-     - The timed rehearsal of .ci/run on 2 cores in section 3, for the benches built so far.
+     - The timed rehearsal of .ci/run on 2 cores in section 3, with every bench and fault built so far: 54 min 35 s, 92 core-minutes of simulation. Sensitivity, bandwidth, poweron and startup runs are over their budgets there.
    * - R7
      - minor
      - The detector alone drew 119 nA at ff_85 in the leakage bench, against the 20 nA row and its own 100 nA budget.
@@ -138,76 +138,73 @@ One reviewer read the requirements and the revised limiter, by reading and hand 
      - major
      - Sensitivity runs with wire resistance took 18 to 36 s on 2 cores against 30 s, and pce repeats the same search, so the simulation of one sign-off passed its budget.
      - The budgets of the plan are first estimates that the timed rehearsal on 2 cores replaces. A search that runs over is made cheaper first, never by fewer corners, samples or rows.
-     - The timed rehearsal of section 3, with parasitics "rc" and the settling rule of section 4.
+     - The timed rehearsal of section 3, with parasitics "rc" and the settling rule of section 4. Sensitivity runs took 39.6 s on average against 30 s, and bandwidth runs 78.3 s against 60 s, so the finding stays open.
 
 3 Timed rehearsal of CI
 =======================
 
-.ci/run was run on a clean clone of commit 7dca09c, laid out as CI lays it (a copy of the shared folder beside the clone, an empty HOME, CI=true), with the rehearsal's own process pinned to two cores by ``taskset -c 0,1``, on 2026-12-23. The sign-off extracted the block with wire resistance (parasitics "rc"). It passed with SIGNOFF OPEN in 8 min 9 s of wall time and 911 s of user time. The unit tests took 29 s and the spec check 448 s.
+.ci/run was run on a clean clone of commit 0744f2b, laid out as CI lays it (a copy of the shared folder beside the clone, an empty HOME, CI=true), pinned to two cores by ``taskset -c 0,1`` while other runs used the other six. It holds every bench and fault built so far: sensitivity with its 30 samples, pce, bandwidth, leakage, overstress, poweron and startup at their corners, and the faults n_formula, ctrl_direction and limiter_upsized. It exited 0 with SIGNOFF OPEN in 54 min 35 s (3275 s), 5 min 25 s inside the limit of 60 minutes. The unit tests took 180.6 s, the spec check 2765 s and the faults 284 s.
 
-The sensitivity bench is the only bench built so far. Its runs in that sign-off are listed below against the budget of the plan. The time of a run is the elapsed time that ngspice prints at its end, with two runs on the two cores, so it bounds the processor time of the single-threaded run from above. It includes the model load of about 2.6 s.
+The run times of the benches are listed below against the budgets of architecture section 11. Each is the elapsed time that ngspice prints at the end of a run, with two runs on the two cores, so it bounds the processor time of the single-threaded run from above.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 10 22 14 14
+   :widths: 22 8 12 22 10 14
 
-   * - Run
-     - Points
-     - Carrier periods simulated
-     - Time (s)
+   * - Bench
+     - Runs
+     - Mean (s)
+     - Longest (s)
      - Budget (s)
-   * - tt_27
-     - 6
-     - 560
-     - 13.3
+     - Sum (s)
+   * - sensitivity
+     - 39
+     - 39.6
+     - 101.3 (sample 21)
      - 30
-   * - tt_m20
-     - 7
-     - 1360
-     - 32.9
+     - 1546
+   * - pce
+     - 9
+     - 14.5
+     - 22.6 (tt_m20)
+     - 45
+     - 130
+   * - bandwidth
+     - 9
+     - 78.3
+     - 108.7 (ff_m20)
+     - 60
+     - 705
+   * - leakage
+     - 1
+     - 0.3
+     - 0.3
+     - 10
+     - 0.3
+   * - overstress, runs 1 and 2
+     - 9
+     - 176.4 + 20.1
+     - 193.4 + 21.9
+     - 200
+     - 1769
+   * - poweron
+     - 9
+     - 47.4
+     - 52.5 (ss_m20)
      - 30
-   * - tt_85
-     - 6
-     - 1360
-     - 36.2
-     - 30
-   * - ss_m20
-     - 8
-     - 1280
-     - 39.1
-     - 30
-   * - ss_27
-     - 7
-     - 1120
-     - 33.8
-     - 30
-   * - ss_85
-     - 6
-     - 720
-     - 20.9
-     - 30
-   * - ff_m20
-     - 5
-     - 480
-     - 13.7
-     - 30
-   * - ff_27
-     - 7
-     - 2000
-     - 57.7
-     - 30
-   * - ff_85
-     - 6
-     - 640
-     - 20.5
-     - 30
-   * - 30 samples at tt_27
-     - 5 to 8
-     - 400 to 2000
-     - 11.0 to 53.2 (median 14.6)
-     - 30
+     - 426
+   * - startup
+     - 9
+     - 103.7
+     - 127.3 (ss_m20)
+     - 90
+     - 933
 
-The 39 runs took 878 s of simulation in all, a mean of 22.5 s, against the plan's 30 s a run. Twelve runs passed 30 s, five of the nine corners and seven of the samples, because their points near the target settled only at the check of 320 or 640 periods. Two ways to make the bench cheaper were tried and not kept, both in one-off ``signoff sim`` runs on 2026-12-23. With a period-edge source of two corners a period in place of four, a step of a thirtieth of a period moved the figure at ff_85 by 0.09 dB against a fortieth, and a step of an eightieth moved it by 0.08 dB the other way, so the step stays at a fortieth. Holding a point near the target until its second check, so that every such point is read after the pump capacitors have charged, simulated 68 % more periods. The runs over budget therefore stand, and the sensitivity share of the whole sign-off (57 runs with the two faults that re-run it, at the mean above about 1280 s) lies within the plan's 1710 core-seconds. The benches, faults and stretch rows that are not built yet were not rehearsed, so this run says nothing about their share.
+The 85 runs took 5509 s, 92 core-minutes, against the plan's 100. The fault ctrl_direction took 50 s for its nine overstress runs, because run 2 now goes first and an inverted controller lets VL pass 2.2 V about 215 ns into it. The fault limiter_upsized took 271 s for its nine sensitivity searches.
+
+The overstress deck was made cheaper for this rehearsal. It leaves out the period edges that the searches need (benches/edges.sp), which held the step at 1/40 of a period throughout, and lets the step grow to twice that, not four times, because the longer steps were rejected so often that the run took longer. On run 1 at ss_m20 (the deck of commit abca99f run by ngspice alone with and without the edges, on a loaded machine) the first change cut the run from 285 s to 187 s and moved the greatest pair by 0.6 mV, and with both changes the run took 176 s on average in this rehearsal against 250 s at commit 401504d. Run 2 now reads 1.972 V at ss_m20 against 1.964 V, the figure that a run of 20 ns at 160 steps a period gave before (section 10.2).
+
+Four benches still run over their budgets. The sensitivity and bandwidth searches are the search's own cost, which a later change repairs with the search's accuracy. The poweron run lasts 2 us, twice the plan's, for the reason of section 11.1. The startup run simulates 6.7 to 8.2 us of carrier, which the row needs. The unit tests took 0.6 s over their budget of 3 minutes.
 
 4 Settling rule of the sensitivity search
 =========================================
@@ -1163,9 +1160,9 @@ The width of the older rule, which kept only the gate-to-drain stress within 1.9
 10.2 Overstress bench
 ---------------------
 
-The bench is a command (``python -m pumpsizer.overstress``, bench overstress of signoff/harvester.toml). It reads the extracted netlist, lists every MOS instance of the cell and every pair of distinct nets that one of them spans, and writes a deck of each run of architecture section 4.2 with the harness, the limiter, the detector, 100 pF and 1 uA on VL, the clock at its slow end drawing as at its fast end, and the controller starting from reset. The extracted block has 23 MOS devices (7 nfet_01v8, 8 nfet_01v8_lvt and 8 pfet_01v8_lvt), and every terminal of each is a net piece of its own with wire resistance, so the bench measures 23 x 6 = 138 pairs, the count made by hand from the netlist, and VL. A run stops when VL passes 2.2 V. A watch over every pair inside the deck cost four times the run, so the pairs are read from the saved nodes after it. The step is 1/40 of a carrier period where the carrier's error control asks for it and may grow to four times that. A run of 20 ns at 160 steps a period moved the worst pair of run 2 at ss_m20 from 1.963 to 1.971 V. tests/test_overstress.py checks the pair count of a small netlist against a hand count, the stimulus times, the greatest pair and least VL in both orders, the early stop, and that a code other than 0 at the carrier's return fails the run.
+The bench is a command (``python -m pumpsizer.overstress``, bench overstress of signoff/harvester.toml). It reads the extracted netlist, lists every MOS instance of the cell and every pair of distinct nets that one of them spans, and writes a deck of each run of architecture section 4.2 with the harness, the limiter, the detector, 100 pF and 1 uA on VL, the clock at its slow end drawing as at its fast end, and the controller starting from reset. The extracted block has 23 MOS devices (7 nfet_01v8, 8 nfet_01v8_lvt and 8 pfet_01v8_lvt), and every terminal of each is a net piece of its own with wire resistance, so the bench measures 23 x 6 = 138 pairs, the count made by hand from the netlist, and VL. Run 2 goes first, and a run stops when VL passes 2.2 V. A watch over every pair inside the deck cost four times the run, so the pairs are read from the saved nodes after it. The step is 1/40 of a carrier period where the carrier's error control asks for it and may grow to twice that, with no period edges (section 3). A run of 20 ns at 160 steps a period gave 1.971 V for the worst pair of run 2 at ss_m20, against 1.972 V in the rehearsal. tests/test_overstress.py checks the pair count of a small netlist against a hand count, the stimulus times, the greatest pair and least VL in both orders, the early stop, and that a code other than 0 at the carrier's return fails the run.
 
-The .ci/run of section 10.3 gave the figures below. The least VL over the counted spans comes from the start of run 1, where VL begins at 1.2 V, and the column after it is the least VL from 1 us after the carrier returns to the end of the -15 dBm segment.
+The rehearsal of CI at commit 0744f2b (section 3) gave the figures below. The least VL over the counted spans comes from the start of run 1, where VL begins at 1.2 V, and the column after it is the least VL from 1 us after the carrier returns to the end of the -15 dBm segment. The run times are ngspice's elapsed times, two runs at a time on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -1184,73 +1181,93 @@ The .ci/run of section 10.3 gave the figures below. The least VL over the counte
      - 1.207
      - 1.521
      - 0
-     - 251 + 30
+     - 171 + 20
    * - tt_m20
-     - 1.919
+     - 1.920
      - X and Y of stage 4
      - 1.206
      - 1.726
      - 0
-     - 258 + 29
+     - 171 + 20
    * - tt_85
      - 1.900
      - VL (its start in run 2)
      - 1.207
      - 1.244
      - 0
-     - 250 + 30
+     - 183 + 21
    * - ss_m20
-     - 1.964
+     - 1.972
      - X and Y of stage 4
      - 1.205
      - 1.728
      - 0
-     - 267 + 30
+     - 193 + 20
    * - ss_27
-     - 1.944
+     - 1.948
      - X and Y of stage 4
      - 1.206
      - 1.522
      - 0
-     - 257 + 31
+     - 179 + 20
    * - ss_85
-     - 1.909
+     - 1.910
      - X and Y of stage 4
      - 1.206
-     - 1.270
+     - 1.271
      - 0
-     - 253 + 32
+     - 175 + 22
    * - ff_m20
      - 1.900
      - VL (its start in run 2)
      - 1.207
      - 1.723
      - 0
-     - 245 + 30
+     - 174 + 19
    * - ff_27
      - 1.900
      - VL (its start in run 2)
      - 1.207
      - 1.518
      - 0
-     - 248 + 30
+     - 169 + 19
    * - ff_85
      - 1.900
      - VL (its start in run 2)
      - 1.207
      - 1.246
      - 0
-     - 251 + 31
+     - 172 + 20
 
-Regulation is met at every corner, and the code was 0 at every return (review case S4). VL stayed at or under 1.867 V in run 1. Overstress is missed at ss_m20 by 14 mV. The worst pair there is the top stage's pump nodes X and Y in the first 2.2 ns of run 2, where +5 dBm is switched on at VL = 1.90 V with the code at 0. The pins swing to 1.87 V differential before the carrier sense and the comparator's 5 ns delay allow an attack, which came at 7.6 ns, so no switch width and no threshold mends it. It stays in signoff/pending with its figure. An earlier version of the bench held the controller in reset for the first 10 ns, which delayed the attack past the comparator's and let VL rise to 1.915 V in run 2. The reset now lets go in the first picosecond and run 2 starts with the detector disabled, so the attack follows the carrier sense and the comparator, as in the block. Each run 1 took 245 to 267 s and each run 2 29 to 32 s by ngspice's elapsed time, eight runs at a time on 8 cores, against a budget of 200 s for both.
+Regulation is met at every corner, and the code was 0 at every return (review case S4). VL stayed at or under 1.867 V in run 1. Overstress is missed at ss_m20 by 22 mV. The worst pair there is the top stage's pump nodes X and Y in the first 2.2 ns of run 2, where +5 dBm is switched on at VL = 1.90 V with the code at 0. The pins swing to 1.88 V differential before the carrier sense and the comparator's 5 ns delay allow an attack, which comes at 7.55 to 7.57 ns, so no switch width and no threshold mends it. X and Y of a stage also start apart: at the operating point each stage's cross-coupled pair rests latched, with X and Y one stage voltage (0.48 V at VL = 1.90 V) apart, and the first swings add to that offset until the pump capacitors take it up (a run of 30 ns at ss_m20 on the extracted block of commit 7388f81, run 2's deck with the pins and every stage node saved). The row stays in signoff/pending with its figure.
 
-The planted fault ctrl_direction has its [[fault]] entry (``build = "make rtl"``, fails spec:overstress). signoff reports that the row fails without the fault too, so the entry cannot count a catch and stays pending. A recorded run of the bench on the extracted block at tt_27 with the patched controller (built by vlnggen in a scratch copy, 60 s, switch of 1.05 um) stopped in run 1 when VL passed 2.2 V, with vmax_v = 2.200 V.
+With the patched controller of the fault ctrl_direction, VL passed 2.2 V about 215 ns into run 2 at every corner, and the bench stopped there. signoff reports that the row fails without the fault too, so the entry cannot count a catch and stays pending.
 
 10.3 Sign-off with the sized switch
 -----------------------------------
 
-.ci/run on a clean clone of commit 7388f81, laid out with the shared lock beside it (8 cores, empty HOME, CI=true), took 16 min 33 s (91.4 core-minutes) and exited 0 with SIGNOFF OPEN, the overstress row and the fault entry open as above. All 542 unit tests passed in 139 s. The sensitivity rows were met at every corner: -19.00, -18.66, -19.28, -18.18, -18.57, -18.96, -19.03, -19.34 and -19.46 dBm at tt_27, tt_m20, tt_85, ss_m20, ss_27, ss_85, ff_m20, ff_27 and ff_85, about 0.1 dB better than with the 2 um switch. The worst of the 30 fixed-seed samples was -18.76 dBm (sample 25). PCE lay from 18.99 % (ss_m20) to 25.41 % (ff_85), bandwidth from 1.270 uA (ff_85) to 1.569 uA, and the detector drew 69.7 to 90.8 nA. With the overstress runs sharing the 8 cores, sensitivity runs took 37.3 s on average (86.3 s at most), pce runs 13.6 s and bandwidth runs 71.6 s.
-
-A timed run of .ci/run on a clean clone of commit 401504d, whose switch units were 1.05 um, pinned to two cores with ``taskset -c 0,1`` (empty HOME, CI=true) while a mismatch draw used the other six, took 51 min 47 s and exited 0 with SIGNOFF OPEN. The unit tests took 163 s, the spec rows 2369 s and the faults 534 s. By ngspice's elapsed time, overstress run 1 took 250 s on average (263 s at most) and run 2 30 s, sensitivity runs 37.1 s (103.2 s at most), pce runs 12.8 s and bandwidth runs 70.9 s. CI is therefore 8 minutes inside its 60-minute limit on 2 cores before the power-on and start-up benches and the fault limiter_upsized are added, and the overstress bench runs at 1.4 times its budget of 200 s a corner.
+The rehearsal of CI at commit 0744f2b (section 3) exited 0 with SIGNOFF OPEN, with the overstress row and the fault entry ctrl_direction open as above. The sensitivity rows were met at every corner: -19.00, -18.66, -19.28, -18.18, -18.57, -18.96, -19.03, -19.34 and -19.46 dBm at tt_27, tt_m20, tt_85, ss_m20, ss_27, ss_85, ff_m20, ff_27 and ff_85. The worst of the 30 fixed-seed samples was -18.76 dBm (sample 25). PCE lay from 18.99 % (ss_m20) to 25.41 % (ff_85), and bandwidth from 1.270 uA (ff_85) to 1.569 uA.
 
 A draw of 30 mismatch samples with a new seed, ``signoff sim signoff/harvester.toml sensitivity --samples 30 --seed 20261225 --corner tt_27 -j 6`` at commit 401504d, gave a figure for every sample, from -19.16 to -18.77 dBm (worst sample 612250016), with the detector drawing 78.7 to 79.2 nA. One reported point read 1.229 uA against the 1 uA target, the mode switch of review finding T3.
+
+11 Power-on, start-up and the switch fault
+==========================================
+
+11.1 Power-on bench
+-------------------
+
+The power-on bench is the overstress command with ``--poweron`` (bench poweron of signoff/harvester.toml). Every node starts at 0 V (``uic`` with no initial condition), +5 dBm is switched on at once, the power-on reset holds the controller at code 0 until VL reaches 1.0 V, and the bench measures the same 138 pairs and VL as the overstress bench, stopping when VL passes 2.2 V. It prints vmax_v, worst_pair and t_attack_us, the time at which code 7 is set. A run that shows no attack prints no figure, because its vmax_v would not be the worst. The plan gave the run 1 us, but VL rises at about 1.5 V/us there, not 5 V/us, and at ss_m20 a run of 1 us (commit 04ee97c) ended with VL at 1.50 V before any attack, with the pins already 1.996 V from ground. The run therefore lasts 2 us.
+
+In the rehearsal of section 3, the attack came at 875 to 880 ns at 85 C, 1077 to 1092 ns at 27 C and 1231 to 1252 ns at -20 C, and at every corner VL then kept rising and passed 2.2 V, so the stretch row poweron is missed with vmax_v = 2.2 V on VL. The cause is the pins' common mode. The pins have no DC path but the 10 Mohm ESD paths, so their common mode follows the mean voltage of the pump nodes through the pump capacitors as VL rises. In a run of 3 us at ss_m20 (the poweron deck of commit 04ee97c with its stop at 3 us and the pins saved, run by ngspice alone) it reached 1.3 V at the attack, the pins swung from 0.45 to 2.19 V against ground, and the switch, whose gates swing from 0 V to v(vdrv) of about 1.6 V, was left with too little gate drive to clamp. The overstress runs start VL from an operating point with the pins at 0 V, so they never meet this. The finding is listed as miss:poweron-pin-common-mode. A fix needs a change to the block, for example a common-mode path for the pins or a switch from each pin to ground, and is not made here.
+
+11.2 Start-up bench
+-------------------
+
+benches/startup.sp starts every node at 0 V with 100 pF and 1 uA on VL at -10 dBm, the controller from reset and the detector disabled until the carrier sense sees the carrier, and stops when VL passes 1.2 V. The step rule is that of the overstress bench. In the rehearsal of section 3, t_start_us was 7.295 at tt_27, 7.510 at tt_m20, 7.087 at tt_85, 8.152 at ss_m20, 7.848 at ss_27, 7.561 at ss_85, 7.023 at ff_m20, 6.857 at ff_27 and 6.718 at ff_85.
+
+The time was compared once with a hand estimate (tests/cases/startup_estimate.sp, run on the extracted block of the layout at commit 04ee97c, whose netlist is unchanged since). With VL held at seven values from 0.05 to 1.2 V and the detector enabled, the block delivers 18.44 uA at 0.05 V falling to 17.33 uA at 1.2 V at -10 dBm and tt_27. The charge of 100 pF to 1.2 V against the 1 uA load then takes 7.07 us, 3.1 % under the bench's 7.295 us. The estimate leaves out the ring-up of the match and the first charge of the pump capacitors, so it should read a little under.
+
+11.3 The fault limiter_upsized
+------------------------------
+
+tests/faults/limiter_upsized.patch draws the switch units ten times wider (10.4 um), and signoff rebuilds the netlist and layout of the copy (``make -o .venv/stamp netlist layout``, so the copy never rebuilds its Python environment). In the rehearsal of section 3 the sensitivity row failed at every corner, from -12.81 to -11.02 dBm (ss_m20), so the fault was caught. Its nine searches took 271 s on the two cores.

@@ -67,7 +67,7 @@ def benches(tmp_path_factory):
     root = bench_copy(folder / "root")
     corner_set = corners.pick(corners.read_corners(load_spec(SPEC).limits),
                               list(load_spec(SPEC).corners))
-    with ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         futures = {corner.name: pool.submit(run, folder / corner.name, corner, root)
                    for corner in corner_set}
         return {name: future.result() for name, future in futures.items()}
