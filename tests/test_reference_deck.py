@@ -56,3 +56,17 @@ def test_sample_without_mismatch_switch_is_refused():
     with pytest.raises(ValueError, match="no mismatch switch"):
         reference_deck.reference_deck(BENCH.replace("MC_MM_SWITCH", "OTHER"), -19.0, 0.0,
                                       sample=3)
+
+
+def test_run_without_its_spiceinit_is_refused(tmp_path, capsys):
+    bench = tmp_path / "out/spec/sensitivity/tt_27/run.sp"
+    bench.parent.mkdir(parents=True)
+    bench.write_text(BENCH)
+    output = tmp_path / "reference/tt_27_a.sp"
+    arguments = [str(bench), "--pav", "-19", "--cm", "0.08", "-o", str(output)]
+    assert reference_deck.main(arguments) == 1
+    assert "no " in capsys.readouterr().err and not output.exists()
+    (tmp_path / "out/spice").mkdir()
+    (tmp_path / "out/spice/.spiceinit").write_text("set ngbehavior=hsa\n")
+    assert reference_deck.main(arguments) == 0
+    assert (output.parent / ".spiceinit").read_text() == "set ngbehavior=hsa\n"

@@ -7,11 +7,14 @@
 #       --out build/refsim
 #   python3 tests/cases/reference_deck.py build/refsim/spec/sensitivity/tt_27/run.sp \
 #       --pav -19.0 --cm 0.076 -o build/reference/tt_27_a.sp
-#   cd build/reference && ngspice -b tt_27_a.sp
-# --sample N turns the corner's run into fixed mismatch sample N.
+#   cd build/reference && SPICE_USERINIT_DIR=. ngspice -b tt_27_a.sp
+# --sample N turns the corner's run into fixed mismatch sample N. The
+# .spiceinit of the signoff run is copied beside the deck, because without
+# its ngbehavior=hsa the mismatch draw of a sample differs from signoff's.
 
 import argparse
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -72,8 +75,13 @@ def main(argv=None):
     except (OSError, ValueError) as error:
         print(error, file=sys.stderr)
         return 1
+    init = args.bench.resolve().parents[3] / "spice" / ".spiceinit"
+    if not init.is_file():
+        print(f"reference_deck: no {init} beside the signoff run", file=sys.stderr)
+        return 1
     args.output.parent.mkdir(parents=True, exist_ok=True)
     args.output.write_text(text)
+    shutil.copy(init, args.output.parent / ".spiceinit")
     return 0
 
 
