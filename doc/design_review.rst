@@ -310,6 +310,50 @@ With the old rule and parasitics "rc" the draw above gave no figure for sample 6
 
 A source centred on ground holds the pins at 0 V, which is also where the floating source ends once the common mode has relaxed, and the chain then settles within a few thousand periods. tests/cases/long_run.sp run for 3000 periods with the line ``Rcentre src_c 0 1`` added to a copy of the harness gave 1.319 uA at tt_27 and -17.556 dBm, where the bench reports 1.0086 uA, and 2.217 uA at sample 612220004 and -16.5807 dBm, where it reports 1.0002 uA, each still falling by under 0.3 % every 100 periods. The sensitivity figures of the bench are therefore pessimistic against the block's steady state, by an amount that was not measured as a figure. The harness is unchanged in this release, and the common mode stands in the same row of signoff/pending.
 
+4.3 Steady-state references on the co-designed block
+----------------------------------------------------
+
+The references of architecture section 4.1.1 were run outside CI on the extracted block of commit 0744f2b, each at 320 steps a period, from a pin common-mode initial condition, until IL varied by at most 0.2 % and the common mode by at most 1 mV over five windows of 2 us. The decks are the sensitivity bench of ``signoff sim signoff/harvester.toml sensitivity --corner tt_27,ss_m20 --samples 0 --out build/refsim`` with the search replaced by tests/cases/reference.ngs, written by tests/cases/reference_deck.py (its head gives the commands). The initial common mode cancels the shift that a run from the operating point showed at about 1 us: -0.080 V at tt_27, -0.050 V at ss_m20 and -0.164 V at sample 25. The reference figure is the Pav interpolated to 1 uA on ln IL between the two runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 16 16 12 14 14
+
+   * - Case
+     - Pav (dBm)
+     - Settled IL (uA)
+     - Common mode (mV)
+     - Settled at (us)
+     - Reference (dBm)
+     - Search (dBm)
+   * - tt_27
+     - -19.0, -19.2
+     - 1.0261, 0.8819
+     - -3.4, -4.3
+     - 12, 12
+     - -19.034
+     - -19.004
+   * - ss_m20
+     - -18.1, -18.3
+     - 1.0625, 0.9048
+     - +0.2, -5.0
+     - 12, 12
+     - -18.176
+     - -18.179
+   * - sample 25 at tt_27
+     - -18.85, -19.05
+     - not obtained
+     - not obtained
+     - not obtained
+     - not obtained
+     - -18.762
+
+The search lies 0.031 dB over the reference at tt_27 and 0.004 dB under it at ss_m20. The reference of sample 25 was not obtained: the runs at 320 steps were stopped unread after 33 minutes, because ngspice holds its printed lines until it exits, and runs at 160 steps were still short of the settling rule at the end of this work. The common mode settles within a few mV of 0 V and still drifts toward it, as section 4.1.1 expects. Each run of the two corners took about 28 minutes, six at a time on six cores.
+
+The time step was checked at tt_27 and -19.0 dBm: IL over 2 to 3 us from the operating point was 1.0089, 1.0238, 1.0252, 1.0267 and 1.0275 uA at 40, 80, 100, 160 and 320 steps a period. With the slope of ln IL of the references (0.757 per dB), 40 steps reads 0.024 dB pessimistic, 80 steps 0.005 dB and 100 steps 0.003 dB, so 80 steps a period meets 0.01 dB at twice the cost of 40.
+
+Two runs show what the search must still mend at sample 25. From the operating point with the pins started at 0 V, IL at -18.76 dBm fell from 1.131 uA over periods 100 to 200 to 1.086 uA near 1000 periods and then rose with the relaxing common mode, while the search's point there read 1.003 uA after 160 periods. Without the initial condition on the pins, the same run read 1.009 uA over periods 100 to 200, 11 % less. The operating point rests each stage's cross-coupled pair latched one way or the other, and the .ic on the pins changes which, so the points of one search can start in different states and settle at different currents. A search of the bench with the pins started at +0.164 V (the shift above cancelled) still read points near -18.9 dBm at 0.68 to 0.72 uA after 80 periods and points near -18.88 dBm at 1.06 uA after 640 periods, and gave -18.876 dBm in 10 points and 93 s. With the pins started at the shift of each corner, the same search gave -19.053 dBm at tt_27 and -18.173 dBm at ss_m20, within 0.02 dB of the references. These runs are the deck of the bench with one .ic line added, run by ngspice alone at commit 0744f2b.
+
 5 Rectifier sizing by the tool
 ==============================
 

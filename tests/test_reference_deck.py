@@ -32,7 +32,7 @@ def test_search_replaced_by_the_reference():
     assert "source search.ngs" not in text
     assert ".include /runs/tt_27/cells.spice" in lines
     assert ".ic v(rfp)=0.08 v(rfn)=0.08" in lines
-    assert "let pav = -19.05" in lines
+    assert "let pav = -19.05" in lines and "let steps_per_period = 320" in lines
     assert lines.count(".end") == 1 and lines[-1] == ".end"
     assert lines.count(".param MC_MM_SWITCH=0") == 2
 

@@ -21,7 +21,7 @@ from pathlib import Path
 SCRIPT = Path(__file__).resolve().with_name("reference.ngs")
 
 
-def reference_deck(bench_text, pav_dbm, cm_start_v, sample=None, folder=Path(".")):
+def reference_deck(bench_text, pav_dbm, cm_start_v, sample=None, folder=Path("."), steps=320):
     lines = [_absolute(line, folder) for line in bench_text.splitlines()]
     try:
         start = next(i for i, line in enumerate(lines) if line.strip().lower() == ".control")
@@ -46,6 +46,7 @@ def reference_deck(bench_text, pav_dbm, cm_start_v, sample=None, folder=Path("."
         ".control",
         "set num_threads=1",
         f"let pav = {pav_dbm:g}",
+        f"let steps_per_period = {steps}",
         f"source {SCRIPT}",
         ".endc",
         ".end",
@@ -67,11 +68,12 @@ def main(argv=None):
     parser.add_argument("--pav", type=float, required=True, help="available power, dBm")
     parser.add_argument("--cm", type=float, required=True, help="initial pin common mode, V")
     parser.add_argument("--sample", type=int, help="fixed mismatch sample")
+    parser.add_argument("--steps", type=int, default=320, help="time steps a carrier period")
     parser.add_argument("-o", "--output", type=Path, required=True)
     args = parser.parse_args(argv)
     try:
         text = reference_deck(args.bench.read_text(), args.pav, args.cm, args.sample,
-                              args.bench.parent)
+                              args.bench.parent, args.steps)
     except (OSError, ValueError) as error:
         print(error, file=sys.stderr)
         return 1
