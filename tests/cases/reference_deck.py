@@ -7,10 +7,11 @@
 #       --out build/refsim
 #   python3 tests/cases/reference_deck.py build/refsim/spec/sensitivity/tt_27/run.sp \
 #       --pav -19.0 --cm 0.076 -o build/reference/tt_27_a.sp
-#   cd build/reference && SPICE_USERINIT_DIR=. ngspice -b tt_27_a.sp
+#   cd build/reference && SPICE_USERINIT_DIR=. stdbuf -oL ngspice -b tt_27_a.sp > tt_27_a.log
 # --sample N turns the corner's run into fixed mismatch sample N. The
 # .spiceinit of the signoff run is copied beside the deck, because without
 # its ngbehavior=hsa the mismatch draw of a sample differs from signoff's.
+# stdbuf keeps the log current, since ngspice holds its output until it exits.
 
 import argparse
 import re
