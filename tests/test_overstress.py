@@ -94,10 +94,13 @@ def test_unknown_run_is_refused():
 # Reading and combining runs
 # ----------------------------------------------------------------------------
 
-def _output(pair_values, vl, t_last=17.5e-6, least=(1.3, 1.25), code=0):
+def _output(pair_values, vl, t_last=17.5e-6, least=(1.3, 1.25), code=0, past_stop=None):
+    if past_stop is None:
+        past_stop = int(vl > overstress.STOP_V)
     lines = [f"@overstress t_last {t_last}"]
     lines += [f"@overstress pair {index} {value}" for index, value in enumerate(pair_values)]
     lines.append(f"@overstress pair vl {vl}")
+    lines.append(f"@overstress past_stop {past_stop}")
     lines += [f"@overstress vl_least {index} {value}" for index, value in enumerate(least)]
     if code is not None:
         lines.append(f"@overstress code_at_return {code}")
@@ -139,14 +142,22 @@ def test_run_that_stopped_early_on_vl():
     assert code == 0 and "vmax_v = 2.21" in lines
 
 
-def test_stop_read_at_six_digits_counts():
-    # ngspice stopped past 2.2 V, and the echo rounded VL to 2.2
-    run = overstress.read_run(_output([1.0, 2.0], 2.2, t_last=2.18e-7, least=(), code=None),
-                              2, 2e-6)
-    assert run.stopped
-    with pytest.raises(OverstressError, match="with VL under 2.2 V"):
-        overstress.read_run(_output([1.0, 2.0], 2.1997, t_last=2.18e-7, least=(), code=None),
-                            2, 2e-6)
+@pytest.mark.parametrize("past_stop, stops", [(1, True), (0, False)])
+def test_stop_is_decided_by_ngspice_not_the_echo(past_stop, stops):
+    # The echo rounds VL to 2.2 either side of the stop
+    text = _output([1.0, 2.0], 2.2, t_last=2.18e-7, least=(), code=None, past_stop=past_stop)
+    if stops:
+        assert overstress.read_run(text, 2, 2e-6).stopped
+    else:
+        with pytest.raises(OverstressError, match="with VL under 2.2 V"):
+            overstress.read_run(text, 2, 2e-6)
+
+
+def test_deck_decides_the_stop_itself():
+    pairs = overstress.pairs(overstress.devices(BLOCK.read_text()))
+    text = overstress.deck("header.sp", "block.spice", ROOT, pairs, 2)
+    assert f"if vl_v gt {overstress.STOP_V}" in text
+    assert 'echo "@overstress past_stop $&past_stop"' in text
 
 
 def test_run_that_ended_early_without_cause_fails():
@@ -193,8 +204,10 @@ def test_missing_code_fails():
 
 @pytest.mark.parametrize("text, reason", [
     ("", "printed no figure"),
-    ("@overstress t_last 1e-5\n@overstress pair 0 1.0\n@overstress pair vl 1.2\n",
-     "no figure for pairs 1"),
+    ("@overstress t_last 1e-5\n@overstress past_stop 0\n@overstress pair 0 1.0\n"
+     "@overstress pair vl 1.2\n", "no figure for pairs 1"),
+    ("\n".join(line for line in _output([1.0, 1.0], 1.2).splitlines()
+               if "past_stop" not in line), "printed no past_stop"),
     (_output([1.0, "nan?"], 1.2), "not a number"),
     (_output([1.0, 1.0], 1.2) + "@overstress mystery 3\n", "unreadable line"),
 ])

@@ -266,6 +266,15 @@ def deck(header, netlist, root, pair_list, run):
         lines.append(f'echo "@overstress pair {index} $&pair_v"')
     lines.append("let vl_v = vecmax(abs(v(vl)))")
     lines.append('echo "@overstress pair vl $&vl_v"')
+    # The echo keeps six digits, so ngspice itself says whether VL passed
+    # the stop
+    lines += [
+        "let past_stop = 0",
+        f"if vl_v gt {STOP_V}",
+        "  let past_stop = 1",
+        "end",
+        'echo "@overstress past_stop $&past_stop"',
+    ]
     if run == 1:
         for index, (start, end) in enumerate(counted_windows()):
             lines.append(f"if t_last gt {end * (1 - 1e-6):.9g}")
@@ -335,18 +344,18 @@ def read_run(text, pair_count, stop_s):
             code = _number(words[1], "the code at the carrier's return")
         elif key == "attack" and len(words) == 2:
             attack = _number(words[1], "the time of the first attack")
-        elif key == "t_last" and len(words) == 2:
+        elif key in ("t_last", "past_stop") and len(words) == 2:
             values[key] = _number(words[1], key)
         else:
             raise OverstressError(f"overstress: unreadable line @overstress {' '.join(words)}")
-    if "t_last" not in values:
-        raise OverstressError("overstress: the run printed no t_last")
+    for key in ("t_last", "past_stop"):
+        if key not in values:
+            raise OverstressError(f"overstress: the run printed no {key}")
     missing = [str(index) for index in range(pair_count) if str(index) not in pair_v]
     if missing or "vl" not in pair_v:
         raise OverstressError(f"overstress: no figure for pairs {', '.join(missing) or 'vl'}")
-    # The echo keeps six digits, so VL just past the stop can read 2.2
     stopped = values["t_last"] < stop_s * (1 - 1e-6)
-    if stopped and pair_v["vl"] < STOP_V * (1 - 1e-4):
+    if stopped and values["past_stop"] != 1:
         raise OverstressError(f"overstress: the run ended at {values['t_last']:.4g} s, before "
                               f"{stop_s:.4g} s, with VL under {STOP_V} V")
     return Run(stopped, pair_v, vl_least, code, attack)
@@ -434,7 +443,8 @@ def main(argv=None):
                     "extracted block. Run from signoff, which sets SIGNOFF_HEADER, "
                     "SIGNOFF_NETLIST and SIGNOFF_DIR.")
     parser.add_argument("--poweron", action="store_true",
-                        help="switch +5 dBm on for 1 us with every node at 0 V")
+                        help=f"switch +5 dBm on for {POWERON_S * 1e6:g} us with every node "
+                             f"at 0 V")
     args = parser.parse_args(argv)
     root = Path.cwd()
     try:
