@@ -17,6 +17,12 @@ Xdut  rfp rfn vl 0 vdrv sw0 sw1 sw2 harvester
 Vvl   vl   0 {vdd}
 .ic v(det_sense) = 1
 
+* The search starts the pins at the common mode that cancels the shift of
+* its first point, so that they land near their settled level, which the
+* ESD paths would take about 50 us to reach.
+.param cm_start = 0
+.ic v(rfp) = {cm_start} v(rfn) = {cm_start}
+
 .control
 set bench = bandwidth
 set detector_probe
@@ -29,9 +35,9 @@ source $benches/search.ngs
 * ----------------------------------------------------------------------------
 * The carrier of the source and of the period edges moves with f_carrier.
 * A frequency whose point gives only its side leaves no figure. The band
-* points take four times the search's steps a period, because at 40 the
-* trapezoidal rule moves the match's resonance down enough to shift IL at a
-* band edge by several per cent, and they settle to the tight agreement.
+* points take 160 steps a period, because at 80 the trapezoidal rule still
+* moves the match's resonance down enough to shift IL on the skirt at a band
+* edge by over 1 %, and they settle to the tight agreement.
 compose band values 902e6 915e6 928e6
 let il_least = 1
 let measured = 0

@@ -17,6 +17,12 @@ Xdut  rfp rfn vl 0 vdrv sw0 sw1 sw2 harvester
 Vvl   vl   0 {vdd}
 .ic v(det_sense) = 1
 
+* The search starts the pins at the common mode that cancels the shift of
+* its first point, so that they land near their settled level, which the
+* ESD paths would take about 50 us to reach.
+.param cm_start = 0
+.ic v(rfp) = {cm_start} v(rfn) = {cm_start}
+
 .csparam vl_held = {vdd}
 
 .control

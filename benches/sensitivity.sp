@@ -19,6 +19,12 @@ Xdut  rfp rfn vl 0 vdrv sw0 sw1 sw2 harvester
 Vvl   vl   0 {vdd}
 .ic v(det_sense) = 1
 
+* The search starts the pins at the common mode that cancels the shift of
+* its first point, so that they land near their settled level, which the
+* ESD paths would take about 50 us to reach.
+.param cm_start = 0
+.ic v(rfp) = {cm_start} v(rfn) = {cm_start}
+
 .control
 * setcs keeps the case of the path, which set would lower
 set bench = sensitivity
@@ -30,10 +36,12 @@ source $benches/search.ngs
 * ----------------------------------------------------------------------------
 * Results
 * ----------------------------------------------------------------------------
-* An unbracketed search prints the top of the range, so the row fails at
-* whichever end the search ran out. A search that did not settle or did
-* not converge prints no figure at all, and IL is printed only from a
-* settled point. The detector's current comes from the last window of the
+* A search that stays under the target up to the top of the range prints
+* that end, so the row fails. One that is over the target already at the
+* bottom of the range has a fault in its bench, not a sensitivity, and prints
+* the flag over_low_end and its IL but no Pav. A search that did not settle or did not
+* converge prints no figure at all, and IL is printed only from a settled
+* point. The detector's current comes from the last window of the
 * reported point, with its least enable level (1 when enabled throughout).
 let il_ua = 1e6*il_report
 echo "settled = $&settled"
@@ -41,9 +49,13 @@ echo "bracketed = $&bracketed"
 echo "converged = $&converged"
 echo "points = $&points"
 echo "drifting = $&drifting"
+echo "over_low_end = $&over_low_end"
+echo "cm_start_v = $&cm_start"
 if settled
   if bracketed eq 0
-    echo "pav_dbm = $&high_end"
+    if over_low_end eq 0
+      echo "pav_dbm = $&high_end"
+    end
     if il_known
       echo "il_ua = $&il_ua"
     end

@@ -18,6 +18,7 @@ BENCH = """* run at tt, 1.2 V, 27 C
 .include cells.spice
 Xdut  rfp rfn vl 0 vdrv sw0 sw1 sw2 harvester
 Vvl   vl   0 {vdd}
+.ic v(rfp) = {cm_start} v(rfn) = {cm_start}
 .control
 source search.ngs
 .endc
@@ -31,7 +32,7 @@ def test_search_replaced_by_the_reference():
     lines = text.splitlines()
     assert "source search.ngs" not in text
     assert ".include /runs/tt_27/cells.spice" in lines
-    assert ".ic v(rfp)=0.08 v(rfn)=0.08" in lines
+    assert [line for line in lines if line.startswith(".ic")] == [".ic v(rfp)=0.08 v(rfn)=0.08"]
     assert "let pav = -19.05" in lines and "let steps_per_period = 320" in lines
     assert lines.count(".end") == 1 and lines[-1] == ".end"
     assert lines.count(".param MC_MM_SWITCH=0") == 2

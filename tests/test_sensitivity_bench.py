@@ -130,6 +130,44 @@ def test_root_beside_a_probed_point(tmp_path, offset_db):
     _assert_sensitivity(figures, expected)
 
 
+@pytest.mark.parametrize("pull, shift", [("60u", -0.1), ("-60u", 0.1)])
+def test_first_shift_sets_the_pin_start(tmp_path, pull, shift):
+    # The stand-in's pins land 0.1 V off where they start, and its IL scales
+    # by 1 + 3 times their common mode, so a search that kept the shift would
+    # lie about 1.5 dB off the answer at zero common mode.
+    stand_in = _with_parameters(CASES / "standin_shift.sp", tmp_path / "standin_shift.sp",
+                                law_pull=pull)
+    expected = _expected_pav_dbm(tmp_path / "reference", stand_in)
+
+    code, figures, errors, output = _run(tmp_path, stand_in)
+    assert code == 0 and not errors, output[-2000:]
+    assert _single(figures, "cm_start_v") == pytest.approx(-shift, rel=0.03)
+    _assert_sensitivity(figures, expected)
+
+
+@pytest.mark.parametrize("answer_dbm, side", [(-26, -1), (-8, 1)])
+def test_first_bracket_widens_on_either_side(tmp_path, answer_dbm, side):
+    # The law's threshold is put 3 dB under the answer. At -26 dBm the step
+    # from -20 dBm falls short of the answer, and at -8 dBm the step from a
+    # point under the floor does, so the third point widens the bracket.
+    template = CASES / "standin_law.sp"
+    gain = _gain(tmp_path / "gain", template)
+    offset = gain * 1e-3 * 10 ** ((answer_dbm - 3) / 10)
+    slope = (TARGET_A + _budget_a()) / (gain * 1e-3 * 10 ** (answer_dbm / 10) - offset)
+    stand_in = _with_parameters(template, tmp_path / "standin_law.sp",
+                                law_k=f"{slope:.9g}", law_c=f"{offset:.9g}")
+    expected = _expected_pav_dbm(tmp_path / "reference", stand_in)
+    assert abs(expected - answer_dbm) < 1e-4
+
+    code, figures, errors, output = _run(tmp_path, stand_in)
+    assert code == 0 and not errors, output[-2000:]
+    probed = [pav for pav, _, _ in _points(output)]
+    assert probed[0] == -20, probed
+    assert side*(probed[1] - answer_dbm) < 0 < side*(probed[2] - answer_dbm), probed
+    assert _single(figures, "bracketed") == 1
+    _assert_sensitivity(figures, expected)
+
+
 def test_follows_the_harness_carrier(tmp_path):
     # The harness is moved to 868 MHz in a copy. The stand-in draws a large
     # current at the carrier, which only whole-period windows cancel.
@@ -161,11 +199,15 @@ def test_target_never_reached_prints_range_end(tmp_path):
     assert "stays under the target" in output
 
 
-def test_current_without_power_fails_the_row(tmp_path):
+def test_current_without_power_prints_no_figure(tmp_path):
+    # The block delivers the target at every power, which only a bench fault
+    # can give, so the search prints its flag and no Pav rather than the top
+    # of the range (review case T4).
     code, figures, errors, output = _run(tmp_path, CASES / "standin_strong.sp")
     assert code == 0 and not errors, output[-2000:]
     assert _single(figures, "bracketed") == 0
-    assert _single(figures, "pav_dbm") > -16
+    assert _single(figures, "over_low_end") == 1
+    assert "pav_dbm" not in figures
     assert "over the target already at -35" in output
 
 
@@ -234,7 +276,7 @@ def test_point_away_from_target_is_read_loosely(tmp_path, level, periods):
     first = _points(output)[0]
     assert first[0] == -20 and first[2] == periods, first
     assert (first[1] > 1.2 * TARGET_A) == (periods == 80)
-    assert _single(figures, "pav_dbm") == 5
+    assert _single(figures, "over_low_end") == 1 and "pav_dbm" not in figures
 
 
 @pytest.mark.parametrize("slope, drifting", [("0.23u", [-20]), ("0.06u", [-20, -12])])
@@ -264,8 +306,9 @@ def test_falling_point_under_target_only_brackets(tmp_path):
 
     code, figures, errors, output = _run(tmp_path, stand_in)
     assert code == 0 and not errors, output[-2000:]
-    assert re.search(r"still drifting at -20 dBm after \d+ periods, side only", output)
-    assert _single(figures, "drifting") == 1
+    side_only = [float(pav) for pav in SIDE_ONLY.findall(output)]
+    assert -20 in side_only
+    assert _single(figures, "drifting") == len(side_only)
     _assert_sensitivity(figures, expected)
     assert abs(_single(figures, "pav_dbm") - exact) <= RESOLUTION_DB
 
@@ -319,7 +362,7 @@ def test_ramping_point_away_from_target_gives_side(tmp_path, level, time, side):
         assert code == 0 and not errors, output[-2000:]
         assert re.search(r"still drifting at -20 dBm after 640 periods, side only", output)
         assert "over the target already at -35" in output
-        assert _single(figures, "pav_dbm") == 5
+        assert _single(figures, "over_low_end") == 1 and "pav_dbm" not in figures
     else:
         assert re.search(r"not settled at -20 dBm after 1280 periods", output)
         assert _single(figures, "settled") == 0
@@ -387,13 +430,13 @@ def test_point_undecided_at_640_runs_on_to_the_last_check(tmp_path):
     assert _single(figures, "il_ua") >= 1.0
 
 
-def test_rising_point_far_over_target_fails_the_row(tmp_path):
+def test_rising_point_far_over_target_prints_no_figure(tmp_path):
     code, figures, errors, output = _run(tmp_path, CASES / "standin_surge.sp")
     assert code == 0 and not errors, output[-2000:]
     assert re.search(r"still drifting at -35 dBm after \d+ periods, side only", output)
     assert "over the target already at -35" in output
     assert _single(figures, "bracketed") == 0
-    assert _single(figures, "pav_dbm") == 5
+    assert _single(figures, "over_low_end") == 1 and "pav_dbm" not in figures
 
 
 def test_slow_tail_is_not_taken_for_current(tmp_path):
@@ -433,17 +476,18 @@ def test_closed_bracket_reports_upper_end(tmp_path):
 
 
 def test_drifting_point_beside_root_is_never_reported(tmp_path):
-    # The bisection probes -12.0625 dBm under the step at -12.04 dBm and then
-    # -12.03125 dBm, less than a quarter of the resolution over it. Both
-    # points only give their side, so the closed bracket has nothing to
-    # report.
+    # The stand-in steps at -12.04 dBm, and its points on both sides only
+    # give their side. The bracket closes on points within the resolution of
+    # the step, so it has nothing to report.
     code, figures, errors, output = _run(tmp_path, CASES / "standin_edge.sp")
     assert code == 0 and not errors, output[-2000:]
     side_only = [float(pav) for pav in SIDE_ONLY.findall(output)]
-    for pav_dbm in (-12.0625, -12.03125):
-        assert any(abs(pav - pav_dbm) < 1e-4 for pav in side_only), side_only
+    under = max(pav for pav in side_only if pav < -12.04)
     closed = re.search(r"bracket closed on a drifting upper end at (\S+) dBm", output)
-    assert closed and abs(float(closed.group(1)) + 12.03125) < 1e-4
+    assert closed, output[-2000:]
+    over = float(closed.group(1))
+    assert over in side_only
+    assert -12.04 < over and over - under <= RESOLUTION_DB
     assert _single(figures, "settled") == 1
     assert _single(figures, "bracketed") == 1
     assert _single(figures, "converged") == 0

@@ -33,6 +33,9 @@ def reference_deck(bench_text, pav_dbm, cm_start_v, sample=None, folder=Path("."
         raise ValueError("reference_deck: the bench holds VL by no source Vvl")
     body = lines[:start] + lines[end + 1:]
     body = [line for line in body if line.strip().lower() != ".end"]
+
+    # the bench's own start of the pins gives way to the reference's
+    body = [line for line in body if not re.match(r"\.ic\s+v\(rf[pn]\)", line, re.IGNORECASE)]
     if sample is not None:
         body = [re.sub(r"^\.param MC_MM_SWITCH=0$", ".param MC_MM_SWITCH=1", line) for line in body]
         body = [re.sub(r"^\.option seed=\d+", f".option seed={sample}", line) for line in body]
