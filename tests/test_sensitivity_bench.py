@@ -236,7 +236,10 @@ def test_unsettled_current_is_flagged(tmp_path):
 
 
 @pytest.mark.parametrize("surge", [10, 80])
-def test_geometric_surge_is_read_at_first_check(tmp_path, surge):
+def test_geometric_surge_is_read_at_the_first_check_allowed(tmp_path, surge):
+    # The surge fits at 80 periods, where only points more than a factor of
+    # 1.2 from the target may be read. Those nearer wait for 160 (review
+    # case T3).
     template = CASES / "standin_extend.sp"
     stand_in = _with_parameters(template, tmp_path / template.name, law_surge=surge)
     expected = _expected_pav_dbm(tmp_path / "reference", stand_in)
@@ -244,7 +247,11 @@ def test_geometric_surge_is_read_at_first_check(tmp_path, surge):
     code, figures, errors, output = _run(tmp_path, stand_in)
     assert code == 0 and not errors, output[-2000:]
     points = _points(output)
-    assert points and all(settled == 80 for _, _, settled in points), points
+    near = [point for point in points if 1 / 1.2 <= point[1] / TARGET_A <= 1.2]
+    far = [point for point in points if point not in near]
+    assert near and far, points
+    assert all(settled == 160 for _, _, settled in near), points
+    assert all(settled == 80 for _, _, settled in far), points
     assert _single(figures, "drifting") == 0
     _assert_sensitivity(figures, expected)
 
