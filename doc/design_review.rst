@@ -140,6 +140,51 @@ One reviewer read the requirements and the revised limiter, by reading and hand 
      - The budgets of the plan are first estimates that the timed rehearsal on 2 cores replaces. A search that runs over is made cheaper first, never by fewer corners, samples or rows.
      - The timed rehearsal of section 3, with parasitics "rc" and the settling rule of section 4. Sensitivity runs took 39.6 s on average against 30 s, and bandwidth runs 78.3 s against 60 s, so the finding stays open.
 
+2.3 Findings of the bench and measurement reviews
+-------------------------------------------------
+
+A reviewer read every bench against the rows and ran short decks on the schematic chain, and a second one read the plan's changes for the measurement, by reading and hand calculation. Their findings on the search are kept below. M3 to M5 concern the sizing tool and are not covered by this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 28 28 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - moderate
+     - At 40 steps a period the trapezoidal rule places the match resonance 0.2 % low, and IL on the first block read 5 to 8 % off.
+     - None in this release. The search stays at 40 steps, because 60 steps made its runs 23 % longer and CI on 2 cores would pass 60 minutes.
+     - The step check of section 4.3 at tt_27: 40 steps read 0.024 dB pessimistic against 320, 60 steps 0.007 dB and 80 steps 0.005 to 0.008 dB. Listed as miss:search-step.
+   * - T2
+     - major
+     - The pins are pulled off 0 V within the first microsecond and relax through the 10 Mohm ESD paths with a time constant near 53 us, which no point lasts.
+     - The search starts the pins of every point after the first at the common mode that cancels the shift of its first point (benches/search.ngs). The circuit is unchanged.
+     - tests/test_sensitivity_bench.py, a stand-in whose pins shift by 0.1 V either way and whose IL follows their common mode. The references of section 4.3, where the search lies within 0.053 dB at tt_27, ss_m20 and sample 25.
+   * - T3
+     - major
+     - A point read at its first check sees only the fall from the operating point. At sample 9 such points read 20 % low, and the search gave -18.60 dBm against -18.95 dBm.
+     - A point within a factor of 1.2 of the target is never read at its first check of 80 periods.
+     - tests/test_sensitivity_bench.py, a surge that fits at 80 periods and is read there only far from the target. The runs of section 4.3. Points read at 160 periods still lie on the fall, which leaves 0.053 dB at tt_27 (miss:settling-mode-switch).
+   * - T4
+     - minor
+     - IL over the target already at -35 dBm printed pav_dbm = 5.
+     - The search prints the flag over_low_end and its IL but no Pav.
+     - tests/test_sensitivity_bench.py, a stand-in that delivers 2 uA at every power, and the drift, ramp and surge stand-ins that end over the target.
+   * - M1
+     - major
+     - The budget left the search no room for a finer step.
+     - A finer step was tried and measured, and is not affordable yet. The first bracket now costs fewer points (a Newton step from -20 dBm and a widening by twice the secant's distance).
+     - The rehearsal of section 3 and miss:ci-budgets.
+   * - M2
+     - major
+     - A warm start cannot bring the common mode to its steady state within a search.
+     - The pins' initial condition of T2, and references run once outside CI from the same kind of initial condition.
+     - tests/cases/references.sh and the references of section 4.3.
+
 3 Timed rehearsal of CI
 =======================
 
@@ -212,7 +257,7 @@ Four benches still run over their budgets. The sensitivity and bandwidth searche
 4.1 Rule
 --------
 
-Every point of the search starts from the operating point with RF off, so IL starts high and falls as the pump capacitors charge. The bench reads IL from the integral of i(Vvl) at carrier period edges, where a pulse source that drives nothing places a time point, so the ripple of i(Vvl) at the carrier cancels in every window. At each check the last 40 % of the point's run is cut into four windows of a tenth of it, with means m1 to m4, and the tail is taken as geometric. The limit of windows 1 to 3 is m3 - (m3 - m2)^2 / ((m3 - m2) - (m2 - m1)), and that of windows 2 to 4 follows alike. The settings of the rule are listed below.
+The search takes its first point at -20 dBm and its second a Newton step away on ln(IL / 1 uA) with a slope of 0.4 per dB, under the least that a chain shows below its sensitivity, so that the step passes the root (8 dB from a point under the floor of 10 nA). Where both points lie on one side, the third steps twice the secant's distance past the nearer, and the next one goes to -35 or +5 dBm. Every point starts from the operating point with RF off, and every point after the first starts the pins at the common mode that cancels the shift of the first point, measured over its last window. IL starts high and falls as the pump capacitors charge. The bench reads IL from the integral of i(Vvl) at carrier period edges, where a pulse source that drives nothing places a time point, so the ripple of i(Vvl) at the carrier cancels in every window. At each check the last 40 % of the point's run is cut into four windows of a tenth of it, with means m1 to m4, and the tail is taken as geometric. The limit of windows 1 to 3 is m3 - (m3 - m2)^2 / ((m3 - m2) - (m2 - m1)), and that of windows 2 to 4 follows alike. The settings of the rule are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -228,8 +273,8 @@ Every point of the search starts from the operating point with RF off, so IL sta
      - from 640 periods
      - A point that has not settled by then is taken at its least window or by its side where a rule below fits. One that no rule decides runs on to 1280 periods, and only there stops the search unsettled.
    * - agreement of the two limits
-     - 0.5 % of IL
-     - The reported limit is the later one.
+     - 0.5 % of IL, never at the first check
+     - The reported limit is the later one. At the first check the windows see only the fall from the operating point, whose limit lay 20 % under the steady state at sample 9.
    * - agreement away from the target
      - 5 %
      - Points more than a factor of 1.2 from 1 uA serve the search by their side and a rough slope.
@@ -302,57 +347,100 @@ The rule was compared with runs of 2000 carrier periods made by tests/cases/long
      - 0.380
      - 0.454
 
-Sample 2 is the worst of the 30 fixed samples and sample 612220004 the worst of the draw. The rule meets 0.05 dB against the long run only at the reported point of sample 2, and this is listed as miss:settling-long-run. In every long run IL falls to a least value after 400 to 800 periods and then rises for the rest of the run, still by about 0.5 % every 100 periods at 2000 periods. The rule's readings lie within 3 % of that least value, over it where the point settled at the first check and under it elsewhere. The rise is the common mode of the die pins, which the harness holds only by the two 10 Mohm ESD paths. Charging the pump capacitors pulls the pins to about -0.2 V within the first 100 periods, and from there they relax toward 0 V with a time constant of about 50 us (about 3 mV/us at tt_27). At -0.2 V the negative peaks of the pins turn the off switch (gates at 0 V) partly on. In the same run at tt_27 and -17.578 dBm, 1 Mohm ESD paths raised IL to 1.32 uA at 2000 periods and 100 Mohm paths lowered it to 0.91 uA (one-off runs on 2026-12-23, decks not kept).
+Sample 2 is the worst of the 30 fixed samples and sample 612220004 the worst of the draw. The rule met 0.05 dB against the long run only at the reported point of sample 2. The long runs were replaced by the references of section 4.3, which the search now meets within 0.1 dB. In every long run IL falls to a least value after 400 to 800 periods and then rises for the rest of the run, still by about 0.5 % every 100 periods at 2000 periods. The rule's readings lie within 3 % of that least value, over it where the point settled at the first check and under it elsewhere. The rise is the common mode of the die pins, which the harness holds only by the two 10 Mohm ESD paths. Charging the pump capacitors pulls the pins to about -0.2 V within the first 100 periods, and from there they relax toward 0 V with a time constant of about 50 us (about 3 mV/us at tt_27). At -0.2 V the negative peaks of the pins turn the off switch (gates at 0 V) partly on. In the same run at tt_27 and -17.578 dBm, 1 Mohm ESD paths raised IL to 1.32 uA at 2000 periods and 100 Mohm paths lowered it to 0.91 uA (one-off runs on 2026-12-23, decks not kept).
 
-A point that settles at the first check is read before the pump capacitors have charged, and one that settles later is read after, so two points of one search can differ by about 10 % in IL for the same drive. Sample 612220007 of the draw took 13 points and 60 s for this reason. A rule that also held the limit from one check to the next near the target was tried on the corners and the fixed samples only, and it left 6 of the 9 corners and 17 of the 30 fixed samples without a figure, because the rising common mode keeps the limits of successive checks apart (one-off run on 2026-12-23). It was not kept, and the case is listed as miss:settling-mode-switch.
+A point that settles at the first check is read before the pump capacitors have charged, and one that settles later is read after, so two points of one search can differ by about 10 % in IL for the same drive. Sample 612220007 of the draw took 13 points and 60 s for this reason. A rule that also held the limit from one check to the next near the target was tried on the corners and the fixed samples only, and it left 6 of the 9 corners and 17 of the 30 fixed samples without a figure, because the rising common mode keeps the limits of successive checks apart (one-off run on 2026-12-23). It was not kept. Section 4.3 gives the rule that replaced it.
 
 With the old rule and parasitics "rc" the draw above gave no figure for sample 612220004, and the fixed samples 29 and 30 gave none (``signoff run`` at commit d812291). With the rule above every sample of the draw and of the fixed set gives a figure, and the worst of the draw is -16.58 dBm at sample 612220004.
 
 A source centred on ground holds the pins at 0 V, which is also where the floating source ends once the common mode has relaxed, and the chain then settles within a few thousand periods. tests/cases/long_run.sp run for 3000 periods with the line ``Rcentre src_c 0 1`` added to a copy of the harness gave 1.319 uA at tt_27 and -17.556 dBm, where the bench reports 1.0086 uA, and 2.217 uA at sample 612220004 and -16.5807 dBm, where it reports 1.0002 uA, each still falling by under 0.3 % every 100 periods. The sensitivity figures of the bench are therefore pessimistic against the block's steady state, by an amount that was not measured as a figure. The harness is unchanged in this release, and the common mode stands in the same row of signoff/pending.
 
-4.3 Steady-state references on the co-designed block
-----------------------------------------------------
+4.3 Steady-state references and the search
+------------------------------------------
 
-The references of architecture section 4.1.1 were run outside CI on the extracted block of commit 0744f2b, each at 320 steps a period, from a pin common-mode initial condition, until IL varied by at most 0.2 % and the common mode by at most 1 mV over five windows of 2 us. The decks are the sensitivity bench of ``signoff sim signoff/harvester.toml sensitivity --corner tt_27,ss_m20 --samples 0 --out build/refsim`` with the search replaced by tests/cases/reference.ngs, written by tests/cases/reference_deck.py (its head gives the commands). The initial common mode cancels the shift that a run from the operating point showed at about 1 us: -0.080 V at tt_27, -0.050 V at ss_m20 and -0.164 V at sample 25. The reference figure is the Pav interpolated to 1 uA on ln IL between the two runs.
+The references of architecture section 4.1.1 were run outside CI on the extracted block of commit 0744f2b, whose sizes are those of today's block. Each run is the sensitivity bench with the search replaced by tests/cases/reference.ngs, at 320 steps a period, from a pin common-mode initial condition, until IL varied by at most 0.2 % and the common mode by at most 1 mV over five windows of 2 us. ``sh tests/cases/references.sh`` writes and runs all six. The reference figure is the Pav interpolated to 1 uA on ln IL between the two runs of a case. The search figures before the repair come from the CI run of commit ca7e8ca, and those after it from ``signoff sim signoff/harvester.toml sensitivity pce bandwidth -j 6`` with the benches of commit 696c3eb. The results are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 14 16 16 12 14 14
+   :widths: 14 14 16 14 14 14 14
 
    * - Case
      - Pav (dBm)
      - Settled IL (uA)
      - Common mode (mV)
-     - Settled at (us)
      - Reference (dBm)
-     - Search (dBm)
+     - Search before (dBm)
+     - Search after (dBm)
    * - tt_27
      - -19.0, -19.2
      - 1.0261, 0.8819
      - -3.4, -4.3
-     - 12, 12
      - -19.034
      - -19.004
+     - -18.981
    * - ss_m20
      - -18.1, -18.3
      - 1.0625, 0.9048
      - +0.2, -5.0
-     - 12, 12
      - -18.176
      - -18.179
+     - -18.184
    * - sample 25 at tt_27
-     - -18.85, -19.05
-     - not obtained
-     - not obtained
-     - not obtained
-     - not obtained
+     - -18.9, -19.1
+     - 1.0658, 0.9183
+     - -4.9, -5.9
+     - -18.986
      - -18.762
+     - -18.976
 
-The search lies 0.031 dB over the reference at tt_27 and 0.004 dB under it at ss_m20. The reference of sample 25 was not obtained: the runs at 320 steps were stopped unread after 33 minutes, because ngspice holds its printed lines until it exits, and runs at 160 steps were still short of the settling rule at the end of this work. The common mode settles within a few mV of 0 V and still drifts toward it, as section 4.1.1 expects. Each run of the two corners took about 28 minutes, six at a time on six cores.
+Every run settled at its first check, 12 us. The runs of the corners took about 28 minutes each, six at a time on six cores, and those of sample 25 took 1874 s and 1873 s. The search now lies 0.053 dB over the reference at tt_27, 0.008 dB under it at ss_m20 and 0.009 dB over it at sample 25, against 0.031, 0.003 and 0.223 dB before. The common mode settles within 6 mV of 0 V in every run, which confirms architecture section 4.1.1.
 
-The time step was checked at tt_27 and -19.0 dBm: IL over 2 to 3 us from the operating point was 1.0089, 1.0238, 1.0252, 1.0267 and 1.0275 uA at 40, 80, 100, 160 and 320 steps a period. With the slope of ln IL of the references (0.757 per dB), 40 steps reads 0.024 dB pessimistic, 80 steps 0.005 dB and 100 steps 0.003 dB, so 80 steps a period meets 0.01 dB at twice the cost of 40.
+The pins' start of the references cancels the shift that a run from the operating point shows at about 1 us: +0.080 V at tt_27 and +0.050 V at ss_m20. At sample 25 the landing is not monotonic in the start, because the start changes which way each stage's cross-coupled pair rests at the operating point. Runs of 1.5 us at 320 steps and -18.9 dBm landed at -68 mV from +0.10 V, +26 mV from +0.11 V, -6 mV from +0.18 V and +98 mV from +0.184 V, so the references start at +0.182 V. Two runs at 80 steps from +0.164 V and +0.128 V landed 0.13 V apart, and their IL differed by 0.5 %, so the state changes IL far less than the common mode.
 
-Two runs show what the search must still mend at sample 25. From the operating point with the pins started at 0 V, IL at -18.76 dBm fell from 1.131 uA over periods 100 to 200 to 1.086 uA near 1000 periods and then rose with the relaxing common mode, while the search's point there read 1.003 uA after 160 periods. Without the initial condition on the pins, the same run read 1.009 uA over periods 100 to 200, 11 % less. The operating point rests each stage's cross-coupled pair latched one way or the other, and the .ic on the pins changes which, so the points of one search can start in different states and settle at different currents. A search of the bench with the pins started at +0.164 V (the shift above cancelled) still read points near -18.9 dBm at 0.68 to 0.72 uA after 80 periods and points near -18.88 dBm at 1.06 uA after 640 periods, and gave -18.876 dBm in 10 points and 93 s. With the pins started at the shift of each corner, the same search gave -19.053 dBm at tt_27 and -18.173 dBm at ss_m20, within 0.02 dB of the references. These runs are the deck of the bench with one .ic line added, run by ngspice alone at commit 0744f2b.
+The repair changed the error in three ways. The start of the pins removed the common mode's relaxation from every point after the first, which costs 0.16 % of IL at tt_27 for 80 mV of shift. A point near the target is no longer read at its first check. At 40 steps the search's points at sample 9 read 20 % low there, and it gave -18.605 dBm against -18.948 dBm after the change. The search still reads points at 160 periods that lie on the fall from the operating point. At tt_27, -19.0 dBm and 80 steps a period, IL in windows of 40 periods fell to 1.003 uA at 200 periods and rose to 1.022 uA by 1800 periods with a time constant of about 265 periods, and a warm start from -19.2 dBm showed the same rise. This is the 0.053 dB at tt_27, listed as miss:settling-mode-switch.
+
+The time step was checked at tt_27 and -19.0 dBm with the pins started at +0.080 V, reading IL over 2 to 3 us. One run gave 1.0089, 1.0238, 1.0252, 1.0267 and 1.0275 uA at 40, 80, 100, 160 and 320 steps a period, and a second one 1.02205, 1.0255, 1.02113 and 1.02745 uA at 60, 64, 80 and 320. With the slope of ln IL of the references (0.757 per dB), 40 steps reads 0.024 dB pessimistic, 60 steps 0.007 dB and 80 steps 0.005 to 0.008 dB. A run of the searches at 60 steps, before the rule of the first check, gave figures within 0.02 dB of those at 40 steps at tt_27, ss_m20 and sample 25. Its sensitivity runs took 71.8 s on average against 58.2 s for the search before the repair, each with eight runs at a time on eight cores. The sensitivity, pce and bandwidth runs would then take CI on 2 cores past 60 minutes, so the search stays at 40 steps and miss:search-step is listed.
+
+The sensitivity at each corner before and after the repair is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Before (dBm)
+     - After (dBm)
+     - Corner
+     - Before, after (dBm)
+   * - tt_27
+     - -19.004
+     - -18.981
+     - ss_85
+     - -18.960, -18.965
+   * - tt_m20
+     - -18.657
+     - -18.657
+     - ff_m20
+     - -19.031, -19.020
+   * - tt_85
+     - -19.278
+     - -19.256
+     - ff_27
+     - -19.343, -19.345
+   * - ss_m20
+     - -18.179
+     - -18.184
+     - ff_85
+     - -19.463, -19.538
+   * - ss_27
+     - -18.569
+     - -18.572
+     -
+     -
+
+The worst fixed sample is now sample 27 at -18.879 dBm. It was sample 25 at -18.762 dBm before. A search now takes 6.05 points and 1672 periods on average, against 6.49 points and 1588 periods before.
+
+A draw of 30 samples with a new seed, ``signoff sim signoff/harvester.toml sensitivity --samples 30 --seed 20261223 --corner tt_27 -j 6`` with the benches of commit 696c3eb, gave a figure for every sample, from -19.116 to -18.902 dBm (worst sample 612230009). One reported point, at sample 612230023 and -18.940 dBm, read 1.213 uA after 80 periods. A point more than a factor of 1.2 over the target may still be read at its first check, and this one closed a bracket of 0.038 dB whose lower end read 0.992 uA, so the figure holds but the printed IL does not (miss:settling-mode-switch).
 
 5 Rectifier sizing by the tool
 ==============================
