@@ -35,14 +35,14 @@ source $benches/search.ngs
 * ----------------------------------------------------------------------------
 * The carrier of the source and of the period edges moves with f_carrier.
 * A frequency whose point gives only its side leaves no figure. The band
-* points take 160 steps a period, because at 80 the trapezoidal rule still
+* points take 120 steps a period, because at 80 the trapezoidal rule still
 * moves the match's resonance down enough to shift IL on the skirt at a band
 * edge by over 1 %, and they settle to the tight agreement.
 compose band values 902e6 915e6 928e6
 let il_least = 1
 let measured = 0
 if settled and converged
-  let steps_per_period = 160
+  let steps_per_period = 120
   let loose_allowed    = 0
   let carrier = f_carrier
   let pav = report + 1

@@ -28,6 +28,11 @@ Vvl   vl   0 {vdd}
 .control
 set bench = pce
 set detector_probe
+
+* At 5 uA a point read at its first check is already near its steady
+* state. Across the nine corners, searches with and without this setting
+* gave pce within 0.12 points of per cent and Pav within 0.018 dB.
+set first_check_read
 let target = 5e-6
 setcs benches = "$ROOT/benches"
 source $benches/search.ngs
