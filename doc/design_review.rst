@@ -45,7 +45,7 @@ The plan of pumpsizer and harvester915 was read by reviewers who worked from the
      - major
      - Per-bench budgets times the run count of one sign-off gave 97.6 core-minutes, past 60 minutes of CI on 2 cores.
      - Budgets set from the run counts, 69 core-minutes of simulation in all.
-     - The timed rehearsal of .ci/run on 2 cores in section 3, with every bench and fault built so far: 54 min 35 s, 92 core-minutes of simulation. Sensitivity, bandwidth, poweron and startup runs are over their budgets there.
+     - The timed rehearsal of .ci/run on 2 cores in section 3, with every bench and fault built so far: 59 min 33 s, 99.8 core-minutes of simulation. Sensitivity, bandwidth, overstress, poweron and startup runs are over their budgets there, and CI's margin is listed as miss:ci-budgets.
    * - R7
      - minor
      - The detector alone drew 119 nA at ff_85 in the leakage bench, against the 20 nA row and its own 100 nA budget.
@@ -138,7 +138,7 @@ One reviewer read the requirements and the revised limiter, by reading and hand 
      - major
      - Sensitivity runs with wire resistance took 18 to 36 s on 2 cores against 30 s, and pce repeats the same search, so the simulation of one sign-off passed its budget.
      - The budgets of the plan are first estimates that the timed rehearsal on 2 cores replaces. A search that runs over is made cheaper first, never by fewer corners, samples or rows.
-     - The timed rehearsal of section 3, with parasitics "rc" and the settling rule of section 4. Sensitivity runs took 39.6 s on average against 30 s, and bandwidth runs 78.3 s against 60 s, so the finding stays open.
+     - The timed rehearsal of section 3, with parasitics "rc" and the settling rule of section 4. Sensitivity runs took 43.1 s on average against 30 s, and bandwidth runs 90.9 s against 60 s, so the finding stays open.
 
 2.3 Findings of the bench and measurement reviews
 -------------------------------------------------
@@ -188,7 +188,7 @@ A reviewer read every bench against the rows and ran short decks on the schemati
 3 Timed rehearsal of CI
 =======================
 
-.ci/run was run on a clean clone of commit 0744f2b, laid out as CI lays it (a copy of the shared folder beside the clone, an empty HOME, CI=true), pinned to two cores by ``taskset -c 0,1`` while other runs used the other six. It holds every bench and fault built so far: sensitivity with its 30 samples, pce, bandwidth, leakage, overstress, poweron and startup at their corners, and the faults n_formula, ctrl_direction and limiter_upsized. It exited 0 with SIGNOFF OPEN in 54 min 35 s (3275 s), 5 min 25 s inside the limit of 60 minutes. The unit tests took 180.6 s, the spec check 2765 s and the faults 284 s.
+.ci/run was run on a clean clone of commit 696c3eb, laid out as CI lays it (a copy of the shared folder beside the clone, an empty HOME, CI=true), pinned to two cores by ``taskset -c 0,1``. For its first 13 minutes a draw of mismatch samples ran on the other six cores, and nothing else ran after. It holds every bench and fault built so far: sensitivity with its 30 samples, pce, bandwidth, leakage, overstress, poweron and startup at their corners, and the faults n_formula, ctrl_direction and limiter_upsized. It exited 0 with SIGNOFF OPEN in 59 min 33 s (3573 s), 27 s inside the limit of 60 minutes. The unit tests took 226.6 s, the spec check 3016 s and the faults 276 s.
 
 The run times of the benches are listed below against the budgets of architecture section 11. Each is the elapsed time that ngspice prints at the end of a run, with two runs on the two cores, so it bounds the processor time of the single-threaded run from above.
 
@@ -204,52 +204,52 @@ The run times of the benches are listed below against the budgets of architectur
      - Sum (s)
    * - sensitivity
      - 39
-     - 39.6
-     - 101.3 (sample 21)
+     - 43.1
+     - 90.2 (sample 15)
      - 30
-     - 1546
+     - 1679
    * - pce
      - 9
-     - 14.5
-     - 22.6 (tt_m20)
+     - 27.0
+     - 40.4 (tt_85)
      - 45
-     - 130
+     - 243
    * - bandwidth
      - 9
-     - 78.3
-     - 108.7 (ff_m20)
+     - 90.9
+     - 116.5 (ff_m20)
      - 60
-     - 705
+     - 818
    * - leakage
      - 1
-     - 0.3
-     - 0.3
+     - 0.4
+     - 0.4
      - 10
-     - 0.3
+     - 0.4
    * - overstress, runs 1 and 2
      - 9
-     - 176.4 + 20.1
-     - 193.4 + 21.9
+     - 198.1 + 22.4
+     - 221.3 + 30.0
      - 200
-     - 1769
+     - 1985
    * - poweron
      - 9
-     - 47.4
-     - 52.5 (ss_m20)
+     - 41.5
+     - 45.0 (ff_85)
      - 30
-     - 426
+     - 374
    * - startup
      - 9
-     - 103.7
-     - 127.3 (ss_m20)
+     - 99.1
+     - 114.8 (ss_m20)
      - 90
-     - 933
+     - 892
 
-The 85 runs took 5509 s, 92 core-minutes, against the plan's 100. The fault ctrl_direction took 50 s for its nine overstress runs, because run 2 now goes first and an inverted controller lets VL pass 2.2 V about 215 ns into it. The fault limiter_upsized took 271 s for its nine sensitivity searches.
+The 85 runs took 5990 s, 99.8 core-minutes, against the plan's 100. The fault ctrl_direction took 48 s for its nine overstress runs and limiter_upsized 259 s for its nine sensitivity searches, which it failed as it must.
 
-The overstress deck was made cheaper for this rehearsal. It leaves out the period edges that the searches need (benches/edges.sp), which held the step at 1/40 of a period throughout, and lets the step grow to twice that, not four times, because the longer steps were rejected so often that the run took longer. On run 1 at ss_m20 (the deck of commit abca99f run by ngspice alone with and without the edges, on a loaded machine) the first change cut the run from 285 s to 187 s and moved the greatest pair by 0.6 mV, and with both changes the run took 176 s on average in this rehearsal against 250 s at commit 401504d. Run 2 now reads 1.972 V at ss_m20 against 1.964 V, the figure that a run of 20 ns at 160 steps a period gave before (section 10.2).
+Against the rehearsal of commit 0744f2b (54 min 35 s), the search's pce and bandwidth runs took 12.5 s longer each on average and the sensitivity runs 3.5 s longer, because a point near the target is no longer read at its first check (section 4.3). The overstress runs took 12 % longer, while their deck gained only one measurement since, so part of the difference is the machine's own speed. After the rehearsal, pce was let read points at its first check again and the band points were given 120 steps a period in place of 160 (commit 7f74b66). ``signoff sim signoff/harvester.toml pce bandwidth -j 2`` pinned to two cores then took 18.0 s for a pce run and 79.9 s for a bandwidth run on average, 180 core-seconds less than in the rehearsal, about 1.5 minutes of CI on 2 cores. That commit was not rehearsed on 2 cores, and CI's margin stays listed as miss:ci-budgets.
 
-Four benches still run over their budgets. The sensitivity and bandwidth searches are the search's own cost, which a later change repairs with the search's accuracy. The poweron run lasts 2 us, twice the plan's, for the reason of section 11.1. The startup run simulates 6.7 to 8.2 us of carrier, which the row needs. The unit tests took 0.6 s over their budget of 3 minutes.
+Five benches still run over their budgets. The sensitivity and bandwidth searches are the search's own cost. Overstress run 1 simulates the whole first stimulus of architecture section 4.2 at a step of at most 1/20 of a period. The poweron run lasts 2 us, twice the plan's, for the reason of section 11.1. The startup run simulates 6.7 to 8.2 us of carrier, which the row needs. The unit tests took 46.6 s over their budget of 3 minutes.
 
 4 Settling rule of the sensitivity search
 =========================================
@@ -730,14 +730,14 @@ Two rounds settled each stage count. Six stages were worse than five, and four b
 6.5 PCE bench
 -------------
 
-benches/pce.sp runs the search of the sensitivity bench for IL = 5 uA (benches/search.ngs and benches/point.ngs, which both benches source). At every point the port voltage and the loop current of the source are put on an even grid of 40 steps a period, and the port power is taken over the whole periods of the point's last window as the mean of v i and as 0.5 Re(V1 I1*). PL is VL times the mean load current of the same window. pce_pct is the lower of the two results and pce_delta_pct = 100 abs(pce_vi - pce_fft) / pce_fft (design review finding R8). The bench also prints pce_available_pct = PL / Pav, pav_dbm and il_ua.
+benches/pce.sp runs the search of the sensitivity bench for IL = 5 uA (benches/search.ngs and benches/point.ngs, which both benches source). At every point the port voltage and the loop current of the source are put on an even grid of 40 steps a period, and the port power is taken over the whole periods of the point's last window as the mean of v i and as 0.5 Re(V1 I1*). PL is VL times the mean load current of the same window. pce_pct is the lower of the two results and pce_delta_pct = 100 abs(pce_vi - pce_fft) / pce_fft (design review finding R8). The bench also prints pce_available_pct = PL / Pav, pav_dbm and il_ua. Unlike the sensitivity search, pce reads a point near its target at the first check, because at 5 uA such a point is already near its steady state. Across the nine corners, searches with and without the rule of the first check gave pce within 0.12 points of per cent and Pav within 0.018 dB.
 
 Sums over the simulator's own uneven steps read a reactive port badly. On a stand-in whose port carries 30 times more reactive than real power they gave 43.90 and 42.83 uW against 44.16 uW from an AC analysis, so the bench resamples first. The tests in tests/test_pce_bench.py check the R8 arithmetic in both orders (20 % against 21 % gives 4.76 and 5.00, both positive, with 20 % reported), a difference of 10.01 % that fails the row and 9.99 % that meets it, and the figures on two square-law stand-ins against the port power of an AC analysis at the reported Pav within 0.5 %. A stand-in with one diode across its pins returns DC and even harmonics to the source, and the bench then reads pce_vi 2.530 % over pce_fft 2.420 % and reports the lower.
 
 6.6 Bandwidth bench
 -------------------
 
-benches/bandwidth.sp runs the sensitivity search at 915 MHz and then reads IL at 902, 915 and 928 MHz at that Pav + 1 dB, and prints the least as il_min_ua. The band points take 160 steps a period and the tight agreement of 0.5 %. At 40 steps the trapezoidal rule moves the match's resonance down, and on a stand-in whose response falls at 928 MHz the mean square pin voltage was 2.22 %, 0.59 % and 0.15 % under the AC value at 40, 80 and 160 steps a period. The tests in tests/test_bandwidth_bench.py compare il_min_ua with the AC analysis of the harness at each frequency within 1 %, on a stand-in whose least lies at 902 MHz and on one whose least lies at 928 MHz.
+benches/bandwidth.sp runs the sensitivity search at 915 MHz and then reads IL at 902, 915 and 928 MHz at that Pav + 1 dB, and prints the least as il_min_ua. The band points take 120 steps a period and the tight agreement of 0.5 %. At 40 steps the trapezoidal rule moves the match's resonance down, and on a stand-in whose response falls at 928 MHz the mean square pin voltage was 2.22 %, 0.59 % and 0.15 % under the AC value at 40, 80 and 160 steps a period. The tests in tests/test_bandwidth_bench.py compare il_min_ua with the AC analysis of the harness at each frequency within 1 %, on a stand-in whose least lies at 902 MHz and on one whose least lies at 928 MHz. At 80 steps a period il_min_ua of the second stand-in lay 1.35 % from the AC value, and at 120 steps the test passes.
 
 6.7 Post-layout figures
 -----------------------

@@ -16,7 +16,7 @@ make rematch
 
 ## 1 Status
 
-The rectifier sizes and the board match in designs/harvester915/sizing.json are written by `pumpsizer size` and `pumpsizer rematch`, and the limiter (switch unit width, gate drive tap, release clock and detector) by `pumpsizer limiter`. The limiter controller (rtl/limiter_controller.v) has an Icarus testbench and runs in the benches through d_cosim on a Verilator build, with the release clock, power-on reset and gate drivers of benches/limiter.sp. The detector is bench level in this release (benches/detector.sp). The bench sizes of the limiter are in benches/limiter_sizes.sp, which pumpsizer writes. The sensitivity, pce and bandwidth benches place the limiter idle, and the detector draws its own current from VL. The detector's threshold window still takes the plan's estimates of dither and overshoot. The overstress bench is a command (`python -m pumpsizer.overstress`) over every MOS terminal pair of the extracted block, and with `--poweron` it is the power-on bench. benches/startup.sp times VL from 0 to 1.2 V at -10 dBm. Overstress is missed at ss_m20 by 22 mV, in the first nanoseconds after +5 dBm is switched on. At power-on the pins' common mode rises with VL through the pump capacitors, the switch then fails to hold VL, and the stretch row poweron is missed at every corner. Both are in signoff/pending. CI took 54 min 35 s on 2 cores (doc/design_review.rst, section 3).
+The rectifier sizes and the board match in designs/harvester915/sizing.json are written by `pumpsizer size` and `pumpsizer rematch`, and the limiter (switch unit width, gate drive tap, release clock and detector) by `pumpsizer limiter`. The limiter controller (rtl/limiter_controller.v) has an Icarus testbench and runs in the benches through d_cosim on a Verilator build, with the release clock, power-on reset and gate drivers of benches/limiter.sp. The detector is bench level in this release (benches/detector.sp). The bench sizes of the limiter are in benches/limiter_sizes.sp, which pumpsizer writes. The sensitivity, pce and bandwidth benches place the limiter idle, and the detector draws its own current from VL. The detector's threshold window still takes the plan's estimates of dither and overshoot. The overstress bench is a command (`python -m pumpsizer.overstress`) over every MOS terminal pair of the extracted block, and with `--poweron` it is the power-on bench. benches/startup.sp times VL from 0 to 1.2 V at -10 dBm. Overstress is missed at ss_m20 by 22 mV, in the first nanoseconds after +5 dBm is switched on. At power-on the pins' common mode rises with VL through the pump capacitors, the switch then fails to hold VL, and the stretch row poweron is missed at every corner. Both are in signoff/pending. CI took 59 min 33 s on 2 cores, 27 s inside its limit (doc/design_review.rst, section 3).
 
 The sign-off extracts the block with wire resistance (parasitics "rc"). The figures of the latest run, with the commit that made them, are in doc/design_review.rst, section 6. The sensitivity search reads IL from a geometric fit of its tail (doc/design_review.rst, section 4). Every point after the first starts the pins at the common mode that cancels the first point's shift, and a point near the target is never read at its first check. Against steady-state references run outside CI (tests/cases/references.sh) the figure lies within 0.053 dB at tt_27, ss_m20 and the worst fixed sample. The search runs at 40 steps a period, which reads 0.024 dB pessimistic, because a finer step would take CI past its limit (section 4.3). Every item that is not met or not built is listed in signoff/pending, which CI prints.
 
