@@ -157,7 +157,7 @@ A reviewer read every bench against the rows and ran short decks on the schemati
    * - T1
      - moderate
      - At 40 steps a period the trapezoidal rule places the match resonance 0.2 % low, and IL on the first block read 5 to 8 % off.
-     - None in this release. The search stays at 40 steps, because 60 steps made its runs 23 % longer and CI on 2 cores would pass 60 minutes.
+     - None in this release. The search stays at 40 steps, because 60 steps made its runs 23 % longer and CI on 2 cores would pass 60 minutes. The tool's chain runs stay at 40 steps too, and they hold no match to warp.
      - The step check of section 4.3 at tt_27: 40 steps read 0.024 dB pessimistic against 320, 60 steps 0.007 dB and 80 steps 0.005 to 0.008 dB. Listed as miss:search-step.
    * - T2
      - major

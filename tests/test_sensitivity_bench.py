@@ -57,6 +57,20 @@ def _placed(template, tmp_path, answer_dbm):
     return benchrun.placed(template, tmp_path, answer_dbm, TARGET_A, DECK, BENCH)
 
 
+def _law_with_root(tmp_path, root_dbm, threshold_dbm):
+    """A copy of the square-law stand-in whose law_c puts its threshold at
+    threshold_dbm and whose law_k puts the answer at root_dbm."""
+    template = CASES / "standin_law.sp"
+    gain = _gain(tmp_path / "gain", template)
+    offset = gain * 1e-3 * 10 ** (threshold_dbm / 10)
+    slope = (TARGET_A + _budget_a()) / (gain * 1e-3 * 10 ** (root_dbm / 10) - offset)
+    stand_in = _with_parameters(template, tmp_path / "standin_law.sp",
+                                law_k=f"{slope:.9g}", law_c=f"{offset:.9g}")
+    expected = _expected_pav_dbm(tmp_path / "reference", stand_in)
+    assert abs(expected - root_dbm) < 1e-4
+    return stand_in, expected
+
+
 # ----------------------------------------------------------------------------
 # Figures of the search
 # ----------------------------------------------------------------------------
@@ -112,16 +126,7 @@ def test_detector_budget_is_drawn_from_the_load(tmp_path):
 def test_root_beside_a_probed_point(tmp_path, offset_db):
     # The -20 dBm end is under the floor, so the third point is exactly
     # -16 dBm, and the root is put just under it or just over it.
-    template = CASES / "standin_law.sp"
-    root_dbm = -16 + offset_db
-    gain = _gain(tmp_path / "gain", template)
-    square_at_root = gain * 1e-3 * 10 ** (root_dbm / 10)
-    offset = gain * 1e-3 * 10 ** (-19 / 10)
-    slope = (TARGET_A + _budget_a()) / (square_at_root - offset)
-    stand_in = _with_parameters(template, tmp_path / "standin_law.sp",
-                                law_k=f"{slope:.9g}", law_c=f"{offset:.9g}")
-    expected = _expected_pav_dbm(tmp_path / "reference", stand_in)
-    assert abs(expected - root_dbm) < 1e-4
+    stand_in, expected = _law_with_root(tmp_path, -16 + offset_db, -19)
 
     code, figures, errors, output = _run(tmp_path, stand_in)
     assert code == 0 and not errors, output[-2000:]
@@ -150,14 +155,7 @@ def test_first_bracket_widens_on_either_side(tmp_path, answer_dbm, side):
     # The law's threshold is put 3 dB under the answer. At -26 dBm the step
     # from -20 dBm falls short of the answer, and at -8 dBm the step from a
     # point under the floor does, so the third point widens the bracket.
-    template = CASES / "standin_law.sp"
-    gain = _gain(tmp_path / "gain", template)
-    offset = gain * 1e-3 * 10 ** ((answer_dbm - 3) / 10)
-    slope = (TARGET_A + _budget_a()) / (gain * 1e-3 * 10 ** (answer_dbm / 10) - offset)
-    stand_in = _with_parameters(template, tmp_path / "standin_law.sp",
-                                law_k=f"{slope:.9g}", law_c=f"{offset:.9g}")
-    expected = _expected_pav_dbm(tmp_path / "reference", stand_in)
-    assert abs(expected - answer_dbm) < 1e-4
+    stand_in, expected = _law_with_root(tmp_path, answer_dbm, answer_dbm - 3)
 
     code, figures, errors, output = _run(tmp_path, stand_in)
     assert code == 0 and not errors, output[-2000:]
@@ -314,7 +312,7 @@ def test_falling_point_under_target_only_brackets(tmp_path):
     code, figures, errors, output = _run(tmp_path, stand_in)
     assert code == 0 and not errors, output[-2000:]
     side_only = [float(pav) for pav in SIDE_ONLY.findall(output)]
-    assert -20 in side_only
+    assert -20 in side_only and all(pav < expected for pav in side_only), side_only
     assert _single(figures, "drifting") == len(side_only)
     _assert_sensitivity(figures, expected)
     assert abs(_single(figures, "pav_dbm") - exact) <= RESOLUTION_DB
