@@ -152,16 +152,19 @@ def single(figures, name):
 # Known answer of the square-law stand-ins
 # ----------------------------------------------------------------------------
 
-def steps_per_period(root):
+def steps_per_period(root, which="fine"):
+    """Steps a period of the search, coarse for the bracket or fine for the
+    points after it, which give the answer."""
     script = (root / "benches" / "search.ngs").read_text()
-    found = re.search(r"^let steps_per_period\s*=\s*(\d+)\s*$", script, re.MULTILINE)
-    assert found, "the search sets no whole number of steps a period"
+    found = re.search(rf"^let {which}_steps\s*=\s*(\d+)\s*$", script, re.MULTILINE)
+    assert found, f"the search sets no whole number of {which} steps a period"
     return int(found.group(1))
 
 
-def gain(folder, stand_in, deck, root, analysis="tran"):
-    """Mean square differential pin voltage per watt of available power at
-    the harness carrier. The transient runs with the bench's own time step,
+def gain(folder, stand_in, deck, root, analysis="tran", probe="v(rfp) - v(rfn)", which="fine"):
+    """Mean square of probe, the differential pin voltage unless named, per
+    watt of available power at the harness carrier. The transient runs with
+    the step of the search's final points unless which names the coarse one,
     so it gives the answer of the circuit that the search simulates. The
     trapezoidal rule at that step raises the pin amplitude of a high-Q match
     by a fraction of a per cent, which the AC analysis does not."""
@@ -172,17 +175,17 @@ def gain(folder, stand_in, deck, root, analysis="tran"):
         control = [
             ".control",
             f"ac lin 1 {frequency:.9g} {frequency:.9g}",
-            "let mean = mag(v(rfp) - v(rfn))^2/2",
+            f"let mean = mag({probe})^2/2",
             'echo "square_mean = $&mean"',
             ".endc",
             ".end",
         ]
     else:
-        step = period / steps_per_period(root)
+        step = period / steps_per_period(root, which)
         control = [
             ".control",
             f"tran {step:.9g} {600 * period:.9g} 0 {step:.9g}",
-            "let square = (v(rfp) - v(rfn))^2",
+            f"let square = ({probe})^2",
             f"meas tran mean avg square from={300 * period:.9g} to={600 * period:.9g}",
             'echo "square_mean = $&mean"',
             ".endc",
@@ -195,12 +198,12 @@ def gain(folder, stand_in, deck, root, analysis="tran"):
     return square_mean / (1e-3 * 10 ** (pav_dbm / 10))
 
 
-def expected_pav_dbm(folder, stand_in, target_a, deck, root, analysis="tran"):
+def expected_pav_dbm(folder, stand_in, target_a, deck, root, analysis="tran", **taken):
     """Pav at which the load current reaches the target while the harness
     draws the detector budget. The mean of k*(v^2 - c) over whole periods is
     k*(mean v^2 - c), and mean v^2 is proportional to Pav in the linear
-    harness."""
-    square_gain = gain(folder, stand_in, deck, root, analysis)
+    harness. taken holds the probe and the step of gain()."""
+    square_gain = gain(folder, stand_in, deck, root, analysis, **taken)
     slope = parameter(stand_in, "law_k")
     offset = parameter(stand_in, "law_c")
     square_mean = (target_a + budget_a(root)) / slope + offset

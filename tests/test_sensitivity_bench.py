@@ -17,6 +17,7 @@ MEASUREMENT_DB = benchrun.MEASUREMENT_DB
 DECK = "sensitivity.sp"
 
 POINT = re.compile(r"^point \d+ at (\S+) dBm: IL (\S+) A after (\d+) periods", re.MULTILINE)
+STEPS = re.compile(r"^point \d+ at (\S+) dBm: .* periods at (\d+) steps", re.MULTILINE)
 SIDE_ONLY = re.compile(r"still drifting at (\S+) dBm after \d+ periods, side only")
 
 SCRIPTS = ["sensitivity.sp", "search.ngs", "point.ngs", "harness.sp", "edges.sp", "source.sp",
@@ -90,6 +91,10 @@ def _assert_sensitivity(figures, expected):
     assert _single(figures, "il_ua") >= 1.0
 
 
+def _steps(output):
+    return [(float(pav), int(steps)) for pav, steps in STEPS.findall(output)]
+
+
 # ----------------------------------------------------------------------------
 # Ordinary searches
 # ----------------------------------------------------------------------------
@@ -107,6 +112,14 @@ def test_search_lands_on_known_answer(tmp_path):
     _assert_sensitivity(figures, expected)
     assert abs(_single(figures, "pav_dbm") - exact) <= RESOLUTION_DB
     assert abs(_single(figures, "il_ua") - 1.0) <= 0.05
+
+    # the bracket at the coarse step, every point after it at the fine one
+    coarse = benchrun.steps_per_period(BENCH, "coarse")
+    fine = benchrun.steps_per_period(BENCH, "fine")
+    steps = _steps(output)
+    assert steps[0][1] == coarse and steps[-1][1] == fine, steps
+    assert [count for _, count in steps] == sorted([count for _, count in steps]), steps
+    assert _single(figures, "pav_dbm") in [pav for pav, count in steps if count == fine], steps
 
     # the stand-in detector's own current, read over the reported point
     assert _single(figures, "detector_na") == pytest.approx(1e9 * _budget_a(), rel=1e-4)
@@ -454,10 +467,42 @@ def test_slow_tail_is_not_taken_for_current(tmp_path):
     code, figures, errors, output = _run(tmp_path, stand_in)
     assert code == 0 and not errors, output[-2000:]
     _assert_sensitivity(figures, expected)
-    last = re.findall(r"^point \d+ at \S+ dBm: IL (\S+) A after (\d+) periods, last window (\S+) A",
+    last = re.findall(r"^point \d+ at \S+ dBm: IL (\S+) A after (\d+) periods at \d+ steps, last window (\S+) A",
                       output, re.MULTILINE)[-1]
     assert int(last[1]) > 80
     assert float(last[2]) - float(last[0]) > 0.3 * TARGET_A
+
+
+# ----------------------------------------------------------------------------
+# Coarse bracket, fine final points
+# ----------------------------------------------------------------------------
+
+def test_bracket_that_the_fine_step_moves_is_widened(tmp_path):
+    # The tank of the stand-in puts its root 0.26 dB lower at the coarse
+    # step than at the fine one. Placed with its coarse root at -19.66 dBm,
+    # the first point lies under it and the least step of 0.5 dB closes the
+    # bracket at -19.5 dBm, which holds the coarse root but not the fine one.
+    template = CASES / "standin_resonator.sp"
+    probe = "v(xdut.tank)"
+    coarse_root = benchrun.expected_pav_dbm(tmp_path / "probe", template, TARGET_A, DECK, BENCH,
+                                            probe=probe, which="coarse")
+    slope = _parameter(template, "law_k") * 10 ** ((coarse_root + 19.66) / 10)
+    stand_in = _with_parameters(template, tmp_path / "standin_resonator.sp",
+                                law_k=f"{slope:.9g}")
+    coarse = benchrun.expected_pav_dbm(tmp_path / "coarse", stand_in, TARGET_A, DECK, BENCH,
+                                       probe=probe, which="coarse")
+    expected = benchrun.expected_pav_dbm(tmp_path / "fine", stand_in, TARGET_A, DECK, BENCH,
+                                         probe=probe, which="fine")
+    assert coarse < -19.5 < expected - 2 * MEASUREMENT_DB
+
+    code, figures, errors, output = _run(tmp_path, stand_in)
+    assert code == 0 and not errors, output[-2000:]
+    steps = _steps(output)
+    assert steps[:2] == [(-20, 40), (-19.5, 40)], steps
+    assert "the fine step moved the root outside the bracket at -19.5 dBm" in output
+    assert all(count == 60 for _, count in steps[2:]), steps
+    assert max(pav for pav, _ in steps) < expected + 1, steps
+    _assert_sensitivity(figures, expected)
 
 
 # ----------------------------------------------------------------------------
