@@ -201,6 +201,39 @@ def test_width_ratio_against_deck_written_apart(nominal, tmp_path):
     assert tool == pytest.approx(apart, rel=0.02), "current ratio differs from the deck written apart"
 
 
+def _tank_current(spec, corner, folder, amplitude_v, steps):
+    """Mean IL of the tank stand-in over the chain's second window at one
+    amplitude and step."""
+    analysis = (rectifier._periods_control(rectifier.CHAIN_PERIODS)
+                + f"let t_step = period/{steps}\n"
+                + "tran $&t_step $&t_end 0 $&t_step\n"
+                + "meas tran il avg i(Vvl) from=$&t_middle to=$&t_end\n")
+    circuit = "\n".join([".param vin=0.6", *rectifier.drive_lines(spec),
+                         (CASES / "chain_tank.sp").read_text()])
+    sweep = batch.Sweep("tank", circuit, analysis, ["il"], [{"vin": amplitude_v}])
+    return batch.run(sweep, spec.kit, corner, folder)["tt_27"][0]["il"]
+
+
+def test_chain_search_is_read_at_the_fine_step(nominal, tmp_path):
+    # The search settles within 1 % at the coarse step first, and the same
+    # amplitude then lies 6 % over the target at the fine one.
+    spec, corner = nominal
+    circuit = "\n".join([".param vin=0.6", *rectifier.drive_lines(spec),
+                         (CASES / "chain_tank.sp").read_text()])
+    sweep = batch.Sweep("chain", circuit, rectifier.CHAIN_ANALYSIS, rectifier.CHAIN_FIGURES,
+                        [{"vin_first": 0.5}])
+    figures = batch.run(sweep, spec.kit, corner, tmp_path / "search")["tt_27"][0]
+    target = spec.output.il_a + spec.output.detector_budget_a
+    assert figures["settled"] == 1 and figures["steps"] == rectifier.FINE_STEPS
+    assert figures["il"] == pytest.approx(target, rel=rectifier.IL_TOLERANCE)
+
+    amplitude = figures["amplitude"]
+    fine = _tank_current(spec, corner, tmp_path / "fine", amplitude, rectifier.FINE_STEPS)
+    coarse = _tank_current(spec, corner, tmp_path / "coarse", amplitude, rectifier.STEPS_A_PERIOD)
+    assert fine == pytest.approx(target, rel=rectifier.IL_TOLERANCE)
+    assert coarse > target * (1 + 3 * rectifier.IL_TOLERANCE)
+
+
 # ----------------------------------------------------------------------------
 # Picking the refined point
 # ----------------------------------------------------------------------------

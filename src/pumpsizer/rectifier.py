@@ -40,10 +40,13 @@ REFINE_PASSES = 3
 IL_TOLERANCE = 0.01
 SEARCH_MOST  = 10
 
-# Carrier periods of each transient and of its two windows
+# Carrier periods of each transient and of its two windows. The chain
+# search finds its amplitude at the coarse step and is read only at the fine
+# one, as the benches' search is.
 SINGLE_PERIODS = (400, 500, 600)
 CHAIN_PERIODS  = (200, 250, 300)
 STEPS_A_PERIOD = 40
+FINE_STEPS     = 60
 
 
 class FlowError(RuntimeError):
@@ -318,11 +321,13 @@ let points = {STEPS_A_PERIOD}
 let vin_now = vin_first
 let vin_last = 0
 let error_last = 0
+let have_last = 0
 let tries = 0
 let settled = 0
 while tries < {SEARCH_MOST}
   alterparam vin = $&vin_now
   reset
+  let t_step = period/points
   tran $&t_step $&t_end 0 $&t_step
   linearize v(rfp) v(rfn) i(Vinp) i(Vinn) i(Vvl){extra}
   let first = points*{CHAIN_PERIODS[0]}
@@ -349,31 +354,40 @@ while tries < {SEARCH_MOST}
   end
   let error_now = ln(il_used/il_target)
   let tries = tries + 1
-  if abs(error_now) < {IL_TOLERANCE}
+  if abs(error_now) < {IL_TOLERANCE} and points = {FINE_STEPS}
     let settled = 1
     break
   end
-  if tries = 1
-    let vin_next = vin_now*1.05
+  if abs(error_now) < {IL_TOLERANCE}
+    let points = {FINE_STEPS}
   else
-    let slope = (error_now - error_last)/(vin_now - vin_last)
-    if slope > 0
-      let vin_next = vin_now - error_now/slope
-    else
+    if have_last = 0 or vin_now = vin_last
       let vin_next = vin_now*1.05
+      if error_now > 0
+        let vin_next = vin_now/1.05
+      end
+    else
+      let slope = (error_now - error_last)/(vin_now - vin_last)
+      if slope > 0
+        let vin_next = vin_now - error_now/slope
+      else
+        let vin_next = vin_now*1.05
+      end
     end
+    if vin_next > 1.3*vin_now
+      let vin_next = 1.3*vin_now
+    end
+    if vin_next < 0.7*vin_now
+      let vin_next = 0.7*vin_now
+    end
+    let vin_last = vin_now
+    let error_last = error_now
+    let have_last = 1
+    let vin_now = vin_next
   end
-  if vin_next > 1.3*vin_now
-    let vin_next = 1.3*vin_now
-  end
-  if vin_next < 0.7*vin_now
-    let vin_next = 0.7*vin_now
-  end
-  let vin_last = vin_now
-  let error_last = error_now
-  let vin_now = vin_next
   destroy all
 end
+let steps = points
 let amplitude = vin_now
 let efficiency = vl*il/p_in
 """
@@ -381,7 +395,7 @@ let efficiency = vl*il/p_in
 
 CHAIN_ANALYSIS = chain_analysis()
 
-CHAIN_FIGURES = ["settled", "tries", "amplitude", "il", "il_first", "p_in",
+CHAIN_FIGURES = ["settled", "tries", "steps", "amplitude", "il", "il_first", "p_in",
                  "z_real", "z_imag", "efficiency"]
 
 
