@@ -10,6 +10,7 @@ bandwidth of the harvester: least IL over the band at sensitivity + 1 dB
 .include $ROOT/benches/source.sp
 .include $ROOT/benches/limiter.sp
 .include $ROOT/benches/detector.sp
+.include $ROOT/benches/predicted.sp
 .model controller d_cosim(simulation="$ROOT/build/rtl/limiter_controller.so")
 
 * The limiter is idle and its detector enabled, as in the sensitivity bench.
@@ -23,9 +24,13 @@ Vvl   vl   0 {vdd}
 .param cm_start = 0
 .ic v(rfp) = {cm_start} v(rfn) = {cm_start}
 
+* The search starts at the sensitivity that pumpsizer predicts, so that its
+* first bracket is narrow where the prediction holds. It widens as the
+* sensitivity bench's does where it does not.
 .control
 set bench = bandwidth
 set detector_probe
+set first_at_prediction
 let target = 1e-6
 setcs benches = "$ROOT/benches"
 source $benches/search.ngs

@@ -132,3 +132,25 @@ def test_committed_include_is_the_committed_match(spec, params):
     record = json.loads((ROOT / "designs/harvester915/sizing.json").read_text())
     committed = sizing.stored_match(record, params)
     assert (ROOT / "benches/match.sp").read_text() == match.include_text(committed, params)
+
+
+def test_committed_prediction_is_that_of_the_committed_match():
+    record = json.loads((ROOT / "designs/harvester915/sizing.json").read_text())
+    assert (ROOT / "benches/predicted.sp").read_text() == sizing.prediction_text(record)
+
+
+def test_prediction_against_hand_value():
+    # 3.0088 uW is -25.216 dBm, and a match of Sigma_M -6.183 dB needs
+    # -19.033 dBm available for it
+    record = {"match": {"sigma_m_db": -6.183, "extracted": {"p_in_w": 3.0087877596e-6}}}
+    assert sizing.predicted_pav_dbm(record) == pytest.approx(-19.033, abs=5e-4)
+
+
+@pytest.mark.parametrize("record, message", [
+    ({}, "no match on the extracted block"),
+    ({"match": {"sigma_m_db": -6.183}}, "no match on the extracted block"),
+    ({"match": {"sigma_m_db": -6.183, "extracted": {"p_in_w": 0.0}}}, "not positive"),
+])
+def test_prediction_without_extracted_input_fails(record, message):
+    with pytest.raises(match.MatchError, match=message):
+        sizing.predicted_pav_dbm(record)

@@ -15,7 +15,7 @@ BAND_HZ = (902e6, 915e6, 928e6)
 ABOVE_SENSITIVITY_DB = 1
 
 SCRIPTS = ["bandwidth.sp", "search.ngs", "point.ngs", "harness.sp", "edges.sp", "source.sp",
-           "limiter.sp", "limiter_sizes.sp", "detector.sp"]
+           "limiter.sp", "limiter_sizes.sp", "detector.sp", "predicted.sp"]
 
 # Band copies carry the capacitor of a series_l_shunt_c match across the
 # board end, where it adds to the pads and moves the resonance. With 50 fF
@@ -95,6 +95,9 @@ def _band_points(output):
 def _assert_least(tmp_path, stand_in, root, low_at=None):
     code, figures, errors, output = benchrun.run(tmp_path, stand_in, DECK, root)
     assert code == 0 and not errors, output[-2000:]
+    first = re.search(r"^point 1 at (\S+) dBm", output, re.MULTILINE)
+    assert first and float(first.group(1)) == benchrun.parameter(root / "benches" / "predicted.sp",
+                                                                 "pav_predicted")
     assert benchrun.single(figures, "converged") == 1
     assert benchrun.single(figures, "measured") == len(BAND_HZ)
     pav_dbm = benchrun.single(figures, "pav_dbm") + ABOVE_SENSITIVITY_DB

@@ -39,6 +39,9 @@ def main(argv=None):
     final.add_argument("--sizing", help="sizing.json (default: beside the spec)")
     final.add_argument("--netlist", default="build/extracted/harvester.spice")
     final.add_argument("--match", default="benches/match.sp")
+    final.add_argument("--predicted", default="benches/predicted.sp",
+                       help="include with the predicted sensitivity, where the bandwidth "
+                            "search starts")
     final.add_argument("--build", default="build/rematch", help="folder of the run")
 
     detector = commands.add_parser("limiter",
@@ -168,8 +171,11 @@ def run_rematch(arguments):
                                       arguments.build)
     sizing.write(result, path)
     sizing.write_match(result, match.MatchParams.from_spec(spec), arguments.match)
+    sizing.write_prediction(result, arguments.predicted)
     board = result["match"]
-    print(f"pumpsizer: wrote {path} and {arguments.match}")
+    print(f"pumpsizer: wrote {path}, {arguments.match} and {arguments.predicted}")
+    print(f"  predicted sensitivity at {measured.corner}: "
+          f"{sizing.predicted_pav_dbm(result):.3f} dBm")
     print(f"  extracted block at {measured.corner}: {measured.amplitude_v:.4f} V, "
           f"IL {measured.il_a * 1e6:.3f} uA, Z {measured.z_ohm.real:.2f} "
           f"{measured.z_ohm.imag:+.2f}j ohm")

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import json
+import math
 import time
 from pathlib import Path
 
@@ -119,6 +120,36 @@ def stored_match(sizing, params):
 def write_match(sizing, params, path):
     """The harness's include, from the match that sizing.json holds."""
     write_atomic(path, match.include_text(stored_match(sizing, params), params))
+
+
+def predicted_pav_dbm(sizing):
+    """Sensitivity that the final round predicts: the extracted block's input
+    power at its target, through the match's Sigma_M."""
+    record = sizing.get("match") or {}
+    extracted = record.get("extracted")
+    if not extracted:
+        raise match.MatchError("sizing.json holds no match on the extracted block; "
+                               "run pumpsizer rematch")
+    if extracted["p_in_w"] <= 0:
+        raise match.MatchError(f"the extracted block's input power {extracted['p_in_w']} W "
+                               f"is not positive")
+    return 10 * math.log10(extracted["p_in_w"] / 1e-3) - record["sigma_m_db"]
+
+
+def prediction_text(sizing):
+    lines = ["* " + "=" * 76,
+             "* predicted.sp                 Predicted sensitivity of the block",
+             "* " + "=" * 76,
+             match.HEADER,
+             f"* input power of the {sizing['match']['load_from']}, through Sigma_M "
+             f"{sizing['match']['sigma_m_db']:.3f} dB",
+             f".param pav_predicted = {predicted_pav_dbm(sizing):.3f}",
+             ".csparam pav_predicted = {pav_predicted}"]
+    return "\n".join(lines) + "\n"
+
+
+def write_prediction(sizing, path):
+    write_atomic(path, prediction_text(sizing))
 
 
 # ----------------------------------------------------------------------------
