@@ -49,13 +49,13 @@ POWERON_S = 2e-6
 RESET_S = 1e-12
 
 # The step is 1/40 of a carrier period where the carrier's own error control
-# asks for it, and may grow to twice that. The deck leaves out the period
-# edges of edges.sp, which would hold the step at 1/40 throughout: on run 1
-# at ss_m20 that cut the run by a third and moved the greatest pair by
-# 0.6 mV. Steps of up to four times 1/40 were rejected so often that the
-# run took longer.
+# asks for it, and may grow to 1.5 times that. The deck leaves out the period
+# edges of edges.sp, which would hold the step at 1/40 throughout. At tt_27
+# a step of up to twice 1/40 had 14 % of run 2's time points rejected and
+# read its greatest pair 6.8 mV under that of a fixed 1/40, and 1.5 times
+# had 0.1 % rejected and read it 0.2 mV under.
 STEPS_A_PERIOD = 40
-LONGEST_STEPS  = 2
+LONGEST_STEPS  = 1.5
 
 
 class OverstressError(RuntimeError):
