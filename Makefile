@@ -86,7 +86,7 @@ layout: $(GDS)
 # ----------------------------------------------------------------------------
 
 unit: $(VENV)/stamp $(CONTROLLER)
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -n $(JOBS) --dist loadfile
 
 # The committed match against the freshly extracted block (design review R9)
 match-check: $(VENV)/stamp netlist layout

@@ -50,6 +50,11 @@ STAND_INS = {"detector.sp": CASES / "detector_standin.sp"}
 
 
 def bench_copy(folder, scripts, values=PLACED_MATCH, topology=PLACED_TOPOLOGY):
+    # each pytest-xdist worker imports the test modules, so each copies the
+    # benches into a folder of its own
+    worker = os.environ.get("PYTEST_XDIST_WORKER")
+    if worker:
+        folder = folder.with_name(f"{folder.name}_{worker}")
     shutil.rmtree(folder, ignore_errors=True)
     (folder / "benches").mkdir(parents=True)
     for script in scripts:
