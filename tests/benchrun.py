@@ -111,7 +111,7 @@ def deck_with(stand_in, deck, root, control=None):
     places the models and cells. With control, the .control section of the
     deck is replaced, which keeps the circuit exactly that of the bench."""
     lines = (root / "benches" / deck).read_text().splitlines()
-    header = [".option klu", ".param vdd = 1.2", f".include {stand_in}"]
+    header = [".param vdd = 1.2", f".include {stand_in}"]
     body = lines[1:]
     if control is not None:
         start = next(index for index, line in enumerate(body)

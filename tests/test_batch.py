@@ -58,7 +58,7 @@ def test_header_holds_the_section_signoff_loads(tt_27):
     root = os.environ["PDK_ROOT"]
     assert f".include {root}/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice" in header
     assert f".include {root}/sky130A/libs.tech/combined/corners/tt.spice" in header
-    assert ".temp 27" in header and ".option seed=7 klu" in header
+    assert ".temp 27" in header and ".option seed=7" in header
     assert "_ss" not in header and "/ff" not in header
 
 

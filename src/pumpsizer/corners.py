@@ -99,18 +99,11 @@ def library_section(kit, section):
     return lines
 
 
-# The sign-off sets the same solver for its runs ([spice] options), so the
-# tool's own decks simulate as the sign-off does.
-SOLVER = "klu"
-
-
 def model_header(kit, corner, seed=1):
-    """Models, temperature, seed and solver of one corner, loaded once per
-    deck."""
+    """Models, temperature and seed of one corner, loaded once per deck."""
     lines = [f"* models of corner {corner.name}: {corner.process}, {corner.temp_c:g} C"]
     lines += library_section(kit, corner.process)
-    lines += [f".option seed={seed} {SOLVER}", f".temp {corner.temp_c:g}",
-              f".param vdd={corner.vdd_v:g}"]
+    lines += [f".option seed={seed}", f".temp {corner.temp_c:g}", f".param vdd={corner.vdd_v:g}"]
     return "\n".join(lines) + "\n"
 
 
