@@ -21,11 +21,13 @@ Iload vl  0 1u
 
 .control
 * The step is that of the overstress bench: 1/40 of a carrier period where
-* the carrier's error control asks for it, at most twice that.
+* the carrier's error control asks for it, at most 1.5 times that. At tt_27
+* a step of up to twice 1/40 had 17 % of its time points rejected and read
+* the start 64 ns late, and 1.5 times had 5 % rejected and ran 5 % faster.
 alterparam pav_dbm = -10
 reset
 let step    = 1/(40*f_carrier)
-let longest = 2*step
+let longest = 1.5*step
 stop when v(vl) > 1.2
 tran $&step 20u 0 $&longest uic
 meas tran t_start when v(vl)=1.2 rise=1
