@@ -284,8 +284,11 @@ def test_point_settling_after_extensions(tmp_path, surge, periods):
     _assert_sensitivity(figures, expected)
 
 
-@pytest.mark.parametrize("level, periods", [("1.2u", 80), ("1.17u", 160)])
-def test_point_away_from_target_is_read_loosely(tmp_path, level, periods):
+@pytest.mark.parametrize("level, periods, loosely", [("1.465u", 80, True), ("1.455u", 160, True),
+                                                     ("1.31u", 160, True), ("1.29u", 160, False)])
+def test_point_away_from_target_is_read_loosely(tmp_path, level, periods, loosely):
+    # A point is read at its first check only more than a factor of 1.5
+    # from the target, and loosely only more than a factor of 1.2 from it.
     stand_in = _with_parameters(CASES / "standin_level.sp", tmp_path / "standin_level.sp",
                                 law_level=level)
 
@@ -293,7 +296,9 @@ def test_point_away_from_target_is_read_loosely(tmp_path, level, periods):
     assert code == 0 and not errors, output[-2000:]
     first = _points(output)[0]
     assert first[0] == -20 and first[2] == periods, first
-    assert (first[1] > 1.2 * TARGET_A) == (periods == 80)
+    assert (first[1] > 1.5 * TARGET_A) == (periods == 80)
+    line = re.search(r"^point 1 at .*$", output, re.MULTILINE).group(0)
+    assert line.endswith("read loosely") == loosely, line
     assert _single(figures, "over_low_end") == 1 and "pav_dbm" not in figures
 
 
@@ -512,6 +517,9 @@ def test_bracket_that_the_fine_step_moves_is_widened(tmp_path):
 def test_closed_bracket_reports_upper_end(tmp_path):
     # The bisection from -20 and -12 dBm closes on -16 and -15.96875 dBm
     # round the step at -15.98 dBm, and only the upper end reaches 1 uA.
+    # Both ends lie a factor of 1.2 or more from the target, where a point
+    # is read loosely at its first check, so each is read again with the
+    # tight agreement before the upper one is reported.
     stand_in = CASES / "standin_step.sp"
     step_dbm = _parameter(stand_in, "step_dbm")
 
@@ -521,6 +529,10 @@ def test_closed_bracket_reports_upper_end(tmp_path):
     upper = next(pav for pav in probed if pav > -16)
     assert -16 in probed and abs(upper + 15.96875) < 1e-4, probed
     assert abs(_single(figures, "pav_dbm") + 15.96875) < 1e-4
+    for end in ("-15.9688", "-16"):
+        readings = re.findall(rf"^point \d+ at {end} dBm: .*$", output, re.MULTILINE)
+        assert len(readings) == 2, (end, readings)
+        assert readings[0].endswith("read loosely") and not readings[1].endswith("read loosely")
     _assert_sensitivity(figures, step_dbm)
     assert abs(_single(figures, "il_ua") - (2.0 - 1e6 * _budget_a())) <= 1e-3
 

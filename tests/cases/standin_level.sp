@@ -5,8 +5,9 @@
 * 1 + law_surge*exp(-t/10 ns) + law_slow*exp(-t/100 ns). At the first check
 * the two fitted limits disagree by more than 0.5 % and less than 5 %, so
 * whether the point settles there depends only on its distance from 1 uA.
-* A level of 1.2 uA gives a first limit of 1.212 uA of load current, just
-* over 1.2 times the target, and 1.17 uA gives one just under it.
+* Levels of 1.465 and 1.455 uA give first limits of load current just over
+* and just under 1.5 times the target, and at the second check levels of
+* 1.31 and 1.29 uA give limits just over and just under 1.2 times it.
 
 .param law_level = 1.2u
 .param law_surge = 10
