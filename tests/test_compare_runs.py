@@ -39,6 +39,8 @@ def _pair(tmp_path, first, second, bench="sensitivity", log="run.log"):
     ("il_ua", 1.0, 1.0001001, False),
     ("points", 6, 6, True),
     ("points", 6, 7, False),
+    ("t_start", 7.295e-6, 7.2959e-6, True),
+    ("t_start", 7.295e-6, 7.2960001e-6, False),
 ])
 def test_each_unit_just_inside_and_past_its_tolerance(tmp_path, name, value, other, passes):
     for first, second in ((value, other), (other, value)):
@@ -76,6 +78,11 @@ def test_figure_missing_on_one_side_fails(tmp_path):
 def test_garbled_figure_counts_as_missing(tmp_path):
     largest, missing, over = _pair(tmp_path, ["pav_dbm = -19"], ["pav_dbm = -1x9"])
     assert missing == [("sensitivity", "tt_27", "pav_dbm")]
+
+
+def test_figure_of_no_known_unit_is_undecided(tmp_path):
+    largest, missing, over = _pair(tmp_path, ["gain = 3"], ["gain = 3"])
+    assert missing == [("sensitivity", "tt_27", "gain")]
 
 
 def test_folder_without_logs_fails(tmp_path):

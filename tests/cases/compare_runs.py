@@ -12,10 +12,14 @@ from pathlib import Path
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 # Largest difference allowed, by the unit that ends the name: absolute for
-# dB, volts, per cent and time, relative for currents and powers. A name
-# with no unit is a count or a flag and must be equal.
+# dB, volts, per cent and time, relative for currents and powers. Counts and
+# flags must be equal, and meas results in seconds carry no unit in their
+# names. Any other name is undecided, which fails the comparison.
 ABSOLUTE = {"dbm": 0.001, "db": 0.001, "v": 1e-4, "pct": 0.01, "us": 0.001, "ns": 1.0}
 RELATIVE = {"ua": 1e-4, "na": 1e-4, "uw": 1e-4, "a": 1e-4, "w": 1e-4}
+EXACT    = {"settled", "bracketed", "converged", "points", "drifting", "over_low_end",
+            "measured", "code_at_return", "detector_enabled"}
+SECONDS  = {"t_start": 1e-9, "t_attack": 1e-9}
 
 
 class CompareError(RuntimeError):
@@ -40,12 +44,18 @@ def figures(folder):
 
 
 def tolerance(name):
+    """Allowed difference and whether it is relative, or None where the
+    name's unit is not known."""
+    if name in EXACT:
+        return 0.0, False
+    if name in SECONDS:
+        return SECONDS[name], False
     unit = name.rsplit("_", 1)[-1] if "_" in name else ""
     if unit in ABSOLUTE:
         return ABSOLUTE[unit], False
     if unit in RELATIVE:
         return RELATIVE[unit], True
-    return 0.0, False
+    return None
 
 
 def compare(first, second):
@@ -55,7 +65,7 @@ def compare(first, second):
     largest = {}
     for key in sorted(set(first) & set(second)):
         bench, case, name = key
-        if len(first[key]) != len(second[key]):
+        if len(first[key]) != len(second[key]) or tolerance(name) is None:
             missing.append(key)
             continue
         allowed, relative = tolerance(name)
@@ -86,7 +96,7 @@ def main(arguments):
         bound = f"{allowed * 100:g} %" if relative else f"{allowed:g}"
         print(f"| {bench} | {name} | {shown} | {case} | {bound} |")
     for key in missing:
-        print(f"missing on one side: {key}")
+        print(f"missing on one side, or of no known unit: {key}")
     for bench, name in over:
         print(f"over its tolerance: {bench} {name}")
     return 1 if missing or over else 0

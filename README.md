@@ -8,7 +8,7 @@ The main job is the sizing run below. It shows its progress point by point and w
 make size
 ```
 
-The match is then sized once more on the extracted block of the committed layout, which rewrites the match in both files.
+The match is then sized once more on the extracted block of the committed layout, which rewrites the match in both files and writes benches/predicted.sp, the sensitivity that the final round predicts, where the bandwidth search starts.
 
 ```
 make rematch
@@ -30,7 +30,7 @@ The project needs the tools in the table below. They come with the chip machine 
 | Magic 8.3 with the sky130A PDK under PDK_ROOT | layout generators, extraction |
 | netgen, KLayout | LVS and DRC, called by `signoff` |
 | ngspice 45 | benches |
-| Python 3.11, pytest | the tool and its unit tests |
+| Python 3.11, pytest, pytest-xdist | the tool and its unit tests, run on every core |
 | Icarus Verilog, Verilator | the controller's testbench, and its build for ngspice's d_cosim |
 | numpy, scipy, scikit-rf, PyYAML, spicelib, matplotlib, tqdm | the sizing run: arrays, Latin hypercube points and the match search, the match networks, the spec reader, batch ngspice runs, plots, the progress bar |
 
@@ -49,7 +49,7 @@ The targets below build single views.
 | Target | Output |
 |---|---|
 | `make size` | designs/harvester915/sizing.json, benches/match.sp and benches/limiter_sizes.sp from spec.yaml, and build/size/*.png |
-| `make rematch` | the match in sizing.json and benches/match.sp, sized again on the extracted block |
+| `make rematch` | the match in sizing.json and benches/match.sp, sized again on the extracted block, and benches/predicted.sp |
 | `make limiter` | the limiter in sizing.json and benches/limiter_sizes.sp |
 | `make match-check` | fails when the committed match is detuned from the extracted block by abs(dB) / G_tot of 0.2 or more |
 | `pumpsizer time-batch designs/harvester915/spec.yaml` | wall time of 20 Von points as one batch deck and as one deck a point |
