@@ -3,6 +3,7 @@
 # ============================================================================
 
 import dataclasses
+import json
 import math
 import os
 import re
@@ -18,10 +19,17 @@ from pumpsizer.spec import load_spec
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "designs/harvester915/spec.yaml"
 
-# Extracted block of the tool's sizing at tt_27 and 1.1 uA, with the hand
-# match of the harness (Hand-computed L-match of harvester915, section 14)
+# An earlier extracted block of the tool's sizing at tt_27 and 1.1 uA, with
+# the match computed for it by hand, kept as a case of known figures
 BLOCK_Z = complex(58.16, -1783.56)
 HAND = {"l_h": 61.2e-9, "c_f": 2.44e-12}
+
+# The committed match and its load, and the figures of its hand check
+# (Hand-computed L-match of harvester915, section 3)
+COMMITTED = {"l_h": 58.57e-9, "c_f": 2.536e-12}
+COMMITTED_Z = complex(43.32, -1614.39)
+COMMITTED_HAND = {"ga": 0.57592, "t": 0.41817, "sigma_m": 0.24084,
+                  "z_out": complex(314.5664, 1566.7890)}
 
 NGSPICE_TIMEOUT_S = 60
 
@@ -210,6 +218,20 @@ def test_spec_q_keeps_sigma_m_under_t(optima):
 # Best match of the extracted block
 # ----------------------------------------------------------------------------
 
+def test_committed_match_against_its_hand_check(params):
+    figures = match.figures("shunt_c_series_l", COMMITTED, COMMITTED_Z, params)
+    for name in ("ga", "t", "sigma_m"):
+        assert getattr(figures, name) == pytest.approx(COMMITTED_HAND[name], rel=2e-4), name
+    assert figures.z_out == pytest.approx(COMMITTED_HAND["z_out"], rel=1e-5)
+
+
+def test_committed_match_is_the_one_checked_by_hand():
+    record = json.loads((ROOT / "designs/harvester915/sizing.json").read_text())["match"]
+    assert record["topology"] == "shunt_c_series_l"
+    assert record["values"] == COMMITTED
+    assert complex(*record["load_ohm"]) == COMMITTED_Z
+
+
 def test_optimum_of_harness_topology_against_hand_values(params, optima):
     optimum = optima["shunt_c_series_l"]
     hand = match.figures("shunt_c_series_l", HAND, BLOCK_Z, params)
@@ -298,9 +320,9 @@ def test_extracted_block_on_harness_match_meets_limit(params, hand_match):
 
 
 def test_schematic_match_on_extracted_block_fails(params):
-    # Finding R9 on the hand sizing, with the match of the schematic block
-    # (sections 2 and 3) and the extracted block (section 8) of the
-    # Hand-computed L-match of harvester915
+    # Finding R9 on the hand sizing, with its schematic block, the match
+    # computed for it by hand and its extracted block, as measured before the
+    # tool sized the block
     schematic = complex(698.4, -4738.7)
     extracted = complex(44.99, -1194.10)
     sized = match.figures("series_l_shunt_c", {"l_h": 70.6e-9, "c_f": 23.4e-15}, schematic,

@@ -289,7 +289,8 @@ def test_chain_point_that_drifts_is_refused(first, fails):
 def test_chain_impedance_against_the_input_impedance_deck(nominal, tmp_path):
     # benches/input_impedance.sp on the schematic of the hand sizing (N 5,
     # 2/0.15 and 6/0.35 um, 22.2 um MIM) at tt_27 read 745.5 - j4700.7 ohm at
-    # 0.595 V, where the block gave 1.107 uA (doc/match_hand.rst, section 2)
+    # 0.595 V, where the block gave 1.107 uA, a run made before the tool
+    # sized the block
     spec, corner = nominal
     sweep = batch.Sweep("chain", rectifier.chain_deck(spec, 5), rectifier.CHAIN_ANALYSIS,
                         rectifier.CHAIN_FIGURES,
