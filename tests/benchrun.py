@@ -49,6 +49,16 @@ def write_match(root, values=PLACED_MATCH, topology=PLACED_TOPOLOGY):
 STAND_INS = {"detector.sp": CASES / "detector_standin.sp"}
 
 
+# The stand-ins' tests place their answers against a search that starts at
+# -20 dBm, so their copies predict that sensitivity
+STAND_IN_PREDICTION_DBM = -20
+
+
+def write_prediction(root, pav_dbm=STAND_IN_PREDICTION_DBM):
+    (root / "benches" / "predicted.sp").write_text(
+        f".param pav_predicted = {pav_dbm}\n.csparam pav_predicted = {{pav_predicted}}\n")
+
+
 def bench_copy(folder, scripts, values=PLACED_MATCH, topology=PLACED_TOPOLOGY):
     # each pytest-xdist worker imports the test modules, so each copies the
     # benches into a folder of its own
@@ -60,6 +70,7 @@ def bench_copy(folder, scripts, values=PLACED_MATCH, topology=PLACED_TOPOLOGY):
     for script in scripts:
         shutil.copy(STAND_INS.get(script, ROOT / "benches" / script), folder / "benches" / script)
     write_match(folder, values, topology)
+    write_prediction(folder)
 
     # the controller's Verilator build, which make builds ahead of the tests
     (folder / "build").mkdir()

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import re
+import shutil
 
 import pytest
 
@@ -15,7 +16,7 @@ BAND_HZ = (902e6, 915e6, 928e6)
 ABOVE_SENSITIVITY_DB = 1
 
 SCRIPTS = ["bandwidth.sp", "search.ngs", "point.ngs", "harness.sp", "edges.sp", "source.sp",
-           "limiter.sp", "limiter_sizes.sp", "detector.sp", "predicted.sp"]
+           "limiter.sp", "limiter_sizes.sp", "detector.sp"]
 
 # Band copies carry the capacitor of a series_l_shunt_c match across the
 # board end, where it adds to the pads and moves the resonance. With 50 fF
@@ -134,6 +135,32 @@ def test_least_current_of_a_square_law_block(tmp_path):
 @pytest.mark.parametrize("low_at", sorted(LOW_AT), ids=["902", "928"])
 def test_least_current_at_either_band_edge(tmp_path, low_at):
     _assert_least(tmp_path, CASES / "standin_law.sp", TILTED[low_at], low_at)
+
+
+def _search(folder, root):
+    code, figures, errors, output = benchrun.run(folder, CASES / "standin_law.sp", DECK, root)
+    assert code == 0 and not errors, output[-2000:]
+    starts = [float(pav) for pav in re.findall(r"^point \d+ at (\S+) dBm", output, re.MULTILINE)]
+    return figures, starts
+
+
+@pytest.mark.parametrize("offset_db", [-0.2, 0.2])
+def test_search_starts_at_the_predicted_sensitivity(tmp_path, offset_db):
+    # A prediction 0.2 dB to either side of the stand-in's sensitivity is the
+    # first point, and the search takes fewer points than from -20 dBm, for
+    # the same figure.
+    far, far_starts = _search(tmp_path / "far", PLACED)
+    assert far_starts[0] == -20
+    predicted = round(benchrun.single(far, "pav_dbm") + offset_db, 3)
+    root = tmp_path / "root"
+    shutil.copytree(PLACED, root, symlinks=True)
+    benchrun.write_prediction(root, predicted)
+
+    near, near_starts = _search(tmp_path / "near", root)
+    assert near_starts[0] == predicted, near_starts
+    assert len(near_starts) < len(far_starts), (near_starts, far_starts)
+    assert benchrun.single(near, "il_min_ua") == pytest.approx(benchrun.single(far, "il_min_ua"),
+                                                              rel=0.02)
 
 
 def test_target_never_reached_gives_no_least_current(tmp_path):
