@@ -504,7 +504,7 @@ def test_bracket_that_the_fine_step_moves_is_widened(tmp_path):
     assert code == 0 and not errors, output[-2000:]
     steps = _steps(output)
     assert steps[:2] == [(-20, 40), (-19.5, 40)], steps
-    assert "the fine step moved the root outside the bracket at -19.5 dBm" in output
+    assert "the end at -19.5 dBm, measured again, lies on the other side of the target" in output
     assert all(count == 60 for _, count in steps[2:]), steps
     assert max(pav for pav, _ in steps) < expected + 1, steps
     _assert_sensitivity(figures, expected)
