@@ -56,6 +56,35 @@ def test_stand_in_input_against_hand_value(spec, nominal, tmp_path):
     assert measured.p_in_w == pytest.approx(0.5 / (2 * STANDIN_R), rel=0.01)
 
 
+@pytest.mark.parametrize("figure, factor, passes", [
+    ("z", 1.0099, True), ("z", 1.0101, False), ("il", 0.9901, True), ("il", 0.9899, False),
+])
+def test_waveform_and_deck_just_inside_and_past_their_agreement(spec, nominal, tmp_path,
+                                                                monkeypatch, figure, factor,
+                                                                passes):
+    # The written waveform is made to read the deck's own figure times
+    # factor, 0.99 % or 1.01 % away from it.
+    read = {}
+    reading = admittance.rectifier.read_chain
+
+    def recorded(*arguments):
+        read["point"] = reading(*arguments)
+        return read["point"]
+
+    monkeypatch.setattr(admittance.rectifier, "read_chain", recorded)
+    if figure == "z":
+        monkeypatch.setattr(admittance.waveform, "impedance",
+                            lambda *arguments: read["point"].z_ohm * factor)
+    else:
+        monkeypatch.setattr(admittance.waveform, "mean",
+                            lambda *arguments: read["point"].il_a * factor)
+    if passes:
+        admittance.measure(spec, CASES / "standin_law.sp", nominal, tmp_path, 0.6)
+    else:
+        with pytest.raises(FlowError, match="the written waveform gives"):
+            admittance.measure(spec, CASES / "standin_law.sp", nominal, tmp_path, 0.6)
+
+
 def test_missing_netlist_fails(spec, nominal, tmp_path):
     with pytest.raises(FlowError, match="does not exist"):
         admittance.measure(spec, tmp_path / "absent.spice", nominal, tmp_path, 0.6)

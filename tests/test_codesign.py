@@ -153,6 +153,26 @@ def test_rounds_that_never_settle_fail(spec, params, monkeypatch):
     assert len(rounds.record["rounds"]) == codesign.ROUNDS_MOST
 
 
+@pytest.mark.parametrize("move, rounds_run", [(0.0099, 2), (0.0101, 3)])
+def test_rounds_settle_just_under_the_limit(spec, params, monkeypatch, move, rounds_run):
+    # The second match moves its output reflection by move, and the third
+    # lies on the second.
+    flow = model(spec, 5, 5)
+    rounds, chosen = started(flow, params)
+    found = match.best(chosen[2]["tt_27"].z_ohm, params)
+    offsets = iter([0.0] + [move] * 10)
+
+    def stepped(load, given):
+        return match.Match(found.topology, found.values, found.ga, found.t, found.sigma_m,
+                           found.gamma_out + next(offsets), found.z_out)
+
+    monkeypatch.setattr(match, "best", stepped)
+    rounds.rounds(chosen, NAMES)
+    record = rounds.record["rounds"]
+    assert len(record) == rounds_run
+    assert record[1]["moved"] == pytest.approx(move, abs=1e-4)
+
+
 # ----------------------------------------------------------------------------
 # Stage count
 # ----------------------------------------------------------------------------
@@ -173,6 +193,23 @@ def test_stage_count_steps_while_sensitivity_improves(spec, params, start, best,
     assert values[best] == min(values.values())
     assert flow.first_amplitude == pytest.approx(0.6 * start / best)
     assert all(point.efficiency > 0 for point in chosen[2].values())
+
+
+@pytest.mark.parametrize("gain_db, best", [(0.049, 5), (0.051, 6)])
+def test_stage_step_just_past_its_gain(spec, params, monkeypatch, gain_db, best):
+    # One more stage gains gain_db, and every other count loses 1 dB.
+    flow = model(spec, 5, 5)
+    rounds, chosen = started(flow, params)
+    chosen, board = rounds.rounds(chosen, NAMES)
+    worst = {5: -19.0, 6: -19.0 - gain_db}
+
+    def stepped(by_corner, chosen_match, given):
+        return "ss_m20", worst.get(flow.stages, -18.0)
+
+    monkeypatch.setattr(codesign, "worst_sensitivity", stepped)
+    rounds.step_stages(chosen, board, NAMES)
+    assert flow.stages == best
+    assert [entry["stages"] for entry in rounds.record["stages"]][:2] == [5, 6]
 
 
 def test_stage_count_stops_at_the_gate_drive_tap(spec, params):

@@ -33,11 +33,13 @@ def test_leak_against_hand_value(tmp_path, resistance):
         1e9 * benchrun.budget_a(BENCH), rel=1e-6)
 
 
-@pytest.mark.parametrize("ramp, settled", [(1e-3, True), (1e-2, False)])
+@pytest.mark.parametrize("ramp, settled", [(1e-3, True), (1e-2, False), (6.6e-3, True),
+                                            (6.7333e-3, False)])
 def test_current_that_moves_after_the_operating_point_gives_no_figure(tmp_path, ramp, settled):
     # A ramp of 1e-3 A/s adds 0.15 nA by the middle of the window, under 1 %
-    # of 100 nA, and one of 1e-2 A/s adds 1.5 nA, over it. The figure is the
-    # mean of the window.
+    # of 100 nA, and one of 1e-2 A/s adds 1.5 nA, over it. 6.6e-3 and
+    # 6.7333e-3 A/s add 0.99 and 1.01 %. The figure is the mean of the
+    # window.
     code, figures, errors, output = run(tmp_path, law_ramp=f"{ramp:g}")
     assert code == 0 and not errors, output[-2000:]
     if settled:

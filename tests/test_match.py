@@ -277,6 +277,15 @@ def test_best_picks_greatest_in_both_orders(monkeypatch, params, topologies, sig
     assert picked.sigma_m == 0.30
 
 
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_greatest_takes_the_first_of_a_tie(order):
+    tied = {name: match.Match("shunt_c_series_l", {"name": name}, 0.5, 0.5, 0.25, 0j, complex(50))
+            for name in order}
+    lower = match.Match("shunt_c_series_l", {"name": "c"}, 0.4, 0.5, 0.2, 0j, complex(50))
+    picked = match.greatest([lower] + [tied[name] for name in order])
+    assert picked.values["name"] == order[0]
+
+
 def test_greatest_of_nothing_fails():
     with pytest.raises(match.MatchError):
         match.greatest([])

@@ -86,6 +86,34 @@ def test_least_and_greatest_in_both_orders(values, low, high):
     assert rectifier.greatest(values) == high
 
 
+@pytest.mark.parametrize("values, first", [
+    ({"tt_27": 0.18, "ss_m20": 0.18, "ff_85": 0.30}, "tt_27"),
+    ({"ss_m20": 0.18, "tt_27": 0.18, "ff_85": 0.30}, "ss_m20"),
+])
+def test_least_takes_the_first_of_a_tie(values, first):
+    assert rectifier.least(values) == first
+
+
+@pytest.mark.parametrize("values, first", [
+    ({"tt_27": 0.30, "ss_m20": 0.30, "ff_85": 0.18}, "tt_27"),
+    ({"ss_m20": 0.30, "tt_27": 0.30, "ff_85": 0.18}, "ss_m20"),
+])
+def test_greatest_takes_the_first_of_a_tie(values, first):
+    assert rectifier.greatest(values) == first
+
+
+@pytest.mark.parametrize("raw, width", [(0.41, 0.42), (0.43, 0.43), (23.76, 23.76), (24.24, 24.0)])
+def test_pfet_width_just_past_each_bound(nominal, raw, width):
+    # Wn = 2 um and a pfet range of 0.42 to 24 um: a ratio that puts Wp
+    # under its least or over its greatest width is held at the bound, and
+    # one a grid step or 1 % inside is kept.
+    spec, corner = nominal
+    ratio = raw / 2.0
+    flow = rectifier.Flow(spec, corner, Path("unused"), 2e-15, 0.15)
+    assert (spec.devices.pfet.w_um_min, spec.devices.pfet.w_um_max) == (0.42, 24.0)
+    assert flow.pfet_width(2.0, ratio) == pytest.approx(width, abs=1e-9)
+
+
 def test_picking_from_nothing_fails():
     with pytest.raises(rectifier.FlowError):
         rectifier.least({})
@@ -328,17 +356,19 @@ class PassFlow(rectifier.Flow):
         return {corner.name: [self.point(corner.name)] for corner in corner_set}
 
 
-@pytest.mark.parametrize("efficiencies, passes", [
-    ({"tt_27": 0.40, "ss_m20": 0.30, "ff_85": 0.35}, [["ff_85", "tt_27"], ["ss_m20", "ff_85", "tt_27"]]),
-    ({"ss_m20": 0.30, "ff_85": 0.35, "tt_27": 0.40}, [["ff_85", "tt_27"], ["ss_m20", "ff_85", "tt_27"]]),
-    ({"tt_27": 0.40, "ss_m20": 0.36, "ff_85": 0.35}, [["ff_85", "tt_27"]]),
-    ({"tt_27": 0.30, "ss_m20": 0.36, "ff_85": 0.35}, [["ff_85", "tt_27"]]),
+@pytest.mark.parametrize("efficiencies, passes, worst", [
+    ({"tt_27": 0.40, "ss_m20": 0.30, "ff_85": 0.35}, [["ff_85", "tt_27"], ["ss_m20", "ff_85", "tt_27"]],
+     "ss_m20"),
+    ({"ss_m20": 0.30, "ff_85": 0.35, "tt_27": 0.40}, [["ff_85", "tt_27"], ["ss_m20", "ff_85", "tt_27"]],
+     "ss_m20"),
+    ({"tt_27": 0.40, "ss_m20": 0.36, "ff_85": 0.35}, [["ff_85", "tt_27"]], "ff_85"),
+    ({"tt_27": 0.30, "ss_m20": 0.36, "ff_85": 0.35}, [["ff_85", "tt_27"]], "tt_27"),
 ])
-def test_refinement_adds_a_worse_corner_that_was_left_out(nominal, efficiencies, passes):
+def test_refinement_adds_a_worse_corner_that_was_left_out(nominal, efficiencies, passes, worst):
     spec, _ = nominal
     corner_set = corners.pick(corners.read_corners(spec.limits), ["tt_27", "ss_m20", "ff_85"])
     flow = PassFlow(spec, corner_set, efficiencies)
     flow.worst = "ff_85"
     flow.refine()
     assert flow.asked == passes
-    assert [entry["worst_corner"] for entry in flow.record["passes"]][-1] in passes[-1]
+    assert flow.record["passes"][-1]["worst_corner"] == worst
