@@ -293,6 +293,11 @@ The runs of the sign-off showed the cases below.
      - At sample 1 a point read 1.214 uA at its first check settled to 0.956 uA, and the search reported it.
      - The rule of T3.
      - tests/test_sensitivity_bench.py, a step whose loose ends are read again. Sample 1 gave -19.071 dBm in place of -19.136 dBm.
+   * - X6
+     - moderate
+     - A deck whose d_cosim controller names a missing library runs on with the controller inert, because ngspice only prints that the library failed to load, so a bench at code 0 still prints its figures.
+     - None yet. The build of the controller comes ahead of the sign-off in make test.
+     - tests/test_limiter_bench.py holds the case as an expected failure (miss:controller-library).
 
 8 Cost of the sign-off
 ======================

@@ -29,21 +29,27 @@ OVER_RISES_S = 100.1e-9
 ATTACK_MOST_S = 10e-9
 
 
-def run(tmp_path, **parameters):
-    assert CONTROLLER.is_file(), f"{CONTROLLER} is missing; run make rtl"
-    text = DECK.read_text().replace("$ROOT", str(ROOT))
-    settings = [f"alterparam {name} = {value}" for name, value in parameters.items()]
-    text = text.replace("* settings\n", "\n".join(settings + ["reset", ""]))
+def simulate(tmp_path, text):
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     (tmp_path / "run.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
                             text=True, timeout=TIME_LIMIT_S,
                             env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
     output = result.stdout + result.stderr
-    assert result.returncode == 0, output[-2000:]
     errors = [line for line in output.splitlines() if "error" in line.lower()]
+    return result.returncode, errors, output, {name: float(value)
+                                               for name, value in FIGURE.findall(output)}
+
+
+def run(tmp_path, **parameters):
+    assert CONTROLLER.is_file(), f"{CONTROLLER} is missing; run make rtl"
+    text = DECK.read_text().replace("$ROOT", str(ROOT))
+    settings = [f"alterparam {name} = {value}" for name, value in parameters.items()]
+    text = text.replace("* settings\n", "\n".join(settings + ["reset", ""]))
+    code, errors, output, figures = simulate(tmp_path, text)
+    assert code == 0, output[-2000:]
     assert not errors, output[-2000:]
-    return {name: float(value) for name, value in FIGURE.findall(output)}
+    return figures
 
 
 @pytest.mark.parametrize("frequency", [2.8e6, 4e6, 5.2e6])
@@ -68,7 +74,9 @@ def test_release_in_seven_edges_of_the_clock(tmp_path, frequency):
 def test_clock_current_against_c_v_f(tmp_path, frequency, drawn):
     figures = run(tmp_path, f_release=f"{frequency:g}", f_drawn=f"{drawn:g}")
 
-    # the VL source delivers C V f while the clock runs, and nothing at code 0
+    # the VL source delivers C V f while the clock runs, and nothing at code 0.
+    # C V f is the expression of the bench itself, so this holds the deck's
+    # current to its own formula and not to a second calculation.
     assert -figures["i_running"] == pytest.approx(C_CLOCK_F * VL_V * drawn, rel=0.01)
     assert abs(figures["i_idle"]) < 1e-12
 
@@ -87,7 +95,15 @@ def test_power_on_reset_holds_code_zero_until_one_volt(tmp_path):
     assert figures["t_attack"] == pytest.approx(crossing, abs=20e-9)
 
 
-def test_missing_controller_build_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(__import__(__name__), "CONTROLLER", tmp_path / "absent.so")
-    with pytest.raises(AssertionError, match="missing"):
-        run(tmp_path)
+# ngspice prints that d_cosim failed to load the library and runs on with
+# the controller inert, so the bench still prints its figures. Listed as
+# miss:controller-library until the benches fail on it.
+@pytest.mark.xfail(strict=True, reason="miss:controller-library, ngspice runs on with the "
+                                       "controller inert")
+def test_controller_of_a_missing_library_fails(tmp_path):
+    text = DECK.read_text().replace("$ROOT", str(ROOT))
+    assert str(CONTROLLER) in text
+    text = text.replace(str(CONTROLLER), str(tmp_path / "absent.so"))
+    code, errors, output, figures = simulate(tmp_path, text)
+    assert code != 0 or errors, output[-2000:]
+    assert not figures, figures

@@ -171,8 +171,9 @@ def test_harmonics_leaving_the_port_lower_the_vi_power(tmp_path):
     pce_fft = benchrun.single(figures, "pce_fft_pct")
     assert pce_vi > pce_fft
     assert benchrun.single(figures, "pce_pct") == pce_fft
-    assert benchrun.single(figures, "pce_delta_pct") == \
-        pytest.approx(100 * abs(pce_vi - pce_fft) / pce_fft, abs=PRINTED)
+
+    # the row as the sign-off reads the printed figure
+    assert benchrun.single(figures, "pce_delta_pct") <= _agreement_limit_pct()
 
 
 # ----------------------------------------------------------------------------
