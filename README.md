@@ -22,7 +22,7 @@ The sign-off extracts the block with wire resistance (parasitics "rc") and simul
 
 ## 2 Tools
 
-The project needs the tools in the table below. They come with the chip machine image, except the Python packages, which `make` installs into .venv.
+The project needs the tools in the table below. They come with the chip machine image, except the Python packages, which `make` installs into .venv at the versions pinned in constraints.txt. `make constraints` moves the pins to the newest versions that PyPI serves. A full sign-off and the unit tests must pass on the new pins before constraints.txt is committed.
 
 | Tool | Used for |
 |---|---|
