@@ -2,7 +2,9 @@
 # test_batch.py                Batch runs and corner headers
 # ============================================================================
 
+import dataclasses
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -89,6 +91,19 @@ def test_log_gives_every_point():
 def test_garbled_log_fails(log, words):
     with pytest.raises(batch.BatchError, match=f"tt_27, {words}"):
         batch.read_log(log, diverge_sweep([0.1, 0.2]), "tt_27")
+
+
+@pytest.mark.parametrize("log, index, words", [
+    (f"{batch.MARK} 1 level 0.2\n", 0, "point 0 \\(drive=0.1\\) printed nothing"),
+    (f"{batch.MARK} 0 level 0.1\n{batch.MARK} 1 level 0.2x\n", 1, "point 1 .* '0.2x'"),
+])
+def test_failed_point_is_kept_where_failures_are_allowed(log, index, words):
+    sweep = dataclasses.replace(diverge_sweep([0.1, 0.2]), allow_failed=True)
+    results = batch.read_log(log, sweep, "tt_27")
+    failed = results[index]
+    assert isinstance(failed, batch.PointFailed)
+    assert re.search(f"tt_27, {words}", failed.message), failed.message
+    assert results[1 - index] == {"level": 0.2 if index == 0 else 0.1}
 
 
 # ----------------------------------------------------------------------------

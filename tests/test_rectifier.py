@@ -332,6 +332,94 @@ def test_chain_impedance_against_the_input_impedance_deck(nominal, tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Points without a figure
+# ----------------------------------------------------------------------------
+
+class FailingFlow(rectifier.Flow):
+    """A flow whose batch runs give set figures, failed points included."""
+
+    def __init__(self, spec, corner_set, figures):
+        super().__init__(spec, corner_set, Path("unused"), 2e-15, 0.15,
+                         report=lambda message: self.reports.append(message))
+        self.figures = figures
+        self.reports = []
+        self.stages = 5
+        self.ratio = 0.5
+        self.first_amplitude = 0.6
+
+    def _run(self, title, circuit, analysis, figures, points, corner_set, step,
+             allow_failed=False):
+        assert allow_failed
+        return {corner.name: [self.figures(corner.name, index) for index in range(len(points))]
+                for corner in corner_set}
+
+
+def _failed(name, index):
+    return batch.PointFailed(f"batch: corner {name}, point {index} (wn=2) printed nothing")
+
+
+@pytest.mark.parametrize("place", [0, -1])
+def test_point_without_a_figure_is_scored_infeasible(nominal, place):
+    spec, corner = nominal
+    count = 4
+    failed = range(count)[place]
+
+    def figures(name, index):
+        if index == failed:
+            return _failed(name, index)
+        return {**CHAIN, "efficiency": 0.2 + 0.01 * index}
+
+    flow = FailingFlow(spec, corner, figures)
+    results = flow.chain("refine", [(2.0, 0.3, 0.5e-12)] * count, corner, "refinement")
+    points = results["tt_27"]
+    assert points[failed] is None
+    assert all(point is not None for index, point in enumerate(points) if index != failed)
+    assert flow.sigma_r({"tt_27": points[failed]}) == {"tt_27": -math.inf}
+    assert len(flow.reports) == 1 and f"corner tt_27, point {failed} (wn=2)" in flow.reports[0]
+    assert flow.record["failed_points"] == [flow.reports[0].split(": ", 1)[1]]
+
+
+def test_unsettled_point_is_scored_infeasible(nominal):
+    spec, corner = nominal
+    flow = FailingFlow(spec, corner, lambda name, index: {**CHAIN, "settled": index})
+    points = flow.chain("refine", [(2.0, 0.3, 0.5e-12)] * 2, corner, "refinement")["tt_27"]
+    assert points[0] is None and points[1] is not None
+    assert "IL did not reach its target" in flow.reports[0]
+
+
+@pytest.mark.parametrize("place", [0, -1])
+def test_refinement_goes_on_past_a_point_without_a_figure(nominal, place):
+    spec, corner = nominal
+    count = spec.evaluations.refinement - 2 * (spec.evaluations.refinement // 4)
+
+    def figures(name, index):
+        if index == range(count)[place]:
+            return _failed(name, index)
+        return {**CHAIN, "efficiency": 0.2 + 0.001 * index}
+
+    flow = FailingFlow(spec, corner, figures)
+    best = flow.refine_at(["tt_27"], 1)
+    assert best[1] > -math.inf
+    assert len(flow.feasible()) == len(flow.evaluated) - len(flow.reports)
+    assert flow.reports
+
+
+def test_pass_without_any_figure_fails(nominal):
+    spec, corner = nominal
+    flow = FailingFlow(spec, corner, _failed)
+    with pytest.raises(rectifier.FlowError, match="no point gave a figure at every corner"):
+        flow.refine_at(["tt_27"], 1)
+
+
+def test_first_pass_without_a_figure_fails(nominal):
+    spec, corner = nominal
+    flow = FailingFlow(spec, corner, _failed)
+    flow.von_curves = {"tt_27": ([0.2, 0.4, 0.6], [0.1, 0.15, 0.2])}
+    with pytest.raises(rectifier.FlowError, match="first pass: the trial point gave no figure"):
+        flow.first_pass()
+
+
+# ----------------------------------------------------------------------------
 # Refinement passes
 # ----------------------------------------------------------------------------
 

@@ -31,7 +31,9 @@ class Sweep:
 
     circuit holds the netlist with a .param line for every swept name,
     analysis the control lines of one point, figures the names of the
-    vectors that those lines leave (one number each)."""
+    vectors that those lines leave (one number each). With allow_failed,
+    a point that leaves no figure is returned as a PointFailed in place of
+    its figures, and the other points are read as usual."""
     title:    str
     circuit:  str
     analysis: str
@@ -39,6 +41,13 @@ class Sweep:
     points:   list
     seed:     int = 1
     timeout_s: float = 3600.0
+    allow_failed: bool = False
+
+
+@dataclass
+class PointFailed:
+    """A point that left no figure, with the corner and parameters named."""
+    message: str
 
 
 # ----------------------------------------------------------------------------
@@ -87,24 +96,32 @@ def read_log(text, sweep, corner_name):
 
     results = []
     for index, point in enumerate(sweep.points):
-        figures = found.get(index)
-        if figures is None:
-            raise BatchError(f"batch: corner {corner_name}, point {index} ({_describe(point)}) "
-                             f"printed nothing{_last_error(text)}")
-        values = {}
-        for name in sweep.figures:
-            text_value = figures.get(name, "")
-            try:
-                number = float(text_value)
-            except ValueError:
-                number = math.nan
-            if not math.isfinite(number):
-                raise BatchError(f"batch: corner {corner_name}, point {index} ({_describe(point)}): "
-                                 f"figure {name} is {text_value or 'missing'!r}"
-                                 f"{_last_error(text)}")
-            values[name] = number
-        results.append(values)
+        try:
+            results.append(_point_figures(found.get(index), sweep, corner_name, index, point, text))
+        except BatchError as error:
+            if not sweep.allow_failed:
+                raise
+            results.append(PointFailed(str(error)))
     return results
+
+
+def _point_figures(figures, sweep, corner_name, index, point, text):
+    if figures is None:
+        raise BatchError(f"batch: corner {corner_name}, point {index} ({_describe(point)}) "
+                         f"printed nothing{_last_error(text)}")
+    values = {}
+    for name in sweep.figures:
+        text_value = figures.get(name, "")
+        try:
+            number = float(text_value)
+        except ValueError:
+            number = math.nan
+        if not math.isfinite(number):
+            raise BatchError(f"batch: corner {corner_name}, point {index} ({_describe(point)}): "
+                             f"figure {name} is {text_value or 'missing'!r}"
+                             f"{_last_error(text)}")
+        values[name] = number
+    return values
 
 
 def _last_error(text):

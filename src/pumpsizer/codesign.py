@@ -20,9 +20,11 @@ STEP_GAIN_DB = 0.05
 LOCAL_FRACTION = 1 / 16
 
 
-def pav_dbm(point, chosen_match, params):
+def pav_dbm(point, chosen_match, params, corner=None):
     """Available power that the point needs behind a match, from the power
     into the chain and the match's GA * T into the point's own input."""
+    if point is None:
+        raise FlowError(f"corner {corner}: the chosen point gave no figure")
     at_point = match.figures(chosen_match.topology, chosen_match.values, point.z_ohm, params)
     if at_point.sigma_m <= 0:
         raise FlowError(f"corner {point.corner}: the match passes no power into "
@@ -31,7 +33,7 @@ def pav_dbm(point, chosen_match, params):
 
 
 def sensitivity(by_corner, chosen_match, params):
-    return {name: pav_dbm(point, chosen_match, params) for name, point in by_corner.items()}
+    return {name: pav_dbm(point, chosen_match, params, name) for name, point in by_corner.items()}
 
 
 def worst_sensitivity(by_corner, chosen_match, params):

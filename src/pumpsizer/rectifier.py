@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import sys
 from dataclasses import dataclass
 from decimal import ROUND_HALF_UP, Decimal
 
@@ -449,7 +450,8 @@ def latin_points(count, lower, upper, seed):
 class Flow:
     """The sizing steps of one spec, each leaving its figures in self.record."""
 
-    def __init__(self, spec, corner_set, folder, area_f_um2, growth_um, progress=None):
+    def __init__(self, spec, corner_set, folder, area_f_um2, growth_um, progress=None,
+                 report=None):
         self.spec = spec
         self.corners = corner_set
         self.nominal = corner_set[0]
@@ -457,6 +459,7 @@ class Flow:
         self.area_f_um2 = area_f_um2
         self.growth_um = growth_um
         self.progress = progress or (lambda step, count: None)
+        self.report = report or (lambda message: print(f"pumpsizer: {message}", file=sys.stderr))
         self.record = {}
         self.evaluated = []
         self.match_source = None
@@ -476,9 +479,10 @@ class Flow:
         wn = on_grid(math.sqrt(nfet.w_um_min * nfet.w_um_max), nfet.w_um_min)
         return wn, math.sqrt(cap.c_f_min * cap.c_f_max)
 
-    def _run(self, title, circuit, analysis, figures, points, corner_set, step):
+    def _run(self, title, circuit, analysis, figures, points, corner_set, step,
+             allow_failed=False):
         sweep = batch.Sweep(title, circuit, analysis, figures, points,
-                            seed=self.spec.evaluations.seed)
+                            seed=self.spec.evaluations.seed, allow_failed=allow_failed)
         self.progress(step, 0)
         return batch.run(sweep, self.spec.kit, corner_set, self.folder / title,
                          on_points=lambda count: self.progress(step, count))
@@ -535,15 +539,28 @@ class Flow:
                             f"outside devices.stages [{devices.stages_min}, {devices.stages_max}]")
 
     def chain(self, title, sizes, corner_set, step):
-        """Chain figures of (wn, ratio, c_f) triples at a set of corners."""
+        """Chain figures of (wn, ratio, c_f) triples at a set of corners. A
+        point that gives no figure is reported and left as None, which
+        sigma_r scores as infeasible."""
         points = [{"wn": on_grid(wn, self.spec.devices.nfet.w_um_min),
                    "wp": self.pfet_width(wn, ratio), "side": self.side(c_f),
                    "vin_first": self.first_amplitude} for wn, ratio, c_f in sizes]
         results = self._run(title, chain_deck(self.spec, self.stages), CHAIN_ANALYSIS,
-                            CHAIN_FIGURES, points, corner_set, step)
-        return {name: [read_chain(name, point, figures)
+                            CHAIN_FIGURES, points, corner_set, step, allow_failed=True)
+        return {name: [self._chain_point(name, point, figures)
                        for point, figures in zip(points, values)]
                 for name, values in results.items()}
+
+    def _chain_point(self, corner, point, figures):
+        try:
+            if isinstance(figures, batch.PointFailed):
+                raise FlowError(figures.message)
+            return read_chain(corner, point, figures)
+        except FlowError as error:
+            message = f"{self.stages} stages, {error}"
+            self.record.setdefault("failed_points", []).append(message)
+            self.report(f"point without a figure, scored infeasible: {message}")
+            return None
 
     def first_pass(self):
         amplitudes, vons = self.von_curves[self.nominal.name]
@@ -553,6 +570,10 @@ class Flow:
         wn, c_f = self.trial()
         results = self.chain("first_pass", [(wn, self.ratio, c_f)], self.corners, "first pass")
         by_corner = {name: points[0] for name, points in results.items()}
+        failed = [name for name, point in by_corner.items() if point is None]
+        if failed:
+            raise FlowError(f"first pass: the trial point gave no figure at {', '.join(failed)}, "
+                            f"so no corner can be ranked")
         sigma = self.sigma_r(by_corner)
         self.worst = least(sigma)
         self.record["first_pass"] = {
@@ -574,8 +595,20 @@ class Flow:
         return 1 / admittance
 
     def sigma_r(self, by_corner):
+        """Sigma_R of each corner, minus infinity where a point gave no
+        figure, or at every corner where the source needs the missing
+        nominal point."""
+        if any(point is None for point in by_corner.values()):
+            needs_nominal = self.match_source is None and self.spec.source.termination is None
+            if needs_nominal and by_corner.get(self.nominal.name) is None:
+                return {name: -math.inf for name in by_corner}
         z_source = self.source_impedance(by_corner)
-        return {name: point.sigma_r(z_source) for name, point in by_corner.items()}
+        return {name: (-math.inf if point is None else point.sigma_r(z_source))
+                for name, point in by_corner.items()}
+
+    def feasible(self):
+        """Evaluated points with a figure at every corner of their pass."""
+        return [entry for entry in self.evaluated if entry[1] > -math.inf]
 
     def refine(self):
         """Refine at the worst corner and the nominal one, then check the
@@ -625,7 +658,10 @@ class Flow:
                 by_corner = {name: results[name][point] for name in names}
                 score = min(self.sigma_r(by_corner).values())
                 self.evaluated.append((tuple(triple), score, by_corner))
-            best = best_within(self.evaluated, lambda entry: entry[1])
+            best = best_within(self.feasible(), lambda entry: entry[1])
+            if best is None:
+                raise FlowError(f"refinement {number}.{index + 1}: no point gave a figure at "
+                                f"every corner of {', '.join(names)}")
             centre = np.log(np.array(best[0]))
             half = (high - low) / 4
             low = np.maximum(centre - half, np.log(lower))
@@ -639,8 +675,11 @@ class Flow:
         def q_of(entry):
             return parallel_q(entry[2][self.nominal.name].z_ohm)
 
-        best = max(self.evaluated, key=lambda entry: entry[1])
-        chosen = best_within(self.evaluated, lambda entry: entry[1], q_of, q_most)
+        feasible = self.feasible()
+        if not feasible:
+            raise FlowError("no evaluated point gave a figure at every corner of its pass")
+        best = max(feasible, key=lambda entry: entry[1])
+        chosen = best_within(feasible, lambda entry: entry[1], q_of, q_most)
         if chosen is not None:
             self.record["bode_fano"] = {"q": round(q_of(chosen), 2), "q_most": round(q_most, 2),
                                         "lowered": chosen is not best}

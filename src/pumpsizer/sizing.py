@@ -4,6 +4,7 @@
 
 import json
 import math
+import sys
 import time
 from pathlib import Path
 
@@ -33,7 +34,9 @@ def size(spec, spec_path, folder="build/size", show=True):
         bar.update(points)
 
     start = time.monotonic()
-    flow = rectifier.Flow(spec, corner_set, folder, area, growth, progress=advance)
+    # a failed point is printed above the bar, which a plain print would break
+    flow = rectifier.Flow(spec, corner_set, folder, area, growth, progress=advance,
+                          report=lambda message: tqdm.write(f"pumpsizer: {message}", file=sys.stderr))
     flow.devices()
     flow.von()
     flow.first_pass()
@@ -298,12 +301,13 @@ def plot(flow, folder, codesign_record=None):
     pyplot.close(figure)
 
     figure, axes = pyplot.subplots(figsize=(7, 4.5))
-    widths = [entry[0][0] for entry in flow.evaluated]
-    caps = [entry[0][2] * 1e12 for entry in flow.evaluated]
-    scores = [entry[1] * 100 for entry in flow.evaluated]
-    ratios = [entry[0][1] for entry in flow.evaluated]
+    feasible = flow.feasible()
+    widths = [entry[0][0] for entry in feasible]
+    caps = [entry[0][2] * 1e12 for entry in feasible]
+    scores = [entry[1] * 100 for entry in feasible]
+    ratios = [entry[0][1] for entry in feasible]
     dots = axes.scatter(widths, caps, c=scores, s=[12 * ratio for ratio in ratios], cmap="viridis")
-    best = rectifier.best_within(flow.evaluated, lambda entry: entry[1])
+    best = rectifier.best_within(feasible, lambda entry: entry[1])
     axes.plot([best[0][0]], [best[0][2] * 1e12], "r+", markersize=14)
     axes.set_xscale("log")
     axes.set_yscale("log")
