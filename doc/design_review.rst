@@ -270,7 +270,7 @@ The runs of the sign-off showed the cases below.
      - Covered by
    * - X1
      - critical
-     - Run 2 switches +5 dBm on at VL = 1.90 V with the code at 0, and within 2.2 ns stage 4's pump nodes reach 1.972 V apart at ss_m20, before any attack.
+     - Run 2 switches +5 dBm on at VL = 1.90 V with the code at 0, and within 2.2 ns stage 4's pump nodes reach 1.966 V apart at ss_m20 (1.972 V at the old step of case X4), before any attack.
      - None yet. A junction from each pin to vss is the first candidate.
      - Overstress at every corner (harvester:spec:overstress).
    * - X2
