@@ -242,7 +242,7 @@ One reviewer read the plan's answer to the power-on and carrier-return cases and
      - minor
      - A stack of two junctions or diode-connected nfets needs 1.2 to 1.5 V and cannot act at a carrier's return.
      - The first candidate is a single junction from each pin to vss.
-     - Not built (harvester:spec:overstress, harvester:spec:poweron).
+     - Tried at bench level from 2 to 40 um2 (section 10), not yet in the block (harvester:spec:overstress, harvester:spec:poweron).
    * - P4
      - minor
      - An off switch device's gate-to-drain is its pin against vss, held to 1.90 V in one row and 1.93 V in another.
@@ -271,12 +271,12 @@ The runs of the sign-off showed the cases below.
    * - X1
      - critical
      - Run 2 switches +5 dBm on at VL = 1.90 V with the code at 0, and within 2.2 ns stage 4's pump nodes reach 1.966 V apart at ss_m20 (1.972 V at the old step of case X4), before any attack.
-     - None yet. A junction from each pin to vss is the first candidate.
+     - None yet. A junction of 2 um2 from each pin to vss, tried at bench level, brought the pair to 1.8866 V (section 10).
      - Overstress at every corner (harvester:spec:overstress).
    * - X2
      - critical
      - At power-on the pins' common mode follows the pump nodes to 1.3 V at ss_m20, the switch loses its gate drive, and VL passes 2.2 V at every corner.
-     - None yet, the same candidate.
+     - None yet. The same junction held power-on to 1.8731 V at ss_m20 (section 10).
      - Poweron at every corner (harvester:spec:poweron).
    * - X3
      - major
@@ -678,3 +678,105 @@ The sign-off of commit 65e21a1 in the rehearsal of section 8.5 ended SIGNOFF OPE
      - 6.656
 
 pce_agreement lay from 0.00038 to 0.00045 % against at most 10 %. The worst of the 30 fixed-seed samples at tt_27 was -18.901 dBm (sample 27), against at most -15 dBm, and the best -19.143 dBm. The area is 13005 um2 against 40 000 um2. The chain leaks 121.8 nA at ff_85 against the stretch row's 20 nA, missed. Every poweron run stopped with VL past 2.2 V, and the greatest overstress pair at ss_m20 was stage 4's X and Y. Against the steady-state references of tests/cases/references.sh (320 steps a period, block of commit 0744f2b, whose sizes are today's), the search lies 0.032 dB over at tt_27 (-19.034 dBm), 0.021 dB over at ss_m20 (-18.176 dBm) and 0.010 dB under at sample 25 (-18.986 dBm).
+
+10 Pin diode study
+==================
+
+The first candidate of the pin protection, a pd2nw junction diode from each pin to vss with its anode on the pin, was tried at bench level on the sign-off's decks of commit b008a8e, outside CI (``sh tests/cases/diode_study.sh``, which writes the decks with tests/cases/diode_study.py). The block itself was not changed and the match was not redone. The runs shared the machine with a CI run, so their times are rough. The table below gives overstress run 2 and the power-on run at each diode area, with the greatest MOS terminal pair (VL starts run 2 at 1.90 V and is left out there) and the greatest voltage of either pin against vss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 16 14 16 14 10 10
+
+   * - Corner
+     - Area (um2)
+     - Run 2 pair (V)
+     - Run 2 pins (V)
+     - Power-on pair (V)
+     - Power-on pins (V)
+     - Attack (us)
+     - Power-on (s)
+   * - ss_m20
+     - 0
+     - 1.9663
+     - 1.323
+     - 2.20, stopped
+     - 2.190
+     - 1.250
+     - 42
+   * - ss_m20
+     - 2
+     - 1.8866
+     - 1.035
+     - 1.8731
+     - 1.025
+     - 1.454
+     - 64
+   * - ss_m20
+     - 5
+     - 1.8798
+     - 1.027
+     - 1.8637 (VL)
+     - 1.012
+     - 1.475
+     - 167
+   * - ss_m20
+     - 10
+     - 1.8733
+     - 1.014
+     - 1.8861
+     - 1.001
+     - 1.502
+     - 287
+   * - ss_m20
+     - 20
+     - 2.0429 (sw2 to vss)
+     - 1.004
+     - 1.8844
+     - 0.990
+     - 1.522
+     - 479
+   * - ss_m20
+     - 40
+     - 1.8573
+     - 0.987
+     - 1.8752
+     - 0.976
+     - 1.576
+     - 643
+   * - ff_85
+     - 0
+     - 1.8454
+     - 1.181
+     - 2.20, stopped
+     - 1.896
+     - 0.873
+     - 47
+   * - ff_85
+     - 2
+     - 1.7118
+     - 0.809
+     - 1.5314
+     - 0.789
+     - 1.097
+     - 55
+   * - ff_85
+     - 10
+     - 1.7001
+     - 0.777
+     - 1.4736
+     - 0.758
+     - 1.139
+     - 184
+   * - ff_85
+     - 40
+     - 1.6907
+     - 0.747
+     - 1.5464
+     - 0.729
+     - 1.197
+     - 497
+
+Any diode holds power-on under the 2.2 V stop at both corners and every pin within 1.04 V of vss. At 2 um2 run 2's greatest pair at ss_m20 is 1.8866 V and power-on's 1.8731 V, both under the 1.93 V, 20 mV under the row, that the protection must hold (pumpsizer and the harvester915 block, section 3.5). At 20 um2 run 2 at ss_m20 read 2.0429 V from sw2 to vss, because v(vdrv) climbed to the end of the 2 us run at the full code, and a rerun at a fixed step of 1/40 read 2.0607 V. Why only that area does so was not looked into. The power-on run grows from 42 s to 64 s at 2 um2 and to 643 s at 40 um2.
+
+At ff_85 the sensitivity search gave -19.5919 dBm without a diode, -19.5131 dBm at 2 um2 and -19.2921 dBm at 10 um2, and no figure at 5, 20 and 40 um2, where IL did not settle within 1280 periods. pce gave 25.745 % without and 25.761 % at 2 um2 and no figure at larger areas. In 1280-period runs at the reported Pav, each diode passed 0.27 to 0.39 nA at sensitivity and 1.85 to 1.92 nA at the pce point at 2 um2, and 0.60 to 0.61 nA at sensitivity at 10 um2. The study has not yet given a size, because the searches with diodes need the match redone and their settling mended, and the 20 um2 case is not understood.
