@@ -682,7 +682,7 @@ pce_agreement lay from 0.00038 to 0.00045 % against at most 10 %. The worst of t
 10 Pin diode study
 ==================
 
-The first candidate of the pin protection, a pd2nw junction diode from each pin to vss with its anode on the pin, was tried at bench level on the sign-off's decks of commit b008a8e, outside CI (``sh tests/cases/diode_study.sh``, which writes the decks with tests/cases/diode_study.py). The block itself was not changed and the match was not redone. The runs shared the machine with a CI run, so their times are rough. The table below gives overstress run 2 and the power-on run at each diode area, with the greatest MOS terminal pair (VL starts run 2 at 1.90 V and is left out there) and the greatest voltage of either pin against vss.
+The first candidate of the pin protection, a pd2nw junction diode from each pin to vss with its anode on the pin, was tried at bench level on the sign-off's decks of commit b008a8e, outside CI. The steps of tests/cases/diode_study.sh, which writes the decks with tests/cases/diode_study.py, were run one by one, and its first step was stopped once the decks were written. The script has not been run whole. The block itself was not changed and the match was not redone. The runs shared the machine with a CI run, so their times are rough. The table below gives overstress run 2 and the power-on run at each diode area, with the greatest MOS terminal pair (VL starts run 2 at 1.90 V and is left out there) and the greatest voltage of either pin against vss.
 
 .. list-table::
    :header-rows: 1
