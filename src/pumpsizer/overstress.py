@@ -50,7 +50,7 @@ RESET_S = 1e-12
 
 # The step is 1/40 of a carrier period where the carrier's own error control
 # asks for it, and may grow to 1.5 times that. The deck leaves out the period
-# edges of edges.sp, which would hold the step at 1/40 throughout. At tt_27
+# edges of edges.sp, whose time points it does not need. At tt_27
 # a step of up to twice 1/40 had 14 % of run 2's time points rejected and
 # read its greatest pair 6.8 mV under that of a fixed 1/40, and 1.5 times
 # had 0.1 % rejected and read it 0.2 mV under.

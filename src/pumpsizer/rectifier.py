@@ -362,7 +362,7 @@ while tries < {SEARCH_MOST}
   if abs(error_now) < {IL_TOLERANCE}
     let points = {FINE_STEPS}
   else
-    if have_last = 0 or vin_now = vin_last
+    if have_last = 0
       let vin_next = vin_now*1.05
       if error_now > 0
         let vin_next = vin_now/1.05
