@@ -97,6 +97,12 @@ proc chain::floorplan {sizing} {
     set fp(switch_x0) [expr {$fp(pin_x1) + 1.0 + [dict get $sgeo ring_x]}]
     set last [expr {$fp(switch_x0) + ($units - 1) * [switch::unit_pitch $sgeo]}]
     set first_x [draw::snap [expr {$last + [dict get $sgeo ring_x] + 3.0}]]
+    protect::floorplan $sizing
+    if {[info exists fp(dcell)]} {
+        set half [dict get $fp(dgeo) half]
+        set fp(diode_x) [draw::snap [expr {$last + [dict get $sgeo ring_x] + 1.5 + $half}]]
+        set first_x [draw::snap [expr {$fp(diode_x) + $half + 3.0}]]
+    }
 
     set spine [expr {max( \
         [stage::pair_offset $ngeo] + [dict get $ngeo well_x], \
@@ -201,4 +207,7 @@ proc chain::build {sizing} {
     vl
     vss
     switch::build
+    if {[info exists fp(diode_x)]} {
+        protect::build $fp(diode_x)
+    }
 }

@@ -20,7 +20,7 @@ set gds_path [file join $root build gds harvester.gds]
 # Any error ends magic with a non-zero status, so make never takes a partial
 # layout for a finished one.
 if {[catch {
-    foreach part {devices stage switch chain} {
+    foreach part {devices stage switch protect chain} {
         source [file join $layout_dir $part.tcl]
     }
     set handle [open $sizing_path r]

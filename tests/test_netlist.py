@@ -205,3 +205,41 @@ def test_other_stage_count_follows_the_file(tmp_path):
         data["vdrv_stage"] = 2
     text = block_netlist(load_sizing(sizing_with(tmp_path, three_stages)))
     assert len(re.findall(r"^Xstage", text, re.M)) == 3
+
+
+# ----------------------------------------------------------------------------
+# Pin protection
+# ----------------------------------------------------------------------------
+
+def _protected(side, model="sky130_fd_pr__diode_pd2nw_05v5"):
+    return lambda data: data["limiter"].update(protection={"model": model, "side_um": side})
+
+
+def test_pin_diodes_are_written_with_magic_area_and_perimeter(tmp_path):
+    text = block_netlist(load_sizing(sizing_with(tmp_path, _protected(1.41))))
+    diodes = re.findall(r"^XD(\S+) (\S+) (\S+) (\S+) area=(\S+) perim=(\S+)$", text, re.M)
+    assert diodes == [("rfp", "rfp", "vss", "sky130_fd_pr__diode_pd2nw_05v5", "1.9881", "5.64"),
+                      ("rfn", "rfn", "vss", "sky130_fd_pr__diode_pd2nw_05v5", "1.9881", "5.64")]
+
+
+def test_no_protection_writes_no_diode(tmp_path):
+    path = sizing_with(tmp_path, lambda data: data["limiter"].pop("protection", None))
+    assert "pd2nw" not in block_netlist(load_sizing(path))
+
+
+@pytest.mark.parametrize("side, refused", [(0.44, "under the least 0.45"), (0.45, None),
+                                           (1.415, "off the 0.01 um grid"),
+                                           ("1.41", "expected a number")])
+def test_pin_diode_side_bounds(tmp_path, side, refused):
+    path = sizing_with(tmp_path, _protected(side))
+    if refused:
+        with pytest.raises(SizingError, match=refused):
+            load_sizing(path)
+    else:
+        assert "area=0.2025 perim=1.8" in block_netlist(load_sizing(path))
+
+
+def test_pin_diode_of_another_model_is_refused(tmp_path):
+    path = sizing_with(tmp_path, _protected(1.41, "sky130_fd_pr__diode_pw2nd_05v5"))
+    with pytest.raises(SizingError, match="protection.model must be"):
+        load_sizing(path)

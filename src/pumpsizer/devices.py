@@ -17,6 +17,7 @@ RULES = {
     "sky130_fd_pr__nfet_01v8":         ("0.42", "0.15"),
     "sky130_fd_pr__pfet_01v8":         ("0.42", "0.15"),
     "sky130_fd_pr__cap_mim_m3_1":      ("2.0",  "2.0"),
+    "sky130_fd_pr__diode_pd2nw_05v5":  ("0.45", "0.45"),
 }
 
 # Poly resistors come in the kit's fixed widths only
