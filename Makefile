@@ -14,7 +14,7 @@ LAYOUT   := $(wildcard layout/*.tcl)
 SOURCES  := $(wildcard src/pumpsizer/*.py)
 JOBS     ?= $(shell nproc)
 
-.PHONY: all venv constraints size limiter rematch netlist rtl layout unit match-check signoff test clean
+.PHONY: all venv constraints size limiter protect rematch netlist rtl layout unit match-check signoff test clean
 
 all: netlist layout rtl
 
@@ -52,6 +52,12 @@ size: $(VENV)/stamp
 # Limiter sizes in sizing.json and benches/limiter_sizes.sp
 limiter: $(VENV)/stamp
 	$(VENV)/bin/pumpsizer limiter $(SPEC) --build build/limiter
+
+# Pin junctions in sizing.json, sized on the extracted block of the committed
+# layout; the layout is drawn again with them before the final match round
+protect: $(VENV)/stamp netlist layout rtl
+	signoff extract signoff/harvester.toml harvester --out build/extract
+	$(VENV)/bin/pumpsizer protect $(SPEC) --build build/protect -j $(JOBS)
 
 # Final match round on the extracted block of the committed layout
 rematch: $(VENV)/stamp netlist layout

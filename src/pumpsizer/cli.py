@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -11,6 +12,7 @@ from .corners import CornerError
 from .netlist import SizingError, write_block
 from .limiter import DetectorError
 from .match import MatchError
+from .protect import ProtectionError
 from .rectifier import FlowError
 from .spec import SpecError, load_spec
 
@@ -53,6 +55,17 @@ def main(argv=None):
                           help="include of the limiter's bench sizes that limiter.sp reads")
     detector.add_argument("--build", default="build/limiter", help="folder of the runs")
 
+    protect = commands.add_parser("protect",
+                                  help="size the pin junctions against overstress into "
+                                       "sizing.json")
+    protect.add_argument("spec", help="spec.yaml of the design")
+    protect.add_argument("--sizing", help="sizing.json (default: beside the spec)")
+    protect.add_argument("--netlist", default="build/extracted/harvester.spice",
+                         help="extracted block, whose own pin junctions are replaced")
+    protect.add_argument("--build", default="build/protect", help="folder of the runs and plot")
+    protect.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1,
+                         help="ngspice runs at once")
+
     check = commands.add_parser("check-match",
                                 help="fail when the committed match is detuned from the "
                                      "extracted block")
@@ -78,12 +91,14 @@ def main(argv=None):
             return run_rematch(arguments)
         elif arguments.command == "limiter":
             return run_limiter(arguments)
+        elif arguments.command == "protect":
+            return run_protect(arguments)
         elif arguments.command == "check-match":
             return run_check(arguments)
         elif arguments.command == "time-batch":
             return run_timing(arguments)
     except (SizingError, SpecError, CornerError, BatchError, FlowError, MatchError,
-            DetectorError) as error:
+            DetectorError, ProtectionError) as error:
         print(f"pumpsizer: error: {error}", file=sys.stderr)
         return 2
     return 0
@@ -181,6 +196,29 @@ def run_rematch(arguments):
           f"{measured.z_ohm.imag:+.2f}j ohm")
     print(f"  {_match_line(board)}; detuning {board['extracted']['detuning_before']} "
           f"before, {board['extracted']['detuning']} after")
+    return 0
+
+
+def run_protect(arguments):
+    from . import limiter, protect, sizing
+
+    spec = load_spec(arguments.spec)
+    path = _sizing_path(arguments)
+    result = sizing.read(path)
+    root = limiter.spec_root(spec)
+    record = protect.size(spec, result, arguments.netlist, root, arguments.build,
+                          arguments.jobs, report=lambda line: print(f"  {line}", flush=True))
+    result["limiter"]["protection"] = record
+    result["about"] = sizing.about(arguments.spec)
+    sizing.write(result, path)
+    plotted = protect.plot(record, arguments.build)
+    print(f"pumpsizer: wrote {path} and {plotted}")
+    for line in protect.text_of(record):
+        print(f"  {line}")
+    print(f"  side {record['side_um']:g} um ({record['area_um2']:.4g} um2) on each pin; "
+          f"sensitivity {record['pav_without_dbm']:.3f} dBm without and "
+          f"{record['pav_with_dbm']:.3f} dBm with at {record['cost_corner']}, "
+          f"cost {record['cost_db']:.3f} dB")
     return 0
 
 

@@ -20,6 +20,9 @@ RULES = {
     "sky130_fd_pr__diode_pd2nw_05v5":  ("0.45", "0.45"),
 }
 
+# Pin protection junction, p+ in an n-well
+DIODE = "sky130_fd_pr__diode_pd2nw_05v5"
+
 # Poly resistors come in the kit's fixed widths only
 RESISTOR_WIDTHS_UM = {
     "sky130_fd_pr__res_xhigh_po": (0.35, 0.69, 1.41, 2.85, 5.73),

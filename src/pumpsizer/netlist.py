@@ -8,11 +8,9 @@ import tempfile
 from decimal import Decimal
 from pathlib import Path
 
-from .devices import SizeError, check_size
+from .devices import DIODE, SizeError, check_size
 
 PINS = ("rfp", "rfn", "vl", "vss", "vdrv", "sw0", "sw1", "sw2")
-
-DIODE = "sky130_fd_pr__diode_pd2nw_05v5"
 
 # Magic's device generators centre each device, so a size of an odd count of
 # 5 nm steps is drawn 5 nm larger and LVS fails on it.

@@ -10,7 +10,7 @@ from pathlib import Path
 import yaml
 
 from .corners import CornerError, library_path, read_corners
-from .devices import REFERENCES, RESISTOR_WIDTHS_UM, RULES, SizeError, check_size
+from .devices import DIODE, REFERENCES, RESISTOR_WIDTHS_UM, RULES, SizeError, check_size
 
 class SpecError(ValueError):
     pass
@@ -136,6 +136,17 @@ class Clock:
 
 
 @dataclass(frozen=True)
+class Protection:
+    model:        str
+    side_um_min:  float
+    side_um_max:  float
+    margin_v:     float
+    stress:       str
+    cost_db:      float
+    cost_corner:  str
+
+
+@dataclass(frozen=True)
 class Limiter:
     switch:     Switch
     segments:   tuple[int, int, int]
@@ -143,6 +154,7 @@ class Limiter:
     detector:   Detector
     clamp:      Clamp
     clock:      Clock
+    protection: Protection | None = None
 
 
 @dataclass(frozen=True)
@@ -471,8 +483,36 @@ def _clock(node):
                  load_f=_quantity(node["load"], f"{path}.load", "F"))
 
 
-def _limiter(node, stages_max, budget_a):
-    _fields(node, "limiter", ("switch", "segments", "vdrv_stage", "detector", "clamp", "clock"))
+PROTECTION_FIELDS = ("model", "side", "margin", "stress", "cost", "cost_corner")
+
+
+def _protection(node, corners):
+    path = "limiter.protection"
+    _fields(node, path, PROTECTION_FIELDS)
+    model = node["model"]
+    if model != DIODE:
+        _fail(f"{path}.model", f"expected the kit's junction {DIODE}, got {model!r}")
+    low, high = _pair(node["side"], f"{path}.side")
+    side_min = _size(low, f"{path}.side[0]", model, "w")
+    side_max = _size(high, f"{path}.side[1]", model, "w")
+    if side_min > side_max:
+        _fail(f"{path}.side", f"low bound {low} is above high bound {high}")
+    for field in ("stress", "cost_corner"):
+        if node[field] not in corners:
+            _fail(f"{path}.{field}", f"expected one of the corners ({', '.join(corners)}), "
+                                     f"got {node[field]!r}")
+    cost = parse_quantity(node["cost"], f"{path}.cost", "dB")
+    if cost <= 0:
+        _fail(f"{path}.cost", f"must be above 0 dB, got {node['cost']}")
+    return Protection(model=model, side_um_min=side_min, side_um_max=side_max,
+                      margin_v=_quantity(node["margin"], f"{path}.margin", "V", inclusive=True),
+                      stress=node["stress"], cost_db=float(cost),
+                      cost_corner=node["cost_corner"])
+
+
+def _limiter(node, stages_max, budget_a, corners):
+    _fields(node, "limiter", ("switch", "segments", "vdrv_stage", "detector", "clamp", "clock"),
+            ("protection",))
     switch = _fields(node["switch"], "limiter.switch", ("model", "w", "l"))
     model = _model(switch["model"], "limiter.switch.model", "nfet")
     segments = node["segments"]
@@ -488,7 +528,9 @@ def _limiter(node, stages_max, budget_a):
                    vdrv_stage=_whole(node["vdrv_stage"], "limiter.vdrv_stage", 1, stages_max - 1),
                    detector=_detector(node["detector"], budget_a),
                    clamp=_clamp(node["clamp"]),
-                   clock=_clock(node["clock"]))
+                   clock=_clock(node["clock"]),
+                   protection=(_protection(node["protection"], corners)
+                               if "protection" in node else None))
 
 
 # ----------------------------------------------------------------------------
@@ -603,5 +645,6 @@ def load_spec(path, root=None):
                 package=_package(data["package"]),
                 match=_match(data.get("match", {})),
                 devices=devices,
-                limiter=_limiter(data["limiter"], devices.stages_max, output.detector_budget_a),
+                limiter=_limiter(data["limiter"], devices.stages_max, output.detector_budget_a,
+                                 corners),
                 evaluations=_evaluations(data["evaluations"]))

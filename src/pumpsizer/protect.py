@@ -1,0 +1,369 @@
+# ============================================================================
+# protect.py                   Pin junction sizing against overstress
+# ============================================================================
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from decimal import ROUND_CEILING, Decimal
+from pathlib import Path
+
+from . import admittance, corners, match, overstress
+from .devices import DIODE
+from .limiter import overstress_limit
+from .netlist import diode_line, write_atomic
+
+PINS = ("rfp", "rfn")
+
+# Sides are drawn on the layout generators' grid
+GRID_UM = Decimal("0.01")
+
+# The ladder doubles the area at each rung, and the search between the last
+# rung that fails and the first that holds stops at this ratio of sides.
+RUNG = math.sqrt(2)
+FINEST = 1.1
+
+# signoff's own start file, so these runs read the decks as the benches do
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+RUNS = (2, overstress.POWERON)
+
+
+class ProtectionError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Sides and netlists
+# ----------------------------------------------------------------------------
+
+def on_grid(side_um):
+    """The side rounded up to the drawn grid."""
+    value = Decimal(repr(float(side_um))).quantize(GRID_UM, rounding=ROUND_CEILING)
+    return float(value)
+
+
+def ladder(least_um, most_um):
+    """Sides from least_um to most_um, each rung twice the area of the last."""
+    sides, side = [], least_um
+    while side < most_um:
+        sides.append(on_grid(side))
+        side *= RUNG
+    sides.append(on_grid(most_um))
+    return sorted(set(side for side in sides if side <= on_grid(most_um)))
+
+
+def area_um2(side_um):
+    return side_um * side_um
+
+
+def protected_text(text, side_um=None):
+    """The block's netlist with its own pin diodes left out, and with a
+    diode of side_um from each pin to vss where side_um is given."""
+    inside, found, dropping, out = False, False, False, []
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword.startswith("+") and dropping:
+            continue
+        dropping = False
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == "harvester"
+            found |= inside
+        elif keyword == ".ends" and inside:
+            if side_um is not None:
+                out += [diode_line(f"Dprotect_{pin}", pin, side_um) for pin in PINS]
+            inside = False
+        elif inside and DIODE in words:
+            dropping = True
+            continue
+        out.append(line)
+    if not found:
+        raise ProtectionError("protect: the netlist holds no subcircuit harvester")
+    return "\n".join(out) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Stress figures of one run
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Stress:
+    pair_v:   float
+    pair:     str
+    pin_v:    float
+    pin:      str
+    vl_v:     float
+    stopped:  bool
+    attack_s: float | None
+
+
+def base(net):
+    """A port's own name from the node names of an rc extraction."""
+    return net.split("__")[0]
+
+
+def stress(run, pair_list):
+    """Greatest MOS terminal pair and greatest pin against vss of one run."""
+    pair_v, pair = None, None
+    pin_v, pin = None, None
+    for index, (first, second) in enumerate(pair_list):
+        value = run.pair_v[str(index)]
+        if pair_v is None or value > pair_v:
+            pair_v, pair = value, f"{first} {second}"
+        names = {base(first), base(second)}
+        if "vss" in names and names & set(PINS):
+            if pin_v is None or value > pin_v:
+                pin_v, pin = value, (names & set(PINS)).pop()
+    if pin_v is None:
+        raise ProtectionError("protect: no MOS device of the block joins an rf pin and vss, "
+                              "so the pins against vss cannot be read")
+    return Stress(pair_v, pair, pin_v, pin, run.pair_v["vl"], run.stopped, run.attack_s)
+
+
+def misses(stresses, pair_most_v, pin_most_v):
+    """Why a side fails, from its runs: an empty list where it holds."""
+    found = []
+    for name, figure in stresses.items():
+        if figure.stopped:
+            found.append(f"{name}: VL passed {overstress.STOP_V} V")
+            continue
+        if name == overstress.POWERON and figure.attack_s is None:
+            found.append(f"{name}: no attack within {overstress.POWERON_S * 1e6:g} us")
+        if figure.pair_v > pair_most_v:
+            found.append(f"{name}: pair {figure.pair} at {figure.pair_v:.4f} V, over "
+                         f"{pair_most_v:.3f} V")
+        if figure.pin_v > pin_most_v:
+            found.append(f"{name}: {figure.pin} at {figure.pin_v:.4f} V against vss, over "
+                         f"{pin_most_v:.3f} V")
+    return found
+
+
+def least_holding(results):
+    """Least side with no miss, or None."""
+    holding = [side for side, found in results.items() if not found]
+    return min(holding) if holding else None
+
+
+def check_cost(cost_db, most_db, side_um, corner):
+    if cost_db > most_db:
+        raise ProtectionError(f"protect: a side of {side_um:g} um ({area_um2(side_um):.4g} um2) "
+                              f"costs {cost_db:.3f} dB of sensitivity at {corner}, over "
+                              f"{most_db:g} dB, and no smaller side holds the pairs")
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+class Stressor:
+    """Overstress run 2 and the power-on run at one corner, for any side."""
+
+    def __init__(self, spec, text, root, folder, corner, jobs, report=None):
+        self.text = text
+        self.root = Path(root)
+        self.folder = Path(folder)
+        self.jobs = max(1, jobs)
+        self.report = report or (lambda line: None)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.header = self.folder / "header.spice"
+        self.header.write_text(corners.model_header(spec.kit, corner, spec.evaluations.seed))
+        self.pair_list = overstress.pairs(overstress.devices(text))
+        self.results = {}
+        self.figures = {}
+
+    def _run(self, side, run):
+        name = "run2" if run == 2 else str(run)
+        folder = self.folder / f"side_{side:g}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        cells = folder / "cells.spice"
+        write_atomic(cells, protected_text(self.text, side))
+        deck = overstress.deck(self.header.resolve(), cells.resolve(), self.root,
+                               self.pair_list, run)
+        try:
+            output = overstress.simulate(deck, folder, name)
+            figure = stress(overstress.read_run(output, len(self.pair_list),
+                                                overstress.run_length(run)), self.pair_list)
+        except overstress.OverstressError as error:
+            raise ProtectionError(f"protect: side {side:g} um: {error}") from None
+        self.report(f"side {side:g} um, {name}: pair {figure.pair_v:.4f} V, "
+                    f"pin {figure.pin_v:.4f} V{', stopped' if figure.stopped else ''}")
+        return figure
+
+    def evaluate(self, sides, pair_most_v, pin_most_v):
+        jobs = [(side, run) for side in sides for run in RUNS]
+        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            done = list(pool.map(lambda job: self._run(*job), jobs))
+        for (side, run), figure in zip(jobs, done):
+            self.figures.setdefault(side, {})[run] = figure
+        for side in sides:
+            self.results[side] = misses(self.figures[side], pair_most_v, pin_most_v)
+        return {side: self.results[side] for side in sides}
+
+
+def search(stressor, sides, pair_most_v, pin_most_v, per_batch):
+    """Least side of the ladder that holds, found rung by rung in batches,
+    then narrowed between the last rung that fails and the first that holds."""
+    for start in range(0, len(sides), per_batch):
+        stressor.evaluate(sides[start:start + per_batch], pair_most_v, pin_most_v)
+        if least_holding(stressor.results) is not None:
+            break
+    held = least_holding(stressor.results)
+    if held is None:
+        return None
+    while True:
+        failing = [side for side, found in stressor.results.items() if found and side < held]
+        if not failing:
+            return held
+        low = max(failing)
+        middle = on_grid(math.sqrt(low * held))
+        if held / low <= FINEST or middle in (low, held):
+            return held
+        stressor.evaluate([middle], pair_most_v, pin_most_v)
+        held = least_holding(stressor.results)
+
+
+# ----------------------------------------------------------------------------
+# Cost in sensitivity
+# ----------------------------------------------------------------------------
+
+def sensitivity_dbm(spec, netlist, corner, folder, amplitude_v):
+    """Pav behind the match sized for the block's own input, the tool's
+    prediction of the sensitivity at one corner."""
+    measured = admittance.measure(spec, netlist, corner, folder, amplitude_v)
+    params = match.MatchParams.from_spec(spec)
+    found = match.best(measured.z_ohm, params)
+    return 10 * math.log10(measured.p_in_w / 1e-3) - found.sigma_m_db, measured
+
+
+def cost(spec, text, side, corner, folder, amplitude_v):
+    folder = Path(folder)
+    paths = {}
+    for name, chosen in (("without", None), ("with", side)):
+        paths[name] = folder / name / "harvester.spice"
+        write_atomic(paths[name], protected_text(text, chosen))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = dict(zip(paths, pool.map(
+            lambda name: sensitivity_dbm(spec, paths[name], corner, folder / name, amplitude_v),
+            paths)))
+    return found["without"], found["with"]
+
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+
+def size(spec, sizing, netlist, root, folder, jobs, report=None):
+    """The protection record: the least side that holds the stress corner,
+    with its cost in sensitivity at the cost corner."""
+    protection = spec.limiter.protection
+    if protection is None:
+        raise ProtectionError(f"protect: {spec.path} has no limiter.protection, so the pin "
+                              f"protection has nothing to be sized from")
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise ProtectionError(f"protect: {netlist} does not exist; run signoff extract first")
+    text = netlist.read_text()
+    report = report or (lambda line: None)
+    known = corners.read_corners(spec.limits)
+    stress_corner = corners.pick(known, [protection.stress])[0]
+    cost_corner = corners.pick(known, [protection.cost_corner])[0]
+    pair_most_v = overstress_limit(spec) - protection.margin_v
+    pin_most_v = spec.limiter.clamp.gate_drain_v
+    folder = Path(folder)
+
+    stressor = Stressor(spec, text, root, folder / stress_corner.name, stress_corner, jobs,
+                        report)
+    sides = ladder(protection.side_um_min, protection.side_um_max)
+    report(f"ladder {', '.join(f'{side:g}' for side in sides)} um at {stress_corner.name}")
+    chosen = search(stressor, sides, pair_most_v, pin_most_v, max(1, jobs // len(RUNS)))
+    if chosen is None:
+        largest = max(stressor.results)
+        raise ProtectionError(f"protect: no side up to {largest:g} um holds at "
+                              f"{stress_corner.name}: {'; '.join(stressor.results[largest])}")
+
+    amplitude = sizing.get("match", {}).get("extracted", {}).get("amplitude_v", 0.6)
+    (without, bare), (with_diode, measured) = cost(spec, text, chosen, cost_corner,
+                                                   folder / cost_corner.name, amplitude)
+    omega = 2 * math.pi * spec.carrier.frequency_hz
+    added_f = (measured.y_s.imag - bare.y_s.imag) / omega
+    cost_db = with_diode - without
+    report(f"side {chosen:g} um: {without:.3f} dBm without, {with_diode:.3f} dBm with at "
+           f"{cost_corner.name}")
+    check_cost(cost_db, protection.cost_db, chosen, cost_corner.name)
+
+    figures = stressor.figures
+    return {
+        "model": protection.model,
+        "side_um": chosen,
+        "area_um2": round(area_um2(chosen), 6),
+        "perim_um": round(4 * chosen, 4),
+        "netlist": str(netlist),
+        "stress_corner": stress_corner.name,
+        "pair_most_v": round(pair_most_v, 4),
+        "pin_most_v": round(pin_most_v, 4),
+        "tried": {f"{side:g}": {
+            "holds": not stressor.results[side],
+            **{("run2" if run == 2 else run): {
+                "pair_v": round(figure.pair_v, 4), "pair": figure.pair,
+                "pin_v": round(figure.pin_v, 4), "pin": figure.pin,
+                "vl_v": round(figure.vl_v, 4), "stopped": figure.stopped,
+                "attack_us": None if figure.attack_s is None else round(figure.attack_s * 1e6, 4)}
+               for run, figure in figures[side].items()}}
+            for side in sorted(figures)},
+        "cost_corner": cost_corner.name,
+        "pav_without_dbm": round(without, 4),
+        "pav_with_dbm": round(with_diode, 4),
+        "cost_db": round(cost_db, 4),
+        "cost_most_db": protection.cost_db,
+        "impedance_without_ohm": [round(bare.z_ohm.real, 2), round(bare.z_ohm.imag, 2)],
+        "impedance_with_ohm": [round(measured.z_ohm.real, 2), round(measured.z_ohm.imag, 2)],
+        "added_capacitance_f": float(f"{added_f:.4g}"),
+    }
+
+
+def plot(record, folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sides = sorted(record["tried"], key=float)
+    areas = [area_um2(float(side)) for side in sides]
+    figure, axes = pyplot.subplots(figsize=(7, 4.5))
+    for run, label in (("run2", "carrier's return"), (overstress.POWERON, "power-on")):
+        for key, style in (("pair_v", "o-"), ("pin_v", "s--")):
+            values = [record["tried"][side][run][key] for side in sides]
+            axes.plot(areas, values, style, label=f"{label}, {key.split('_')[0]}")
+    axes.axhline(record["pair_most_v"], color="black", linewidth=0.8, label="pair limit")
+    axes.axhline(record["pin_most_v"], color="grey", linewidth=0.8, label="pin limit")
+    axes.axvline(record["area_um2"], color="green", linestyle=":", label="chosen")
+    axes.set_xscale("log")
+    axes.set_xlabel("junction area (um2)")
+    axes.set_ylabel(f"greatest voltage at {record['stress_corner']} (V)")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    path = folder / "protection.png"
+    figure.savefig(path, dpi=120)
+    pyplot.close(figure)
+    return path
+
+
+def text_of(record):
+    """Lines of the tried sides, for the terminal."""
+    lines = [f"{'side um':>8} {'area um2':>9} {'run 2 pair':>11} {'pin':>7} "
+             f"{'power-on pair':>14} {'pin':>7}  holds"]
+    for side, row in sorted(record["tried"].items(), key=lambda item: float(item[0])):
+        run2, poweron = row["run2"], row[overstress.POWERON]
+        lines.append(f"{float(side):8g} {area_um2(float(side)):9.4g} {run2['pair_v']:11.4f} "
+                     f"{run2['pin_v']:7.4f} {poweron['pair_v']:14.4f} {poweron['pin_v']:7.4f}  "
+                     f"{'yes' if row['holds'] else 'no'}")
+    return lines
+
