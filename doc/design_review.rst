@@ -247,7 +247,7 @@ One reviewer read the plan's answer to the power-on and carrier-return cases and
      - minor
      - An off switch device's gate-to-drain is its pin against vss, held to 1.90 V in one row and 1.93 V in another.
      - Each pin against vss is held to 1.90 V.
-     - Not built. The benches read pins against vss only as terminal pairs of the switch devices.
+     - Not built. The overstress and poweron benches print each pin's greatest voltage against vss (pin_vss_v), read from the switch devices' terminal pairs, and note a pin over 1.90 V without failing a row.
    * - P5
      - minor
      - A grounded pair at twice the width has 1.2 to 1.25 times the on-resistance, and the off-capacitance probe counted twice the capacitance across the pins.

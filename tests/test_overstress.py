@@ -12,6 +12,14 @@ from pumpsizer.overstress import OverstressError
 ROOT = Path(__file__).resolve().parents[1]
 BLOCK = ROOT / "tests/cases/overstress_block.spice"
 
+HEAD = ".subckt harvester rfp rfn vl vss vdrv sw0 sw1 sw2\n"
+NFET = "sky130_fd_pr__nfet_01v8 w=1.04 l=0.15"
+
+# Switch of the rc extraction, its terminals on nodes of the port nets
+RC_BLOCK = (HEAD + f"X1 rfn__label1xt6 sw2__label7xt0 rfp__label0xt7 vss__label4xt7 {NFET}\n"
+            f"X2 rfn__label1xt8 sw0__label5xt0 rfp__label0xt8 vss__label4xt8 {NFET}\n"
+            "Rw0 sw2 sw2__label7xn0 5.313\n.ends harvester\n")
+
 
 # ----------------------------------------------------------------------------
 # Pairs
@@ -32,6 +40,26 @@ def test_probe_names():
     assert overstress.voltage("xstage1_x") == "v(xdut.xstage1_x)"
     assert overstress.difference(("a", "vss")) == "abs(v(xdut.a))"
     assert overstress.difference(("rfn", "rfp")) == "abs(v(rfn) - v(rfp))"
+
+
+def test_pin_and_gate_pairs_of_the_block():
+    found = overstress.devices(BLOCK.read_text())
+    pairs = overstress.pairs(found)
+    assert [(pairs[index], pin) for index, pin in overstress.pin_pairs(pairs)] == [
+        (("rfn", "vss"), "rfn"), (("rfp", "vss"), "rfp")]
+    assert [(pairs[index], name) for index, name in overstress.gate_pairs(found, pairs)] == [
+        (("rfn", "sw0"), "sw0 rfn"), (("rfp", "sw0"), "sw0 rfp")]
+
+
+def test_pin_and_gate_pairs_on_extracted_nodes():
+    found = overstress.devices(RC_BLOCK)
+    pairs = overstress.pairs(found)
+    pins = [pin for _, pin in overstress.pin_pairs(pairs)]
+    assert sorted(pins) == ["rfn", "rfn", "rfp", "rfp"]
+    gates = [name for _, name in overstress.gate_pairs(found, pairs)]
+    assert sorted(gates) == ["sw0 rfn", "sw0 rfp", "sw2 rfn", "sw2 rfp"]
+    assert overstress.port_net("vss__label4xt7") == "vss"
+    assert overstress.port_net("xstage1_x") == "xstage1_x"
 
 
 @pytest.mark.parametrize("text, reason", [
@@ -107,39 +135,113 @@ def _output(pair_values, vl, t_last=17.5e-6, least=(1.3, 1.25), code=0, past_sto
     return "\n".join(lines) + "\n"
 
 
-PAIRS = [("a", "b"), ("a", "vl")]
+FOUND = overstress.devices(BLOCK.read_text())
+PAIRS = overstress.pairs(FOUND)
 
 
-@pytest.mark.parametrize("values, worst", [([1.7, 1.2], "a b"), ([1.2, 1.7], "a vl")])
-def test_greatest_pair_in_both_orders(values, worst):
-    run = overstress.read_run(_output(values, 1.6), 2, 17.5e-6)
-    result = overstress.combine([run], PAIRS)
+def _figures(named=None, rest=1.0):
+    """Figures of every pair of the block, by pair name ("rfp vss")."""
+    names = [f"{first} {second}" for first, second in PAIRS]
+    named = named or {}
+    assert set(named) <= set(names)
+    return [named.get(name, rest) for name in names]
+
+
+def _read(named, vl, stop_s=17.5e-6, **options):
+    return overstress.read_run(_output(_figures(named), vl, **options), len(PAIRS), stop_s)
+
+
+@pytest.mark.parametrize("named, worst", [({"a b": 1.7, "a vl": 1.2}, "a b"),
+                                          ({"a b": 1.2, "a vl": 1.7}, "a vl")])
+def test_greatest_pair_in_both_orders(named, worst):
+    result = overstress.combine([_read(named, 1.6)], PAIRS, FOUND)
     assert (result.vmax_v, result.worst_pair) == (1.7, worst)
 
 
 @pytest.mark.parametrize("first, second", [((1.30, 1.25), (1.22,)), ((1.22, 1.30), (1.25,))])
 def test_least_vl_in_both_orders(first, second):
-    runs = [overstress.read_run(_output([1.0, 1.0], 1.5, least=first), 2, 17.5e-6),
-            overstress.read_run(_output([1.0, 1.0], 1.95, least=second, code=None), 2, 2e-6)]
-    result = overstress.combine(runs, PAIRS)
+    runs = [_read({}, 1.5, least=first),
+            _read({}, 1.95, stop_s=2e-6, t_last=2e-6, least=second, code=None)]
+    result = overstress.combine(runs, PAIRS, FOUND)
     assert result.vl_min_v == 1.22
     assert (result.vmax_v, result.worst_pair) == (1.95, "vl 0")
 
 
 def test_code_is_read_from_run1_in_either_place():
-    run1 = overstress.read_run(_output([1.0, 1.0], 1.5, code=3), 2, 17.5e-6)
-    run2 = overstress.read_run(_output([1.0, 1.0], 1.95, least=(1.9,), code=None), 2, 2e-6)
+    run1 = _read({}, 1.5, code=3)
+    run2 = _read({}, 1.95, stop_s=2e-6, t_last=2e-6, least=(1.9,), code=None)
     for runs in ([run1, run2], [run2, run1]):
-        assert overstress.combine(runs, PAIRS).code_at_return == 3
+        assert overstress.combine(runs, PAIRS, FOUND).code_at_return == 3
+
+
+# Run 2 first, then run 1, as the bench runs them
+@pytest.mark.parametrize("run2, run1, greatest", [
+    ({"rfp vss": 1.55, "rfn vss": 1.20}, {"rfp vss": 1.30, "rfn vss": 1.45}, (1.55, "rfp")),
+    ({"rfp vss": 1.20, "rfn vss": 1.30}, {"rfp vss": 1.45, "rfn vss": 1.55}, (1.55, "rfn")),
+])
+def test_greatest_pin_against_vss_in_both_orders(run2, run1, greatest):
+    runs = [_read(run2, 1.6, stop_s=2e-6, t_last=2e-6, code=None), _read(run1, 1.5)]
+    result = overstress.combine(runs, PAIRS, FOUND)
+    assert (result.pin_vss_v, result.pin_vss) == greatest
+
+
+@pytest.mark.parametrize("run2, run1, greatest", [
+    ({"rfp sw0": 1.62, "rfn sw0": 1.10}, {"rfp sw0": 1.40, "rfn sw0": 1.58}, (1.62, "sw0 rfp")),
+    ({"rfp sw0": 1.10, "rfn sw0": 1.40}, {"rfp sw0": 1.58, "rfn sw0": 1.62}, (1.62, "sw0 rfn")),
+])
+def test_greatest_gate_stress_in_both_orders(run2, run1, greatest):
+    runs = [_read(run2, 1.6, stop_s=2e-6, t_last=2e-6, code=None), _read(run1, 1.5)]
+    result = overstress.combine(runs, PAIRS, FOUND)
+    assert (result.gate_source_v, result.gate_source_pair) == greatest
+
+
+def test_gate_to_body_is_no_gate_stress():
+    result = overstress.combine([_read({"sw0 vss": 1.8}, 1.5)], PAIRS, FOUND)
+    assert (result.vmax_v, result.worst_pair) == (1.8, "sw0 vss")
+    assert result.gate_source_v == 1.0
+
+
+BLOCKS_THAT_CANNOT_BE_READ = [
+    # switch body on a net of its own, so no pin meets vss
+    (HEAD + f"X0 rfp sw0 rfn sub {NFET}\n.ends harvester\n",
+     "no MOS device joins rfp or rfn to vss"),
+    (HEAD + f"X0 rfp sw0 rfn sub {NFET}\nX1 a b rfp vss {NFET}\n.ends harvester\n",
+     "no MOS device joins rfn to vss"),
+    # pins on vss through devices whose gates are no switch gate
+    (HEAD + f"X0 rfp a vss vss {NFET}\nX1 rfn a vss vss {NFET}\n.ends harvester\n",
+     "no MOS device has its gate on sw0, sw1, sw2"),
+]
+
+
+@pytest.mark.parametrize("text, reason", BLOCKS_THAT_CANNOT_BE_READ)
+def test_block_without_pin_or_switch_pairs_fails(text, reason):
+    found = overstress.devices(text)
+    pairs = overstress.pairs(found)
+    run = overstress.read_run(_output([1.0] * len(pairs), 1.5), len(pairs), 17.5e-6)
+    with pytest.raises(OverstressError, match=reason):
+        overstress.combine([run], pairs, found)
+
+
+@pytest.mark.parametrize("text, reason", BLOCKS_THAT_CANNOT_BE_READ)
+def test_bench_refuses_such_a_block_before_any_run(text, reason, tmp_path, monkeypatch,
+                                                   capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert overstress.main([]) == 1
+    assert reason in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.sp"))
 
 
 def test_run_that_stopped_early_on_vl():
-    run = overstress.read_run(_output([1.0, 2.0], 2.21, t_last=3e-6, least=(1.3,), code=None),
-                              2, 17.5e-6)
+    run = _read({"a vl": 2.0}, 2.21, t_last=3e-6, least=(1.3,), code=None)
     assert run.stopped
-    result = overstress.combine([run], PAIRS)
+    result = overstress.combine([run], PAIRS, FOUND)
     lines, code = overstress.verdict(result)
     assert code == 0 and "vmax_v = 2.21" in lines
+    assert "pin_vss_v = 1" in lines and "gate_source_v = 1" in lines
 
 
 @pytest.mark.parametrize("past_stop, stops", [(1, True), (0, False)])
@@ -167,38 +269,69 @@ def test_run_that_ended_early_without_cause_fails():
 
 @pytest.mark.parametrize("code, exit_code", [(0, 0), (1, 1), (7, 1)])
 def test_code_at_the_return_decides(code, exit_code):
-    run = overstress.read_run(_output([1.0, 1.0], 1.5, code=code), 2, 17.5e-6)
-    lines, result_code = overstress.verdict(overstress.combine([run], PAIRS))
+    run = _read({}, 1.5, code=code)
+    lines, result_code = overstress.verdict(overstress.combine([run], PAIRS, FOUND))
     assert result_code == exit_code
     if exit_code:
         assert any(f"the code was {code}, not 0" in line for line in lines)
 
 
+def test_overstress_prints_every_figure():
+    runs = [_read({"rfn vss": 1.42, "rfp sw0": 1.64}, 1.95, stop_s=2e-6, t_last=2e-6,
+                  least=(1.9,), code=None),
+            _read({"a b": 1.7}, 1.5, least=(1.3, 1.21))]
+    lines, code = overstress.verdict(overstress.combine(runs, PAIRS, FOUND))
+    assert code == 0 and lines == ["vmax_v = 1.95", "worst_pair: vl 0",
+                                   "pin_vss_v = 1.42", "pin_vss: rfn",
+                                   "gate_source_v = 1.64", "gate_source_pair: sw0 rfp",
+                                   "vl_min_v = 1.21", "code_at_return = 0"]
+
+
+@pytest.mark.parametrize("pin_v, noted", [(1.90, False), (1.93, True)])
+def test_pin_over_its_budget_is_noted_and_fails_nothing(pin_v, noted):
+    run = _read({"rfp vss": pin_v}, 1.5)
+    lines, code = overstress.verdict(overstress.combine([run], PAIRS, FOUND))
+    assert code == 0 and f"pin_vss_v = {pin_v:g}" in lines
+    notes = [line for line in lines if line.startswith("overstress:")]
+    if noted:
+        assert notes == ["overstress: rfp reached 1.93 V against vss, over its budget of "
+                         "1.90 V"]
+    else:
+        assert notes == []
+
+
 def test_poweron_prints_the_attack():
-    text = _output([1.0, 1.8], 1.5, t_last=2e-6, least=(), code=None)
-    run = overstress.read_run(text + "@overstress attack 1.25e-06\n", 2, 2e-6)
-    lines, code = overstress.verdict(overstress.combine([run], PAIRS), poweron=True)
-    assert code == 0 and lines == ["vmax_v = 1.8", "worst_pair: a vl", "t_attack_us = 1.25"]
+    text = _output(_figures({"a vl": 1.8, "rfp vss": 1.2, "rfn sw0": 1.6}), 1.5, t_last=2e-6,
+                   least=(), code=None)
+    run = overstress.read_run(text + "@overstress attack 1.25e-06\n", len(PAIRS), 2e-6)
+    lines, code = overstress.verdict(overstress.combine([run], PAIRS, FOUND), poweron=True)
+    assert code == 0 and lines == ["vmax_v = 1.8", "worst_pair: a vl",
+                                   "pin_vss_v = 1.2", "pin_vss: rfp",
+                                   "gate_source_v = 1.6", "gate_source_pair: sw0 rfn",
+                                   "t_attack_us = 1.25"]
 
 
 def test_poweron_without_an_attack_fails():
-    run = overstress.read_run(_output([1.0, 1.8], 1.5, t_last=2e-6, least=(), code=None),
-                              2, 2e-6)
-    lines, code = overstress.verdict(overstress.combine([run], PAIRS), poweron=True)
+    run = _read({"a vl": 1.8}, 1.5, stop_s=2e-6, t_last=2e-6, least=(), code=None)
+    lines, code = overstress.verdict(overstress.combine([run], PAIRS, FOUND), poweron=True)
     assert code == 1 and "no attack within 2 us" in lines[0]
-    assert not any(line.startswith("vmax_v") for line in lines)
+    assert not any(line.startswith(("vmax_v", "pin_vss_v", "gate_source_v")) for line in lines)
 
 
 def test_poweron_stopped_on_vl_needs_no_attack():
-    run = overstress.read_run(_output([1.0, 1.8], 2.21, t_last=1.6e-6, least=(), code=None),
-                              2, 2e-6)
-    lines, code = overstress.verdict(overstress.combine([run], PAIRS), poweron=True)
-    assert code == 0 and lines == ["vmax_v = 2.21", "worst_pair: vl 0"]
+    run = _read({"a vl": 1.8, "rfn vss": 1.96, "rfp sw0": 1.95}, 2.21, stop_s=2e-6,
+                t_last=1.6e-6, least=(), code=None)
+    lines, code = overstress.verdict(overstress.combine([run], PAIRS, FOUND), poweron=True)
+    assert code == 0 and lines == ["vmax_v = 2.21", "worst_pair: vl 0",
+                                   "pin_vss_v = 1.96", "pin_vss: rfn",
+                                   "gate_source_v = 1.95", "gate_source_pair: sw0 rfp",
+                                   "overstress: rfn reached 1.96 V against vss, over its "
+                                   "budget of 1.90 V"]
 
 
 def test_missing_code_fails():
-    run = overstress.read_run(_output([1.0, 1.0], 1.5, code=None), 2, 17.5e-6)
-    lines, code = overstress.verdict(overstress.combine([run], PAIRS))
+    run = _read({}, 1.5, code=None)
+    lines, code = overstress.verdict(overstress.combine([run], PAIRS, FOUND))
     assert code == 1 and "no code was read" in lines[-1]
 
 

@@ -16,6 +16,14 @@ PORTS = ("rfp", "rfn", "vl", "vss", "vdrv", "sw0", "sw1", "sw2")
 # Nets of the bench that the block's ports are tied to
 BENCH_NETS = {"vss": "0"}
 
+# Pins read against vss, and the gates that mark a switch device
+RF_PINS      = ("rfp", "rfn")
+SWITCH_GATES = ("sw0", "sw1", "sw2")
+
+# Budget of each pin against vss. A pin over it is noted on stderr and fails
+# nothing, because the rows hold VL and the pairs.
+PIN_VSS_BUDGET_V = 1.90
+
 # A run stops once VL passes this, which fails the row at once. VL is the
 # pair that an inverted or stuck controller drives first, and a watch over
 # every pair in the deck cost four times the run.
@@ -125,6 +133,50 @@ def pairs(found):
             if first != second:
                 unique.add(tuple(sorted((first, second))))
     return sorted(unique)
+
+
+def port_net(net):
+    """The block's net of a node. The rc extraction splits a net into nodes
+    named net__node (rfp__label0xt7), and every switch terminal sits on such
+    a node, so pins and gates are found by the name before the double
+    underscore."""
+    return net.split("__", 1)[0]
+
+
+def pin_pairs(pair_list):
+    """Index of every pair of an RF pin against vss, with its pin."""
+    found = []
+    for index, pair in enumerate(pair_list):
+        nets = {port_net(net) for net in pair}
+        for pin in RF_PINS:
+            if nets == {pin, "vss"}:
+                found.append((index, pin))
+    seen = {pin for _, pin in found}
+    missing = [pin for pin in RF_PINS if pin not in seen]
+    if missing:
+        raise OverstressError(f"overstress: no MOS device joins {' or '.join(missing)} to vss, "
+                              f"so the pins cannot be read against vss")
+    return found
+
+
+def gate_pairs(found, pair_list):
+    """Index of every gate-to-drain and gate-to-source pair of the switch
+    devices, with its name gate first."""
+    position = {pair: index for index, pair in enumerate(pair_list)}
+    listed = {}
+    for device in found:
+        drain, gate, source, _ = device.terminals
+        if port_net(gate) not in SWITCH_GATES:
+            continue
+        for other in (drain, source):
+            if other != gate:
+                index = position[tuple(sorted((gate, other)))]
+                listed[index] = f"{port_net(gate)} {port_net(other)}"
+    if not listed:
+        raise OverstressError(f"overstress: no MOS device has its gate on "
+                              f"{', '.join(SWITCH_GATES)}, so the switch's gate stress "
+                              f"cannot be read")
+    return sorted(listed.items())
 
 
 def probe(net, ports=PORTS):
@@ -363,31 +415,47 @@ def read_run(text, pair_count, stop_s):
 
 @dataclass
 class Result:
-    vmax_v:         float
-    worst_pair:     str
-    vl_min_v:       float | None
-    code_at_return: float | None
-    stopped:        bool
-    attack_s:       float | None = None
+    vmax_v:           float
+    worst_pair:       str
+    pin_vss_v:        float
+    pin_vss:          str
+    gate_source_v:    float
+    gate_source_pair: str
+    vl_min_v:         float | None
+    code_at_return:   float | None
+    stopped:          bool
+    attack_s:         float | None = None
 
 
-def combine(runs, pair_list):
-    """The greatest difference over both runs with its pair, and the least VL
-    of the counted spans. A run that stopped early leaves the spans it did
-    not reach uncounted."""
-    names = {str(index): f"{first} {second}" for index, (first, second) in enumerate(pair_list)}
-    names["vl"] = "vl 0"
-    worst_value, worst_name = None, None
+def _greatest(runs, names):
+    """The greatest figure of the named pairs over the runs, with its name.
+    Of equal figures the first is kept."""
+    greatest, name = None, None
     for run in runs:
         for key, value in run.pair_v.items():
-            if worst_value is None or value > worst_value:
-                worst_value, worst_name = value, names[key]
+            if key in names and (greatest is None or value > greatest):
+                greatest, name = value, names[key]
+    return greatest, name
+
+
+def combine(runs, pair_list, found):
+    """The greatest difference over both runs with its pair, the greatest
+    pin against vss and gate stress of the switch, and the least VL of the
+    counted spans. A run that stopped early leaves the spans it did not
+    reach uncounted."""
+    names = {str(index): f"{first} {second}" for index, (first, second) in enumerate(pair_list)}
+    names["vl"] = "vl 0"
+    worst_value, worst_name = _greatest(runs, names)
+    pin_value, pin = _greatest(runs, {str(index): pin for index, pin in pin_pairs(pair_list)})
+    gate_value, gate_name = _greatest(runs, {str(index): name for index, name
+                                             in gate_pairs(found, pair_list)})
+
     least = [value for run in runs for value in run.vl_least.values()]
     codes = [run.code_at_return for run in runs if run.code_at_return is not None]
     attacks = [run.attack_s for run in runs if run.attack_s is not None]
-    return Result(worst_value, worst_name, min(least) if least else None,
-                  codes[0] if codes else None, any(run.stopped for run in runs),
-                  attacks[0] if attacks else None)
+    return Result(worst_value, worst_name, pin_value, pin, gate_value, gate_name,
+                  min(least) if least else None, codes[0] if codes else None,
+                  any(run.stopped for run in runs), attacks[0] if attacks else None)
 
 
 # ----------------------------------------------------------------------------
@@ -397,8 +465,17 @@ def combine(runs, pair_list):
 def verdict(result, poweron=False):
     """The lines the bench prints and its exit code. In the overstress
     bench a code other than 0 when the carrier returns fails the run, naming
-    the code. The power-on run reads no code."""
-    lines = [f"vmax_v = {result.vmax_v:.6g}", f"worst_pair: {result.worst_pair}"]
+    the code. The power-on run reads no code. A pin over its budget against
+    vss is noted and fails nothing."""
+    lines = [f"vmax_v = {result.vmax_v:.6g}",
+             f"worst_pair: {result.worst_pair}",
+             f"pin_vss_v = {result.pin_vss_v:.6g}",
+             f"pin_vss: {result.pin_vss}",
+             f"gate_source_v = {result.gate_source_v:.6g}",
+             f"gate_source_pair: {result.gate_source_pair}"]
+    if result.pin_vss_v > PIN_VSS_BUDGET_V:
+        lines.append(f"overstress: {result.pin_vss} reached {result.pin_vss_v:.4g} V against "
+                     f"vss, over its budget of {PIN_VSS_BUDGET_V:.2f} V")
     if poweron:
         if result.attack_s is not None:
             return lines + [f"t_attack_us = {result.attack_s * 1e6:.6g}"], 0
@@ -460,6 +537,8 @@ def main(argv=None):
         pair_list = pairs(found)
         print(f"overstress: {len(pair_list)} terminal pairs of {len(found)} MOS devices, "
               f"and VL")
+        print(f"overstress: {len(pin_pairs(pair_list))} pairs of the pins against vss, "
+              f"{len(gate_pairs(found, pair_list))} gate pairs of the switch")
         # Run 2 goes first: an inverted or stuck controller lets VL pass
         # 2.2 V within about 100 ns of it, which ends the bench before the
         # 17.5 us of run 1.
@@ -475,7 +554,7 @@ def main(argv=None):
             if runs[-1].stopped:
                 print(f"overstress: {name} stopped early, VL passed {STOP_V} V")
                 break
-        result = combine(runs, pair_list)
+        result = combine(runs, pair_list, found)
     except (OverstressError, OSError) as error:
         print(error, file=sys.stderr)
         return 1

@@ -195,12 +195,13 @@ def transient_row(folder, name, run):
         return None, "not run"
     text = log.read_text(errors="replace")
     netlist = re.search(r"^\.include (\S+/cells\.spice)$", (folder / name).read_text(), re.M)
-    pair_list = overstress.pairs(overstress.devices(Path(netlist.group(1)).read_text()))
+    found = overstress.devices(Path(netlist.group(1)).read_text())
+    pair_list = overstress.pairs(found)
     try:
         result = overstress.read_run(text, len(pair_list), overstress.run_length(run))
+        combined = overstress.combine([result], pair_list, found)
     except overstress.OverstressError as error:
         return None, str(error)
-    combined = overstress.combine([result], pair_list)
 
     # VL starts run 2 at 1.90 V, which can hide every MOS pair under it
     mos = {key: value for key, value in result.pair_v.items() if key != "vl"}
