@@ -92,7 +92,7 @@ def test_greatest_pair_in_both_orders(values, pair):
 
 
 def test_block_with_no_pin_to_vss_device_is_refused():
-    with pytest.raises(protect.ProtectionError, match="pins against vss cannot be read"):
+    with pytest.raises(protect.ProtectionError, match="pins cannot be read against vss"):
         protect.stress(_run((1.0,)), [("xstage4.x", "xstage4.y")])
 
 

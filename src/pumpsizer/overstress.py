@@ -427,7 +427,7 @@ class Result:
     attack_s:         float | None = None
 
 
-def _greatest(runs, names):
+def greatest(runs, names):
     """The greatest figure of the named pairs over the runs, with its name.
     Of equal figures the first is kept."""
     greatest, name = None, None
@@ -445,9 +445,9 @@ def combine(runs, pair_list, found):
     reach uncounted."""
     names = {str(index): f"{first} {second}" for index, (first, second) in enumerate(pair_list)}
     names["vl"] = "vl 0"
-    worst_value, worst_name = _greatest(runs, names)
-    pin_value, pin = _greatest(runs, {str(index): pin for index, pin in pin_pairs(pair_list)})
-    gate_value, gate_name = _greatest(runs, {str(index): name for index, name
+    worst_value, worst_name = greatest(runs, names)
+    pin_value, pin = greatest(runs, {str(index): pin for index, pin in pin_pairs(pair_list)})
+    gate_value, gate_name = greatest(runs, {str(index): name for index, name
                                              in gate_pairs(found, pair_list)})
 
     least = [value for run in runs for value in run.vl_least.values()]

@@ -13,7 +13,7 @@ from .devices import DIODE
 from .limiter import overstress_limit
 from .netlist import diode_line, write_atomic
 
-PINS = ("rfp", "rfn")
+PINS = overstress.RF_PINS
 
 # Sides are drawn on the layout generators' grid
 GRID_UM = Decimal("0.01")
@@ -103,26 +103,15 @@ class Stress:
     attack_s: float | None
 
 
-def base(net):
-    """A port's own name from the node names of an rc extraction."""
-    return net.split("__")[0]
-
-
 def stress(run, pair_list):
     """Greatest MOS terminal pair and greatest pin against vss of one run."""
-    pair_v, pair = None, None
-    pin_v, pin = None, None
-    for index, (first, second) in enumerate(pair_list):
-        value = run.pair_v[str(index)]
-        if pair_v is None or value > pair_v:
-            pair_v, pair = value, f"{first} {second}"
-        names = {base(first), base(second)}
-        if "vss" in names and names & set(PINS):
-            if pin_v is None or value > pin_v:
-                pin_v, pin = value, (names & set(PINS)).pop()
-    if pin_v is None:
-        raise ProtectionError("protect: no MOS device of the block joins an rf pin and vss, "
-                              "so the pins against vss cannot be read")
+    names = {str(index): f"{first} {second}" for index, (first, second) in enumerate(pair_list)}
+    pair_v, pair = overstress.greatest([run], names)
+    try:
+        pins = overstress.pin_pairs(pair_list)
+    except overstress.OverstressError as error:
+        raise ProtectionError(str(error).replace("overstress:", "protect:", 1)) from None
+    pin_v, pin = overstress.greatest([run], {str(index): pin for index, pin in pins})
     return Stress(pair_v, pair, pin_v, pin, run.pair_v["vl"], run.stopped, run.attack_s)
 
 
