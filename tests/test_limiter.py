@@ -6,6 +6,7 @@ import dataclasses
 import json
 import math
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -439,6 +440,61 @@ def test_off_capacitance_from_the_extracted_input():
     record["w_um"] = 6.0
     with pytest.raises(DetectorError, match="off capacitance 12.60 fF"):
         limiter.off_capacitance(spec, record, 2.0, complex(1e-5, omega * 112e-15))
+
+
+# ----------------------------------------------------------------------------
+# Switch: off capacitance against the kit's parameters
+# ----------------------------------------------------------------------------
+
+# Capacitance parameters of sky130_fd_pr__nfet_01v8 at tt, alike in every bin
+# of the kit's libs.tech/combined/continuous/models_fet.spice, which the tt
+# section of the combined library loads. Its factors sw_func_tox_lv_ratio and
+# sw_func_nsd_pw_cj are 1 at tt (parameters_fet_tt.spice, models_global.spice).
+CGDO_F_M  = 2.449068e-10    # cgdo, gate-drain overlap
+CF_F_M    = 1.4067e-12      # cf, fringe, which BSIM4 adds to the overlap
+CJ_F_M2   = 1.35e-3         # cjs = sw_nsd_pw_cj, junction per area
+CJSW_F_M  = 3.67354204e-11  # cjsws, field sidewall per length
+CJSWG_F_M = 2.38232788e-10  # cjswgs, gate-edge sidewall per length
+
+# The subcircuit gives ad = 0 and pd = 0 by default, and with permod = 1 the
+# field sidewall is pd - W, clamped at 0. dwc = 0 keeps the capacitive width
+# at W. tcjswg is 0, so 27 C against tnom = 30 C moves no term that remains.
+WIDTH_M       = 1e-6
+DRAIN_AREA_M2 = 0.0
+FIELD_EDGE_M  = 0.0
+
+# 0.4845 fF for one device's drain, 0.2423 fF across the pins of a unit
+HAND_DRAIN_F_UM = (CJ_F_M2 * DRAIN_AREA_M2 + CJSW_F_M * FIELD_EDGE_M
+                   + (CJSWG_F_M + CGDO_F_M + CF_F_M) * WIDTH_M)
+HAND_OFF_F_UM   = HAND_DRAIN_F_UM / 2
+
+OFF_TOLERANCE = 0.2
+OFF_FOLDER    = ROOT / "build" / "limiter_off_capacitance"
+
+
+def test_off_capacitance_against_the_kit():
+    # the probe deck with one more device whose drain alone is driven
+    spec = load_spec(SPEC)
+    switch = spec.limiter.switch
+    frequency = spec.carrier.frequency_hz
+    circuit = limiter.probe_deck(spec) + (
+        "Vsingle single 0 dc 0 ac 1\n"
+        f"Xsingle single 0 0 0 {switch.model} w=1 l={switch.l_um}\n")
+    analysis = limiter.probe_analysis(spec) + (
+        f"ac lin 1 {frequency:g} {frequency:g}\n"
+        f"let c_drain_um = -imag(i(Vsingle))/(2*pi*{frequency:g})\n"
+        + limiter._keep(["c_drain_um"]))
+    sweep = limiter.batch.Sweep("off capacitance", circuit, analysis,
+                                ["c_off_um", "c_drain_um"], [{}], seed=spec.evaluations.seed)
+
+    shutil.rmtree(OFF_FOLDER, ignore_errors=True)
+    nominal = corners.pick(corners.read_corners(LIMITS), ["tt_27"])
+    figures = limiter.batch.run(sweep, spec.kit, nominal, OFF_FOLDER)["tt_27"][0]
+
+    # abs=0 because approx's default absolute tolerance of 1e-12 passes any
+    # figure in femtofarads
+    assert figures["c_off_um"] == pytest.approx(HAND_OFF_F_UM, rel=OFF_TOLERANCE, abs=0)
+    assert 1.6 <= figures["c_drain_um"] / figures["c_off_um"] <= 2.4
 
 
 # ----------------------------------------------------------------------------

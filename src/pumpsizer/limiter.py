@@ -529,27 +529,37 @@ REFINE_WIDTHS = 4
 
 
 def probe_deck(spec):
-    """One switch unit on, for its resistance per um, and one off, for its
-    capacitance per um across the pins."""
+    """One switch unit on, for its resistance per um, and one off between
+    pins driven in antiphase, for its capacitance per um across the pins.
+    The off unit has its gate and body at 0 V, as in the block."""
     switch = spec.limiter.switch
     return f"""
 .param vgs=1
 Vgate  gate  0 {{vgs}}
 Vdrain drain 0 0.01
 Xon    drain gate 0 0 {switch.model} w=1 l={switch.l_um}
-Voff   off   0 dc 0 ac 1
-Xoff   off   0 0 0 {switch.model} w=1 l={switch.l_um}
+Vrfp   rfp   0 dc 0 ac 1
+Vrfn   rfn   0 dc 0 ac -1
+Xoff   rfp   0 rfn 0 {switch.model} w=1 l={switch.l_um}
 """
 
 
 def probe_analysis(spec):
+    """On-resistance per um at the gate voltage vgs, and the off unit's
+    capacitance across the pins per um, about half of one device's drain
+    capacitance."""
     frequency = spec.carrier.frequency_hz
+
+    # The differential-mode current, the mean of both pins, is taken over
+    # the 2 V between them. ngspice charges the drain's field sidewall at
+    # PD - W even where that is negative (the kit's default PD is 0), so the
+    # drain pin alone reads about 0.04 fF/um under the source pin.
     return f"""
 op
 let r_on_um = -0.01/i(Vdrain)
 {_keep(["r_on_um"])}
 ac lin 1 {frequency:g} {frequency:g}
-let c_off_um = abs(imag(i(Voff)))/(2*pi*{frequency:g})
+let c_off_um = imag(i(Vrfn) - i(Vrfp))/(2*2)/(2*pi*{frequency:g})
 {_keep(["c_off_um"])}
 """
 
