@@ -8,9 +8,11 @@ The main job is the sizing run below. It shows its progress point by point and w
 make size
 ```
 
-The match is then sized once more on the extracted block of the committed layout, which rewrites the match in both files and writes benches/predicted.sp, the sensitivity that the final round predicts, where the bandwidth search starts.
+The limiter's switch, clock and detector are sized next, then the pin protection. `make protect` runs overstress run 2 and the power-on run at the slow cold corner on the extracted block, with a junction of each side of a ladder in place of the block's own, and takes the least side whose MOS pairs stay 20 mV under the overstress row and whose pins stay within 1.90 V of vss. It refuses a side that costs more than 0.3 dB of predicted sensitivity at the fast hot corner, and plots the tried sides in build/protect/protection.png. The layout is then drawn with the junctions, and the match is sized once more on the extracted block, which rewrites the match in both files and writes benches/predicted.sp, the sensitivity that the final round predicts, where the bandwidth search starts.
 
 ```
+make limiter
+make protect
 make rematch
 ```
 
@@ -51,6 +53,7 @@ The targets below build single views.
 | `make size` | designs/harvester915/sizing.json, benches/match.sp and benches/limiter_sizes.sp from spec.yaml, and build/size/*.png |
 | `make rematch` | the match in sizing.json and benches/match.sp, sized again on the extracted block, and benches/predicted.sp |
 | `make limiter` | the limiter in sizing.json and benches/limiter_sizes.sp |
+| `make protect` | the pin junctions in sizing.json, sized on the extracted block, and build/protect/protection.png |
 | `make match-check` | fails when the committed match is detuned from the extracted block by abs(dB) / G_tot of 0.2 or more |
 | `pumpsizer time-batch designs/harvester915/spec.yaml` | wall time of 20 Von points as one batch deck and as one deck a point |
 | `make netlist` | build/netlists/harvester.spice, the schematic from sizing.json |
