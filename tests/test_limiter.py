@@ -435,8 +435,8 @@ def test_off_capacitance_from_the_extracted_input():
     omega = 2 * math.pi * spec.carrier.frequency_hz
     record = {"w_um": 1.0, "off_capacitance_f_um": 0.3e-15}
     limiter.off_capacitance(spec, record, 2.0, complex(1e-5, omega * 112e-15))
-    assert record["rectifier_input_f"] == pytest.approx(107.8e-15)
-    assert record["off_capacitance_f"] == pytest.approx(2.1e-15)
+    assert record["rectifier_input_f"] == pytest.approx(107.8e-15, rel=1e-6, abs=0)
+    assert record["off_capacitance_f"] == pytest.approx(2.1e-15, rel=1e-6, abs=0)
     record["w_um"] = 6.0
     with pytest.raises(DetectorError, match="off capacitance 12.60 fF"):
         limiter.off_capacitance(spec, record, 2.0, complex(1e-5, omega * 112e-15))

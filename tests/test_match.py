@@ -407,8 +407,8 @@ def test_include_text_of_harness_topology(params, hand_match):
     assert [line.split()[:3] for line in lines] == HARNESS_LINES
     omega = 2 * math.pi * 915e6
     numbers = {line.split()[0]: float(line.split()[3]) for line in lines}
-    assert numbers["Cmat"] == pytest.approx(2.44e-12)
-    assert numbers["Lmatp"] == numbers["Lmatn"] == pytest.approx(61.2e-9)
+    assert numbers["Cmat"] == pytest.approx(2.44e-12, rel=1e-6, abs=0)
+    assert numbers["Lmatp"] == numbers["Lmatn"] == pytest.approx(61.2e-9, rel=1e-6, abs=0)
     assert numbers["Rmat"] == pytest.approx(1 / (omega * 2.44e-12 * 100), rel=1e-5)
     assert numbers["Rmatp"] == numbers["Rmatn"] == pytest.approx(omega * 61.2e-9 / 30, rel=1e-5)
 

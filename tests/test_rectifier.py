@@ -68,7 +68,7 @@ def test_mim_side_against_hand_value():
 
 def test_kit_mim_constants():
     area, growth = corners.mim_constants("sky130A")
-    assert (area, growth) == (pytest.approx(2e-15), pytest.approx(0.15))
+    assert (area, growth) == (pytest.approx(2e-15, rel=1e-6, abs=0), pytest.approx(0.15))
 
 
 # ----------------------------------------------------------------------------

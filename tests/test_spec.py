@@ -71,8 +71,8 @@ def test_instance_loads_in_si_units():
     assert (spec.limiter.segments, spec.limiter.vdrv_stage) == ((1, 2, 4), 3)
     detector = spec.limiter.detector
     assert (detector.current_a, detector.offset_v, detector.delay_s, detector.sense_v) \
-        == pytest.approx((90e-9, 0.01, 5e-9, 0.15))
-    assert (detector.resistor_w_um, detector.hold_f) == pytest.approx((0.35, 1e-12))
+        == pytest.approx((90e-9, 0.01, 5e-9, 0.15), rel=1e-6, abs=0)
+    assert (detector.resistor_w_um, detector.hold_f) == pytest.approx((0.35, 1e-12), rel=1e-6, abs=0)
     assert (spec.evaluations.von_points, spec.evaluations.refinement,
             spec.evaluations.seed) == (48, 36, 1)
 
