@@ -18,11 +18,11 @@ The committed values and the loss model are listed below.
 =============================  ===================  ==========================
 Element                        Value                Loss at 915 MHz
 =============================  ===================  ==========================
-capacitor across the port      2.536 pF             Q = 100
-series inductor, each leg      58.57 nH             Q = 30
+capacitor across the port      2.55 pF              Q = 100
+series inductor, each leg      58.44 nH             Q = 30
 bond wire, each leg            2 nH                 Q = 20 at 900 MHz
 pad, each pin to ground        300 fF               none
-block input (differential)     43.32 - j1614.39     extracted, sizing.json
+block input (differential)     42.74 - j1605.78     extracted, sizing.json
 =============================  ===================  ==========================
 
 2 Calculation
@@ -31,19 +31,19 @@ block input (differential)     43.32 - j1614.39     extracted, sizing.json
 The source is 1 V open-circuit behind 50 ohm, so its available power is
 1 / (8 x 50) W. At w = 2 pi 915 MHz = 5.749115e9 rad/s:
 
-1. The capacitor is 0.6859 - j68.5883 ohm, its loss 1 / (w C Q). In parallel
-   with the source it leaves a Thevenin source of 0.65157 - j0.47150 V behind
-   32.5784 - j23.5750 ohm.
-2. Both inductors in series are 22.4484 + j673.4513 ohm, each with
-   w L / Q = 11.2242 ohm of loss, and both bond wires 1.1310 + j22.9965 ohm,
+1. The capacitor is 0.6821 - j68.2117 ohm, its loss 1 / (w C Q). In parallel
+   with the source it leaves a Thevenin source of 0.64909 - j0.47228 V behind
+   32.4545 - j23.6141 ohm.
+2. Both inductors in series are 22.3986 + j671.9565 ohm, each with
+   w L / Q = 11.1993 ohm of loss, and both bond wires 1.1310 + j22.9965 ohm,
    each with 2 pi 900 MHz x 2 nH / 20 = 0.5655 ohm. The source impedance is
-   then 56.1577 + j672.8727 ohm.
+   then 55.9840 + j671.3389 ohm.
 3. The two pads in series across the pins are j862.37 uS. They divide the
-   source to Vth = 1.40403 - j1.28532 V, abs 1.90350 V, behind
-   Zout = 314.5664 + j1566.7890 ohm.
-4. GA = (abs(Vth)^2 / (8 Re Zout)) / (1 / 400) = 0.57592, -2.396 dB.
-5. T = 4 Re Zout Re Zload / abs(Zout + Zload)^2 = 0.41817, -3.786 dB.
-6. Sigma_M = GA T = 0.24084, -6.183 dB.
+   source to Vth = 1.39462 - j1.28156 V, abs 1.89403 V, behind
+   Zout = 311.6770 + j1558.6675 ohm.
+4. GA = (abs(Vth)^2 / (8 Re Zout)) / (1 / 400) = 0.57549, -2.400 dB.
+5. T = 4 Re Zout Re Zload / abs(Zout + Zload)^2 = 0.41683, -3.800 dB.
+6. Sigma_M = GA T = 0.23988, -6.200 dB.
 
 3 Result
 ========
@@ -53,11 +53,13 @@ The hand figures and those of sizing.json are listed below.
 =============  ===========  =============
 Figure         By hand      sizing.json
 =============  ===========  =============
-GA             -2.396 dB    -2.396 dB
-T              -3.786 dB    -3.786 dB
-Sigma_M        -6.183 dB    -6.183 dB
-Zout           314.57 +     not kept
-               j1566.79 ohm
+GA             -2.400 dB    -2.4 dB
+T              -3.800 dB    -3.801 dB
+Sigma_M        -6.200 dB    -6.2 dB
+Zout           311.68 +     not kept
+               j1558.67 ohm
 =============  ===========  =============
 
-The same Zout is the source that pumpsizer.limiter takes at the die pins.
+pumpsizer.limiter takes Zout as the source at the die pins. The committed
+switch was sized behind the match of the round before, whose Zout was
+314.57 + j1566.79 ohm (sizing.json, limiter.clamp.thevenin).
