@@ -53,10 +53,9 @@ size: $(VENV)/stamp
 limiter: $(VENV)/stamp
 	$(VENV)/bin/pumpsizer limiter $(SPEC) --build build/limiter
 
-# Pin junctions in sizing.json, sized on the extracted block of the committed
-# layout; the layout is drawn again with them before the final match round
-protect: $(VENV)/stamp netlist layout rtl
-	signoff extract signoff/harvester.toml harvester --out build/extract
+# Pin junctions in sizing.json, each side tried on its own layout and rc
+# extraction, ahead of the final match round
+protect: $(VENV)/stamp rtl
 	$(VENV)/bin/pumpsizer protect $(SPEC) --build build/protect -j $(JOBS)
 
 # Final match round on the extracted block of the committed layout

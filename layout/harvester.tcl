@@ -11,7 +11,11 @@ if {[info exists env(PUMPSIZER_SIZING)]} {
 } else {
     set sizing_path [file join $root designs harvester915 sizing.json]
 }
-set gds_path [file join $root build gds harvester.gds]
+if {[info exists env(PUMPSIZER_GDS)]} {
+    set gds_path [file normalize $env(PUMPSIZER_GDS)]
+} else {
+    set gds_path [file join $root build gds harvester.gds]
+}
 
 # ----------------------------------------------------------------------------
 # Draw

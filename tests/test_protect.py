@@ -2,6 +2,7 @@
 # test_protect.py              Pin junction sizing
 # ============================================================================
 
+import json
 import math
 import os
 import re
@@ -45,22 +46,15 @@ def test_sides_round_up_to_the_drawn_grid(side, drawn):
     assert protect.on_grid(side) == drawn
 
 
-def test_own_diodes_are_replaced_by_the_candidate():
-    text = protect.protected_text(EXTRACTED, 0.9)
-    diodes = [line for line in text.splitlines() if "pd2nw" in line]
-    assert diodes == ["XDprotect_rfp rfp vss sky130_fd_pr__diode_pd2nw_05v5 area=0.81 perim=3.6",
-                      "XDprotect_rfn rfn vss sky130_fd_pr__diode_pd2nw_05v5 area=0.81 perim=3.6"]
-    assert "+ area=1.9881" not in text and "Rw0 sw2" in text
-
-
-def test_no_side_leaves_no_diode():
-    text = protect.protected_text(EXTRACTED)
+def test_own_junctions_are_left_out():
+    text = protect.without_junctions(EXTRACTED)
     assert "pd2nw" not in text and "area=" not in text
+    assert "X0 rfn__label1xt7" in text and "Rw0 sw2" in text and ".ends harvester" in text
 
 
 def test_netlist_without_the_block_is_refused():
     with pytest.raises(protect.ProtectionError, match="no subcircuit harvester"):
-        protect.protected_text(".subckt other a b\n.ends other\n", 0.9)
+        protect.without_junctions(".subckt other a b\n.ends other\n")
 
 
 # ----------------------------------------------------------------------------
@@ -185,13 +179,26 @@ def test_spec_without_protection_is_refused_by_the_sizing(tmp_path):
     spec = _spec(tmp_path, lambda node: node.pop("protection"))
     assert spec.limiter.protection is None
     with pytest.raises(protect.ProtectionError, match="no limiter.protection"):
-        protect.size(spec, {}, tmp_path / "absent.spice", ROOT, tmp_path, 1)
+        protect.size(spec, {}, ROOT, tmp_path, 1)
 
 
-def test_missing_netlist_is_named(tmp_path):
-    spec = load_spec(SPEC)
-    with pytest.raises(protect.ProtectionError, match="absent.spice does not exist"):
-        protect.size(spec, {}, tmp_path / "absent.spice", ROOT, tmp_path, 1)
+def test_each_side_is_drawn_and_extracted_with_its_junctions(tmp_path):
+    sizing = json.loads((ROOT / "designs/harvester915/sizing.json").read_text())
+    drawer = protect.Drawer(sizing, ROOT, tmp_path)
+    text = drawer.netlist(0.64).read_text()
+    junctions = [line for line in text.splitlines() if "pd2nw" in line]
+    assert len(junctions) == 2
+    assert all("area=0.4096" in line and "perim=2.56" in line for line in junctions)
+    assert re.search(r"^R\S* ", text, re.M)
+    assert drawer.netlist(0.64).stat().st_mtime_ns == (tmp_path / "side_0.64/extracted/"
+                                                      "harvester.spice").stat().st_mtime_ns
+
+
+def test_failed_layout_names_its_log(tmp_path):
+    sizing = json.loads((ROOT / "designs/harvester915/sizing.json").read_text())
+    sizing["vdrv_stage"] = sizing["rectifier"]["stages"]
+    with pytest.raises(protect.ProtectionError, match=r"magic failed .* see .*magic.log"):
+        protect.Drawer(sizing, ROOT, tmp_path).netlist(0.45)
 
 
 @pytest.mark.parametrize("field, value, message", [
@@ -257,3 +264,15 @@ echo "@junction $&current"
     simulated = float(re.search(r"^@junction (\S+)", output, re.M).group(1))
     assert simulated == pytest.approx(hand, rel=0.02)
     assert 1e-9 < hand < 1e-8
+
+
+def test_run_without_a_figure_fails_its_side():
+    runs = _stresses()
+    runs[overstress.POWERON] = protect.Failed("timestep too small")
+    assert protect.misses(runs, 1.93, 1.90) == ["poweron: no figure, timestep too small"]
+
+
+def test_table_shows_a_failed_run():
+    record = {"tried": {"0.54": {"holds": False, "run2": {"pair_v": 1.94, "pin_v": 1.19},
+                                 overstress.POWERON: {"failed": "timestep too small"}}}}
+    assert "failed" in protect.text_of(record)[1] and "1.9400" in protect.text_of(record)[1]

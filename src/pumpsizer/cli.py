@@ -60,8 +60,6 @@ def main(argv=None):
                                        "sizing.json")
     protect.add_argument("spec", help="spec.yaml of the design")
     protect.add_argument("--sizing", help="sizing.json (default: beside the spec)")
-    protect.add_argument("--netlist", default="build/extracted/harvester.spice",
-                         help="extracted block, whose own pin junctions are replaced")
     protect.add_argument("--build", default="build/protect", help="folder of the runs and plot")
     protect.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1,
                          help="ngspice runs at once")
@@ -206,8 +204,8 @@ def run_protect(arguments):
     path = _sizing_path(arguments)
     result = sizing.read(path)
     root = limiter.spec_root(spec)
-    record = protect.size(spec, result, arguments.netlist, root, arguments.build,
-                          arguments.jobs, report=lambda line: print(f"  {line}", flush=True))
+    record = protect.size(spec, result, root, arguments.build, arguments.jobs,
+                          report=lambda line: print(f"  {line}", flush=True))
     result["limiter"]["protection"] = record
     result["about"] = sizing.about(arguments.spec)
     sizing.write(result, path)

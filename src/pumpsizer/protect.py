@@ -2,7 +2,11 @@
 # protect.py                   Pin junction sizing against overstress
 # ============================================================================
 
+import json
 import math
+import os
+import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from decimal import ROUND_CEILING, Decimal
@@ -11,7 +15,7 @@ from pathlib import Path
 from . import admittance, corners, match, overstress
 from .devices import DIODE
 from .limiter import overstress_limit
-from .netlist import diode_line, write_atomic
+from .netlist import block_netlist, write_atomic
 
 PINS = overstress.RF_PINS
 
@@ -62,9 +66,8 @@ def area_um2(side_um):
     return side_um * side_um
 
 
-def protected_text(text, side_um=None):
-    """The block's netlist with its own pin diodes left out, and with a
-    diode of side_um from each pin to vss where side_um is given."""
+def without_junctions(text):
+    """The block's netlist with its own pin junctions left out."""
     inside, found, dropping, out = False, False, False, []
     for line in text.splitlines():
         words = line.split()
@@ -75,9 +78,7 @@ def protected_text(text, side_um=None):
         if keyword == ".subckt":
             inside = len(words) > 1 and words[1] == "harvester"
             found |= inside
-        elif keyword == ".ends" and inside:
-            if side_um is not None:
-                out += [diode_line(f"Dprotect_{pin}", pin, side_um) for pin in PINS]
+        elif keyword == ".ends":
             inside = False
         elif inside and DIODE in words:
             dropping = True
@@ -115,10 +116,19 @@ def stress(run, pair_list):
     return Stress(pair_v, pair, pin_v, pin, run.pair_v["vl"], run.stopped, run.attack_s)
 
 
+@dataclass
+class Failed:
+    """A run that gave no figure, which no side may hold with."""
+    message: str
+
+
 def misses(stresses, pair_most_v, pin_most_v):
     """Why a side fails, from its runs: an empty list where it holds."""
     found = []
     for name, figure in stresses.items():
+        if isinstance(figure, Failed):
+            found.append(f"{name}: no figure, {figure.message}")
+            continue
         if figure.stopped:
             found.append(f"{name}: VL passed {overstress.STOP_V} V")
             continue
@@ -150,11 +160,63 @@ def check_cost(cost_db, most_db, side_um, corner):
 # Runs
 # ----------------------------------------------------------------------------
 
+class Drawer:
+    """Layout and rc extraction of the block with a junction of any side,
+    since the junction's contacts and taps add series resistance that the
+    schematic lacks."""
+
+    def __init__(self, sizing, root, folder):
+        self.sizing = sizing
+        self.root = Path(root).resolve()
+        self.folder = Path(folder).resolve()
+        self.lock = threading.Lock()
+        self.drawn = {}
+
+    def _command(self, command, cwd, env, log):
+        result = subprocess.run(command, cwd=cwd, env=env, capture_output=True, text=True)
+        Path(log).write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
+            raise ProtectionError(f"protect: {command[0]} failed with exit {result.returncode}; "
+                                  f"see {log}: {' / '.join(tail)}")
+
+    def netlist(self, side):
+        with self.lock:
+            if side not in self.drawn:
+                self.drawn[side] = self._draw(side)
+            return self.drawn[side]
+
+    def _draw(self, side):
+        folder = self.folder / f"side_{side:g}"
+        layout = folder / "layout"
+        layout.mkdir(parents=True, exist_ok=True)
+        sizing = json.loads(json.dumps(self.sizing))
+        sizing["limiter"]["protection"] = {"model": DIODE, "side_um": side}
+        write_atomic(folder / "sizing.json", json.dumps(sizing, indent=2) + "\n")
+        write_atomic(folder / "harvester.spice", block_netlist(sizing, str(folder / "sizing.json")))
+
+        gds = folder / "harvester.gds"
+        env = dict(os.environ, PUMPSIZER_SIZING=str(folder / "sizing.json"),
+                   PUMPSIZER_GDS=str(gds))
+        rcfile = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+        self._command(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile),
+                       str(self.root / "layout/harvester.tcl")], layout, env,
+                      folder / "magic.log")
+        self._command(["signoff", "extract", "signoff/harvester.toml", "harvester",
+                       "-D", f"gds={gds}", "-D", f"schematic={folder / 'harvester.spice'}",
+                       "--out", str(folder / "extract"), "--to", str(folder / "extracted")],
+                      self.root, os.environ, folder / "extract.log")
+        extracted = folder / "extracted" / "harvester.spice"
+        if DIODE not in extracted.read_text():
+            raise ProtectionError(f"protect: {extracted} holds no {DIODE}")
+        return extracted
+
+
 class Stressor:
     """Overstress run 2 and the power-on run at one corner, for any side."""
 
-    def __init__(self, spec, text, root, folder, corner, jobs, report=None):
-        self.text = text
+    def __init__(self, spec, netlist, root, folder, corner, jobs, report=None):
+        self.netlist = netlist
         self.root = Path(root)
         self.folder = Path(folder)
         self.jobs = max(1, jobs)
@@ -162,25 +224,24 @@ class Stressor:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header = self.folder / "header.spice"
         self.header.write_text(corners.model_header(spec.kit, corner, spec.evaluations.seed))
-        self.pair_list = overstress.pairs(overstress.devices(text))
         self.results = {}
         self.figures = {}
 
     def _run(self, side, run):
         name = "run2" if run == 2 else str(run)
+        cells = self.netlist(side)
+        pair_list = overstress.pairs(overstress.devices(cells.read_text()))
         folder = self.folder / f"side_{side:g}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT)
-        cells = folder / "cells.spice"
-        write_atomic(cells, protected_text(self.text, side))
-        deck = overstress.deck(self.header.resolve(), cells.resolve(), self.root,
-                               self.pair_list, run)
+        deck = overstress.deck(self.header.resolve(), cells.resolve(), self.root, pair_list, run)
         try:
             output = overstress.simulate(deck, folder, name)
-            figure = stress(overstress.read_run(output, len(self.pair_list),
-                                                overstress.run_length(run)), self.pair_list)
+            figure = stress(overstress.read_run(output, len(pair_list),
+                                                overstress.run_length(run)), pair_list)
         except overstress.OverstressError as error:
-            raise ProtectionError(f"protect: side {side:g} um: {error}") from None
+            self.report(f"side {side:g} um, {name}: no figure ({error})")
+            return Failed(str(error))
         self.report(f"side {side:g} um, {name}: pair {figure.pair_v:.4f} V, "
                     f"pin {figure.pin_v:.4f} V{', stopped' if figure.stopped else ''}")
         return figure
@@ -231,12 +292,14 @@ def sensitivity_dbm(spec, netlist, corner, folder, amplitude_v):
     return 10 * math.log10(measured.p_in_w / 1e-3) - found.sigma_m_db, measured
 
 
-def cost(spec, text, side, corner, folder, amplitude_v):
+def cost(spec, text, corner, folder, amplitude_v):
+    """Predicted sensitivity of an extracted block without and with its own
+    pin junctions."""
     folder = Path(folder)
-    paths = {}
-    for name, chosen in (("without", None), ("with", side)):
-        paths[name] = folder / name / "harvester.spice"
-        write_atomic(paths[name], protected_text(text, chosen))
+    paths = {"without": folder / "without" / "harvester.spice",
+             "with": folder / "with" / "harvester.spice"}
+    write_atomic(paths["without"], without_junctions(text))
+    write_atomic(paths["with"], text)
     with ThreadPoolExecutor(max_workers=2) as pool:
         found = dict(zip(paths, pool.map(
             lambda name: sensitivity_dbm(spec, paths[name], corner, folder / name, amplitude_v),
@@ -248,17 +311,14 @@ def cost(spec, text, side, corner, folder, amplitude_v):
 # Sizing
 # ----------------------------------------------------------------------------
 
-def size(spec, sizing, netlist, root, folder, jobs, report=None):
-    """The protection record: the least side that holds the stress corner,
-    with its cost in sensitivity at the cost corner."""
+def size(spec, sizing, root, folder, jobs, report=None):
+    """The protection record: the least side that holds the stress corner on
+    its own extracted layout, with its cost in sensitivity at the cost
+    corner."""
     protection = spec.limiter.protection
     if protection is None:
         raise ProtectionError(f"protect: {spec.path} has no limiter.protection, so the pin "
                               f"protection has nothing to be sized from")
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise ProtectionError(f"protect: {netlist} does not exist; run signoff extract first")
-    text = netlist.read_text()
     report = report or (lambda line: None)
     known = corners.read_corners(spec.limits)
     stress_corner = corners.pick(known, [protection.stress])[0]
@@ -267,8 +327,9 @@ def size(spec, sizing, netlist, root, folder, jobs, report=None):
     pin_most_v = spec.limiter.clamp.gate_drain_v
     folder = Path(folder)
 
-    stressor = Stressor(spec, text, root, folder / stress_corner.name, stress_corner, jobs,
-                        report)
+    drawer = Drawer(sizing, root, folder / "layouts")
+    stressor = Stressor(spec, drawer.netlist, root, folder / stress_corner.name, stress_corner,
+                        jobs, report)
     sides = ladder(protection.side_um_min, protection.side_um_max)
     report(f"ladder {', '.join(f'{side:g}' for side in sides)} um at {stress_corner.name}")
     chosen = search(stressor, sides, pair_most_v, pin_most_v, max(1, jobs // len(RUNS)))
@@ -277,8 +338,9 @@ def size(spec, sizing, netlist, root, folder, jobs, report=None):
         raise ProtectionError(f"protect: no side up to {largest:g} um holds at "
                               f"{stress_corner.name}: {'; '.join(stressor.results[largest])}")
 
+    netlist = drawer.netlist(chosen)
     amplitude = sizing.get("match", {}).get("extracted", {}).get("amplitude_v", 0.6)
-    (without, bare), (with_diode, measured) = cost(spec, text, chosen, cost_corner,
+    (without, bare), (with_diode, measured) = cost(spec, netlist.read_text(), cost_corner,
                                                    folder / cost_corner.name, amplitude)
     omega = 2 * math.pi * spec.carrier.frequency_hz
     added_f = (measured.y_s.imag - bare.y_s.imag) / omega
@@ -293,17 +355,14 @@ def size(spec, sizing, netlist, root, folder, jobs, report=None):
         "side_um": chosen,
         "area_um2": round(area_um2(chosen), 6),
         "perim_um": round(4 * chosen, 4),
-        "netlist": str(netlist),
+        "netlist": "layout and rc extraction of each side tried",
         "stress_corner": stress_corner.name,
         "pair_most_v": round(pair_most_v, 4),
         "pin_most_v": round(pin_most_v, 4),
         "tried": {f"{side:g}": {
             "holds": not stressor.results[side],
-            **{("run2" if run == 2 else run): {
-                "pair_v": round(figure.pair_v, 4), "pair": figure.pair,
-                "pin_v": round(figure.pin_v, 4), "pin": figure.pin,
-                "vl_v": round(figure.vl_v, 4), "stopped": figure.stopped,
-                "attack_us": None if figure.attack_s is None else round(figure.attack_s * 1e6, 4)}
+            "misses": stressor.results[side],
+            **{("run2" if run == 2 else run): run_record(figure)
                for run, figure in figures[side].items()}}
             for side in sorted(figures)},
         "cost_corner": cost_corner.name,
@@ -315,6 +374,15 @@ def size(spec, sizing, netlist, root, folder, jobs, report=None):
         "impedance_with_ohm": [round(measured.z_ohm.real, 2), round(measured.z_ohm.imag, 2)],
         "added_capacitance_f": float(f"{added_f:.4g}"),
     }
+
+
+def run_record(figure):
+    if isinstance(figure, Failed):
+        return {"failed": figure.message}
+    return {"pair_v": round(figure.pair_v, 4), "pair": figure.pair,
+            "pin_v": round(figure.pin_v, 4), "pin": figure.pin,
+            "vl_v": round(figure.vl_v, 4), "stopped": figure.stopped,
+            "attack_us": None if figure.attack_s is None else round(figure.attack_s * 1e6, 4)}
 
 
 def plot(record, folder):
@@ -329,8 +397,9 @@ def plot(record, folder):
     figure, axes = pyplot.subplots(figsize=(7, 4.5))
     for run, label in (("run2", "carrier's return"), (overstress.POWERON, "power-on")):
         for key, style in (("pair_v", "o-"), ("pin_v", "s--")):
-            values = [record["tried"][side][run][key] for side in sides]
-            axes.plot(areas, values, style, label=f"{label}, {key.split('_')[0]}")
+            points = [(area, record["tried"][side][run][key]) for area, side in zip(areas, sides)
+                      if key in record["tried"][side][run]]
+            axes.plot(*zip(*points), style, label=f"{label}, {key.split('_')[0]}")
     axes.axhline(record["pair_most_v"], color="black", linewidth=0.8, label="pair limit")
     axes.axhline(record["pin_most_v"], color="grey", linewidth=0.8, label="pin limit")
     axes.axvline(record["area_um2"], color="green", linestyle=":", label="chosen")
@@ -349,10 +418,13 @@ def text_of(record):
     """Lines of the tried sides, for the terminal."""
     lines = [f"{'side um':>8} {'area um2':>9} {'run 2 pair':>11} {'pin':>7} "
              f"{'power-on pair':>14} {'pin':>7}  holds"]
+    def shown(run, key, width):
+        return f"{run[key]:{width}.4f}" if key in run else f"{'failed':>{width}}"
+
     for side, row in sorted(record["tried"].items(), key=lambda item: float(item[0])):
         run2, poweron = row["run2"], row[overstress.POWERON]
-        lines.append(f"{float(side):8g} {area_um2(float(side)):9.4g} {run2['pair_v']:11.4f} "
-                     f"{run2['pin_v']:7.4f} {poweron['pair_v']:14.4f} {poweron['pin_v']:7.4f}  "
-                     f"{'yes' if row['holds'] else 'no'}")
+        lines.append(f"{float(side):8g} {area_um2(float(side)):9.4g} {shown(run2, 'pair_v', 11)} "
+                     f"{shown(run2, 'pin_v', 7)} {shown(poweron, 'pair_v', 14)} "
+                     f"{shown(poweron, 'pin_v', 7)}  {'yes' if row['holds'] else 'no'}")
     return lines
 
