@@ -26,10 +26,10 @@ HAND = {"l_h": 61.2e-9, "c_f": 2.44e-12}
 
 # The committed match and its load, and the figures of its hand check
 # (Hand-computed L-match of harvester915, section 3)
-COMMITTED = {"l_h": 58.44e-9, "c_f": 2.55e-12}
-COMMITTED_Z = complex(42.74, -1605.78)
-COMMITTED_HAND = {"ga": 0.57549, "t": 0.41683, "sigma_m": 0.23988,
-                  "z_out": complex(311.6770, 1558.6675)}
+COMMITTED = {"l_h": 58.4e-9, "c_f": 2.553e-12}
+COMMITTED_Z = complex(42.61, -1603.34)
+COMMITTED_HAND = {"ga": 0.57545, "t": 0.41665, "sigma_m": 0.23976,
+                  "z_out": complex(310.8614, 1556.1835)}
 
 NGSPICE_TIMEOUT_S = 60
 
