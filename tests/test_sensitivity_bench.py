@@ -370,24 +370,25 @@ def test_current_wandering_near_target_is_flagged(tmp_path):
     assert re.search(r"not settled at -20 dBm after \d+ periods", output)
 
 
-@pytest.mark.parametrize("level, time, side", [("3u", "900n", True), ("3u", "600n", False),
-                                               ("1.3u", "900n", True), ("1.1u", "900n", False)])
+@pytest.mark.parametrize("level, time, side", [("3u", "900n", 640), ("3u", "600n", 2560),
+                                               ("1.3u", "900n", 640), ("1.1u", "900n", None)])
 def test_ramping_point_away_from_target_gives_side(tmp_path, level, time, side):
     # A point that never fits gives its side only more than a factor of 2
     # from the target, and only while its last windows move by under 5 %.
     # With 900 ns the last windows of a 1.3 uA ramp lie at 2.06 and 2.16 uA
-    # of load current, and those of a 1.1 uA ramp at 1.73 and 1.81 uA.
+    # of load current, and those of a 1.1 uA ramp at 1.73 and 1.81 uA. The
+    # 600 ns ramp moves by 5.6 % at 640 periods and by 4.3 % at 2560.
     stand_in = _with_parameters(CASES / "standin_ramp.sp", tmp_path / "standin_ramp.sp",
                                 law_level=level, law_time=time)
 
     code, figures, errors, output = _run(tmp_path, stand_in)
     if side:
         assert code == 0 and not errors, output[-2000:]
-        assert re.search(r"still drifting at -20 dBm after 640 periods, side only", output)
+        assert re.search(rf"still drifting at -20 dBm after {side} periods, side only", output)
         assert "over the target already at -35" in output
         assert _single(figures, "over_low_end") == 1 and "pav_dbm" not in figures
     else:
-        assert re.search(r"not settled at -20 dBm after 1280 periods", output)
+        assert re.search(r"not settled at -20 dBm after 2560 periods", output)
         assert _single(figures, "settled") == 0
         assert "pav_dbm" not in figures
 
@@ -408,7 +409,7 @@ def test_point_that_turns_upward_is_taken_at_least_window(tmp_path, bow, turned)
         assert expected - 0.01 <= _single(figures, "pav_dbm") <= expected + RESOLUTION_DB
         assert _single(figures, "il_ua") >= 1.0
     else:
-        assert "not settled at -12 dBm after 1280 periods" in output
+        assert "not settled at -12 dBm after 2560 periods" in output
         assert _single(figures, "settled") == 0
         assert "pav_dbm" not in figures
 
@@ -417,8 +418,8 @@ def test_point_that_turns_upward_is_taken_at_least_window(tmp_path, bow, turned)
 def test_point_creeping_upward_over_target_is_taken_at_least_window(tmp_path, time, held):
     # A 1.3 uA ramp moves its four windows at 640 periods by 192 periods over
     # law_time: 0.35 % of the last window for 60 us, inside the 0.5 %
-    # agreement, and 0.68 % for 30 us, outside it. At 1280 periods the
-    # windows of the 30 us ramp lie 1.3 % apart.
+    # agreement, and 0.68 % for 30 us, outside it. At 1280 and 2560 periods
+    # the windows of the 30 us ramp lie 1.3 and 2.6 % apart.
     level, ramp = 1.3e-6, benchrun.spice_number(time)
     stand_in = _with_parameters(CASES / "standin_ramp.sp", tmp_path / "standin_ramp.sp",
                                 law_level="1.3u", law_time=time)
@@ -433,7 +434,7 @@ def test_point_creeping_upward_over_target_is_taken_at_least_window(tmp_path, ti
         assert il == pytest.approx(least, rel=1e-4)
     else:
         assert "creeping upward" not in output
-        assert re.search(r"not settled at -20 dBm after 1280 periods", output)
+        assert re.search(r"not settled at -20 dBm after 2560 periods", output)
         assert _single(figures, "settled") == 0
 
 
@@ -555,3 +556,28 @@ def test_drifting_point_beside_root_is_never_reported(tmp_path):
     assert _single(figures, "converged") == 0
     assert "pav_dbm" not in figures
     assert "il_ua" not in figures
+
+
+@pytest.mark.parametrize("time, level_held", [("-60u", True), ("-30u", False)])
+def test_point_sagging_within_agreement_is_taken_at_last_window(tmp_path, time, level_held):
+    # A falling 1.3 uA ramp fits no geometric tail and turns neither upward
+    # nor over the target. Its four windows at 640 periods span 192 periods:
+    # 0.35 % of the last window for 60 us, inside the 0.5 % agreement, and
+    # 0.71 % for 30 us, outside it, where the point runs on to 2560 periods.
+    level, ramp = 1.3e-6, benchrun.spice_number(time)
+    stand_in = _with_parameters(CASES / "standin_ramp.sp", tmp_path / "standin_ramp.sp",
+                                law_level="1.3u", law_time=time)
+    code, figures, errors, output = _run(tmp_path, stand_in)
+    assert code == 0 and not errors, output[-2000:]
+    if level_held:
+        assert re.search(r"level within agreement at -20 dBm after 640 periods, last window "
+                         r"taken", output)
+        pav, il, periods = _points(output)[0]
+        period = 1 / _parameter(benchrun.harness(BENCH), "f_carrier")
+        last = level * (1 + 608 * period / ramp) - _budget_a()
+        assert periods == 640
+        assert il == pytest.approx(last, rel=1e-4)
+    else:
+        assert "level within agreement" not in output
+        assert re.search(r"not settled at -20 dBm after 2560 periods", output)
+        assert _single(figures, "settled") == 0
