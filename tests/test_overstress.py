@@ -175,24 +175,20 @@ def test_code_is_read_from_run1_in_either_place():
 
 
 # Run 2 first, then run 1, as the bench runs them
-@pytest.mark.parametrize("run2, run1, greatest", [
-    ({"rfp vss": 1.55, "rfn vss": 1.20}, {"rfp vss": 1.30, "rfn vss": 1.45}, (1.55, "rfp")),
-    ({"rfp vss": 1.20, "rfn vss": 1.30}, {"rfp vss": 1.45, "rfn vss": 1.55}, (1.55, "rfn")),
+@pytest.mark.parametrize("run2, run1, fields, greatest", [
+    ({"rfp vss": 1.55, "rfn vss": 1.20}, {"rfp vss": 1.30, "rfn vss": 1.45},
+     ("pin_vss_v", "pin_vss"), (1.55, "rfp")),
+    ({"rfp vss": 1.20, "rfn vss": 1.30}, {"rfp vss": 1.45, "rfn vss": 1.55},
+     ("pin_vss_v", "pin_vss"), (1.55, "rfn")),
+    ({"rfp sw0": 1.62, "rfn sw0": 1.10}, {"rfp sw0": 1.40, "rfn sw0": 1.58},
+     ("gate_source_v", "gate_source_pair"), (1.62, "sw0 rfp")),
+    ({"rfp sw0": 1.10, "rfn sw0": 1.40}, {"rfp sw0": 1.58, "rfn sw0": 1.62},
+     ("gate_source_v", "gate_source_pair"), (1.62, "sw0 rfn")),
 ])
-def test_greatest_pin_against_vss_in_both_orders(run2, run1, greatest):
+def test_greatest_pin_and_gate_stress_in_both_orders(run2, run1, fields, greatest):
     runs = [_read(run2, 1.6, stop_s=2e-6, t_last=2e-6, code=None), _read(run1, 1.5)]
     result = overstress.combine(runs, PAIRS, FOUND)
-    assert (result.pin_vss_v, result.pin_vss) == greatest
-
-
-@pytest.mark.parametrize("run2, run1, greatest", [
-    ({"rfp sw0": 1.62, "rfn sw0": 1.10}, {"rfp sw0": 1.40, "rfn sw0": 1.58}, (1.62, "sw0 rfp")),
-    ({"rfp sw0": 1.10, "rfn sw0": 1.40}, {"rfp sw0": 1.58, "rfn sw0": 1.62}, (1.62, "sw0 rfn")),
-])
-def test_greatest_gate_stress_in_both_orders(run2, run1, greatest):
-    runs = [_read(run2, 1.6, stop_s=2e-6, t_last=2e-6, code=None), _read(run1, 1.5)]
-    result = overstress.combine(runs, PAIRS, FOUND)
-    assert (result.gate_source_v, result.gate_source_pair) == greatest
+    assert tuple(getattr(result, field) for field in fields) == greatest
 
 
 def test_gate_to_body_is_no_gate_stress():

@@ -414,30 +414,6 @@ def test_point_that_turns_upward_is_taken_at_least_window(tmp_path, bow, turned)
         assert "pav_dbm" not in figures
 
 
-@pytest.mark.parametrize("time, held", [("60u", True), ("30u", False)])
-def test_point_creeping_upward_over_target_is_taken_at_least_window(tmp_path, time, held):
-    # A 1.3 uA ramp moves its four windows at 640 periods by 192 periods over
-    # law_time: 0.35 % of the last window for 60 us, inside the 0.5 %
-    # agreement, and 0.68 % for 30 us, outside it. At 1280 and 2560 periods
-    # the windows of the 30 us ramp lie 1.3 and 2.6 % apart.
-    level, ramp = 1.3e-6, benchrun.spice_number(time)
-    stand_in = _with_parameters(CASES / "standin_ramp.sp", tmp_path / "standin_ramp.sp",
-                                law_level="1.3u", law_time=time)
-    code, figures, errors, output = _run(tmp_path, stand_in)
-    assert code == 0 and not errors, output[-2000:]
-    if held:
-        assert re.search(r"creeping upward over the target at -20 dBm after 640 periods", output)
-        pav, il, periods = _points(output)[0]
-        period = 1 / _parameter(benchrun.harness(BENCH), "f_carrier")
-        least = level * (1 + 416 * period / ramp) - _budget_a()
-        assert periods == 640
-        assert il == pytest.approx(least, rel=1e-4)
-    else:
-        assert "creeping upward" not in output
-        assert re.search(r"not settled at -20 dBm after 2560 periods", output)
-        assert _single(figures, "settled") == 0
-
-
 def test_point_undecided_at_640_runs_on_to_the_last_check(tmp_path):
     # The answer is placed at -12.5 dBm, so -12 dBm lies just over the target.
     # With the vertex at 1049.2 ns its windows still fall at 640 periods, over
@@ -558,26 +534,28 @@ def test_drifting_point_beside_root_is_never_reported(tmp_path):
     assert "il_ua" not in figures
 
 
-@pytest.mark.parametrize("time, level_held", [("-60u", True), ("-30u", False)])
-def test_point_sagging_within_agreement_is_taken_at_last_window(tmp_path, time, level_held):
-    # A falling 1.3 uA ramp fits no geometric tail and turns neither upward
-    # nor over the target. Its four windows at 640 periods span 192 periods:
-    # 0.35 % of the last window for 60 us, inside the 0.5 % agreement, and
-    # 0.71 % for 30 us, outside it, where the point runs on to 2560 periods.
+@pytest.mark.parametrize("time, rule, centre", [
+    ("60u", "creeping upward over the target", 416), ("30u", None, None),
+    ("-60u", "level within agreement", 608), ("-30u", None, None)])
+def test_ramp_near_target_within_agreement_is_taken_at_a_window(tmp_path, time, rule, centre):
+    # A 1.3 uA ramp fits no geometric tail. Its four windows at 640 periods
+    # span 192 periods over law_time: 0.35 % of the last window for 60 us,
+    # inside the 0.5 % agreement, and about 0.7 % for 30 us, outside it, where
+    # the point runs on to 2560 periods. A rising ramp is taken at its least
+    # window, centred 416 periods in, and a falling one at its last, centred
+    # 608 periods in.
     level, ramp = 1.3e-6, benchrun.spice_number(time)
     stand_in = _with_parameters(CASES / "standin_ramp.sp", tmp_path / "standin_ramp.sp",
                                 law_level="1.3u", law_time=time)
     code, figures, errors, output = _run(tmp_path, stand_in)
     assert code == 0 and not errors, output[-2000:]
-    if level_held:
-        assert re.search(r"level within agreement at -20 dBm after 640 periods, last window "
-                         r"taken", output)
+    if rule:
+        assert re.search(rf"{rule} at -20 dBm after 640 periods", output)
         pav, il, periods = _points(output)[0]
         period = 1 / _parameter(benchrun.harness(BENCH), "f_carrier")
-        last = level * (1 + 608 * period / ramp) - _budget_a()
         assert periods == 640
-        assert il == pytest.approx(last, rel=1e-4)
+        assert il == pytest.approx(level * (1 + centre * period / ramp) - _budget_a(), rel=1e-4)
     else:
-        assert "level within agreement" not in output
+        assert "creeping upward" not in output and "level within agreement" not in output
         assert re.search(r"not settled at -20 dBm after 2560 periods", output)
         assert _single(figures, "settled") == 0

@@ -125,14 +125,15 @@ class Failed:
 def misses(stresses, pair_most_v, pin_most_v):
     """Why a side fails, from its runs: an empty list where it holds."""
     found = []
-    for name, figure in stresses.items():
+    for run, figure in stresses.items():
+        name = "run2" if run == 2 else run
         if isinstance(figure, Failed):
             found.append(f"{name}: no figure, {figure.message}")
             continue
         if figure.stopped:
             found.append(f"{name}: VL passed {overstress.STOP_V} V")
             continue
-        if name == overstress.POWERON and figure.attack_s is None:
+        if run == overstress.POWERON and figure.attack_s is None:
             found.append(f"{name}: no attack within {overstress.POWERON_S * 1e6:g} us")
         if figure.pair_v > pair_most_v:
             found.append(f"{name}: pair {figure.pair} at {figure.pair_v:.4f} V, over "
