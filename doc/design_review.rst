@@ -237,22 +237,22 @@ One reviewer read the plan's answer to the power-on and carrier-return cases and
      - major
      - The top-stage pair at a carrier's return is VL / 4 plus a coupled swing, so no threshold holds it under 1.93 V without breaking regulation.
      - The threshold's high end keeps only the VL overshoot, and the pair is held by the pin protection.
-     - Not built (harvester:spec:overstress).
+     - Run 2 of the overstress bench at every corner with a pd2nw junction of 0.64 um a side on each pin, sized by ``pumpsizer protect`` (section 10). The greatest pair is listed in section 9.
    * - P3
      - minor
      - A stack of two junctions or diode-connected nfets needs 1.2 to 1.5 V and cannot act at a carrier's return.
      - The first candidate is a single junction from each pin to vss.
-     - Tried at bench level from 2 to 40 um2 (section 10), not yet in the block (harvester:spec:overstress, harvester:spec:poweron).
+     - The junction is in the netlist, the layout and LVS, and overstress and poweron are met at every corner (sections 9 and 10). tests/test_protect.py holds its current at 0.5 V to the kit's saturation current within 2 %.
    * - P4
      - minor
      - An off switch device's gate-to-drain is its pin against vss, held to 1.90 V in one row and 1.93 V in another.
      - Each pin against vss is held to 1.90 V.
-     - Not built. The overstress and poweron benches print each pin's greatest voltage against vss (pin_vss_v), read from the switch devices' terminal pairs, and note a pin over 1.90 V without failing a row.
+     - The overstress and poweron benches print each pin's greatest voltage against vss (pin_vss_v) and the switch's gate stress (gate_source_v), and note a pin over 1.90 V without failing a row. ``pumpsizer protect`` refuses a side whose pins pass 1.90 V at the stress corner. tests/test_overstress.py and tests/test_protect.py take unequal pins in both orders.
    * - P5
      - minor
      - A grounded pair at twice the width has 1.2 to 1.25 times the on-resistance, and the off-capacitance probe counted twice the capacitance across the pins.
      - The grounded pair is the third candidate at about 2.5 times the width, and a unit's off capacitance is half of one device's drain capacitance.
-     - Not built.
+     - The probe drives an off unit's drain and source in antiphase. tests/test_limiter.py holds it at tt_27 to 0.2423 fF/um by hand from the kit's nfet_01v8 parameters (measured 0.2374 fF/um) and to about half the single-ended figure. The grounded pair was not needed.
 
 7 Cases of the sign-off runs
 ============================
@@ -679,10 +679,67 @@ The sign-off of commit 65e21a1 in the rehearsal of section 8.5 ended SIGNOFF OPE
 
 pce_agreement lay from 0.00038 to 0.00045 % against at most 10 %. The worst of the 30 fixed-seed samples at tt_27 was -18.901 dBm (sample 27), against at most -15 dBm, and the best -19.143 dBm. The area is 13005 um2 against 40 000 um2. The chain leaks 121.8 nA at ff_85 against the stretch row's 20 nA, missed. Every poweron run stopped with VL past 2.2 V, and the greatest overstress pair at ss_m20 was stage 4's X and Y. Against the steady-state references of tests/cases/references.sh (320 steps a period, block of commit 0744f2b, whose sizes are today's), the search lies 0.032 dB over at tt_27 (-19.034 dBm), 0.021 dB over at ss_m20 (-18.176 dBm) and 0.010 dB under at sample 25 (-18.986 dBm).
 
-10 Pin diode study
-==================
+10 Pin protection
+=================
 
-The first candidate of the pin protection, a pd2nw junction diode from each pin to vss with its anode on the pin, was tried at bench level on the sign-off's decks of commit b008a8e, outside CI. The steps of tests/cases/diode_study.sh, which writes the decks with tests/cases/diode_study.py, were run one by one, and its first step was stopped once the decks were written. The script has not been run whole. The block itself was not changed and the match was not redone. The runs shared the machine with a CI run, so their times are rough. The table below gives overstress run 2 and the power-on run at each diode area, with the greatest MOS terminal pair (VL starts run 2 at 1.90 V and is left out there) and the greatest voltage of either pin against vss.
+The block carries a pd2nw junction from each pin to vss, its anode on the pin and its n-well and substrate rings on vss, 0.64 um a side (0.4096 um2). It sits under each rf bus beside the switch, with its anode stacked up to the bus. ``pumpsizer protect`` chose it, and the junction is in the schematic, the layout and LVS.
+
+10.1 Sizing
+-----------
+
+``pumpsizer protect designs/harvester915/spec.yaml --build build/protect -j 5`` (``make protect``) was run with the code of commit 0ab9c3e. It draws the block with a junction of each side of a ladder, extracts it with wire resistance through signoff, and runs overstress run 2 and the power-on run at ss_m20 on it. A side holds where every MOS pair stays under 1.93 V, 20 mV under the overstress row, and each pin within 1.90 V of vss. The first rungs held from 0.64 um, and the search between 0.45 and 0.64 um gave the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 16 14 16 14 16
+
+   * - Side (um)
+     - Area (um2)
+     - Run 2 pair (V)
+     - Run 2 pin (V)
+     - Power-on pair (V)
+     - Power-on pin (V)
+     - Holds
+   * - 0.45
+     - 0.2025
+     - 1.9421
+     - 1.1918
+     - 1.8608
+     - 1.1178
+     - no
+   * - 0.54
+     - 0.2916
+     - 1.9412
+     - 1.1891
+     - no figure
+     - no figure
+     - no
+   * - 0.59
+     - 0.3481
+     - 1.9408
+     - 1.1878
+     - 1.8461
+     - 1.1148
+     - no
+   * - 0.64
+     - 0.4096
+     - 1.9292
+     - 1.1468
+     - 1.7932
+     - 1.0937
+     - yes
+
+The power-on run at 0.54 um stopped at 0.2 us with a time step too small at the junction's cathode node, so that side counts as failed. At ff_85 the tool's predicted sensitivity was -19.6941 dBm without and -19.6927 dBm with the chosen junction, each behind a match sized for its own input, a cost of 0.0014 dB against the spec's most of 0.3 dB. The junctions add 0.26 fF across the pins there. The greatest pair at 0.64 um holds the margin by 0.8 mV, and the step from 0.59 um is larger than the area alone gives, so a layout change near the junction can undo it.
+
+10.2 Drawn against ideal junctions
+----------------------------------
+
+A first version of the tool placed ideal junctions at the ports of the extracted block. With 0.45 um it read run 2 at 1.9047 V and the pins at 1.0668 V at ss_m20, and chose that side. The sign-off of that layout (commit fe24eb8, with the off-capacitance record of 20b6eca) read 1.9421 V and 1.1918 V. Its extraction puts about 1.9 kohm between the rfp bus and the anode, through the one licon of a 0.45 um junction (585 ohm each in the kit's Magic technology) and the local interconnect, and about 470 ohm on the cathode side, so every side is now drawn and extracted before it is run.
+
+10.3 Bench-level study
+----------------------
+
+Before the junction was drawn, it was tried at bench level on the sign-off's decks of commit b008a8e, outside CI, with an ideal connection to each pin and to vss. The steps of tests/cases/diode_study.sh, which writes the decks with tests/cases/diode_study.py, were run one by one, and its first step was stopped once the decks were written. The script has not been run whole. The block itself was not changed and the match was not redone. The runs shared the machine with a CI run, so their times are rough. The table below gives overstress run 2 and the power-on run at each diode area, with the greatest MOS terminal pair (VL starts run 2 at 1.90 V and is left out there) and the greatest voltage of either pin against vss.
 
 .. list-table::
    :header-rows: 1
@@ -779,4 +836,41 @@ The first candidate of the pin protection, a pd2nw junction diode from each pin 
 
 Any diode holds power-on under the 2.2 V stop at both corners and every pin within 1.04 V of vss. At 2 um2 run 2's greatest pair at ss_m20 is 1.8866 V and power-on's 1.8731 V, both under the 1.93 V, 20 mV under the row, that the protection must hold (pumpsizer and the harvester915 block, section 3.5). At 20 um2 run 2 at ss_m20 read 2.0429 V from sw2 to vss, because v(vdrv) climbed to the end of the 2 us run at the full code, and a rerun at a fixed step of 1/40 read 2.0607 V. Why only that area does so was not looked into. The power-on run grows from 42 s to 64 s at 2 um2 and to 643 s at 40 um2.
 
-At ff_85 the sensitivity search gave -19.5919 dBm without a diode, -19.5131 dBm at 2 um2 and -19.2921 dBm at 10 um2, and no figure at 5, 20 and 40 um2, where IL did not settle within 1280 periods. pce gave 25.745 % without and 25.761 % at 2 um2 and no figure at larger areas. In 1280-period runs at the reported Pav, each diode passed 0.27 to 0.39 nA at sensitivity and 1.85 to 1.92 nA at the pce point at 2 um2, and 0.60 to 0.61 nA at sensitivity at 10 um2. The study has not yet given a size, because the searches with diodes need the match redone and their settling mended, and the 20 um2 case is not understood.
+At ff_85 the sensitivity search gave -19.5919 dBm without a diode, -19.5131 dBm at 2 um2 and -19.2921 dBm at 10 um2, and no figure at 5, 20 and 40 um2, where IL did not settle within 1280 periods. pce gave 25.745 % without and 25.761 % at 2 um2 and no figure at larger areas. In 1280-period runs at the reported Pav, each diode passed 0.27 to 0.39 nA at sensitivity and 1.85 to 1.92 nA at the pce point at 2 um2, and 0.60 to 0.61 nA at sensitivity at 10 um2. These junctions had no series resistance, which made them far stronger than a drawn one of the same area (section 10.2). The 20 um2 case was not looked into further.
+
+10.4 Settling of the search
+---------------------------
+
+The junctions pull the pins' common mode down over hundreds of carrier periods, so IL rises to a broad peak and then sags with the relaxation through the ESD paths. The sign-off of commit fe24eb8 gave no sensitivity at ss_85 and at 7 of the 30 samples, and a search with 2560-period points but no other change gave none at tt_m20 and 5 samples. Runs of 4000 periods at -19.06 dBm of that sign-off's deck of sample 10 (0.45 um junctions), with and without its junctions, outside CI, gave the figures below (windows of 40 periods).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Periods
+     - IL with (uA)
+     - Common mode with (V)
+     - IL without (uA)
+     - Common mode without (V)
+   * - 240 to 280
+     - 0.8854
+     - -0.0199
+     - 0.9542
+     - -0.0161
+   * - 960 to 1000
+     - 0.9744
+     - -0.0491
+     - 0.9669
+     - -0.0242
+   * - 1440 to 1480
+     - 0.9796
+     - -0.0505
+     - 0.9664
+     - -0.0245
+   * - 3960 to 4000
+     - 0.9741
+     - -0.0478
+     - 0.9597
+     - -0.0234
+
+The points therefore run on to 2560 periods, and a point that no other rule takes is read at its last window where its four windows lie within the agreement of 0.5 % (benches/point.ngs). With both, every corner and sample gave a figure in ``signoff sim signoff/harvester.toml sensitivity --samples 30 -j 8`` with the benches of commit 4a4cab0 on the block of commit 5895698, 11 of the 39 searches used the new rule, and the worst sample was -18.911 dBm. A search at sample 4 still reported a point read at 160 periods, IL 1.083 uA at -19.057 dBm, beside points of 0.912 uA at -19.095 dBm, which is case T3 (miss:settling-mode-switch).
