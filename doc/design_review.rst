@@ -22,7 +22,7 @@ Reviewers who worked from the requirements and the plan alone, by reading and ha
      - critical
      - A controller that steps up one code per 140 ns clock from code 0 lets VL on 100 pF pass 1.95 V when +5 dBm returns after a carrier gap or at power-on.
      - The attack sets code 7 at once through an asynchronous set, and release steps down one code per edge of a release clock. The overstress stimulus has a carrier gap and a return at +5 dBm, and the row poweron switches +5 dBm on from 0 V.
-     - The Icarus testbench and overstress run 1 at every corner, where the code was 0 at each return and VL stayed at or under 1.867 V. Run 2 and power-on miss, which no attack can reach in time (harvester:spec:overstress, harvester:spec:poweron, cases X1 and X2).
+     - The Icarus testbench and overstress run 1 at every corner, where the code was 0 at each return. Run 2 and power-on are held by the pin junctions (cases X1 and X2), and both rows are met at every corner (section 9).
    * - R2
      - major
      - With VBE at a fixed 50 nA, one offset sign and a fixed window, no divider ratio fits once the bias current and the resistor temperature coefficient move.
@@ -37,7 +37,7 @@ Reviewers who worked from the requirements and the plan alone, by reading and ha
      - major
      - A ramp that starts under every threshold never shows an inverted controller, so the fault ctrl_direction could not be caught.
      - Overstress run 2 starts from VL = 1.90 V at +5 dBm, above the whole threshold window.
-     - With the patch VL passed 2.2 V in run 2 at every corner. signoff counts no catch while spec:overstress fails on the clean block (harvester:faults:ctrl_direction).
+     - The fault ctrl_direction fails spec:overstress in the sign-off of section 9, where the clean block meets it.
    * - R5
      - major
      - An .ic on an inner pump node names a net that a layout fault removes, so the run is voided and no fault is caught.
@@ -271,13 +271,13 @@ The runs of the sign-off showed the cases below.
    * - X1
      - critical
      - Run 2 switches +5 dBm on at VL = 1.90 V with the code at 0, and within 2.2 ns stage 4's pump nodes reach 1.966 V apart at ss_m20 (1.972 V at the old step of case X4), before any attack.
-     - None yet. A junction of 2 um2 from each pin to vss, tried at bench level, brought the pair to 1.8866 V (section 10).
-     - Overstress at every corner (harvester:spec:overstress).
+     - A pd2nw junction of 0.64 um a side from each pin to vss, sized by ``pumpsizer protect`` on its own extracted layout (section 10).
+     - Overstress at every corner, greatest pair 1.9293 V at ss_m20 (section 9).
    * - X2
      - critical
      - At power-on the pins' common mode follows the pump nodes to 1.3 V at ss_m20, the switch loses its gate drive, and VL passes 2.2 V at every corner.
-     - None yet. The same junction held power-on to 1.8731 V at ss_m20 (section 10).
-     - Poweron at every corner (harvester:spec:poweron).
+     - The same junction holds the pins within 1.094 V of vss at power-on.
+     - Poweron at every corner, at most 1.9104 V at ss_m20 (section 9).
    * - X3
      - major
      - A point whose pins start off 0 V takes its first operating point latched with the default solver and at the symmetric point with KLU, so KLU moved sensitivity by up to 0.17 dB.
@@ -298,6 +298,21 @@ The runs of the sign-off showed the cases below.
      - A deck whose d_cosim controller names a missing library runs on with the controller inert, because ngspice only prints that the library failed to load, so a bench at code 0 still prints its figures.
      - None yet. The build of the controller comes ahead of the sign-off in make test.
      - tests/test_limiter_bench.py holds the case as an expected failure (miss:controller-library).
+   * - X7
+     - major
+     - Ideal junctions at the ports of the extracted block chose a side of 0.45 um, whose drawn contacts and taps add about 2.4 kohm, so the sign-off read run 2 at 1.9421 V at ss_m20 where the tool had read 1.9047 V.
+     - ``pumpsizer protect`` draws and extracts every side it tries.
+     - tests/test_protect.py draws and extracts one side, and the ladder of section 10.1.
+   * - X8
+     - major
+     - With the junctions IL rises to a broad peak over hundreds of periods and then sags, so no tail fits, and the sign-off gave no sensitivity at ss_85 and at 7 of 30 samples.
+     - Points run to 2560 periods, and a point that no other rule takes is read at its last window where its windows agree within 0.5 %.
+     - tests/test_sensitivity_bench.py, falling ramps just inside and outside the agreement, and every corner and sample of section 9.
+   * - X9
+     - moderate
+     - At power-on at ss_m20 the switch's gate stands 1.9104 V over rfn at the attack, past the 1.90 V gate-to-drain budget, though under the row. The power-on figures also move by tens of millivolts with small changes, for example 1.7932 V in the tool's run and 1.9104 V in the sign-off after the last match round.
+     - None yet.
+     - Poweron at every corner prints gate_source_v (miss:poweron-gate-stress).
 
 8 Cost of the sign-off
 ======================
@@ -590,7 +605,7 @@ The 85 runs took 6604 s against 5990 s. The fine step and the rule that reads no
 9 Current figures
 =================
 
-The sign-off of commit 65e21a1 in the rehearsal of section 8.5 ended SIGNOFF OPEN, with the rows overstress and poweron missed and listed in signoff/pending. Its figures at each corner are listed below. The datasheet, generated from the sign-off, will take their place.
+The sign-off of commit 4a4cab0 (``signoff run signoff/harvester.toml -j 8`` on 8 cores, 24 min 58 s) met every binding row, and ended SIGNOFF FAIL only because the pending rows of overstress, poweron and ctrl_direction were still listed, which this commit drops. Its figures at each corner are listed below. The datasheet, generated from the sign-off, will take their place.
 
 .. list-table::
    :header-rows: 1
@@ -605,79 +620,81 @@ The sign-off of commit 65e21a1 in the rehearsal of section 8.5 ended SIGNOFF OPE
      - Bandwidth (uA)
      - Start-up (us)
    * - tt_27
-     - -19.002
-     - 22.71
-     - 1.9117
+     - -18.978
+     - 22.66
+     - 1.9000
      - 1.2068
-     - 2.2000
-     - 1.5326
-     - 7.231
+     - 1.7182
+     - 1.5297
+     - 7.358
    * - tt_m20
-     - -18.664
-     - 21.45
-     - 1.9205
-     - 1.2063
-     - 2.2000
-     - 1.4122
-     - 7.451
+     - -18.651
+     - 21.40
+     - 1.9000
+     - 1.2062
+     - 1.8636
+     - 1.4480
+     - 7.535
    * - tt_85
-     - -19.313
-     - 23.88
+     - -19.293
+     - 23.82
      - 1.9000
      - 1.2071
-     - 2.2000
-     - 1.3384
-     - 7.020
+     - 1.5487
+     - 1.3215
+     - 7.199
    * - ss_m20
-     - -18.155
+     - -18.166
      - 19.01
-     - 1.9663
+     - 1.9293
      - 1.2050
-     - 2.2000
-     - 1.4040
-     - 8.083
+     - 1.9104
+     - 1.4166
+     - 8.199
    * - ss_27
-     - -18.587
-     - 20.49
-     - 1.9446
-     - 1.2058
-     - 2.2001
-     - 1.4942
-     - 7.780
+     - -18.570
+     - 20.43
+     - 1.9000
+     - 1.2057
+     - 1.7857
+     - 1.5509
+     - 7.944
    * - ss_85
-     - -18.997
-     - 21.95
-     - 1.9148
-     - 1.2064
-     - 2.2000
-     - 1.3703
-     - 7.486
+     - -18.966
+     - 21.86
+     - 1.9000
+     - 1.2063
+     - 1.5697
+     - 1.3938
+     - 7.700
    * - ff_m20
-     - -19.035
-     - 23.61
+     - -19.025
+     - 23.56
      - 1.9000
-     - 1.2073
-     - 2.2000
-     - 1.5705
-     - 6.967
+     - 1.2072
+     - 1.8631
+     - 1.5697
+     - 7.032
    * - ff_27
-     - -19.411
-     - 24.70
+     - -19.355
+     - 24.67
      - 1.9000
      - 1.2076
-     - 2.2000
-     - 1.4299
-     - 6.799
+     - 1.6812
+     - 1.4478
+     - 6.894
    * - ff_85
-     - -19.592
-     - 25.75
+     - -19.567
+     - 25.68
      - 1.9000
      - 1.2076
-     - 2.2000
-     - 1.2409
-     - 6.656
+     - 1.5315
+     - 1.2454
+     - 6.812
 
-pce_agreement lay from 0.00038 to 0.00045 % against at most 10 %. The worst of the 30 fixed-seed samples at tt_27 was -18.901 dBm (sample 27), against at most -15 dBm, and the best -19.143 dBm. The area is 13005 um2 against 40 000 um2. The chain leaks 121.8 nA at ff_85 against the stretch row's 20 nA, missed. Every poweron run stopped with VL past 2.2 V, and the greatest overstress pair at ss_m20 was stage 4's X and Y. Against the steady-state references of tests/cases/references.sh (320 steps a period, block of commit 0744f2b, whose sizes are today's), the search lies 0.032 dB over at tt_27 (-19.034 dBm), 0.021 dB over at ss_m20 (-18.176 dBm) and 0.010 dB under at sample 25 (-18.986 dBm).
+Overstress is VL's 1.90 V at the start of run 2 except at ss_m20, where stage 4's X and Y reach 1.9293 V apart. Each pin stayed within 1.147 V of vss in the overstress runs and 1.094 V at power-on (both at ss_m20), and the switch's gate stood at most 1.8224 V over a pin in overstress and 1.9104 V at power-on (case X9). The first attack at power-on came between 1.040 us (ff_85) and 1.414 us (ss_m20). The worst of the 30 fixed-seed samples at tt_27 was -18.911 dBm (sample 8), against at most -15 dBm, and the best -19.156 dBm. The area is 13282 um2 against 40 000 um2. The chain leaks 121.8 nA at ff_85 against the stretch row's 20 nA, missed. The faults ctrl_direction, limiter_upsized and n_formula were caught.
+
+Against the sign-off of commit 65e21a1, without junctions, sensitivity is 0.011 dB better at ss_m20, 0.056 dB worse at ff_27 and at most 0.031 dB worse at the other corners, and the worst sample 0.010 dB better. These differences include the search's new rules and the last match round, not the junctions alone. The sensitivity runs took 103.3 s on average and 377.5 s at most, against 57.2 and 111.0 s in the 2-core rehearsal of section 8.5, whose load differed, and the power-on runs at most 43.7 s. No timed 2-core rehearsal was run since (miss:ci-budgets).
 
 10 Pin protection
 =================
