@@ -783,8 +783,13 @@ def off_capacitance(spec, record, built_w_um, y_s):
     record["rectifier_input_f"] = rectifier_f
 
 
+def row_most(spec, name):
+    """Upper bound of a row of the spec's limits file."""
+    return _row_bound(_limit_rows(spec.limits), name, "max", spec.limits)
+
+
 def overstress_limit(spec):
-    return _row_bound(_limit_rows(spec.limits), "overstress", "max", spec.limits)
+    return row_most(spec, "overstress")
 
 
 def clock_record(choice, clock):

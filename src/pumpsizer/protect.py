@@ -14,10 +14,8 @@ from pathlib import Path
 
 from . import admittance, corners, match, overstress
 from .devices import DIODE
-from .limiter import overstress_limit
+from .limiter import row_most
 from .netlist import block_netlist, write_atomic
-
-PINS = overstress.RF_PINS
 
 # Sides are drawn on the layout generators' grid
 GRID_UM = Decimal("0.01")
@@ -324,7 +322,8 @@ def size(spec, sizing, root, folder, jobs, report=None):
     known = corners.read_corners(spec.limits)
     stress_corner = corners.pick(known, [protection.stress])[0]
     cost_corner = corners.pick(known, [protection.cost_corner])[0]
-    pair_most_v = overstress_limit(spec) - protection.margin_v
+    # both cases are held to the tighter of their two rows
+    pair_most_v = min(row_most(spec, "overstress"), row_most(spec, "poweron")) - protection.margin_v
     pin_most_v = spec.limiter.clamp.gate_drain_v
     folder = Path(folder)
 
