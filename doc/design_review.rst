@@ -746,7 +746,7 @@ The block carries a pd2nw junction from each pin to vss, its anode on the pin an
      - 1.0937
      - yes
 
-The power-on run at 0.54 um stopped at 0.2 us with a time step too small at the junction's cathode node, so that side counts as failed. At ff_85 the tool's predicted sensitivity was -19.6941 dBm without and -19.6927 dBm with the chosen junction, each behind a match sized for its own input, a cost of 0.0014 dB against the spec's most of 0.3 dB. The junctions add 0.26 fF across the pins there. The greatest pair at 0.64 um holds the margin by 0.8 mV, and the step from 0.59 um is larger than the area alone gives, so a layout change near the junction can undo it.
+The power-on run at 0.54 um stopped at 0.2 us with a time step too small at the junction's cathode node, so that side counts as failed. At ff_85 the tool's predicted sensitivity was -19.6941 dBm without and -19.6927 dBm with the chosen junction, each behind a match sized for its own input, a cost of 0.0014 dB against the spec's most of 0.3 dB. The junctions add 0.26 fF across the pins there. Runs of 2560 periods at ff_85 on the decks of the sign-off of section 9, at its reported points, outside CI, read each drawn junction's mean current over the last 256 periods: 0.132 and 0.149 nA at the sensitivity point (-19.567 dBm, pins peaking at 0.249 V) and 0.695 and 0.703 nA at the pce point (-15.989 dBm, 0.320 V). The greatest pair at 0.64 um holds the margin by 0.8 mV, and the step from 0.59 um is larger than the area alone gives, so a layout change near the junction can undo it.
 
 10.2 Drawn against ideal junctions
 ----------------------------------
