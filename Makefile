@@ -14,7 +14,7 @@ LAYOUT   := $(wildcard layout/*.tcl)
 SOURCES  := $(wildcard src/pumpsizer/*.py)
 JOBS     ?= $(shell nproc)
 
-.PHONY: all venv constraints size limiter protect rematch netlist rtl layout unit match-check signoff test clean
+.PHONY: all venv constraints size limiter protect rematch netlist rtl layout unit dnw-check match-check signoff test clean
 
 all: netlist layout rtl
 
@@ -103,6 +103,14 @@ layout: $(GDS)
 unit: $(VENV)/stamp $(CONTROLLER)
 	$(PY) -m pytest -q -n $(JOBS) --dist loadfile
 
+# Deep n-well and tap rings of the rectifier nfets, read from the GDS by
+# KLayout's Python
+dnw-check: $(GDS)
+	@test -n "$(PYTHON_EXE)" || { echo "dnw-check: PYTHON_EXE is not set" >&2; exit 1; }
+	mkdir -p build/dnw_check
+	$(PYTHON_EXE) checks/dnw_check.py $(GDS) > build/dnw_check/report.txt; \
+	    status=$$?; cat build/dnw_check/report.txt; exit $$status
+
 # The committed match against the freshly extracted block (design review R9)
 match-check: $(VENV)/stamp netlist layout
 	signoff extract signoff/harvester.toml harvester --out build/extract
@@ -111,7 +119,7 @@ match-check: $(VENV)/stamp netlist layout
 signoff: netlist layout rtl
 	signoff run signoff/harvester.toml -j $(JOBS)
 
-test: netlist layout rtl unit match-check signoff
+test: netlist layout rtl unit dnw-check match-check signoff
 
 clean:
 	rm -rf build
