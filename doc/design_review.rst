@@ -97,7 +97,7 @@ A second reading of the plan raised four cases against the first limiter, whose 
      - major
      - Inside one deep n-well the stages' p-wells form one piece of p-type silicon, which the p-tap rings would short together.
      - Each stage's nfet pair has a deep n-well tub of its own, with its own n-well ring tied to VL.
-     - Extraction gives the nfet bodies as separate nets and LVS matches them in every sign-off. The layout check is not built (part:dnw-check).
+     - checks/dnw_check.py (``make dnw-check``, part of ``make test``) reads the GDS with the kit's KLayout layer table. On the block it finds the 8 nfet_01v8_lvt gates in 4 deep n-well tubs, each gate in a closed p-tap ring and each tub in a closed n-well ring with n-taps on vl, and the p-taps of each p-well on one net. tests/test_dnw_check.py fails it on two stages' pairs in one p-well, on a p-tap or n-well ring with a gap of one grid step, and on a gate outside deep n-well. The fault dnw_ring_removed fails it. Extraction gives the nfet bodies as separate nets, and LVS matches them in every sign-off.
    * - S4
      - major
      - Release from code 7 took 1.96 us of a 2 us carrier gap, and a disabled comparator's output was undefined.

@@ -31,6 +31,7 @@ The project needs the tools in the table below. They come with the chip machine 
 | `signoff` | the project's sign-off: DRC, LVS, extraction and every specification row over corners and mismatch |
 | Magic 8.3 with the sky130A PDK under PDK_ROOT | layout generators, extraction |
 | netgen, KLayout | LVS and DRC, called by `signoff` |
+| the Python that PYTHON_EXE names, with the klayout module | the deep n-well check (checks/dnw_check.py) |
 | ngspice 45 | benches |
 | Python 3.11, pytest, pytest-xdist | the tool and its unit tests, run on every core |
 | Icarus Verilog, Verilator | the controller's testbench, and its build for ngspice's d_cosim |
@@ -40,7 +41,7 @@ Only a run of `signoff run signoff/harvester.toml` whose last line is SIGNOFF PA
 
 ## 3 Commands
 
-The test command builds every netlist and layout from source, runs the unit tests, checks the committed match against the freshly extracted block, and then runs the whole sign-off.
+The test command builds every netlist and layout from source, runs the unit tests and the deep n-well check, checks the committed match against the freshly extracted block, and then runs the whole sign-off.
 
 ```
 make test
@@ -60,6 +61,7 @@ The targets below build single views.
 | `make rtl` | build/rtl/limiter_controller.so, the controller for d_cosim |
 | `make layout` | build/gds/harvester.gds and build/layout/*.mag |
 | `make unit` | unit tests of the tool |
+| `make dnw-check` | build/dnw_check/report.txt, a line for each nfet_01v8_lvt gate and each deep n-well tub of the GDS; fails on any gate outside an isolated p-well of its own stage |
 | `make signoff` | `signoff run signoff/harvester.toml` |
 
 ## 4 Repository
@@ -69,6 +71,7 @@ The targets below build single views.
 | src/pumpsizer/ | the tool |
 | designs/harvester915/ | spec.yaml of the block and the sizing.json generated from it |
 | layout/ | Magic Tcl generators |
+| checks/ | the deep n-well check, in KLayout Python |
 | rtl/ | the limiter controller in Verilog |
 | benches/ | ngspice decks and the shared harness |
 | signoff/ | harvester.toml, the copy of the locked limits, the pending list |
