@@ -14,7 +14,7 @@ LAYOUT   := $(wildcard layout/*.tcl)
 SOURCES  := $(wildcard src/pumpsizer/*.py)
 JOBS     ?= $(shell nproc)
 
-.PHONY: all venv constraints size limiter protect rematch netlist rtl layout unit dnw-check match-check signoff test clean
+.PHONY: all venv constraints size limiter protect rematch netlist rtl layout unit dnw-check match-check signoff ic-check test clean
 
 all: netlist layout rtl
 
@@ -119,7 +119,15 @@ match-check: $(VENV)/stamp netlist layout
 signoff: netlist layout rtl
 	signoff run signoff/harvester.toml -j $(JOBS)
 
-test: netlist layout rtl unit dnw-check match-check signoff
+# Initial conditions that ngspice dropped in the sign-off's bench runs, the
+# planted pump capacitor fault's among them (design review R5)
+IC_LOGS := build/signoff/harvester/spec \
+           build/signoff/harvester/faults/pump_cap_open_sensitivity/run/spec
+
+ic-check: $(VENV)/stamp
+	$(PY) checks/ic_warnings.py $(IC_LOGS)
+
+test: netlist layout rtl unit dnw-check match-check signoff ic-check
 
 clean:
 	rm -rf build

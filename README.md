@@ -41,7 +41,7 @@ Only a run of `signoff run signoff/harvester.toml` whose last line is SIGNOFF PA
 
 ## 3 Commands
 
-The test command builds every netlist and layout from source, runs the unit tests and the deep n-well check, checks the committed match against the freshly extracted block, and then runs the whole sign-off.
+The test command builds every netlist and layout from source, runs the unit tests and the deep n-well check, checks the committed match against the freshly extracted block, runs the whole sign-off, and then reads its bench logs for initial conditions that ngspice dropped.
 
 ```
 make test
@@ -63,6 +63,7 @@ The targets below build single views.
 | `make unit` | unit tests of the tool |
 | `make dnw-check` | build/dnw_check/report.txt, a line for each nfet_01v8_lvt gate and each deep n-well tub of the GDS; fails on any gate outside an isolated p-well of its own stage |
 | `make signoff` | `signoff run signoff/harvester.toml` |
+| `make ic-check` | fails where a bench run of the last sign-off, or of its pump capacitor fault, lost an initial condition on a net that the netlist does not have |
 
 ## 4 Repository
 
@@ -71,7 +72,7 @@ The targets below build single views.
 | src/pumpsizer/ | the tool |
 | designs/harvester915/ | spec.yaml of the block and the sizing.json generated from it |
 | layout/ | Magic Tcl generators |
-| checks/ | the deep n-well check, in KLayout Python |
+| checks/ | the deep n-well check in KLayout Python, and the scan of the sign-off's logs for lost initial conditions |
 | rtl/ | the limiter controller in Verilog |
 | benches/ | ngspice decks and the shared harness |
 | signoff/ | harvester.toml, the copy of the locked limits, the pending list |
