@@ -42,7 +42,7 @@ Reviewers who worked from the requirements and the plan alone, by reading and ha
      - major
      - An .ic on an inner pump node names a net that a layout fault removes, so the run is voided and no fault is caught.
      - Benches set initial conditions on pins only, and inner nodes start from the operating point.
-     - Every bench deck sets .ic on pins and benches' own nodes only. The catch waits for the fault (part:fault-pump-cap-open).
+     - Every bench deck sets .ic on pins and benches' own nodes only. In the sign-off of b0a5a92 the fault pump_cap_open_sensitivity ran its nine sensitivity runs on the block whose stage 1 lacks Cx, and its logs hold no lost initial condition. ``make ic-check`` reads every bench log of the sign-off and of that fault after each sign-off. The catch rests on runs without a figure (case X10, miss:pump-cap-open-catch).
    * - R6
      - major
      - Per-bench budgets times the runs of one sign-off passed 60 minutes of CI on 2 cores.
@@ -313,6 +313,11 @@ The runs of the sign-off showed the cases below.
      - At power-on at ss_m20 the switch's gate stands 1.9104 V over rfn at the attack, past the 1.90 V gate-to-drain budget, though under the row. The power-on figures also move by tens of millivolts with small changes, for example 1.7932 V in the tool's run and 1.9104 V in the sign-off after the last match round.
      - None yet.
      - Poweron at every corner prints gate_source_v (miss:poweron-gate-stress).
+   * - X10
+     - major
+     - Without stage 1's Cx the chain settles over tens of microseconds, far past the 2560 periods (2.8 us) of a point. The search gave no figure at 7 of 9 corners, and signoff counted the fault pump_cap_open_sensitivity as caught by those runs. The two corners with a figure met the row (-17.197 dBm at tt_85, -16.726 dBm at ss_85). Runs of 40000 periods (43.7 us) from the search's start at tt_27 read IL at 1.34 uA at -16 dBm and 0.205 uA at -18 dBm over the last 1000 periods, both still rising slowly, so the faulty block meets the row there once settled. At ss_m20 IL was 0.23 uA at -16 dBm and 1.21 uA at -14 dBm, still rising.
+     - None yet. The catch should come from a figure, which needs a search that follows slow settling, or a fault that the row can reach.
+     - The sign-off of b0a5a92 and the long runs of section 9.1 (miss:pump-cap-open-catch).
 
 8 Cost of the sign-off
 ======================
@@ -695,6 +700,13 @@ The sign-off of commit 4a4cab0 (``signoff run signoff/harvester.toml -j 8`` on 8
 Overstress is VL's 1.90 V at the start of run 2 except at ss_m20, where stage 4's X and Y reach 1.9293 V apart. Each pin stayed within 1.147 V of vss in the overstress runs and 1.094 V at power-on (both at ss_m20), and the switch's gate stood at most 1.8224 V over a pin in overstress and 1.9104 V at power-on (case X9). The first attack at power-on came between 1.040 us (ff_85) and 1.414 us (ss_m20). The worst of the 30 fixed-seed samples at tt_27 was -18.911 dBm (sample 8), against at most -15 dBm, and the best -19.156 dBm. The area is 13282 um2 against 40 000 um2. The chain leaks 121.8 nA at ff_85 against the stretch row's 20 nA, missed. The faults ctrl_direction, limiter_upsized and n_formula were caught.
 
 Against the sign-off of commit 65e21a1, without junctions, sensitivity is 0.011 dB better at ss_m20, 0.056 dB worse at ff_27 and at most 0.031 dB worse at the other corners, and the worst sample 0.010 dB better. These differences include the search's new rules and the last match round, not the junctions alone. The sensitivity runs took 103.3 s on average and 377.5 s at most, against 57.2 and 111.0 s in the 2-core rehearsal of section 8.5, whose load differed, and the power-on runs at most 43.7 s. No timed 2-core rehearsal was run since (miss:ci-budgets).
+
+9.1 Sign-off of b0a5a92
+-----------------------
+
+``signoff run signoff/harvester.toml -j 4`` at b0a5a92 ended SIGNOFF PASS, with the same design as 4a4cab0 and the faults dnw_ring_removed, pump_cap_open_lvs and pump_cap_open_sensitivity added. The spec check took 2653 s and the faults 1296 s on 4 cores. The deep n-well check caught dnw_ring_removed with 'no closed n-well ring around the deep n-well' at tub 2, and LVS caught pump_cap_open_lvs with 7 cap_mim_m3_1 in the layout against 8 in the schematic. The sensitivity runs of pump_cap_open_sensitivity took 1275 s of ngspice time, about 11 minutes added to CI on 2 cores. The two other faults add a layout build and a few seconds each.
+
+The long runs of case X10 were ngspice decks made from that fault's tt_27 and ss_m20 runs (faulty block, pins started at the search's common mode), with a 40000-period transient at 60 steps a period and IL averaged over windows of 1000 periods. They were run once outside CI and are not committed.
 
 10 Pin protection
 =================
