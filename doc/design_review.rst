@@ -207,12 +207,12 @@ One reviewer read the changed plan for the measurement, the leakage and the layo
      - major
      - A point that leaks over the stretch row scored as infeasible, so a stretch row could cost a binding one.
      - The refinement keeps Sigma_R and takes the least leakage among points within a margin of the best sensitivity.
-     - Not built. The leakage row stays a missed stretch row (section 9).
+     - tests/test_rectifier.py: a leaky point of better sensitivity beats a tight one outside the margin and a tight one inside the margin beats a leaky one, each in both orders, with margins just past each point's difference, and the study of caps on set points. The run of section 11 chose a chain of 7.7 nA, but that sizing misses overstress, so the block keeps its 121.8 nA chain (miss:length-search-overstress).
    * - M5
      - minor
      - N was set from Vt,p at the first lengths, and the length search came after the parasitic model.
      - Vt,p and Von are extracted again at each length, and the length search comes first.
-     - Not built. The committed lengths are 0.15 and 0.35 um.
+     - tests/test_rectifier.py runs the DC and stage sweeps at Lp = 0.35 and 1 um at tt_27, where Vt,p rises from 0.366 to 0.486 V and N falls from 5 to 3. The committed block still has the lengths 0.15 and 0.35 um of the sizing of 5895698 (section 11).
 
 6 Protection and cost review
 ============================
@@ -903,3 +903,72 @@ The junctions pull the pins' common mode down over hundreds of carrier periods, 
      - -0.0234
 
 The points therefore run on to 2560 periods, and a point that no other rule takes is read at its last window where its four windows lie within the agreement of 0.5 % (benches/point.ngs). With both, every corner and sample gave a figure in ``signoff sim signoff/harvester.toml sensitivity --samples 30 -j 8`` with the benches of commit 4a4cab0 on the block of commit 5895698, 11 of the 39 searches used the new rule, and the worst sample was -18.911 dBm. A search at sample 4 still reported a point read at 160 periods, IL 1.083 uA at -19.057 dBm, beside points of 0.912 uA at -19.095 dBm, which is case T3 (miss:settling-mode-switch).
+
+11 Channel lengths and leakage
+==============================
+
+``pumpsizer size`` now searches Ln and Lp within the spec's ranges (0.15 to 1 um and 0.35 to 1 um). At each new pair of lengths it takes Vt,p and the width ratio from one DC sweep and Von from one stage sweep at tt_27, which give N. The chain's leakage with RF off comes from an operating point at ff_85 with the pins tied to 0 V. For the chain of the sizing of 5895698 that figure is 121.894 nA, and ``signoff sim signoff/harvester.toml leakage --schematic --corner ff_85`` on the same sizing printed 121.89 nA (tests/test_rectifier.py holds it within 5 %).
+
+11.1 The sizing run
+-------------------
+
+``make size`` with the code of the commit that added this section took 1939 s for the rectifier on 8 cores, beside a 4-core sign-off, and tried 45 pairs of lengths. The table below compares its sizing with the committed one. Both were put through ``make rematch`` and ``signoff sim signoff/harvester.toml sensitivity leakage overstress -j 6`` on their extracted blocks, the new one with the 0.64 um junction kept (study commit 4729376 of a side clone, not on main).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Figure
+     - Committed sizing (5895698)
+     - Length search
+   * - Ln, Lp (um)
+     - 0.15, 0.35
+     - 0.42, 0.39
+   * - Wn, Wp (um), Cp (pF), N
+     - 2.83, 2.09, 1.14, 4
+     - 0.46, 0.71, 0.46, 5
+   * - Leakage at ff_85, extracted (nA)
+     - 121.833
+     - 7.704
+   * - Sensitivity over 9 corners (dBm)
+     - -19.567 to -18.166 (ss_m20)
+     - -19.300 to -17.680 (ss_m20)
+   * - Worst of 30 fixed samples at tt_27 (dBm)
+     - -18.911 (sample 8)
+     - -18.546 (sample 23)
+   * - Overstress, greatest pair (V)
+     - 1.9293 (ss_m20), met
+     - 2.2221 (ss_m20), 2.1776 (ss_27), 1.9668 (tt_m20), missed
+
+The length search buys the leakage row at 0.514 dB of worst-corner sensitivity, and the row's margin falls from 2.17 to 1.68 dB. It also loses the binding overstress row. The refinement gave up 0.46 dB of Sigma_R for leakage within its 0.5 dB margin, and the co-design's stage step from 4 to 5 stages brought the leakage from 22.9 to 7.7 nA. ``make protect`` on the new chain found no junction side up to 6.3 um that holds run 2 at ss_m20 (stage 5's pump nodes 2.0677 V apart at 0.45 um and 2.0246 V at 6.3 um, against 1.930 V), so the overstress miss lies in the chain and its limiter, not in the junction. Three power-on runs of that ladder (0.91, 1.28 and 1.81 um) stopped on 'Timestep too small' at a junction's vss tap, which the tool reported as 'incomplete or empty netlist' (miss:protect-error-text). The committed block therefore keeps the sizing of 5895698, and a ``make size`` on the committed spec gives the sizing above, not the committed one (miss:length-search-overstress).
+
+11.2 Leakage caps
+-----------------
+
+The study of the run's last refinement pass is listed below. It gives, for each cap, the point of best Sigma_R over ss_m20, ff_85 and tt_27 whose leakage lies under the cap, with its sensitivity into the source termination, the match loss not counted. Every point of that pass leaked 25 nA or less, so the 120 and 40 nA caps bind nothing, and no point lay under 15 nA. The study therefore does not yet show the trade-off that a team would pick from (miss:leakage-study).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Cap (nA)
+     - Points under it
+     - Leakage (nA)
+     - Pav into the termination (dBm)
+     - Ln, Lp (um), N
+   * - 120
+     - 18
+     - 24.965
+     - -22.258
+     - 0.42, 0.39, 4
+   * - 40
+     - 18
+     - 24.965
+     - -22.258
+     - 0.42, 0.39, 4
+   * - 15
+     - 0
+     - none
+     - none
+     - none
+

@@ -335,8 +335,12 @@ def test_chain_impedance_against_the_input_impedance_deck(nominal, tmp_path):
 # Points without a figure
 # ----------------------------------------------------------------------------
 
+CURVE = ([0.2, 0.4, 0.6], [0.1, 0.15, 0.2])
+
+
 class FailingFlow(rectifier.Flow):
-    """A flow whose batch runs give set figures, failed points included."""
+    """A flow whose chain runs give set figures, failed points included,
+    and whose every pair of lengths gives 5 stages."""
 
     def __init__(self, spec, corner_set, figures):
         super().__init__(spec, corner_set, Path("unused"), 2e-15, 0.15,
@@ -346,6 +350,15 @@ class FailingFlow(rectifier.Flow):
         self.stages = 5
         self.ratio = 0.5
         self.first_amplitude = 0.6
+        self.measure_lengths([self.start], "lengths")
+
+    def measure_lengths(self, pairs, step):
+        for pair in pairs:
+            self.lengths.setdefault(pair, rectifier.Lengths(*pair, vt_p=0.4, ratio=0.5, von=0.1,
+                                                            stages=5, curve=CURVE))
+
+    def leak(self, title, sizes, step):
+        pass
 
     def _run(self, title, circuit, analysis, figures, points, corner_set, step,
              allow_failed=False):
@@ -460,3 +473,154 @@ def test_refinement_adds_a_worse_corner_that_was_left_out(nominal, efficiencies,
     flow.refine()
     assert flow.asked == passes
     assert flow.record["passes"][-1]["worst_corner"] == worst
+
+
+# ----------------------------------------------------------------------------
+# Channel lengths and leakage
+# ----------------------------------------------------------------------------
+
+def _entry(name, score, leakage_na):
+    return (name, score, leakage_na)
+
+
+def _choose(entries, margin_db):
+    return rectifier.least_leakage_within(
+        entries, lambda entry: entry[1],
+        lambda entry: None if entry[2] is None else entry[2] * 1e-9, margin_db)
+
+
+# Sigma_R 0.40 against 0.38 is 0.2228 dB of worst sensitivity
+GAP_DB = 10 * math.log10(0.40 / 0.38)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_leaky_point_beats_a_tight_one_outside_the_margin(order):
+    entries = [_entry("leaky", 0.40, 120.0), _entry("tight", 0.38, 15.0)][::order]
+    assert _choose(entries, GAP_DB - 1e-6)[0] == "leaky"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tight_point_inside_the_margin_beats_a_leaky_one(order):
+    entries = [_entry("leaky", 0.40, 120.0), _entry("tight", 0.38, 15.0)][::order]
+    assert _choose(entries, GAP_DB + 1e-6)[0] == "tight"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_margin_just_past_each_points_difference(order):
+    entries = [_entry("best", 0.40, 120.0), _entry("middle", 0.39, 60.0),
+               _entry("tight", 0.38, 15.0)][::order]
+    middle_db = 10 * math.log10(0.40 / 0.39)
+    assert _choose(entries, middle_db - 1e-6)[0] == "best"
+    assert _choose(entries, middle_db + 1e-6)[0] == "middle"
+    assert _choose(entries, GAP_DB + 1e-6)[0] == "tight"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_equal_leakage_takes_the_greater_score(order):
+    entries = [_entry("weaker", 0.39, 15.0), _entry("stronger", 0.40, 15.0)][::order]
+    assert _choose(entries, 1.0)[0] == "stronger"
+
+
+def test_points_without_leakage_are_passed_over():
+    entries = [_entry("best", 0.40, None), _entry("tight", 0.39, 30.0)]
+    assert _choose(entries, 1.0)[0] == "tight"
+    assert _choose([_entry("best", 0.40, None)], 1.0)[0] == "best"
+    assert _choose([], 1.0) is None
+
+
+def test_latin_points_hold_a_fixed_dimension():
+    points = rectifier.latin_points(6, [0.42, 0.15, 1e-13], [8.0, 0.15, 1e-12], 1)
+    assert points.shape == (6, 3)
+    assert (points[:, 1] == 0.15).all()
+    assert points[:, 0].min() >= 0.42 and points[:, 0].max() <= 8.0
+
+
+def test_stage_count_follows_the_pfet_length(tmp_path):
+    """Vt,p rises from 0.366 V at Lp = 0.35 um to 0.486 V at 1 um at tt_27,
+    so N = ceil(1.2 / (Vt,p - Von)) falls from 5 to 3."""
+    spec = load_spec(SPEC)
+    corner_set = corners.pick(corners.read_corners(spec.limits), ["tt_27"])
+    area, growth = corners.mim_constants(spec.kit)
+    flow = rectifier.Flow(spec, corner_set, tmp_path, area, growth)
+    flow.measure_lengths([(0.15, 0.35), (0.15, 1.0)], "lengths")
+    short, long = flow.lengths[(0.15, 0.35)], flow.lengths[(0.15, 1.0)]
+    assert not short.failure and not long.failure
+    assert long.vt_p > short.vt_p + 0.1
+    for lengths in (short, long):
+        assert lengths.stages == rectifier.stage_count(spec.output.vl_v, lengths.vt_p, lengths.von)
+    assert (short.stages, long.stages) == (5, 3)
+
+
+def test_chain_leakage_against_the_leakage_bench(tmp_path):
+    """The chain of the sizing of 5895698 at ff_85. `signoff sim
+    signoff/harvester.toml leakage --schematic --corner ff_85` on the same
+    sizing printed ileak_na = 121.89."""
+    spec = load_spec(SPEC)
+    corner_set = corners.pick(corners.read_corners(spec.limits), ["tt_27", "ff_85"])
+    area, growth = corners.mim_constants(spec.kit)
+    flow = rectifier.Flow(spec, corner_set, tmp_path, area, growth)
+    flow.first_amplitude = 0.6
+    size = (2.83, 2.09 / 2.83, rectifier.mim_capacitance(23.81, area, growth), 0.15, 0.35, 4)
+    flow.leak("leakage", [size], "leakage")
+    assert flow.leakage_a[size] == pytest.approx(121.89e-9, rel=0.05, abs=0)
+
+
+def _leaky_flow(tmp_path):
+    spec = load_spec(SPEC)
+    corner_set = corners.pick(corners.read_corners(spec.limits), ["tt_27", "ff_85"])
+    flow = rectifier.Flow(spec, corner_set, tmp_path, 2e-15, 0.15)
+    entries = []
+    for index, (score, leakage_na, ln) in enumerate([(0.40, 119.0, 0.15), (0.39, 38.0, 0.3),
+                                                     (0.36, 14.0, 0.6), (0.30, 9.0, 1.0)]):
+        size = (2.0, 0.5, 1e-12, ln, 0.35, 4)
+        flow.lengths[(ln, 0.35)] = rectifier.Lengths(ln, 0.35, vt_p=0.37, ratio=8.0, von=0.1,
+                                                     stages=4, curve=CURVE)
+        flow.leakage_a[size] = leakage_na * 1e-9
+        entries.append((size, score, {}))
+    return flow, entries
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_leakage_study_takes_the_best_point_under_each_cap(tmp_path, order):
+    flow, entries = _leaky_flow(tmp_path)
+    entries = entries[::order]
+    chosen = _choose_flow(flow, entries)
+    record = flow.leakage_record(entries, chosen, max(entries, key=lambda entry: entry[1]))
+    assert [row["leakage_na"] for row in record["study"]] == [119.0, 38.0, 14.0]
+    assert [row["ln_um"] for row in record["study"]] == [0.15, 0.3, 0.6]
+    # 1.2 V times 1 uA through Sigma_R 0.39 needs 3.077 uW, -25.119 dBm
+    assert record["study"][1]["pav_dbm"] == pytest.approx(-25.119, abs=0.001)
+    # 0.36 lies 0.458 dB under 0.40, inside the 0.5 dB margin, and 0.30 outside it
+    assert (record["chosen_na"], record["least_na"], record["strongest_na"]) == (14.0, 9.0, 119.0)
+    assert record["cost_db"] == pytest.approx(10 * math.log10(0.40 / 0.36), abs=0.001)
+    assert record["met"] is True
+
+    # with no margin the strongest point is kept, and the row stays missed
+    strongest = max(entries, key=lambda entry: entry[1])
+    alone = rectifier.least_leakage_within(entries, lambda entry: entry[1],
+                                           lambda entry: flow.leakage_a.get(entry[0]), 0.0)
+    record = flow.leakage_record(entries, alone, strongest)
+    assert (record["chosen_na"], record["cost_db"], record["met"]) == (119.0, 0.0, False)
+
+
+def _choose_flow(flow, entries):
+    return rectifier.least_leakage_within(entries, lambda entry: entry[1],
+                                          lambda entry: flow.leakage_a.get(entry[0]),
+                                          flow.spec.leakage.margin_db)
+
+
+def test_final_lengths_and_leakage_plot(tmp_path):
+    from pumpsizer import sizing
+
+    flow, entries = _leaky_flow(tmp_path)
+    chosen = _choose_flow(flow, entries)
+    flow.record["leakage"] = flow.leakage_record(entries, chosen, entries[0])
+    flow.refined = (entries, chosen)
+    sizing.final_lengths(flow, chosen)
+    assert flow.record["lengths"]["ln_um"] == 0.6 and flow.record["lengths"]["tried"] == 4
+    assert flow.record["leakage"]["final_na"] == 14.0
+    matplotlib = pytest.importorskip("matplotlib")
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    sizing.plot_leakage(flow, tmp_path, pyplot)
+    assert (tmp_path / "leakage.png").stat().st_size > 1000

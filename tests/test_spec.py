@@ -65,6 +65,11 @@ def test_instance_loads_in_si_units():
     assert (pfet.model, pfet.l_um, pfet.w_um_min, pfet.w_um_max) \
         == ("sky130_fd_pr__pfet_01v8_lvt", 0.35, 0.42, 24.0)
     assert (spec.devices.nfet.l_um, spec.devices.nfet.w_um_max) == (0.15, 8.0)
+    assert (spec.devices.nfet.l_um_max, spec.devices.pfet.l_um_max) == (1.0, 1.0)
+    leakage = spec.leakage
+    assert (leakage.row, leakage.corner, leakage.margin_db) == ("leakage", "ff_85", 0.5)
+    assert leakage.limit_a == pytest.approx(20e-9, rel=1e-12, abs=0)
+    assert leakage.study_a == pytest.approx((120e-9, 40e-9, 15e-9), rel=1e-12, abs=0)
     assert (spec.devices.pump_cap.c_f_min, spec.devices.pump_cap.c_f_max) == (0.3e-12, 1.6e-12)
     assert (spec.devices.stages_min, spec.devices.stages_max) == (2, 12)
     assert (spec.limiter.switch.w_um, spec.limiter.switch.l_um) == (2.0, 0.15)
@@ -85,6 +90,15 @@ def test_instance_loads_in_si_units():
 ])
 def test_unit_prefixes(text, unit, value):
     assert float(parse_quantity(text, "field", unit)) == value
+
+
+def test_one_length_holds_it(tmp_path):
+    spec = load_spec(spec_with(tmp_path, {"devices.pfet.l": "0.5 um"}), root=ROOT)
+    assert (spec.devices.pfet.l_um_min, spec.devices.pfet.l_um_max) == (0.5, 0.5)
+
+
+def test_spec_without_leakage_choice(tmp_path):
+    assert load_spec(spec_with(tmp_path, {"leakage": DELETE}), root=ROOT).leakage is None
 
 
 def test_lengths_in_nm_land_on_the_grid(tmp_path):
@@ -137,6 +151,13 @@ BOUNDS = [
     ("match.capacitor_q",               0,            1e-12),
     ("devices.nfet.l",                  "0.145 um",   "0.15 um"),
     ("devices.pfet.l",                  "0.345 um",   "0.35 um"),
+    ("devices.nfet.l",                  ["0.145 um", "1 um"], ["0.15 um", "1 um"]),
+    ("devices.pfet.l",                  ["0.345 um", "1 um"], ["0.35 um", "1 um"]),
+    ("devices.nfet.l",                  ["0.15 um", "8.005 um"], ["0.15 um", "8 um"]),
+    ("devices.pfet.l",                  ["0.35 um", "20.005 um"], ["0.35 um", "20 um"]),
+    ("devices.nfet.l",                  ["0.15 um", "0.1525 um"], ["0.15 um", "0.155 um"]),
+    ("devices.nfet.l",                  ["0.205 um", "0.2 um"], ["0.2 um", "0.2 um"]),
+    ("leakage.margin",                  "-0.001 dB",  "0 dB"),
     ("devices.nfet.w[0]",               "0.415 um",   "0.42 um"),
     ("devices.pfet.w[0]",               "0.415 um",   "0.42 um"),
     ("devices.nfet.w[1]",               "0.4225 um",  "0.425 um"),
@@ -215,6 +236,12 @@ def test_bound(tmp_path, field, bad, good):
     ("output.vl",               DELETE,                         "field is missing"),
     ("carrier",                 DELETE,                         "field is missing"),
     ("devices.pfet.l",          DELETE,                         "field is missing"),
+    ("leakage.row",             "leak",                         "holds no row named 'leak'"),
+    ("leakage.row",             "sensitivity",                  "needs a max in nA"),
+    ("leakage.margin",          "0.5 dBm",                      "in dB"),
+    ("leakage.study",           "120 nA",                       "list of leakage caps"),
+    ("leakage.study[1]",        "40 nV",                        "in A"),
+    ("leakage.margin",          DELETE,                         "field is missing"),
     ("evaluations",             DELETE,                         "field is missing"),
 ])
 def test_bad_value(tmp_path, field, value, reason):

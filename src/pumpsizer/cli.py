@@ -126,6 +126,16 @@ def run_size(arguments):
     print(f"  Sigma_R {record['refined']['sigma_r'] * 100:.2f} %, worst corner of the first pass "
           f"{record['first_pass']['worst_corner']}, Q {record['bode_fano']['q']} "
           f"against {record['bode_fano']['q_most']}, {record['seconds']} s")
+    lengths = record["lengths"]
+    print(f"  Ln {rectifier['nfet']['l_um']} um, Lp {rectifier['pfet']['l_um']} um of "
+          f"{lengths['tried']} pairs tried: Vt,p {lengths.get('vt_p_v')} V, Von "
+          f"{lengths.get('von_v')} V, N {lengths.get('stages')} by the formula")
+    if "leakage" in record:
+        leakage = record["leakage"]
+        verdict = "met" if leakage["met"] else "missed, the least within the margin"
+        print(f"  leakage {leakage['final_na']} nA at {leakage['corner']} against "
+              f"{leakage['limit_na']} nA ({verdict}); least reached {leakage['least_na']} nA, "
+              f"{leakage['cost_db']} dB given up for it in the refinement")
     print(f"  {_match_line(result['match'])} after {len(record['codesign']['rounds'])} rounds; "
           f"worst Pav {max(corner['pav_dbm'] for corner in record['refined']['corners'].values()):.2f} dBm "
           f"at {record['codesign']['worst_corner']}")

@@ -68,19 +68,32 @@ class Codesign:
         presents, and the best within the Bode-Fano bound is returned."""
         low, high = self._box()
         half = (high - low) * LOCAL_FRACTION
-        middle = np.log(np.array(centre))
+        middle = np.log(np.array(centre[:3]))
         count = max(self.flow.spec.evaluations.refinement // 4, 4)
-        sizes = latin_points(count, np.exp(np.maximum(middle - half, low)),
+        drawn = latin_points(count, np.exp(np.maximum(middle - half, low)),
                              np.exp(np.minimum(middle + half, high)),
                              self.flow.spec.evaluations.seed + seed_offset)
+
+        # the lengths and stage count stay those of the present point
+        sizes = [self.flow.full(tuple(triple)) for triple in drawn]
         corner_set = [corner for corner in self.flow.corners if corner.name in names]
-        results = self.flow.chain(tag, [tuple(triple) for triple in sizes], corner_set, tag)
-        for index, triple in enumerate(sizes):
+        results = self.flow.chain(tag, sizes, corner_set, tag)
+        for index, size in enumerate(sizes):
             by_corner = {name: results[name][index] for name in names}
-            self.flow.evaluated.append((tuple(triple), 0.0, by_corner))
+            self.flow.evaluated.append((size, 0.0, by_corner))
+        self.flow.leak(f"{tag}_leakage", sizes, f"{tag} leakage")
         self.flow.evaluated = [(triple, min(self.flow.sigma_r(by_corner).values()), by_corner)
                                for triple, _, by_corner in self.flow.evaluated]
         return self.flow.bode_fano()
+
+    def _lengths(self, sizes):
+        """Lengths and leakage of a point, for the record."""
+        size = self.flow.full(sizes)
+        record = {"ln_um": size[3], "lp_um": size[4]}
+        leakage = self.flow.leakage_a.get(size)
+        if leakage is not None:
+            record["leakage_na"] = round(leakage * 1e9, 3)
+        return record
 
     # rounds -----------------------------------------------------------------
 
@@ -97,7 +110,7 @@ class Codesign:
             self.record["rounds"].append({
                 "stages": self.flow.stages,
                 "wn_um": round(sizes[0], 3), "wp_over_wn": round(sizes[1], 4),
-                "c_f": sizes[2], "sigma_r": round(score, 5),
+                "c_f": sizes[2], **self._lengths(sizes), "sigma_r": round(score, 5),
                 "load_ohm": [round(load.real, 2), round(load.imag, 2)],
                 **match.summary(found),
                 "moved": None if moved is None else round(moved, 4),
@@ -118,7 +131,6 @@ class Codesign:
         sensitivity improves by STEP_GAIN_DB or more."""
         flow = self.flow
         start = flow.stages
-        amplitude = flow.first_amplitude
         best = (chosen, found, worst_sensitivity(chosen[2], found, self.params)[1], start,
                 list(flow.evaluated))
         # the switch's gate drive is tapped from an inner node of the chain
@@ -133,7 +145,7 @@ class Codesign:
             moved = False
             while fewest <= stages <= flow.spec.devices.stages_max:
                 flow.stages = stages
-                flow.first_amplitude = amplitude * start / stages
+                flow.first_amplitude = flow.amplitude_for(flow.lengths[flow.at], stages)
                 flow.evaluated = []
                 flow.match_source = None
                 candidate = self.local(names, best[0][0], f"stages_{stages}", 100 + stages)
@@ -148,7 +160,7 @@ class Codesign:
             if moved:
                 break
         chosen, found, _, flow.stages, flow.evaluated = best
-        flow.first_amplitude = amplitude * start / flow.stages
+        flow.adopt(chosen)
         flow.match_source = found.z_out
         return chosen, found
 

@@ -20,6 +20,12 @@ RULES = {
     "sky130_fd_pr__diode_pd2nw_05v5":  ("0.45", "0.45"),
 }
 
+# Longest channel of the kit's model bins, where the block may lengthen one
+LONGEST_UM = {
+    "sky130_fd_pr__nfet_01v8_lvt": "8",
+    "sky130_fd_pr__pfet_01v8_lvt": "20",
+}
+
 # Pin protection junction, p+ in an n-well
 DIODE = "sky130_fd_pr__diode_pd2nw_05v5"
 
@@ -54,6 +60,9 @@ def check_size(field, model, w_um, l_um):
                             f"of {model}, which has no model there")
         if size % GRID_UM != 0:
             raise SizeError(f"{field}.{name}: {value} um is off the {GRID_UM} um grid")
+        if name == "l_um" and model in LONGEST_UM and size > Decimal(LONGEST_UM[model]):
+            raise SizeError(f"{field}.{name}: {value} um is over the longest "
+                            f"{LONGEST_UM[model]} um of {model}, which has no model there")
         if model == "sky130_fd_pr__cap_mim_m3_1" and size > MIM_MAX_UM:
             raise SizeError(f"{field}.{name}: {value} um is over the {MIM_MAX_UM} um "
                             f"side of one MIM capacitor")

@@ -3,8 +3,10 @@
 # ============================================================================
 
 import math
+import os
 import sys
-from dataclasses import dataclass
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from decimal import ROUND_HALF_UP, Decimal
 
 import numpy as np
@@ -36,6 +38,11 @@ VON_FLAT_V  = 0.005
 
 # Most refinement passes; each check at every corner may add a corner
 REFINE_PASSES = 3
+
+# The drive's common mode floats on the ESD paths in a transient, and is
+# tied to 0 V for the leakage operating point.
+R_FLOAT_OHM = 1e12
+R_TIE_OHM   = 1.0
 
 # Chain search: relative tolerance on IL and the most transients a point
 IL_TOLERANCE = 0.01
@@ -82,6 +89,21 @@ def best_within(entries, score, limit=None, most=math.inf):
     if not allowed:
         return None
     return max(allowed, key=score)
+
+
+def least_leakage_within(entries, score, leakage, margin_db):
+    """Entry of least leakage among those whose score lies within margin_db
+    of the greatest score, the greater score winning a tie. Entries without
+    a leakage figure are passed over, and where none has one the entry of
+    the greatest score is returned."""
+    if not entries:
+        return None
+    best = max(entries, key=score)
+    near = [entry for entry in entries if leakage(entry) is not None
+            and 10 * math.log10(score(best) / score(entry)) <= margin_db]
+    if not near:
+        return best
+    return min(near, key=lambda entry: (leakage(entry), -score(entry)))
 
 
 def stage_count(vl_v, vt_p_v, von_v):
@@ -276,11 +298,12 @@ def drive_lines(spec):
     load = spec.output.il_a + spec.output.detector_budget_a
     return [
         f".param f_carrier={spec.carrier.frequency_hz} il_target={load} "
-        f"vl={spec.output.vl_v} vin_first=0.6",
+        f"vl={spec.output.vl_v} vin_first=0.6 r_tie={R_FLOAT_OHM}",
         ".csparam f_carrier={f_carrier}",
         ".csparam il_target={il_target}",
         ".csparam vl={vl}",
         ".csparam vin_first={vin_first}",
+        "Rtie  cm 0 {r_tie}",
         "Vdrvp drv_p cm dc 0 sin(0 {vin/2} {f_carrier})",
         "Vdrvn drv_n cm dc 0 sin(0 {-vin/2} {f_carrier})",
         "Vinp  drv_p rfp 0",
@@ -399,6 +422,14 @@ CHAIN_ANALYSIS = chain_analysis()
 CHAIN_FIGURES = ["settled", "tries", "steps", "amplitude", "il", "il_first", "p_in",
                  "z_real", "z_imag", "efficiency"]
 
+# Reverse leakage from VL with RF off, the pins tied to 0 V at DC
+LEAKAGE_ANALYSIS = """
+op
+let leakage = -i(Vvl)
+"""
+
+LEAKAGE_FIGURES = ["leakage"]
+
 
 # ----------------------------------------------------------------------------
 # Results
@@ -436,11 +467,36 @@ def read_chain(corner, point, figures):
 
 
 def latin_points(count, lower, upper, seed):
-    """count points spread over a box in log space, from a fixed seed."""
-    sampler = qmc.LatinHypercube(d=len(lower), seed=seed)
-    unit = sampler.random(count)
-    logs = qmc.scale(unit, np.log(lower), np.log(upper))
-    return np.exp(logs)
+    """count points spread over a box in log space, from a fixed seed. A
+    dimension whose bounds are equal holds its value."""
+    lower, upper = np.asarray(lower, dtype=float), np.asarray(upper, dtype=float)
+    active = lower < upper
+    points = np.tile(lower, (count, 1))
+    if active.any():
+        sampler = qmc.LatinHypercube(d=int(active.sum()), seed=seed)
+        unit = sampler.random(count)
+        points[:, active] = np.exp(qmc.scale(unit, np.log(lower[active]), np.log(upper[active])))
+    return points
+
+
+@dataclass
+class Lengths:
+    """Device figures at one pair of channel lengths, at the nominal corner."""
+    ln_um:   float
+    lp_um:   float
+    vt_p:    float = math.nan
+    ratio:   float = math.nan
+    von:     float = math.nan
+    stages:  int | None = None
+    curve:   tuple = ((), ())
+    failure: str = ""
+
+    def summary(self):
+        if self.failure:
+            return {"ln_um": self.ln_um, "lp_um": self.lp_um, "failure": self.failure}
+        return {"ln_um": self.ln_um, "lp_um": self.lp_um, "vt_p_v": round(self.vt_p, 4),
+                "width_ratio": round(self.ratio, 4), "von_v": round(self.von, 4),
+                "stages": self.stages}
 
 
 # ----------------------------------------------------------------------------
@@ -463,6 +519,11 @@ class Flow:
         self.record = {}
         self.evaluated = []
         self.match_source = None
+        self.lengths = {}
+        self.leakage_a = {}
+        self.coordinates = {}
+        self.start = (spec.devices.nfet.l_um_min, spec.devices.pfet.l_um_min)
+        self.at = self.start
 
     # sizes ------------------------------------------------------------------
 
@@ -537,30 +598,186 @@ class Flow:
         if not devices.stages_min <= self.stages <= devices.stages_max:
             raise FlowError(f"N = {self.stages} from Vt,p and Von at {self.nominal.name} lies "
                             f"outside devices.stages [{devices.stages_min}, {devices.stages_max}]")
+        self.lengths[self.start] = Lengths(*self.start, vt_p=self.vt_p[self.nominal.name],
+                                           ratio=self.ratio, von=self.von_v[self.nominal.name],
+                                           stages=self.stages,
+                                           curve=self.von_curves[self.nominal.name])
+
+    def measure_lengths(self, pairs, step):
+        """Vt,p, the width ratio, Von and N at each new pair of channel
+        lengths, at the nominal corner: one DC sweep and one stage sweep a
+        pair. A pair whose figures fail is kept with its reason, and its
+        points are scored infeasible."""
+        new = sorted({pair for pair in pairs if pair not in self.lengths})
+        if not new:
+            return
+        wn, c_f = self.trial()
+        tag = len(self.lengths)
+        points = [{"wn": wn, "wp": on_grid(wn * lp / ln), "ln_um": ln, "lp_um": lp}
+                  for ln, lp in new]
+        swept = self._run(f"lengths_{tag}", device_deck(self.spec), DEVICE_ANALYSIS,
+                          DEVICE_FIGURES, points, [self.nominal], step,
+                          allow_failed=True)[self.nominal.name]
+        found = {}
+        for (ln, lp), figures in zip(new, swept):
+            entry = Lengths(ln, lp)
+            if isinstance(figures, batch.PointFailed):
+                entry.failure = f"device sweep: {figures.message}"
+            else:
+                entry.vt_p = figures["vt_p"]
+                entry.ratio = width_ratio(figures["per_square_ratio"], ln, lp)
+            found[(ln, lp)] = entry
+
+        amplitudes = [round(VON_START_V + VON_STEP_V * index, 6)
+                      for index in range(self.spec.evaluations.von_points)]
+        swept = [pair for pair in new if not found[pair].failure]
+
+        def sweep(pair):
+            ln, lp = pair
+            sizes = {"wn": wn, "wp": self.pfet_width(wn, found[pair].ratio),
+                     "side": self.side(c_f), "ln_um": ln, "lp_um": lp}
+            return self._run(f"von_{tag}_{ln:g}_{lp:g}", single_stage_deck(self.spec),
+                             SINGLE_ANALYSIS, SINGLE_FIGURES,
+                             [{"vin": amplitude, **sizes} for amplitude in amplitudes],
+                             [self.nominal], step, allow_failed=True)[self.nominal.name]
+
+        with ThreadPoolExecutor(max_workers=min(len(swept), os.cpu_count() or 1) or 1) as pool:
+            curves = dict(zip(swept, pool.map(sweep, swept)))
+        devices = self.spec.devices
+        for pair, values in curves.items():
+            entry = found[pair]
+            failed = [value for value in values if isinstance(value, batch.PointFailed)]
+            try:
+                if failed:
+                    raise FlowError(f"stage sweep: {failed[0].message}")
+                vons = [value["von"] for value in values]
+                entry.von, _ = von_asymptote(amplitudes, vons)
+                entry.curve = (amplitudes, vons)
+                entry.stages = stage_count(self.spec.output.vl_v, entry.vt_p, entry.von)
+                if not devices.stages_min <= entry.stages <= devices.stages_max:
+                    raise FlowError(f"N = {entry.stages} lies outside devices.stages "
+                                    f"[{devices.stages_min}, {devices.stages_max}]")
+            except FlowError as error:
+                entry.failure = str(error)
+                entry.stages = None
+        for pair, entry in found.items():
+            if entry.failure:
+                self.report(f"lengths Ln {pair[0]:g} um, Lp {pair[1]:g} um give no stage "
+                            f"count, so their points are scored infeasible: {entry.failure}")
+        self.lengths.update(found)
+
+    def amplitude_for(self, lengths, stages):
+        """First amplitude of a chain search, where each of the stages
+        gives VL / N on the single stage's curve at these lengths."""
+        amplitudes, vons = lengths.curve
+        per_stage = self.spec.output.vl_v / stages
+        return float(np.interp(per_stage, np.array(amplitudes) - np.array(vons), amplitudes))
+
+    def full(self, size):
+        """(wn, ratio, c_f, ln, lp, stages) of a size, a triple taking the
+        present lengths and stage count."""
+        if len(size) == 3:
+            return (*size, *self.at, self.stages)
+        return tuple(size)
+
+    def adopt(self, entry):
+        """Take the lengths and stage count of a chosen point as the present
+        ones, for the co-design rounds that follow."""
+        _, _, _, ln, lp, stages = self.full(entry[0])
+        self.at = (ln, lp)
+        self.ratio = self.lengths[self.at].ratio
+        self.stages = stages
+        self.first_amplitude = self.amplitude_for(self.lengths[self.at], stages)
+
+    def _point(self, size):
+        wn, ratio, c_f, ln, lp, stages = size
+        lengths = self.lengths.get((ln, lp))
+        first = (self.amplitude_for(lengths, stages) if lengths is not None and lengths.curve[0]
+                 else self.first_amplitude)
+        return {"wn": on_grid(wn, self.spec.devices.nfet.w_um_min),
+                "wp": self.pfet_width(wn, ratio), "side": self.side(c_f),
+                "ln_um": ln, "lp_um": lp, "vin_first": first}
+
+    def _groups(self, sizes):
+        """Indices of the sizes by stage count; a size without one is left
+        out."""
+        groups = {}
+        for index, size in enumerate(sizes):
+            if size[5] is not None:
+                groups.setdefault(size[5], []).append(index)
+        return groups
 
     def chain(self, title, sizes, corner_set, step):
-        """Chain figures of (wn, ratio, c_f) triples at a set of corners. A
-        point that gives no figure is reported and left as None, which
-        sigma_r scores as infeasible."""
-        points = [{"wn": on_grid(wn, self.spec.devices.nfet.w_um_min),
-                   "wp": self.pfet_width(wn, ratio), "side": self.side(c_f),
-                   "vin_first": self.first_amplitude} for wn, ratio, c_f in sizes]
-        results = self._run(title, chain_deck(self.spec, self.stages), CHAIN_ANALYSIS,
-                            CHAIN_FIGURES, points, corner_set, step, allow_failed=True)
-        return {name: [self._chain_point(name, point, figures)
-                       for point, figures in zip(points, values)]
-                for name, values in results.items()}
+        """Chain figures of sizes at a set of corners, each size a triple
+        (wn, ratio, c_f) at the present lengths and stage count or a
+        (wn, ratio, c_f, ln, lp, stages). A point that gives no figure is
+        reported and left as None, which sigma_r scores as infeasible."""
+        sizes = [self.full(size) for size in sizes]
+        groups = self._groups(sizes)
+        results = {corner.name: [None] * len(sizes) for corner in corner_set}
 
-    def _chain_point(self, corner, point, figures):
+        def run(stages):
+            tag = title if len(groups) == 1 else f"{title}_n{stages}"
+            points = [self._point(sizes[index]) for index in groups[stages]]
+            return self._run(tag, chain_deck(self.spec, stages), CHAIN_ANALYSIS, CHAIN_FIGURES,
+                             points, corner_set, step, allow_failed=True)
+
+        with ThreadPoolExecutor(max_workers=len(groups) or 1) as pool:
+            runs = dict(zip(groups, pool.map(run, groups)))
+        for stages, by_corner in runs.items():
+            for name, values in by_corner.items():
+                for index, figures in zip(groups[stages], values):
+                    results[name][index] = self._chain_point(
+                        name, self._point(sizes[index]), figures, stages)
+        for index, size in enumerate(sizes):
+            if size[5] is None:
+                self.record.setdefault("failed_points", []).append(
+                    f"Ln {size[3]:g} um, Lp {size[4]:g} um: no stage count")
+        return results
+
+    def _chain_point(self, corner, point, figures, stages=None):
         try:
             if isinstance(figures, batch.PointFailed):
                 raise FlowError(figures.message)
             return read_chain(corner, point, figures)
         except FlowError as error:
-            message = f"{self.stages} stages, {error}"
+            message = f"{stages or self.stages} stages, {error}"
             self.record.setdefault("failed_points", []).append(message)
             self.report(f"point without a figure, scored infeasible: {message}")
             return None
+
+    def leak(self, title, sizes, step):
+        """Reverse leakage of each new size from VL with RF off, from a DC
+        operating point at the leakage row's corner. A point whose
+        operating point fails has no figure."""
+        if self.spec.leakage is None:
+            return
+        todo = [size for size in dict.fromkeys(self.full(size) for size in sizes)
+                if size not in self.leakage_a and size[5] is not None]
+        if not todo:
+            return
+        corner = [corner for corner in self.corners if corner.name == self.spec.leakage.corner]
+        if not corner:
+            raise FlowError(f"the leakage corner {self.spec.leakage.corner} is not among the "
+                            f"corners of the run")
+        groups = self._groups(todo)
+
+        def run(stages):
+            tag = title if len(groups) == 1 else f"{title}_n{stages}"
+            points = [{**self._point(todo[index]), "r_tie": R_TIE_OHM}
+                      for index in groups[stages]]
+            return self._run(tag, chain_deck(self.spec, stages), LEAKAGE_ANALYSIS,
+                             LEAKAGE_FIGURES, points, corner, step,
+                             allow_failed=True)[corner[0].name]
+
+        with ThreadPoolExecutor(max_workers=len(groups) or 1) as pool:
+            runs = dict(zip(groups, pool.map(run, groups)))
+        for stages, values in runs.items():
+            for index, figures in zip(groups[stages], values):
+                failed = isinstance(figures, batch.PointFailed)
+                self.leakage_a[todo[index]] = None if failed else figures["leakage"]
+                if failed:
+                    self.report(f"point without a leakage figure: {figures.message}")
 
     def first_pass(self):
         amplitudes, vons = self.von_curves[self.nominal.name]
@@ -636,10 +853,14 @@ class Flow:
         return best
 
     def refine_at(self, names, number):
+        """Latin rounds over Wn, Wp / Wn, C and the two channel lengths.
+        Wp / Wn is searched as a fraction of the width ratio at each point's
+        own lengths, whose stage count it also takes."""
         nfet, pfet, cap = self.spec.devices.nfet, self.spec.devices.pfet, self.spec.devices.pump_cap
-        lower = np.array([nfet.w_um_min, min(pfet.w_um_min / nfet.w_um_max, self.ratio),
-                          cap.c_f_min])
-        upper = np.array([nfet.w_um_max, self.ratio, cap.c_f_max])
+        start_ratio = self.lengths[self.start].ratio
+        lower = np.array([nfet.w_um_min, min(pfet.w_um_min / nfet.w_um_max / start_ratio, 1.0),
+                          cap.c_f_min, nfet.l_um_min, pfet.l_um_min])
+        upper = np.array([nfet.w_um_max, 1.0, cap.c_f_max, nfet.l_um_max, pfet.l_um_max])
         corner_set = [corner for corner in self.corners if corner.name in names]
 
         count = self.spec.evaluations.refinement
@@ -650,25 +871,39 @@ class Flow:
         for index, size in enumerate(rounds):
             if size <= 0:
                 continue
-            sizes = latin_points(size, np.exp(low), np.exp(high),
+            drawn = latin_points(size, np.exp(low), np.exp(high),
                                  self.spec.evaluations.seed + index)
-            results = self.chain(f"refine_{number}_{index + 1}", [tuple(triple) for triple in sizes],
-                                 corner_set, f"refinement {number}.{index + 1}")
-            for point, triple in enumerate(sizes):
+            pairs = [(on_grid(ln), on_grid(lp)) for _, _, _, ln, lp in drawn]
+            label = f"refinement {number}.{index + 1}"
+            self.measure_lengths(pairs, f"{label} lengths")
+            sizes = []
+            for (wn, fraction, c_f, _, _), pair in zip(drawn, pairs):
+                lengths = self.lengths[pair]
+                sizes.append((wn, fraction * lengths.ratio if lengths.stages else fraction,
+                              c_f, *pair, lengths.stages))
+                self.coordinates[sizes[-1]] = np.log([wn, fraction, c_f, *pair])
+            results = self.chain(f"refine_{number}_{index + 1}", sizes, corner_set, label)
+            for point, size in enumerate(sizes):
                 by_corner = {name: results[name][point] for name in names}
                 score = min(self.sigma_r(by_corner).values())
-                self.evaluated.append((tuple(triple), score, by_corner))
+                self.evaluated.append((size, score, by_corner))
+            self.leak(f"leakage_{number}_{index + 1}",
+                      [size for size, score, _ in self.evaluated[-len(sizes):] if score > -math.inf],
+                      f"{label} leakage")
             best = best_within(self.feasible(), lambda entry: entry[1])
             if best is None:
                 raise FlowError(f"refinement {number}.{index + 1}: no point gave a figure at "
                                 f"every corner of {', '.join(names)}")
-            centre = np.log(np.array(best[0]))
+            centre = self.coordinates[best[0]]
             half = (high - low) / 4
             low = np.maximum(centre - half, np.log(lower))
             high = np.minimum(centre + half, np.log(upper))
         return best
 
     def bode_fano(self):
+        """The point of greatest Sigma_R within the Bode-Fano bound, or, with
+        a leakage row, the one of least leakage within the margin of it. The
+        chosen point's lengths and stage count become the present ones."""
         carrier = self.spec.carrier
         q_most = bode_fano_q(carrier.frequency_hz, carrier.band_low_hz, carrier.band_high_hz,
                              carrier.band_loss_db)
@@ -680,10 +915,57 @@ class Flow:
             raise FlowError("no evaluated point gave a figure at every corner of its pass")
         best = max(feasible, key=lambda entry: entry[1])
         chosen = best_within(feasible, lambda entry: entry[1], q_of, q_most)
-        if chosen is not None:
-            self.record["bode_fano"] = {"q": round(q_of(chosen), 2), "q_most": round(q_most, 2),
-                                        "lowered": chosen is not best}
-            return chosen
-        raise FlowError(f"every evaluated point has an input Q over the Bode-Fano bound "
-                        f"{q_most:.1f} for {carrier.band_low_hz / 1e6:g} to "
-                        f"{carrier.band_high_hz / 1e6:g} MHz")
+        if chosen is None:
+            raise FlowError(f"every evaluated point has an input Q over the Bode-Fano bound "
+                            f"{q_most:.1f} for {carrier.band_low_hz / 1e6:g} to "
+                            f"{carrier.band_high_hz / 1e6:g} MHz")
+        self.record["bode_fano"] = {"q": round(q_of(chosen), 2), "q_most": round(q_most, 2),
+                                    "lowered": chosen is not best}
+        if self.spec.leakage is not None:
+            allowed = [entry for entry in feasible if q_of(entry) <= q_most]
+            strongest = chosen
+            chosen = least_leakage_within(allowed, lambda entry: entry[1],
+                                          lambda entry: self.leakage_a.get(entry[0]),
+                                          self.spec.leakage.margin_db)
+            self.record["leakage"] = self.leakage_record(allowed, chosen, strongest)
+        self.adopt(chosen)
+        return chosen
+
+    def pav_dbm(self, score):
+        """Available power that a Sigma_R needs into the source termination,
+        the match's loss not counted."""
+        output = self.spec.output
+        return 10 * math.log10(output.vl_v * output.il_a / score / 1e-3)
+
+    def leakage_record(self, allowed, chosen, strongest):
+        leakage = self.spec.leakage
+        def figure(entry):
+            value = self.leakage_a.get(entry[0])
+            return None if value is None else round(value * 1e9, 3)
+
+        measured = [entry for entry in allowed if self.leakage_a.get(entry[0]) is not None]
+        least_entry = min(measured, key=lambda entry: self.leakage_a[entry[0]], default=None)
+        chosen_na = figure(chosen)
+        study = []
+        for cap_a in leakage.study_a:
+            under = [entry for entry in measured if self.leakage_a[entry[0]] <= cap_a]
+            top = max(under, key=lambda entry: entry[1], default=None)
+            study.append({"cap_na": round(cap_a * 1e9, 3),
+                          "points": len(under),
+                          **({} if top is None else {
+                              "leakage_na": figure(top),
+                              "pav_dbm": round(self.pav_dbm(top[1]), 3),
+                              "ln_um": top[0][3], "lp_um": top[0][4], "stages": top[0][5]})})
+        return {
+            "row": leakage.row, "corner": leakage.corner,
+            "limit_na": round(leakage.limit_a * 1e9, 3), "margin_db": leakage.margin_db,
+            "chosen_na": chosen_na,
+            "strongest_na": figure(strongest),
+            "least_na": figure(least_entry) if least_entry else None,
+            "cost_db": round(10 * math.log10(strongest[1] / chosen[1]), 3),
+            "met": chosen_na is not None and chosen_na <= leakage.limit_a * 1e9,
+            "measured": len(measured),
+            "study": study,
+            "pav_basis": "Pav into the source termination at the pass's worst corner, "
+                         "match loss not counted",
+        }

@@ -14,6 +14,19 @@ from . import admittance, codesign, corners, limiter, match, rectifier
 from .netlist import write_atomic
 
 
+def final_lengths(flow, chosen):
+    """Device figures at the chosen lengths, and the chosen point's own
+    leakage at its final stage count."""
+    size = flow.full(chosen[0])
+    flow.record["lengths"] = {**flow.lengths[(size[3], size[4])].summary(),
+                              "tried": len(flow.lengths)}
+    if "leakage" in flow.record:
+        value = flow.leakage_a.get(size)
+        record = flow.record["leakage"]
+        record["final_na"] = None if value is None else round(value * 1e9, 3)
+        record["met"] = value is not None and value <= flow.spec.leakage.limit_a
+
+
 def size(spec, spec_path, folder="build/size", show=True):
     folder = Path(folder)
     corner_set = corners.pick(corners.read_corners(spec.limits), list(spec.corners))
@@ -42,6 +55,7 @@ def size(spec, spec_path, folder="build/size", show=True):
     flow.first_pass()
     flow.refine()
     chosen = flow.bode_fano()
+    flow.refined = (list(flow.evaluated), chosen)
 
     params = match.MatchParams.from_spec(spec)
     names = flow.record["passes"][-1]["corners"]
@@ -49,7 +63,9 @@ def size(spec, spec_path, folder="build/size", show=True):
     chosen, found = rounds.rounds(chosen, names)
     chosen, found = rounds.step_stages(chosen, found, names)
     everywhere, pav = rounds.check(chosen, found, names)
-    (wn, ratio, c_f), score, by_corner = chosen
+    final_lengths(flow, chosen)
+    wn, ratio, c_f, ln, lp, _ = flow.full(chosen[0])
+    _, score, by_corner = chosen
     z_source = found.z_out
     bar.total = bar.n
     bar.refresh()
@@ -64,9 +80,9 @@ def size(spec, spec_path, folder="build/size", show=True):
             "stages": flow.stages,
             "nfet": {"model": spec.devices.nfet.model,
                      "w_um": rectifier.on_grid(wn, spec.devices.nfet.w_um_min),
-                     "l_um": spec.devices.nfet.l_um},
+                     "l_um": ln},
             "pfet": {"model": spec.devices.pfet.model, "w_um": flow.pfet_width(wn, ratio),
-                     "l_um": spec.devices.pfet.l_um},
+                     "l_um": lp},
             "pump_cap": {"model": spec.devices.pump_cap.model, "w_um": side, "l_um": side},
         },
         "limiter": {
@@ -324,6 +340,40 @@ def plot(flow, folder, codesign_record=None):
 
     if codesign_record:
         plot_codesign(codesign_record, folder, pyplot)
+    if flow.spec.leakage is not None and getattr(flow, "refined", None):
+        plot_leakage(flow, folder, pyplot)
+
+
+def plot_leakage(flow, folder, pyplot):
+    entries, chosen = flow.refined
+    measured = [entry for entry in entries
+                if entry[1] > -math.inf and flow.leakage_a.get(entry[0]) is not None]
+    if not measured:
+        return
+    leakage = flow.spec.leakage
+    figure, axes = pyplot.subplots(figsize=(7, 4.5))
+    pav = [flow.pav_dbm(entry[1]) for entry in measured]
+    currents = [flow.leakage_a[entry[0]] * 1e9 for entry in measured]
+    dots = axes.scatter(pav, currents, c=[entry[0][4] for entry in measured],
+                        s=[40 * entry[0][3] / 0.15 for entry in measured], cmap="plasma")
+    best = min(pav)
+    axes.axvspan(best, best + leakage.margin_db, color="green", alpha=0.12,
+                 label=f"within {leakage.margin_db:g} dB of the best")
+    axes.axhline(leakage.limit_a * 1e9, color="red", linewidth=0.8,
+                 label=f"row {leakage.row}, {leakage.limit_a * 1e9:g} nA")
+    if flow.leakage_a.get(chosen[0]) is not None:
+        axes.plot([flow.pav_dbm(chosen[1])], [flow.leakage_a[chosen[0]] * 1e9], "k+",
+                  markersize=14, label="chosen")
+    axes.set_yscale("log")
+    axes.set_xlabel("worst Pav into the source termination (dBm, match loss not counted)")
+    axes.set_ylabel(f"chain leakage at {leakage.corner} (nA)")
+    axes.set_title("Last refinement pass: leakage against sensitivity, dot area by Ln")
+    figure.colorbar(dots, label="Lp (um)")
+    axes.grid(True, alpha=0.3, which="both")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(folder / "leakage.png", dpi=110)
+    pyplot.close(figure)
 
 
 def plot_codesign(record, folder, pyplot):

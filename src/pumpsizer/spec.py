@@ -3,6 +3,7 @@
 # ============================================================================
 
 import re
+import tomllib
 from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
@@ -70,9 +71,15 @@ class Match:
 @dataclass(frozen=True)
 class Transistor:
     model:    str
-    l_um:     float
+    l_um_min: float
+    l_um_max: float
     w_um_min: float
     w_um_max: float
+
+    @property
+    def l_um(self):
+        """The shortest length, where the flow starts."""
+        return self.l_um_min
 
 
 @dataclass(frozen=True)
@@ -165,6 +172,15 @@ class Evaluations:
 
 
 @dataclass(frozen=True)
+class Leakage:
+    row:       str
+    corner:    str
+    limit_a:   float
+    margin_db: float
+    study_a:   tuple[float, ...] = ()
+
+
+@dataclass(frozen=True)
 class Spec:
     path:        Path
     block:       str
@@ -180,6 +196,7 @@ class Spec:
     devices:     Devices
     limiter:     Limiter
     evaluations: Evaluations
+    leakage:     Leakage | None = None
 
 
 # ----------------------------------------------------------------------------
@@ -375,16 +392,28 @@ def _size(value, path, model, side):
     return size
 
 
+def _sizes(value, path, model, side):
+    """Low and high bound of a width or length range."""
+    low, high = _pair(value, path)
+    least = _size(low, f"{path}[0]", model, side)
+    most = _size(high, f"{path}[1]", model, side)
+    if least > most:
+        _fail(path, f"low bound {low} is above high bound {high}")
+    return least, most
+
+
 def _transistor(node, path, kind):
     _fields(node, path, ("model", "l", "w"))
     model = _model(node["model"], f"{path}.model", kind)
-    length = _size(node["l"], f"{path}.l", model, "l")
-    low, high = _pair(node["w"], f"{path}.w")
-    w_min = _size(low, f"{path}.w[0]", model, "w")
-    w_max = _size(high, f"{path}.w[1]", model, "w")
-    if w_min > w_max:
-        _fail(f"{path}.w", f"low bound {low} is above high bound {high}")
-    return Transistor(model=model, l_um=length, w_um_min=w_min, w_um_max=w_max)
+
+    # one length holds it, a range lets the refinement search it
+    if isinstance(node["l"], list):
+        l_min, l_max = _sizes(node["l"], f"{path}.l", model, "l")
+    else:
+        l_min = l_max = _size(node["l"], f"{path}.l", model, "l")
+    w_min, w_max = _sizes(node["w"], f"{path}.w", model, "w")
+    return Transistor(model=model, l_um_min=l_min, l_um_max=l_max, w_um_min=w_min,
+                      w_um_max=w_max)
 
 
 def _pump_cap(node, path):
@@ -605,6 +634,35 @@ def _evaluations(node):
                        seed=_whole(node["seed"], "evaluations.seed", 0))
 
 
+def _leakage(node, limits, corners):
+    _fields(node, "leakage", ("row", "margin"), ("study",))
+    row = node["row"]
+    try:
+        rows = tomllib.loads(limits.read_text(encoding="utf-8")).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        _fail("leakage.row", f"cannot read the rows of {limits} ({error})")
+    found = [entry for entry in rows if isinstance(entry, dict) and entry.get("name") == row]
+    if len(found) != 1:
+        _fail("leakage.row", f"{limits} holds no row named {row!r}")
+    entry = found[0]
+    if entry.get("unit") != "nA" or not isinstance(entry.get("max"), (int, float)):
+        _fail("leakage.row", f"row {row} needs a max in nA")
+    named = entry.get("corners", [])
+    if len(named) != 1 or named[0] not in corners:
+        _fail("leakage.row", f"row {row} must name one corner of the spec's corners, "
+                             f"got {named!r}")
+    margin = float(parse_quantity(node["margin"], "leakage.margin", "dB"))
+    if margin < 0:
+        _fail("leakage.margin", f"must be at or above 0 dB, got {node['margin']}")
+    caps = node.get("study", [])
+    if not isinstance(caps, list):
+        _fail("leakage.study", f"expected a list of leakage caps, got {caps!r}")
+    study = tuple(_quantity(cap, f"leakage.study[{index}]", "A")
+                  for index, cap in enumerate(caps))
+    return Leakage(row=row, corner=named[0], limit_a=entry["max"] * 1e-9, margin_db=margin,
+                   study_a=study)
+
+
 # ----------------------------------------------------------------------------
 # Reader
 # ----------------------------------------------------------------------------
@@ -625,7 +683,7 @@ def load_spec(path, root=None):
     taken from root, by default the nearest folder above the file that
     holds pyproject.toml, else the current folder."""
     path = Path(path)
-    data = _fields(_read(path), "", SECTIONS, ("match",))
+    data = _fields(_read(path), "", SECTIONS, ("match", "leakage"))
     root = Path(root) if root is not None else _project_root(path)
 
     block = _block(data["block"])
@@ -647,4 +705,6 @@ def load_spec(path, root=None):
                 devices=devices,
                 limiter=_limiter(data["limiter"], devices.stages_max, output.detector_budget_a,
                                  corners),
-                evaluations=_evaluations(data["evaluations"]))
+                evaluations=_evaluations(data["evaluations"]),
+                leakage=(_leakage(data["leakage"], limits, corners)
+                         if "leakage" in data else None))
