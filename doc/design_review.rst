@@ -912,7 +912,7 @@ The points therefore run on to 2560 periods, and a point that no other rule take
 11.1 The sizing run
 -------------------
 
-``make size`` with the code of the commit that added this section took 1939 s for the rectifier on 8 cores, beside a 4-core sign-off, and tried 45 pairs of lengths. The table below compares its sizing with the committed one. Both were put through ``make rematch`` and ``signoff sim signoff/harvester.toml sensitivity leakage overstress -j 6`` on their extracted blocks, the new one with the 0.64 um junction kept (study commit 4729376 of a side clone, not on main).
+``make size`` with the code of the commit that added this section took 1939 s for the rectifier on 8 cores, beside a 4-core sign-off, and tried 45 pairs of lengths. The table below compares its sizing with the committed one. Both were put through ``make rematch`` and ``signoff sim signoff/harvester.toml sensitivity leakage overstress -j 6`` on their extracted blocks, the new one with the 0.64 um junction kept. Those runs used a copy of commit 4192136 whose sizing.json, benches/match.sp and benches/limiter_sizes.sp the run rewrote, and none of their files is committed.
 
 .. list-table::
    :header-rows: 1
