@@ -66,15 +66,21 @@ Xdet_ch   det_ref   0         sky130_fd_pr__cap_mim_m3_1 w={det_c_hold} l={det_c
 * ----------------------------------------------------------------------------
 * Comparator
 * ----------------------------------------------------------------------------
-* The rising decision is made at +det_offset and the falling one at
-* -det_offset, each det_delay after the crossing. A disabled detector reads
-* under the threshold.
+* The comparator has one threshold, shifted by its offset of either sign up
+* to det_offset. A bench sets the offset of each decision: the rising one
+* at det_rise_offset and the falling one at det_fall_offset, each det_delay
+* after the crossing. Unset, they take the worse sign of the attack and of
+* regulation, which together act as a hysteresis of twice det_offset that
+* the comparator does not have. A disabled detector reads under the
+* threshold.
+.param det_rise_offset = {det_offset}
+.param det_fall_offset = {-det_offset}
 Bdet_diff det_diff 0 V = v(det_mid) - v(det_ref)
 Adet_up   [det_diff] [det_up_d] det_rise
-.model det_rise adc_bridge(in_low={det_offset} in_high={det_offset}
+.model det_rise adc_bridge(in_low={det_rise_offset} in_high={det_rise_offset}
 + rise_delay=1e-12 fall_delay=1e-12)
 Adet_dn   [det_diff] [det_above_d] det_fall
-.model det_fall adc_bridge(in_low={-det_offset} in_high={-det_offset}
+.model det_fall adc_bridge(in_low={det_fall_offset} in_high={det_fall_offset}
 + rise_delay=1e-12 fall_delay=1e-12)
 Adet_inv  det_above_d det_down_d det_inverter
 .model det_inverter d_inverter(rise_delay=1e-12 fall_delay=1e-12)

@@ -131,8 +131,8 @@ One reviewer read the revised limiter by reading and hand calculation, and confi
    * - L3
      - major
      - One comparator offset needed two overstress runs a corner, 121 core-minutes in all.
-     - The comparator decides a rise at +10 mV and a fall at -10 mV, so one run holds the worse sign of each row.
-     - tests/test_detector_bench.py, both decisions at every corner within 10 mV of (VBE +- 10 mV) / ratio.
+     - Run 1 decides a rise at +10 mV and a fall at -10 mV, the worse sign for the attack and for regulation. That pair acts as a hysteresis that the comparator lacks, so the release at +5 dBm is held at +10 mV at both decisions in runs 2 and 3 and at power-on, and at -10 mV in run 4.
+     - tests/test_detector_bench.py, both decisions at every corner within 10 mV of (VBE +- 10 mV) / ratio. tests/test_overstress.py, the offsets of each run.
    * - L4
      - major
      - Sensitivity runs with wire resistance took 18 to 36 s on 2 cores against 30 s.

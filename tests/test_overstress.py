@@ -107,15 +107,51 @@ def test_poweron_deck_starts_every_node_at_zero():
     text = overstress.deck("header.sp", "block.spice", ROOT, pairs, overstress.POWERON)
     assert text.startswith("power-on run of the harvester")
     assert not any(line.startswith(".ic") for line in text.splitlines())
-    assert "tran $&step 2e-06 0 $&longest uic" in text
-    assert "Vpower pdbm    0 pwl(0 5 2e-06 5)" in text
+    assert "tran $&step 6e-06 0 $&longest uic" in text
+    assert "Vpower pdbm    0 pwl(0 5 6e-06 5)" in text
     assert "vl_least" not in text and "code_at_return" not in text
     assert "meas tran t_attack when v(code2)=0.5 rise=1" in text
 
 
+def test_release_runs_against_hand_values():
+    # +5 dBm from 60 ns to 2.5 us, a gap to 5.5 us and +5 dBm to 7.5 us, and
+    # 1 us after the return is left out
+    assert overstress.run_length(3) == overstress.run_length(4) == pytest.approx(7.5e-6)
+    power, present = overstress.run_power(3)
+    assert power == [(0, 5), (pytest.approx(7.5e-6), 5)]
+    assert [time for time, level in present if level == 1][:2] == pytest.approx(
+        [61e-9, 2.5e-6])
+    spans = [value for span in overstress.counted_windows(4) for value in span]
+    assert spans == pytest.approx([60e-9, 2.5e-6, 6.5e-6, 7.5e-6])
+
+
+@pytest.mark.parametrize("run, rise, fall, clock", [
+    (1, 1, -1, "{f_slow}"), (2, 1, 1, "{f_slow}"), (3, 1, 1, None), (4, -1, -1, None),
+    (overstress.POWERON, 1, 1, "{f_slow}")])
+def test_offsets_and_clock_of_each_run(run, rise, fall, clock):
+    pairs = overstress.pairs(overstress.devices(BLOCK.read_text()))
+    lines = overstress.deck("header.sp", "block.spice", ROOT, pairs, run).splitlines()
+    assert f".param det_rise_offset = {{{rise}*det_offset}}" in lines
+    assert f".param det_fall_offset = {{{fall}*det_offset}}" in lines
+    # the offsets come after the detector, whose own values they replace
+    detector = lines.index(f".include {ROOT / 'benches/detector.sp'}")
+    assert lines.index(f".param det_rise_offset = {{{rise}*det_offset}}") > detector
+    slow = [line for line in lines if line.startswith(".param f_release")]
+    assert slow == ([f".param f_release = {clock}"] if clock else [])
+    assert ".param f_drawn   = {f_fast}" in lines
+
+
+def test_release_deck_starts_under_the_cold_threshold():
+    pairs = overstress.pairs(overstress.devices(BLOCK.read_text()))
+    text = overstress.deck("header.sp", "block.spice", ROOT, pairs, 3)
+    assert ".ic v(vl)=1.75" in text
+    assert "meas tran code_return find code at=5.5e-06" in text
+    assert "if t_last gt 7.4999925e-06" in text
+
+
 def test_unknown_run_is_refused():
-    with pytest.raises(OverstressError, match="no run 3"):
-        overstress.run_length(3)
+    with pytest.raises(OverstressError, match="no run 5"):
+        overstress.run_length(5)
 
 
 # ----------------------------------------------------------------------------
@@ -172,6 +208,14 @@ def test_code_is_read_from_run1_in_either_place():
     run2 = _read({}, 1.95, stop_s=2e-6, t_last=2e-6, least=(1.9,), code=None)
     for runs in ([run1, run2], [run2, run1]):
         assert overstress.combine(runs, PAIRS, FOUND).code_at_return == 3
+
+
+@pytest.mark.parametrize("codes", [(0, 2), (2, 0)])
+def test_greatest_code_at_a_return_in_both_orders(codes):
+    runs = [_read({}, 1.5, code=code) for code in codes]
+    result = overstress.combine(runs, PAIRS, FOUND)
+    assert result.code_at_return == 2
+    assert overstress.verdict(result)[1] == 1
 
 
 # Run 2 first, then run 1, as the bench runs them
@@ -310,7 +354,7 @@ def test_poweron_prints_the_attack():
 def test_poweron_without_an_attack_fails():
     run = _read({"a vl": 1.8}, 1.5, stop_s=2e-6, t_last=2e-6, least=(), code=None)
     lines, code = overstress.verdict(overstress.combine([run], PAIRS, FOUND), poweron=True)
-    assert code == 1 and "no attack within 2 us" in lines[0]
+    assert code == 1 and "no attack within 6 us" in lines[0]
     assert not any(line.startswith(("vmax_v", "pin_vss_v", "gate_source_v")) for line in lines)
 
 

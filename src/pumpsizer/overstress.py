@@ -44,12 +44,29 @@ SETTLE_AFTER_S = 1e-6
 RUN2_VL_V = 1.90
 RUN2_S    = 2e-6
 
+# Runs 3 and 4 hold +5 dBm until the release reaches low codes, at the
+# release clock's nominal frequency, then a carrier gap and its return
+RELEASE_VL_V     = 1.75
+RELEASE_ON_S     = 60e-9
+RELEASE_GAP_S    = 2.5e-6
+RELEASE_RETURN_S = 5.5e-6
+RELEASE_END_S    = 7.5e-6
+
 # The power-on run switches +5 dBm on with every node at 0 V. VL rises at
-# about 1.5 V/us there, not 5 V/us, so 1 us ended at ss_m20 with VL at 1.50 V
-# before the first attack. 2 us holds the first attack at every corner, and
-# a run without one prints no figure.
+# about 1.5 V/us there, not 5 V/us, and the first attack came between 1.0 and
+# 1.4 us. 6 us holds the release that follows it at every corner, and a run
+# without an attack prints no figure.
 POWERON = "poweron"
-POWERON_S = 2e-6
+POWERON_S = 6e-6
+
+# Offset of the comparator's rising and falling decisions, in units of
+# det_offset. Run 1 takes the worse sign of each decision, for the attack
+# and for regulation. That pair acts as a hysteresis, which the comparator
+# lacks, so the release at +5 dBm is held at +det_offset at both decisions,
+# where its low codes come with VL and vdrv highest, and run 4 holds
+# -det_offset at both for regulation.
+OFFSETS = {1: (1, -1), 2: (1, 1), 3: (1, 1), 4: (-1, -1), POWERON: (1, 1)}
+RUNS = tuple(OFFSETS)
 
 # Both runs start with the controller at code 0. The reset lets go in the
 # first picosecond, so an attack comes one comparator delay and one driver
@@ -213,33 +230,56 @@ def run1_times():
             "end": fall + LOW_S}
 
 
-def run1_power():
-    """Power in dBm and carrier presence as pwl points of run 1."""
-    times = run1_times()
-    edge = 1e-9
-    power = [(0, RAMP_FROM_DBM), (times["ramp_end"], RAMP_TO_DBM),
-             (times["fall"], RAMP_TO_DBM), (times["fall"] + edge, LOW_DBM),
-             (times["end"], LOW_DBM)]
-    present = [(0, 1), (times["gap_start"], 1), (times["gap_start"] + edge, 0),
-               (times["gap_end"], 0), (times["gap_end"] + edge, 1), (times["end"], 1)]
-    return power, present
+EDGE_S = 1e-9
+
+
+def _gap(on, start, end, stop):
+    """Carrier presence as pwl points: on from on, off from start to end."""
+    points = [(0, 0), (on, 0), (on + EDGE_S, 1)] if on > 0 else [(0, 1)]
+    return points + [(start, 1), (start + EDGE_S, 0), (end, 0), (end + EDGE_S, 1), (stop, 1)]
+
+
+def run_power(run):
+    """Power in dBm and carrier presence of a run as pwl points."""
+    stop = run_length(run)
+    if run == 1:
+        times = run1_times()
+        power = [(0, RAMP_FROM_DBM), (times["ramp_end"], RAMP_TO_DBM),
+                 (times["fall"], RAMP_TO_DBM), (times["fall"] + EDGE_S, LOW_DBM),
+                 (times["end"], LOW_DBM)]
+        return power, _gap(0, times["gap_start"], times["gap_end"], stop)
+    power = [(0, RAMP_TO_DBM), (stop, RAMP_TO_DBM)]
+    if run in (3, 4):
+        return power, _gap(RELEASE_ON_S, RELEASE_GAP_S, RELEASE_RETURN_S, stop)
+    return power, [(0, 1), (stop, 1)]
 
 
 def run_length(run):
-    """Stop time of run 1, run 2 or the power-on run."""
-    lengths = {1: run1_times()["end"], 2: RUN2_S, POWERON: POWERON_S}
+    """Stop time of a run."""
+    lengths = {1: run1_times()["end"], 2: RUN2_S, 3: RELEASE_END_S, 4: RELEASE_END_S,
+               POWERON: POWERON_S}
     if run not in lengths:
-        raise OverstressError(f"overstress: no run {run!r}; the runs are 1, 2 and {POWERON}")
+        raise OverstressError(f"overstress: no run {run!r}; the runs are "
+                              f"{', '.join(str(name) for name in RUNS)}")
     return lengths[run]
 
 
-def counted_windows():
-    """Spans of run 1 in which Pav is at least -15 dBm and VL counts for the
-    regulation row: from -15 dBm on the ramp to the gap, and from 1 us after
-    the carrier returns to the end."""
-    times = run1_times()
-    crossing = (LOW_DBM - RAMP_FROM_DBM) / RAMP_DB_PER_S
-    return [(crossing, times["gap_start"]), (times["gap_end"] + SETTLE_AFTER_S, times["end"])]
+def carrier_return(run):
+    """Time at which the carrier returns after the gap of runs 1, 3 and 4."""
+    return run1_times()["gap_end"] if run == 1 else RELEASE_RETURN_S
+
+
+def counted_windows(run=1):
+    """Spans in which Pav is at least -15 dBm and VL counts for the
+    regulation row: from -15 dBm on the ramp of run 1, or from the carrier's
+    start in runs 3 and 4, to the gap, and from 1 us after the carrier
+    returns to the end."""
+    if run == 1:
+        times = run1_times()
+        first = ((LOW_DBM - RAMP_FROM_DBM) / RAMP_DB_PER_S, times["gap_start"])
+    else:
+        first = (RELEASE_ON_S, RELEASE_GAP_S)
+    return [first, (carrier_return(run) + SETTLE_AFTER_S, run_length(run))]
 
 
 def _pwl(points):
@@ -252,14 +292,13 @@ def _pwl(points):
 
 def deck(header, netlist, root, pair_list, run):
     """One run of the bench: 1 from VL = 1.2 V over the stimulus of section
-    4.2, 2 from VL = 1.90 V at +5 dBm, or the power-on run from every node
-    at 0 V at +5 dBm."""
+    4.2, 2 from VL = 1.90 V at +5 dBm, 3 and 4 from VL = 1.75 V at +5 dBm
+    with a carrier gap, or the power-on run from every node at 0 V at
+    +5 dBm."""
     benches = Path(root).resolve() / "benches"
     stop = run_length(run)
-    if run == 1:
-        power, present = run1_power()
-    else:
-        power, present = [(0, RAMP_TO_DBM), (stop, RAMP_TO_DBM)], [(0, 1), (stop, 1)]
+    power, present = run_power(run)
+    rise, fall = OFFSETS[run]
     title = "power-on run" if run == POWERON else f"overstress run {run}"
     lines = [
         f"{title} of the harvester",
@@ -270,10 +309,12 @@ def deck(header, netlist, root, pair_list, run):
         f".include {benches / 'detector.sp'}",
         f'.model controller d_cosim(simulation="{Path(root).resolve()}/build/rtl/limiter_controller.so")',
         "",
-        "* release clock at the slow end, its current drawn as at the fast end",
-        ".param f_release = {f_slow}",
-        ".param f_drawn   = {f_fast}",
+        *clock_lines(run),
         f".param t_reset   = {RESET_S:g}",
+        "",
+        "* offset of the comparator's decisions",
+        f".param det_rise_offset = {{{rise}*det_offset}}",
+        f".param det_fall_offset = {{{fall}*det_offset}}",
         "",
         "* source of stepped power, its centre floating as in source.sp",
         f"Vpower pdbm    0 pwl({_pwl(power)})",
@@ -293,14 +334,16 @@ def deck(header, netlist, root, pair_list, run):
     lines.append(".save " + " ".join(f"v({net})" for net in nets)
                  + " v(code0) v(code1) v(code2)")
     # Run 1 starts as a tag running at VL = 1.2 V, its detector enabled with
-    # the reference settled. Run 2 switches the carrier on with the detector
-    # disabled, so it decides once the carrier sense sees the carrier. The
-    # power-on run sets no initial condition and skips the operating point,
-    # so every node starts at 0 V.
+    # the reference settled. Runs 2 to 4 switch the carrier on with the
+    # detector disabled, so it decides once the carrier sense sees the
+    # carrier. The power-on run sets no initial condition and skips the
+    # operating point, so every node starts at 0 V.
     if run == 1:
         lines.append(".ic v(vl)=1.2 v(det_sense)=1")
     elif run == 2:
         lines.append(f".ic v(vl)={RUN2_VL_V}")
+    elif run in (3, 4):
+        lines.append(f".ic v(vl)={RELEASE_VL_V}")
     uic = " uic" if run == POWERON else ""
     lines += [
         "",
@@ -327,13 +370,13 @@ def deck(header, netlist, root, pair_list, run):
         "end",
         'echo "@overstress past_stop $&past_stop"',
     ]
-    if run == 1:
-        for index, (start, end) in enumerate(counted_windows()):
+    if run in (1, 3, 4):
+        for index, (start, end) in enumerate(counted_windows(run)):
             lines.append(f"if t_last gt {end * (1 - 1e-6):.9g}")
             lines.append(f"  meas tran vl_least_{index} min v(vl) from={start:g} to={end:g}")
             lines.append(f'  echo "@overstress vl_least {index} $&vl_least_{index}"')
             lines.append("end")
-        return_time = run1_times()["gap_end"]
+        return_time = carrier_return(run)
         lines += [
             f"if t_last gt {return_time:g}",
             "  let code = v(code0) + 2*v(code1) + 4*v(code2)",
@@ -356,6 +399,18 @@ def deck(header, netlist, root, pair_list, run):
         ]
     lines += ["rusage", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def clock_lines(run):
+    """The release clock of a run. Runs 3 and 4 keep its nominal frequency,
+    the others take the slow end of its spread, and every run draws its
+    current as at the fast end."""
+    if run in (3, 4):
+        lines = ["* release clock at its nominal frequency, its current drawn as at the fast end"]
+    else:
+        lines = ["* release clock at the slow end, its current drawn as at the fast end",
+                 ".param f_release = {f_slow}"]
+    return lines + [".param f_drawn   = {f_fast}"]
 
 
 # ----------------------------------------------------------------------------
@@ -439,10 +494,10 @@ def greatest(runs, names):
 
 
 def combine(runs, pair_list, found):
-    """The greatest difference over both runs with its pair, the greatest
-    pin against vss and gate stress of the switch, and the least VL of the
-    counted spans. A run that stopped early leaves the spans it did not
-    reach uncounted."""
+    """The greatest difference over the runs with its pair, the greatest
+    pin against vss and gate stress of the switch, the least VL of the
+    counted spans and the greatest code at a carrier's return. A run that
+    stopped early leaves the spans it did not reach uncounted."""
     names = {str(index): f"{first} {second}" for index, (first, second) in enumerate(pair_list)}
     names["vl"] = "vl 0"
     worst_value, worst_name = greatest(runs, names)
@@ -454,7 +509,7 @@ def combine(runs, pair_list, found):
     codes = [run.code_at_return for run in runs if run.code_at_return is not None]
     attacks = [run.attack_s for run in runs if run.attack_s is not None]
     return Result(worst_value, worst_name, pin_value, pin, gate_value, gate_name,
-                  min(least) if least else None, codes[0] if codes else None,
+                  min(least) if least else None, max(codes) if codes else None,
                   any(run.stopped for run in runs), attacks[0] if attacks else None)
 
 
@@ -515,7 +570,9 @@ def simulate(deck_text, folder, name):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m pumpsizer.overstress",
-        description="Overstress bench (runs 1 and 2 of architecture section 4.2), or with "
+        description="Overstress bench (runs 1 and 2 of architecture section 4.2, and runs 3 "
+                    "and 4 of the release at +5 dBm with the comparator's offset at each "
+                    "sign), or with "
                     "--poweron the power-on bench, over every MOS terminal pair of the "
                     "extracted block. Run from signoff, which sets SIGNOFF_HEADER, "
                     "SIGNOFF_NETLIST and SIGNOFF_DIR.")
@@ -541,9 +598,9 @@ def main(argv=None):
               f"{len(gate_pairs(found, pair_list))} gate pairs of the switch")
         # Run 2 goes first: an inverted or stuck controller lets VL pass
         # 2.2 V within about 100 ns of it, which ends the bench before the
-        # 17.5 us of run 1.
+        # 32.5 us of the other runs.
         runs = []
-        for run in (POWERON,) if args.poweron else (2, 1):
+        for run in (POWERON,) if args.poweron else (2, 1, 3, 4):
             name = run if run == POWERON else f"run{run}"
             output = simulate(deck(header, netlist, root, pair_list, run), folder, name)
             runs.append(read_run(output, len(pair_list), run_length(run)))
