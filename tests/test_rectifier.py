@@ -262,6 +262,39 @@ def test_chain_search_is_read_at_the_fine_step(nominal, tmp_path):
     assert coarse > target * (1 + 3 * rectifier.IL_TOLERANCE)
 
 
+def _tank_search(spec, corner, folder, case, vin_first, analysis=rectifier.CHAIN_ANALYSIS):
+    circuit = "\n".join([".param vin=0.6", *rectifier.drive_lines(spec),
+                         (CASES / case).read_text()])
+    sweep = batch.Sweep("chain", circuit, analysis, rectifier.CHAIN_FIGURES,
+                        [{"vin_first": vin_first}])
+    return batch.run(sweep, spec.kit, corner, folder)["tt_27"][0]
+
+
+@pytest.mark.parametrize("vin_first", [0.5, 1.2])
+def test_chain_search_where_the_fine_step_reads_higher(nominal, tmp_path, vin_first):
+    # Under the carrier the tank reads about 7 % higher at the fine step.
+    # The search once took its first fine step along a slope from a coarse
+    # point, so from 1.2 V it stepped away and ran out of transients.
+    spec, corner = nominal
+    figures = _tank_search(spec, corner, tmp_path, "chain_tank_low.sp", vin_first)
+    target = spec.output.il_a + spec.output.detector_budget_a
+    assert figures["settled"] == 1 and figures["steps"] == rectifier.FINE_STEPS
+    assert figures["il"] == pytest.approx(target, rel=rectifier.IL_TOLERANCE)
+
+
+def test_unsettled_chain_search_keeps_its_last_figures(nominal, tmp_path):
+    # With one transient the search cannot settle, and the point must still
+    # print its figures so that the flow names it
+    spec, corner = nominal
+    analysis = rectifier.CHAIN_ANALYSIS.replace(f"while tries < {rectifier.SEARCH_MOST}",
+                                                "while tries < 1").replace(
+        f"if tries < {rectifier.SEARCH_MOST}", "if tries < 1")
+    figures = _tank_search(spec, corner, tmp_path, "chain_tank_low.sp", 1.2, analysis)
+    assert figures["settled"] == 0 and figures["tries"] == 1
+    with pytest.raises(rectifier.FlowError, match="IL did not reach its target"):
+        rectifier.read_chain("tt_27", {"wn": 2.0}, figures)
+
+
 # ----------------------------------------------------------------------------
 # Picking the refined point
 # ----------------------------------------------------------------------------

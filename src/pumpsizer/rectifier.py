@@ -346,6 +346,7 @@ let vin_now = vin_first
 let vin_last = 0
 let error_last = 0
 let have_last = 0
+let slope = 0
 let tries = 0
 let settled = 0
 while tries < {SEARCH_MOST}
@@ -383,12 +384,19 @@ while tries < {SEARCH_MOST}
     break
   end
   if abs(error_now) < {IL_TOLERANCE}
+    if have_last = 1
+      let slope = (error_now - error_last)/(vin_now - vin_last)
+    end
     let points = {FINE_STEPS}
+    let have_last = 0
   else
     if have_last = 0
       let vin_next = vin_now*1.05
       if error_now > 0
         let vin_next = vin_now/1.05
+      end
+      if slope > 0
+        let vin_next = vin_now - error_now/slope
       end
     else
       let slope = (error_now - error_last)/(vin_now - vin_last)
@@ -409,7 +417,9 @@ while tries < {SEARCH_MOST}
     let have_last = 1
     let vin_now = vin_next
   end
-  destroy all
+  if tries < {SEARCH_MOST}
+    destroy all
+  end
 end
 let steps = points
 let amplitude = vin_now
