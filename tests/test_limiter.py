@@ -396,7 +396,7 @@ def test_conductance_of_no_amplitude_is_refused():
 @pytest.mark.parametrize("current, held", [(99.99e-9, True), (100e-9, True), (100.01e-9, False)])
 def test_clamp_just_past_its_current(current, held):
     delivered = {1.0: {"ss_85": current, "tt_27": 10e-9}, 1.2: {"ss_85": 20e-9, "tt_27": 5e-9}}
-    found = limiter.least_clamping([1.2, 1.0], delivered, 100e-9)
+    found = limiter.least_within([1.2, 1.0], delivered, 100e-9)
     assert found[0] == (1.0 if held else 1.2)
 
 
@@ -404,7 +404,7 @@ def test_clamp_just_past_its_current(current, held):
 def test_clamp_judges_the_worst_corner_in_both_orders(reverse):
     rows = [("ss_85", 150e-9), ("ff_85", -50e-9)]
     delivered = {1.0: dict(reversed(rows) if reverse else rows)}
-    assert limiter.least_clamping([1.0], delivered, 100e-9) is None
+    assert limiter.least_within([1.0], delivered, 100e-9) is None
     with pytest.raises(DetectorError, match="150.0 nA at ss_85"):
         limiter.check_clamp(1.0, delivered[1.0], 100e-9)
 
@@ -568,6 +568,70 @@ def test_width_of_the_stress_only_rule_is_refused(tmp_path):
     delivered = {corner: figures["il_late"] for corner, figures in clamped[old_rule].items()}
     with pytest.raises(DetectorError, match="over the clamp strength"):
         limiter.check_clamp(old_rule, delivered, spec.limiter.clamp.current_a)
+
+
+@pytest.mark.parametrize("stress, least", [(1.8999, 1.92), (1.90, 1.92), (1.9001, 1.97)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_width_of_the_stress_just_past_its_budget(stress, least, reverse):
+    # the wider unit keeps its segment further within the budget
+    rows = [("ss_85", stress), ("tt_m20", 1.7)]
+    figures = {1.92: dict(reversed(rows) if reverse else rows),
+               1.97: {"ss_85": 1.85, "tt_m20": 1.6}}
+    widths = [1.97, 1.92] if reverse else [1.92, 1.97]
+    assert limiter.least_within(widths, figures, 1.90)[0] == least
+
+
+@pytest.mark.parametrize("segments, codes", [([1, 2, 4], (7, 1)), ([4, 1, 2], (7, 2)),
+                                             ([2, 4, 1], (7, 4))])
+def test_stress_codes_take_the_smallest_segment_alone(segments, codes):
+    assert limiter.stress_codes(segments) == codes
+
+
+@pytest.mark.parametrize("code, gates", [(None, "vdrv vdrv vdrv"), (7, "vdrv vdrv vdrv"),
+                                         (1, "vdrv 0 0"), (6, "0 vdrv vdrv")])
+def test_clamp_deck_drives_the_gates_of_its_code(code, gates, tmp_path):
+    spec = load_spec(SPEC)
+    deck = limiter.clamp_deck(spec, "", tmp_path, code)
+    assert f"Xdut rfp rfn vl 0 vdrv {gates} harvester" in deck.splitlines()
+
+
+# Unit width and tap of the sizing of 5895698, which the overstress case of
+# the release at +5 dBm failed at ss_m20
+OLD_TAP, OLD_WIDTH_UM = 3, 1.04
+
+
+def test_old_tap_fails_the_stress_with_the_smallest_segment_alone(tmp_path):
+    # At ss_27 with VL at 1.95 V the old switch held its gate within 1.90 V
+    # of the lower pin at code 7 (1.592 V when the test was written) but
+    # not with sw0 alone (1.946 V)
+    spec = load_spec(SPEC)
+    sizing = json.loads(SIZING.read_text())
+    corner_set = corners.pick(corners.read_corners(LIMITS), ["ss_27"])
+    text = limiter.switch_netlist(sizing, OLD_TAP)
+    stress = {}
+    for code in limiter.stress_codes(spec.limiter.segments):
+        figures = limiter._clamp_runs(spec, text, corner_set, tmp_path, f"stress{code}",
+                                      [OLD_WIDTH_UM], 1.95, code)[OLD_WIDTH_UM]["ss_27"]
+        stress[code] = max(figures["stress_p"], figures["stress_n"])
+    assert stress[7] < spec.limiter.clamp.gate_drain_v < stress[1]
+    with pytest.raises(DetectorError, match="ss_27"):
+        limiter.check_stress({"ss_27": stress[1]}, spec.limiter.clamp.gate_drain_v)
+
+
+def test_estimate_chain_settles_at_the_clamp_current(tmp_path):
+    # At ss_m20 the chain with its pin junctions read 97.9 and
+    # 102.2 nA 0.17 % of amplitude apart, and a search held to 1 % gave no
+    # figure within its ten transients
+    spec = load_spec(SPEC)
+    sizing = json.loads(SIZING.read_text())
+    corner_set = corners.pick(corners.read_corners(LIMITS), ["ss_m20"])
+    path = tmp_path / "harvester.spice"
+    path.write_text(limiter.switch_netlist(sizing, OLD_TAP, width_param=False))
+    point, vdrv = limiter._chain(spec, path, corner_set, tmp_path, "chain",
+                                 spec.limiter.clamp.current_a, 1.28, 0.5)["ss_m20"]
+    assert point.il_a == pytest.approx(spec.limiter.clamp.current_a,
+                                       rel=limiter.ESTIMATE_TOLERANCE)
+    assert 0.5 < vdrv < 1.28
 
 
 def test_switch_sizing_needs_the_match(tmp_path):

@@ -109,6 +109,19 @@ def test_stopped_run_and_missing_attack_fail():
     assert "no attack" in protect.misses(runs, 1.93, 1.90)[0]
 
 
+def test_poweron_run_of_the_protection_ends_after_the_first_attack(tmp_path):
+    # The bench's power-on run goes on through the release, which is the
+    # switch's case, so the junction is judged on the first 2 us
+    cells = tmp_path / "cells.spice"
+    cells.write_text((ROOT / "tests/cases/overstress_block.spice").read_text())
+    pairs = overstress.pairs(overstress.devices(cells.read_text()))
+    text = overstress.deck("header.spice", cells, ROOT, pairs, overstress.POWERON,
+                           protect.POWERON_S)
+    assert "tran $&step 2e-06 0 $&longest uic" in text
+    assert "Vpower pdbm    0 pwl(0 5 2e-06 5)" in text
+    assert protect.POWERON_S < overstress.POWERON_S
+
+
 def test_least_holding_side():
     assert protect.least_holding({1.28: [], 0.64: ["miss"], 0.9: []}) == 0.9
     assert protect.least_holding({0.9: [], 1.28: [], 0.64: ["miss"]}) == 0.9

@@ -155,10 +155,12 @@ def _detector_line(record):
 
 def _switch_line(result):
     clamp, clock = result["limiter"]["clamp"], result["limiter"]["clock"]
-    return (f"switch unit {clamp['w_um']} um (estimate {clamp['estimate_um']} um), gates from "
-            f"the tap after stage {clamp['tap']}: {clamp['worst_delivered_a'] * 1e9:.1f} nA at "
-            f"{clamp['worst_corner']}, gate to drain {clamp['gate_drain_v'][clamp['worst_stress_corner']]} V "
-            f"at {clamp['worst_stress_corner']}; release clock {clock['frequency_hz'] / 1e6:.3f} MHz")
+    stress = clamp["gate_drain_v"][f"{clamp['w_um']:g}"][clamp["worst_stress_corner"]]
+    return (f"switch unit {clamp['w_um']} um (clamp alone {clamp['clamp_w_um']} um, estimate "
+            f"{clamp['estimate_um']} um), gates from the tap after stage {clamp['tap']}: "
+            f"{clamp['worst_delivered_a'] * 1e9:.1f} nA at {clamp['worst_corner']}, gate to "
+            f"drain {stress} V at {clamp['worst_stress_corner']}; release clock "
+            f"{clock['frequency_hz'] / 1e6:.3f} MHz")
 
 
 def run_limiter(arguments):

@@ -436,14 +436,14 @@ def conductance_needed(v_th, z_th, y_load, amplitude_v):
 # Switch: picking from simulated widths
 # ----------------------------------------------------------------------------
 
-def least_clamping(widths_um, delivered_a, most_a):
-    """Least width whose greatest delivered current over the corners is at
-    most most_a, with that current and its corner, or None. delivered_a maps
-    each width to the current of every corner."""
+def least_within(widths_um, figures, most):
+    """Least width whose greatest figure over the corners is at most most,
+    with that figure and its corner, or None. figures maps each width to the
+    figure of every corner, a delivered current or a stress."""
     for width in sorted(widths_um):
-        by_corner = delivered_a[width]
+        by_corner = figures[width]
         worst = rectifier.greatest(by_corner)
-        if by_corner[worst] <= most_a:
+        if by_corner[worst] <= most:
             return width, by_corner[worst], worst
     return None
 
@@ -522,6 +522,11 @@ PROBE_GATES_V = [round(0.3 + 0.05 * step, 2) for step in range(31)]
 CLAMP_STOP_S   = 800e-9
 CLAMP_WINDOW_S = (600e-9, 800e-9)
 
+# At the clamp current the chain sits at its knee, where IL moves 4 % for
+# 0.2 % of amplitude and one window's reading wanders by a few per cent, so
+# the estimate's chain settles within 5 %. The clamp runs confirm the width.
+ESTIMATE_TOLERANCE = 0.05
+
 # Widths of the first clamp runs, as factors of the estimate, and how many
 # more are run between the last that failed and the first that held
 WIDTH_FACTORS = (0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.25, 1.4, 1.6, 1.8, 2.0, 2.5)
@@ -564,17 +569,21 @@ let c_off_um = imag(i(Vrfn) - i(Vrfp))/(2*2)/(2*pi*{frequency:g})
 """
 
 
-def clamp_deck(spec, netlist_text, root):
-    """The block at code 7, gates at vdrv, driven through the harness with VL
-    held at vl_held."""
+def clamp_deck(spec, netlist_text, root, code=None):
+    """The block driven through the harness with VL held at vl_held, the
+    gates of the segments that code sets at vdrv and the others at 0 V.
+    Without a code every segment is on."""
     benches = Path(root) / "benches"
+    segments = len(spec.limiter.segments)
+    code = 2 ** segments - 1 if code is None else code
+    gates = " ".join("vdrv" if code >> bit & 1 else "0" for bit in range(segments))
     return "\n".join([
         ".param w_switch=1 vl_held=1.2",
         f".include {benches.resolve() / 'harness.sp'}",
         f".include {benches.resolve() / 'edges.sp'}",
         f".include {benches.resolve() / 'source.sp'}",
         netlist_text,
-        "Xdut rfp rfn vl 0 vdrv vdrv vdrv vdrv harvester",
+        f"Xdut rfp rfn vl 0 vdrv {gates} harvester",
         "Vvl  vl 0 {vl_held}",
     ]) + "\n"
 
@@ -617,7 +626,7 @@ def switch_netlist(sizing, tap, width_param=True):
 def _chain(spec, netlist_path, corner_set, folder, name, il_a, vl_v, vin_v):
     """Amplitude at which the block with its switch off delivers il_a into
     vl_v, with its input impedance and v(vdrv) there."""
-    analysis = rectifier.chain_analysis({"vdrv_v": "v(vdrv)"})
+    analysis = rectifier.chain_analysis({"vdrv_v": "v(vdrv)"}, ESTIMATE_TOLERANCE)
     sweep = batch.Sweep(f"switch {name}", admittance.block_deck(spec, netlist_path), analysis,
                         rectifier.CHAIN_FIGURES + ["vdrv_v"],
                         [{"il_target": il_a, "vl": vl_v, "vin_first": vin_v}],
@@ -630,6 +639,28 @@ def _chain(spec, netlist_path, corner_set, folder, name, il_a, vl_v, vin_v):
     return points
 
 
+def _stress_runs(spec, text, corner_set, folder, name, widths):
+    """Greatest gate-to-drain stress of an on segment at every width and
+    corner, with VL at the overstress limit, over the stress codes."""
+    stress = {width: {} for width in widths}
+    for code in stress_codes(spec.limiter.segments):
+        runs = _clamp_runs(spec, text, corner_set, folder, f"{name}{code}", widths,
+                           overstress_limit(spec), code)
+        for width in widths:
+            for corner, figures in runs[width].items():
+                value = max(figures["stress_p"], figures["stress_n"])
+                stress[width][corner] = max(stress[width].get(corner, value), value)
+    return stress
+
+
+def stress_codes(segments):
+    """Codes of the stress runs: every segment on, and the smallest alone.
+    The smallest alone lets the pins swing widest, and at +5 dBm the release
+    passes it while vdrv is near its peak."""
+    smallest = min(range(len(segments)), key=lambda index: segments[index])
+    return (2 ** len(segments) - 1, 1 << smallest)
+
+
 def _interpolate(xs, ys, x):
     if not xs[0] <= x <= xs[-1]:
         raise DetectorError(f"limiter: gate voltage {x:.3f} V lies outside the probed "
@@ -637,8 +668,8 @@ def _interpolate(xs, ys, x):
     return float(np.interp(x, xs, ys))
 
 
-def _clamp_runs(spec, text, corner_set, folder, name, widths, vl_v):
-    deck = clamp_deck(spec, text, spec_root(spec))
+def _clamp_runs(spec, text, corner_set, folder, name, widths, vl_v, code=None):
+    deck = clamp_deck(spec, text, spec_root(spec), code)
     points = [{"w_switch": width, "vl_held": vl_v, "pav_dbm": spec.limiter.clamp.power_dbm}
               for width in widths]
     sweep = batch.Sweep(f"clamp {name}", deck, clamp_analysis(), CLAMP_FIGURES, points,
@@ -660,8 +691,9 @@ def spec_root(spec):
 
 def size_switch(spec, sizing, corner_set, folder, window, report=None):
     """Least unit width of the switch that holds the block to the clamp
-    current at code 7, at the highest gate drive tap whose gate-to-drain
-    stress meets its budget, with the off-capacitance checked after."""
+    current at code 7 and keeps an on segment within the gate-to-drain
+    budget at every stress code, at the highest gate drive tap where the
+    span holds such a width, with the off-capacitance checked after."""
     folder = Path(folder)
     clamp = spec.limiter.clamp
     switch = spec.limiter.switch
@@ -707,7 +739,7 @@ def size_switch(spec, sizing, corner_set, folder, window, report=None):
                            window.low_v)
         delivered = {width: {corner: figures["il_late"] for corner, figures in rows.items()}
                      for width, rows in runs.items()}
-        found = least_clamping(widths, delivered, clamp.current_a)
+        found = least_within(widths, delivered, clamp.current_a)
         if found is None:
             raise DetectorError(f"limiter: no unit width up to {widths[-1]} um at tap {tap} "
                                 f"holds the block to {clamp.current_a * 1e9:g} nA")
@@ -723,23 +755,46 @@ def size_switch(spec, sizing, corner_set, folder, window, report=None):
                 delivered.update({width: {corner: figures["il_late"]
                                           for corner, figures in runs[width].items()}
                                   for width in more})
-        width, worst_a, worst_corner = least_clamping(sorted(delivered), delivered,
-                                                      clamp.current_a)
+        clamp_um, worst_a, worst_corner = least_within(sorted(delivered), delivered,
+                                                       clamp.current_a)
 
-        # gate to drain of an on segment with VL at the overstress limit
-        top = _clamp_runs(spec, text, corner_set, folder / f"tap{tap}", "stress", [width],
-                          overstress_limit(spec))[width]
-        stress = {corner: max(figures["stress_p"], figures["stress_n"])
-                  for corner, figures in top.items()}
-        try:
-            stressed = check_stress(stress, clamp.gate_drain_v)
-        except DetectorError as error:
+        # Gate to drain of an on segment, over the span's widths from the
+        # clamp's up, then between the last two
+        upward = [width for width in sorted(delivered) if width >= clamp_um]
+        stress = _stress_runs(spec, text, corner_set, folder / f"tap{tap}", "stress", upward)
+        found = least_within(upward, stress, clamp.gate_drain_v)
+        if found is None:
+            widest = upward[-1]
+            error = DetectorError(
+                f"limiter: no unit width from {clamp_um} to {widest} um at tap {tap} keeps an "
+                f"on segment within {clamp.gate_drain_v:g} V from gate to drain "
+                f"({max(stress[widest].values()):.3f} V at {widest} um, "
+                f"{rectifier.greatest(stress[widest])})")
             if tap == 1:
-                raise
+                raise error
             if report:
                 report(f"tap {tap}: {error}")
             continue
+        below = [width for width in upward if width < found[0]]
+        if below:
+            more = sorted({rectifier.on_grid(below[-1] + (found[0] - below[-1]) * step
+                                             / (REFINE_WIDTHS + 1), least_um)
+                           for step in range(1, REFINE_WIDTHS + 1)} - set(upward))
+            if more:
+                stress.update(_stress_runs(spec, text, corner_set, folder / f"tap{tap}",
+                                           "stress_refine", more))
+            found = least_within(sorted(stress), stress, clamp.gate_drain_v)
         break
+
+    # the clamp again at the width that both budgets give
+    width = found[0]
+    stressed = check_stress(stress[width], clamp.gate_drain_v)
+    if width not in runs:
+        runs.update(_clamp_runs(spec, text, corner_set, folder / f"tap{tap}", "built",
+                                [width], window.low_v))
+        delivered[width] = {corner: figures["il_late"] for corner, figures in runs[width].items()}
+    worst_corner = check_clamp(width, delivered[width], clamp.current_a)
+    worst_a = delivered[width][worst_corner]
 
     record = {
         "tap": tap,
@@ -750,10 +805,14 @@ def size_switch(spec, sizing, corner_set, folder, window, report=None):
         "estimate_corner": estimated_corner,
         "estimates_um": {corner: round(value, 3) for corner, value in estimates.items()},
         "vl_held_v": round(window.low_v, 4),
+        "clamp_w_um": clamp_um,
         "delivered_a": {f"{width_um:g}": rows for width_um, rows in sorted(delivered.items())},
         "worst_delivered_a": worst_a,
         "worst_corner": worst_corner,
-        "gate_drain_v": {corner: round(value, 4) for corner, value in stress.items()},
+        "stress_codes": list(stress_codes(spec.limiter.segments)),
+        "gate_drain_v": {f"{width_um:g}": {corner: round(value, 4)
+                                           for corner, value in rows.items()}
+                         for width_um, rows in sorted(stress.items())},
         "worst_stress_corner": stressed,
         "off_capacitance_f_um": c_off_um,
         "clamped_amplitude_v": {corner: round(figures["amplitude"], 4)

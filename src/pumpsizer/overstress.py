@@ -239,9 +239,9 @@ def _gap(on, start, end, stop):
     return points + [(start, 1), (start + EDGE_S, 0), (end, 0), (end + EDGE_S, 1), (stop, 1)]
 
 
-def run_power(run):
+def run_power(run, stop=None):
     """Power in dBm and carrier presence of a run as pwl points."""
-    stop = run_length(run)
+    stop = stop or run_length(run)
     if run == 1:
         times = run1_times()
         power = [(0, RAMP_FROM_DBM), (times["ramp_end"], RAMP_TO_DBM),
@@ -290,14 +290,14 @@ def _pwl(points):
 # Deck
 # ----------------------------------------------------------------------------
 
-def deck(header, netlist, root, pair_list, run):
+def deck(header, netlist, root, pair_list, run, stop_s=None):
     """One run of the bench: 1 from VL = 1.2 V over the stimulus of section
     4.2, 2 from VL = 1.90 V at +5 dBm, 3 and 4 from VL = 1.75 V at +5 dBm
     with a carrier gap, or the power-on run from every node at 0 V at
-    +5 dBm."""
+    +5 dBm. stop_s ends a run of constant power earlier than the bench."""
     benches = Path(root).resolve() / "benches"
-    stop = run_length(run)
-    power, present = run_power(run)
+    stop = stop_s or run_length(run)
+    power, present = run_power(run, stop)
     rise, fall = OFFSETS[run]
     title = "power-on run" if run == POWERON else f"overstress run {run}"
     lines = [

@@ -33,7 +33,11 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
+# The junction holds the first swings of a carrier's return and of power-on
+# until the first attack, which came by 1.4 us at every corner. The release
+# that follows is the switch's own case, so the power-on run stops at 2 us.
 RUNS = (2, overstress.POWERON)
+POWERON_S = 2e-6
 
 
 class ProtectionError(RuntimeError):
@@ -132,7 +136,7 @@ def misses(stresses, pair_most_v, pin_most_v):
             found.append(f"{name}: VL passed {overstress.STOP_V} V")
             continue
         if run == overstress.POWERON and figure.attack_s is None:
-            found.append(f"{name}: no attack within {overstress.POWERON_S * 1e6:g} us")
+            found.append(f"{name}: no attack within {POWERON_S * 1e6:g} us")
         if figure.pair_v > pair_most_v:
             found.append(f"{name}: pair {figure.pair} at {figure.pair_v:.4f} V, over "
                          f"{pair_most_v:.3f} V")
@@ -233,11 +237,13 @@ class Stressor:
         folder = self.folder / f"side_{side:g}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT)
-        deck = overstress.deck(self.header.resolve(), cells.resolve(), self.root, pair_list, run)
+        stop = POWERON_S if run == overstress.POWERON else overstress.run_length(run)
+        deck = overstress.deck(self.header.resolve(), cells.resolve(), self.root, pair_list, run,
+                               stop)
         try:
             output = overstress.simulate(deck, folder, name)
             figure = stress(overstress.read_run(output, len(pair_list),
-                                                overstress.run_length(run)), pair_list)
+                                                stop), pair_list)
         except overstress.OverstressError as error:
             self.report(f"side {side:g} um, {name}: no figure ({error})")
             return Failed(str(error))

@@ -334,9 +334,10 @@ def chain_deck(spec, stages):
     return "\n".join(lines) + "\n"
 
 
-def chain_analysis(means=None):
-    """The amplitude search of the chain. means maps more figures to the
-    vectors whose mean over the second window each one is."""
+def chain_analysis(means=None, tolerance=IL_TOLERANCE):
+    """The amplitude search of the chain, which settles where IL lies within
+    tolerance of its target. means maps more figures to the vectors whose
+    mean over the second window each one is."""
     means = means or {}
     extra = "".join(f" {vector}" for vector in means.values())
     lines = "".join(f"  let {name} = mean({vector}[middle,last])\n" for name, vector in means.items())
@@ -379,11 +380,11 @@ while tries < {SEARCH_MOST}
   end
   let error_now = ln(il_used/il_target)
   let tries = tries + 1
-  if abs(error_now) < {IL_TOLERANCE} and points = {FINE_STEPS}
+  if abs(error_now) < {tolerance} and points = {FINE_STEPS}
     let settled = 1
     break
   end
-  if abs(error_now) < {IL_TOLERANCE}
+  if abs(error_now) < {tolerance}
     if have_last = 1
       let slope = (error_now - error_last)/(vin_now - vin_last)
     end
