@@ -393,3 +393,50 @@ def test_missing_environment_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert overstress.main([]) == 2
     assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# A run whose step stalls
+# ----------------------------------------------------------------------------
+
+STALLED = ("doAnalyses: TRAN:  Timestep too small; time = 1.94724e-06, timestep = 5.12295e-23: "
+           "trouble with node \"xdut.vss__label4xt8\"\nError: incomplete or empty netlist\n")
+
+
+def _fake_ngspice(outputs, decks):
+    def run(deck_text, folder, name):
+        decks.append((name, deck_text))
+        text = outputs.pop(0)
+        errors = [line for line in text.splitlines() if "Error" in line]
+        stalls = [line for line in text.splitlines() if overstress.STALL in line]
+        return text, 1 if errors else 0, errors, stalls
+    return run
+
+
+def test_stalled_run_is_run_again_at_the_fixed_step(tmp_path, monkeypatch):
+    pairs = overstress.pairs(overstress.devices(BLOCK.read_text()))
+    text = overstress.deck("header.sp", "block.spice", ROOT, pairs, 3)
+    decks, notes = [], []
+    monkeypatch.setattr(overstress, "_ngspice", _fake_ngspice([STALLED, "@overstress ok\n"],
+                                                               decks))
+    assert overstress.simulate(text, tmp_path, "run3", notes.append) == "@overstress ok\n"
+    assert [name for name, _ in decks] == ["run3", "run3_fixed"]
+    assert "let longest = step" in decks[1][1] and "let longest = 1.5*step" not in decks[1][1]
+    assert len(notes) == 1 and "Timestep too small" in notes[0]
+
+
+def test_run_that_stalls_twice_names_the_stall(tmp_path, monkeypatch):
+    pairs = overstress.pairs(overstress.devices(BLOCK.read_text()))
+    text = overstress.deck("header.sp", "block.spice", ROOT, pairs, 3)
+    monkeypatch.setattr(overstress, "_ngspice", _fake_ngspice([STALLED, STALLED], []))
+    with pytest.raises(OverstressError, match="run3 failed .*Timestep too small"):
+        overstress.simulate(text, tmp_path, "run3")
+
+
+def test_other_errors_are_not_run_again(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(overstress, "_ngspice",
+                        _fake_ngspice(["Error: unknown model foo\n"], decks))
+    with pytest.raises(OverstressError, match="unknown model foo"):
+        overstress.simulate("let longest = 1.5*step\n", tmp_path, "run1")
+    assert len(decks) == 1

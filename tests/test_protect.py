@@ -207,6 +207,11 @@ def test_each_side_is_drawn_and_extracted_with_its_junctions(tmp_path):
                                                       "harvester.spice").stat().st_mtime_ns
 
 
+    # a second run of the tool draws the side again in the same folder
+    again = protect.Drawer(sizing, ROOT, tmp_path).netlist(0.64).read_text()
+    assert [line for line in again.splitlines() if "pd2nw" in line] == junctions
+
+
 def test_failed_layout_names_its_log(tmp_path):
     sizing = json.loads((ROOT / "designs/harvester915/sizing.json").read_text())
     sizing["vdrv_stage"] = sizing["rectifier"]["stages"]

@@ -82,6 +82,11 @@ RESET_S = 1e-12
 STEPS_A_PERIOD = 40
 LONGEST_STEPS  = 1.5
 
+# A step that grows can stall at a junction's tap node of the rc extraction,
+# as run 3 did at tt_m20 with the 0.45 um junction, and the fixed step of
+# 1/40 then runs the deck through
+STALL = "Timestep too small"
+
 
 class OverstressError(RuntimeError):
     pass
@@ -552,7 +557,7 @@ def verdict(result, poweron=False):
     return lines, 0
 
 
-def simulate(deck_text, folder, name):
+def _ngspice(deck_text, folder, name):
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck_text)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
@@ -561,8 +566,23 @@ def simulate(deck_text, folder, name):
     (Path(folder) / f"{name}.log").write_text(output)
     errors = [line for line in output.splitlines()
               if re.search(r"\berror\b", line, re.I) and not line.startswith("@overstress")]
-    if result.returncode != 0 or errors:
-        detail = errors[-1] if errors else f"exit {result.returncode}"
+    stalls = [line.strip() for line in output.splitlines() if STALL in line]
+    return output, result.returncode, errors, stalls
+
+
+def simulate(deck_text, folder, name, note=None):
+    """Output of one run. A run whose step stalls is run once more at the
+    fixed step of 1/40 period, and note hears of it."""
+    output, code, errors, stalls = _ngspice(deck_text, folder, name)
+    if stalls:
+        fixed = deck_text.replace(f"let longest = {LONGEST_STEPS}*step", "let longest = step")
+        if fixed != deck_text:
+            if note:
+                note(f"overstress: {name} stopped ({stalls[0]}); run again at a fixed step "
+                     f"of 1/{STEPS_A_PERIOD} period")
+            output, code, errors, stalls = _ngspice(fixed, folder, f"{name}_fixed")
+    if code != 0 or errors or stalls:
+        detail = stalls[0] if stalls else errors[-1] if errors else f"exit {code}"
         raise OverstressError(f"overstress: {name} failed ({detail})")
     return output
 
@@ -602,7 +622,8 @@ def main(argv=None):
         runs = []
         for run in (POWERON,) if args.poweron else (2, 1, 3, 4):
             name = run if run == POWERON else f"run{run}"
-            output = simulate(deck(header, netlist, root, pair_list, run), folder, name)
+            output = simulate(deck(header, netlist, root, pair_list, run), folder, name,
+                              print)
             runs.append(read_run(output, len(pair_list), run_length(run)))
             elapsed = re.findall(r"Total elapsed time \(seconds\) = (\S+)", output)
             print(f"overstress: {name} took {elapsed[-1] if elapsed else '?'} s")

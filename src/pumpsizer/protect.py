@@ -193,6 +193,10 @@ class Drawer:
         folder = self.folder / f"side_{side:g}"
         layout = folder / "layout"
         layout.mkdir(parents=True, exist_ok=True)
+        # Magic reads a device cell of an earlier run from its folder in
+        # place of generating it, and then stops, so a new run starts bare
+        for cell in layout.glob("*.mag"):
+            cell.unlink()
         sizing = json.loads(json.dumps(self.sizing))
         sizing["limiter"]["protection"] = {"model": DIODE, "side_um": side}
         write_atomic(folder / "sizing.json", json.dumps(sizing, indent=2) + "\n")
@@ -241,7 +245,7 @@ class Stressor:
         deck = overstress.deck(self.header.resolve(), cells.resolve(), self.root, pair_list, run,
                                stop)
         try:
-            output = overstress.simulate(deck, folder, name)
+            output = overstress.simulate(deck, folder, name, self.report)
             figure = stress(overstress.read_run(output, len(pair_list),
                                                 stop), pair_list)
         except overstress.OverstressError as error:
