@@ -4,6 +4,7 @@
 
 import re
 import shutil
+import subprocess
 
 import pytest
 
@@ -559,3 +560,57 @@ def test_ramp_near_target_within_agreement_is_taken_at_a_window(tmp_path, time, 
         assert "creeping upward" not in output and "level within agreement" not in output
         assert re.search(r"not settled at -20 dBm after 2560 periods", output)
         assert _single(figures, "settled") == 0
+
+
+# ----------------------------------------------------------------------------
+# A block of two states near its root
+# ----------------------------------------------------------------------------
+
+STATES_ROOT_DBM = -18.9
+
+
+def _search_over_states(tmp_path, state_low):
+    """The search of the bench over point_states.ngs in place of point.ngs."""
+    folder = tmp_path / "benches"
+    folder.mkdir()
+    shutil.copy(BENCH / "benches" / "search.ngs", folder / "search.ngs")
+    shutil.copy(CASES / "point_states.ngs", folder / "point.ngs")
+    (tmp_path / "run.sp").write_text(f"""search over a block of two states
+R1 a 0 1
+.control
+set bench = states
+let target = {TARGET_A}
+let root_dbm = {STATES_ROOT_DBM}
+let state_low = {state_low}
+setcs benches = "{folder}"
+source $benches/search.ngs
+echo "converged = $&converged"
+echo "points = $&points"
+echo "pav_dbm = $&report"
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=60)
+    return result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("state_low", [0.72, 0.8])
+def test_overturned_loose_reading_makes_later_points_tight(tmp_path, state_low):
+    # Sample 7 read 0.81 uA loosely at a point that read 1.06 uA at the
+    # tight agreement, and the search then ran out of points reading its
+    # new ends loosely again
+    output = _search_over_states(tmp_path, state_low)
+    figures = dict(re.findall(r"^(converged|points|pav_dbm) = (\S+)$", output, re.MULTILINE))
+    assert figures["converged"] == "1", output[-3000:]
+    assert STATES_ROOT_DBM <= float(figures["pav_dbm"]) <= STATES_ROOT_DBM + RESOLUTION_DB
+    before, overturn, after = output.partition("measured again, lies on the other side")
+    assert overturn and "read loosely" in before and "read loosely" not in after
+
+
+@pytest.mark.xfail(strict=True, reason="miss:settling-mode-switch: the secant from a loose "
+                   "reading in the lower state reports a point 0.118 dB over the root")
+def test_loose_neighbour_does_not_move_the_reported_point(tmp_path):
+    output = _search_over_states(tmp_path, 0.76)
+    reported = float(re.search(r"^pav_dbm = (\S+)$", output, re.MULTILINE).group(1))
+    assert reported <= STATES_ROOT_DBM + RESOLUTION_DB
