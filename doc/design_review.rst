@@ -122,7 +122,7 @@ One reviewer read the revised limiter by reading and hand calculation, and confi
      - critical
      - The narrowest switch that keeps the gate-to-drain budget accepts 1.5 to 2.2 V of differential amplitude, while 0.6 V delivers 1.2 uA, so VL keeps rising at code 7.
      - Clamp strength is a budget of its own, at most 0.1 uA into VL held at the lowest threshold at +5 dBm at the weakest corner, with the stress and off-capacitance budgets checked after it.
-     - tests/test_limiter.py refuses the old rule's width. The tool sized 1.04 um units, which deliver at most 95.1 nA (ss_85), and run 1 regulated after every attack.
+     - tests/test_limiter.py refuses the old rule's width. The tool sized 1.97 um units (case X11), and the clamp figures in sizing.json were taken on the schematic block with the pin junctions, behind the match of the round before. On the block as built, the clamp delivers within the 0.1 uA budget at ss_85 and ss_m20 (section 9).
    * - L2
      - critical
      - An unheld VBE node falls about 0.2 V within 1 us, so the comparator reports over at every enable and sets code 7.
@@ -272,12 +272,12 @@ The runs of the sign-off showed the cases below.
      - critical
      - Run 2 switches +5 dBm on at VL = 1.90 V with the code at 0, and within 2.2 ns stage 4's pump nodes reach 1.966 V apart at ss_m20 (1.972 V at the old step of case X4), before any attack.
      - A pd2nw junction of 0.64 um a side from each pin to vss, sized by ``pumpsizer protect`` on its own extracted layout (section 10).
-     - Overstress at every corner, greatest pair 1.9293 V at ss_m20 (section 9).
+     - Run 2 at every corner, at most 1.9221 V at ss_m20 (section 9).
    * - X2
      - critical
      - At power-on the pins' common mode follows the pump nodes to 1.3 V at ss_m20, the switch loses its gate drive, and VL passes 2.2 V at every corner.
-     - The same junction holds the pins within 1.094 V of vss at power-on.
-     - Poweron at every corner, at most 1.9104 V at ss_m20 (section 9).
+     - The same junction holds the pins within 1.093 V of vss at power-on.
+     - Poweron at every corner, at most 1.9493 V at ss_m20 (section 9).
    * - X3
      - major
      - A point whose pins start off 0 V takes its first operating point latched with the default solver and at the symmetric point with KLU, so KLU moved sensitivity by up to 0.17 dB.
@@ -310,14 +310,19 @@ The runs of the sign-off showed the cases below.
      - tests/test_sensitivity_bench.py, falling ramps just inside and outside the agreement, and every corner and sample of section 9.
    * - X9
      - moderate
-     - At power-on at ss_m20 the switch's gate stands 1.9104 V over rfn at the attack, past the 1.90 V gate-to-drain budget, though under the row. The power-on figures also move by tens of millivolts with small changes, for example 1.7932 V in the tool's run and 1.9104 V in the sign-off after the last match round.
-     - None yet.
-     - Poweron at every corner prints gate_source_v (miss:poweron-gate-stress).
+     - At ss_m20 the switch's gate stands 1.9493 V over rfn after the release that follows power-on's first attack, and 1.9258 V in run 3, past the 1.90 V gate-to-drain budget, though under the rows. The power-on figures also move by tens of millivolts with small changes.
+     - None yet. The units of case X11 hold the budget in the limiter's stress runs (1.896 V), which therefore do not bound this stress.
+     - Poweron and overstress at every corner print gate_source_v (miss:poweron-gate-stress).
    * - X10
      - major
      - Without stage 1's Cx the chain settles over tens of microseconds, far past the 2560 periods (2.8 us) of a point. The search gave no figure at 7 of 9 corners, and signoff counted the fault pump_cap_open_sensitivity as caught by those runs. The two corners with a figure met the row (-17.197 dBm at tt_85, -16.726 dBm at ss_85). Runs of 40000 periods (43.7 us) from the search's start at tt_27 read IL at 1.34 uA at -16 dBm and 0.205 uA at -18 dBm over the last 1000 periods, both still rising slowly, so the faulty block meets the row there once settled. At ss_m20 IL was 0.23 uA at -16 dBm and 1.21 uA at -14 dBm, still rising.
      - None yet. The catch should come from a figure, which needs a search that follows slow settling, or a fault that the row can reach.
      - The sign-off of b0a5a92 and the long runs of section 9.1 (miss:pump-cap-open-catch).
+   * - X11
+     - major
+     - With both decisions at +10 mV, release at +5 dBm reached code 2 at ss_m20, and sw1's gate stood 1.987 V over rfn.
+     - Units 1.97 um wide keep sw0 alone within 1.90 V.
+     - Runs 3, 4, power-on (section 9).
 
 8 Cost of the sign-off
 ======================
@@ -610,7 +615,7 @@ The 85 runs took 6604 s against 5990 s. The fine step and the rule that reads no
 9 Current figures
 =================
 
-The sign-off of commit 4a4cab0 (``signoff run signoff/harvester.toml -j 8`` on 8 cores, 24 min 58 s) met every binding row, and ended SIGNOFF FAIL only because the pending rows of overstress, poweron and ctrl_direction were still listed, which this commit drops. Its figures at each corner are listed below. The datasheet, generated from the sign-off, will take their place.
+The sign-off of the design of commit 5b4ba52 (``signoff run signoff/harvester.toml -j 8`` on 8 cores, 40 min 22 s) ended SIGNOFF PASS, with every binding row met and the faults 6 of 6. Its figures at each corner are listed below. The datasheet, generated from the sign-off, will take their place.
 
 .. list-table::
    :header-rows: 1
@@ -625,81 +630,83 @@ The sign-off of commit 4a4cab0 (``signoff run signoff/harvester.toml -j 8`` on 8
      - Bandwidth (uA)
      - Start-up (us)
    * - tt_27
-     - -18.978
-     - 22.66
+     - -18.931
+     - 22.49
      - 1.9000
-     - 1.2068
-     - 1.7182
-     - 1.5297
-     - 7.358
+     - 1.2067
+     - 1.7671
+     - 1.5321
+     - 7.338
    * - tt_m20
-     - -18.651
-     - 21.40
+     - -18.572
+     - 21.23
+     - 1.9000
+     - 1.2061
+     - 1.8741
+     - 1.4123
+     - 7.516
+   * - tt_85
+     - -19.215
+     - 23.59
+     - 1.9000
+     - 1.2069
+     - 1.5525
+     - 1.3311
+     - 7.182
+   * - ss_m20
+     - -18.094
+     - 18.83
+     - 1.9258
+     - 1.2049
+     - 1.9493
+     - 1.4251
+     - 8.193
+   * - ss_27
+     - -18.497
+     - 20.24
+     - 1.9000
+     - 1.2056
+     - 1.7877
+     - 1.5194
+     - 7.939
+   * - ss_85
+     - -18.878
+     - 21.67
      - 1.9000
      - 1.2062
-     - 1.8636
-     - 1.4480
-     - 7.535
-   * - tt_85
-     - -19.293
-     - 23.82
+     - 1.6048
+     - 1.3782
+     - 7.702
+   * - ff_m20
+     - -18.933
+     - 23.42
      - 1.9000
      - 1.2071
-     - 1.5487
-     - 1.3215
-     - 7.199
-   * - ss_m20
-     - -18.166
-     - 19.01
-     - 1.9293
-     - 1.2050
-     - 1.9104
-     - 1.4166
-     - 8.199
-   * - ss_27
-     - -18.570
-     - 20.43
-     - 1.9000
-     - 1.2057
-     - 1.7857
-     - 1.5509
-     - 7.944
-   * - ss_85
-     - -18.966
-     - 21.86
-     - 1.9000
-     - 1.2063
-     - 1.5697
-     - 1.3938
-     - 7.700
-   * - ff_m20
-     - -19.025
-     - 23.56
-     - 1.9000
-     - 1.2072
-     - 1.8631
-     - 1.5697
-     - 7.032
+     - 1.8624
+     - 1.4711
+     - 7.003
    * - ff_27
-     - -19.355
-     - 24.67
+     - -19.337
+     - 24.45
      - 1.9000
-     - 1.2076
-     - 1.6812
-     - 1.4478
-     - 6.894
+     - 1.2075
+     - 1.7356
+     - 1.4605
+     - 6.864
    * - ff_85
-     - -19.567
-     - 25.68
+     - -19.540
+     - 25.45
      - 1.9000
-     - 1.2076
-     - 1.5315
-     - 1.2454
-     - 6.812
+     - 1.2074
+     - 1.5047
+     - 1.2829
+     - 6.779
 
-Overstress is VL's 1.90 V at the start of run 2 except at ss_m20, where stage 4's X and Y reach 1.9293 V apart. Each pin stayed within 1.147 V of vss in the overstress runs and 1.094 V at power-on (both at ss_m20), and the switch's gate stood at most 1.8224 V over a pin in overstress and 1.9104 V at power-on (case X9). The first attack at power-on came between 1.040 us (ff_85) and 1.414 us (ss_m20). The worst of the 30 fixed-seed samples at tt_27 was -18.911 dBm (sample 8), against at most -15 dBm, and the best -19.156 dBm. The area is 13282 um2 against 40 000 um2. The chain leaks 121.8 nA at ff_85 against the stretch row's 20 nA, missed. The faults ctrl_direction, limiter_upsized and n_formula were caught.
+Overstress is VL's 1.90 V at the start of run 2 except at ss_m20, where sw0's gate stands 1.9258 V over rfp in run 3, with the offset at +10 mV at both decisions. Run 2 reads 1.9221 V there (stage 4's X and Y) and run 4 1.8911 V. At power-on the greatest pair is sw0's gate over rfn at every corner but ff_m20, 1.9493 V at ss_m20, 0.7 mV under the row, after the release that follows the first attack (case X9). Each pin stayed within 1.152 V of vss in the overstress runs and 1.093 V at power-on (both at ss_m20). The first attack at power-on came between 1.109 us (ff_85) and 1.487 us (ss_m20). The worst of the 30 fixed-seed samples at tt_27 was -18.852 dBm (sample 8), against at most -15 dBm, and the best -19.006 dBm. The area is 13282 um2 against 40 000 um2. The chain leaks 121.8 nA at ff_85 against the stretch row's 20 nA, missed.
 
-Against the sign-off of commit 65e21a1, without junctions, sensitivity is 0.011 dB better at ss_m20, 0.056 dB worse at ff_27 and at most 0.031 dB worse at the other corners, and the worst sample 0.010 dB better. These differences include the search's new rules and the last match round, not the junctions alone. The sensitivity runs took 103.3 s on average and 377.5 s at most, against 57.2 and 111.0 s in the 2-core rehearsal of section 8.5, whose load differed, and the power-on runs at most 43.7 s. No timed 2-core rehearsal was run since (miss:ci-budgets).
+The bench runs of that sign-off took 244 s on average for run 1 (503 s at most, beside seven other runs), 19 s for run 2, 74 s for run 3, 69 s for run 4 and 74 s for the 6 us power-on run, by ngspice's elapsed times. Runs 3 and 4 and the longer power-on run add about 1600 s of simulation to a sign-off, about 13 minutes of CI on 2 cores (miss:ci-budgets).
+
+The project's clamp deck (``pumpsizer.limiter.clamp_deck`` through harness.sp, edges.sp and source.sp, every gate at vdrv, VL held at 1.28 V, +5 dBm) was run outside CI by ngspice on the block of that commit, as signoff extracts it. The block delivered -0.56 nA at ss_85 and 23.6 nA at ss_m20 over 0.6 to 0.8 us, and -2.9 and 6.0 nA over 4.8 to 5 us, within the 0.1 uA budget. The decks were written in a scratch folder and are not kept.
 
 9.1 Sign-off of b0a5a92
 -----------------------
@@ -716,7 +723,7 @@ The block carries a pd2nw junction from each pin to vss, its anode on the pin an
 10.1 Sizing
 -----------
 
-``pumpsizer protect designs/harvester915/spec.yaml --build build/protect -j 5`` (``make protect``) was run with the code of commit 0ab9c3e. It draws the block with a junction of each side of a ladder, extracts it with wire resistance through signoff, and runs overstress run 2 and the power-on run at ss_m20 on it. A side holds where every MOS pair stays under 1.93 V, 20 mV under the overstress row, and each pin within 1.90 V of vss. The first rungs held from 0.64 um, and the search between 0.45 and 0.64 um gave the table below.
+``pumpsizer protect designs/harvester915/spec.yaml --build build/protect -j 8`` (``make protect``) was run with the code of commit 86bec57 on the block with 1.97 um switch units and the match that ``make rematch`` sized for them. It draws the block with a junction of each side of a ladder, extracts it with wire resistance through signoff, and runs overstress run 2 and the first 2 us of the power-on run at ss_m20 on it. A side holds where every MOS pair stays under 1.93 V, 20 mV under the overstress row, and each pin within 1.90 V of vss. The table below lists the sides tried.
 
 .. list-table::
    :header-rows: 1
@@ -731,34 +738,48 @@ The block carries a pd2nw junction from each pin to vss, its anode on the pin an
      - Holds
    * - 0.45
      - 0.2025
-     - 1.9421
-     - 1.1918
-     - 1.8608
-     - 1.1178
+     - 1.9351
+     - 1.1853
+     - 1.7031
+     - 1.1189
      - no
    * - 0.54
      - 0.2916
-     - 1.9412
-     - 1.1891
-     - no figure
-     - no figure
+     - 1.9341
+     - 1.1823
+     - 1.6984
+     - 1.1170
      - no
    * - 0.59
      - 0.3481
-     - 1.9408
-     - 1.1878
-     - 1.8461
-     - 1.1148
+     - 1.9336
+     - 1.1808
+     - 1.6991
+     - 1.1170
      - no
    * - 0.64
      - 0.4096
-     - 1.9292
-     - 1.1468
-     - 1.7932
-     - 1.0937
+     - 1.9221
+     - 1.1434
+     - 1.7292
+     - 1.0935
      - yes
+   * - 0.91
+     - 0.8281
+     - 1.9179
+     - 1.1299
+     - no figure
+     - no figure
+     - no
+   * - 1.28
+     - 1.638
+     - 1.7451
+     - 1.0629
+     - no figure
+     - no figure
+     - no
 
-The power-on run at 0.54 um stopped at 0.2 us with a time step too small at the junction's cathode node, so that side counts as failed. At ff_85 the tool's predicted sensitivity was -19.6941 dBm without and -19.6927 dBm with the chosen junction, each behind a match sized for its own input, a cost of 0.0014 dB against the spec's most of 0.3 dB. The junctions add 0.26 fF across the pins there. Runs of 2560 periods at ff_85 on the decks of the sign-off of section 9, at its reported points, outside CI, read each drawn junction's mean current over the last 256 periods: 0.132 and 0.149 nA at the sensitivity point (-19.567 dBm, pins peaking at 0.249 V) and 0.695 and 0.703 nA at the pce point (-15.989 dBm, 0.320 V). The greatest pair at 0.64 um holds the margin by 0.8 mV, and the step from 0.59 um is larger than the area alone gives, so a layout change near the junction can undo it.
+The power-on runs at 0.91 and 1.28 um stopped on 'Timestep too small' at the junction's vss tap node, also when run again at the fixed step of 1/40 period, so those sides count as failed. At ff_85 the tool's predicted sensitivity was -19.5504 dBm without and -19.5454 dBm with the chosen junction, each behind a match sized for its own input, a cost of 0.005 dB against the spec's most of 0.3 dB. The junctions add 0.26 fF across the pins there. On the block with 1.04 um units, runs of 2560 periods at ff_85 at the sign-off's reported points, outside CI, read each drawn junction's mean current over the last 256 periods: 0.132 and 0.149 nA at the sensitivity point (-19.567 dBm, pins peaking at 0.249 V) and 0.695 and 0.703 nA at the pce point (-15.989 dBm, 0.320 V). The greatest pair at 0.64 um holds the margin by 7.9 mV, and the sides from 0.45 to 0.59 um miss it by 3.6 to 5.1 mV, so a layout change near the junction can move the choice.
 
 10.2 Drawn against ideal junctions
 ----------------------------------
