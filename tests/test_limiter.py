@@ -581,6 +581,12 @@ def test_width_of_the_stress_just_past_its_budget(stress, least, reverse):
     assert limiter.least_within(widths, figures, 1.90)[0] == least
 
 
+def test_refining_widths_lie_between_and_leave_out_those_tried():
+    # the stress search of the committed sizing refined from 1.73 to 1.97 um
+    assert limiter.between(1.73, 1.97, 0.42, [1.73, 1.97]) == [1.78, 1.83, 1.87, 1.92]
+    assert limiter.between(1.73, 1.97, 0.42, [1.73, 1.83, 1.97]) == [1.78, 1.87, 1.92]
+
+
 @pytest.mark.parametrize("segments, codes", [([1, 2, 4], (7, 1)), ([4, 1, 2], (7, 2)),
                                              ([2, 4, 1], (7, 4))])
 def test_stress_codes_take_the_smallest_segment_alone(segments, codes):

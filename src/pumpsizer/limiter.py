@@ -653,6 +653,14 @@ def _stress_runs(spec, text, corner_set, folder, name, widths):
     return stress
 
 
+def between(low_um, high_um, least_um, tried):
+    """Widths on the grid between the last that failed and the first that
+    held, leaving out those already tried."""
+    return sorted({rectifier.on_grid(low_um + (high_um - low_um) * step / (REFINE_WIDTHS + 1),
+                                     least_um) for step in range(1, REFINE_WIDTHS + 1)}
+                  - set(tried))
+
+
 def stress_codes(segments):
     """Codes of the stress runs: every segment on, and the smallest alone.
     The smallest alone lets the pins swing widest, and at +5 dBm the release
@@ -745,18 +753,14 @@ def size_switch(spec, sizing, corner_set, folder, window, report=None):
                                 f"holds the block to {clamp.current_a * 1e9:g} nA")
         above = [width for width in widths if width < found[0]]
         if above:
-            low = above[-1]
-            more = sorted({rectifier.on_grid(low + (found[0] - low) * step / (REFINE_WIDTHS + 1),
-                                         least_um) for step in range(1, REFINE_WIDTHS + 1)}
-                          - set(widths))
+            more = between(above[-1], found[0], least_um, widths)
             if more:
                 runs.update(_clamp_runs(spec, text, corner_set, folder / f"tap{tap}", "refine",
                                         more, window.low_v))
                 delivered.update({width: {corner: figures["il_late"]
                                           for corner, figures in runs[width].items()}
                                   for width in more})
-        clamp_um, worst_a, worst_corner = least_within(sorted(delivered), delivered,
-                                                       clamp.current_a)
+        clamp_um = least_within(sorted(delivered), delivered, clamp.current_a)[0]
 
         # Gate to drain of an on segment, over the span's widths from the
         # clamp's up, then between the last two
@@ -777,9 +781,7 @@ def size_switch(spec, sizing, corner_set, folder, window, report=None):
             continue
         below = [width for width in upward if width < found[0]]
         if below:
-            more = sorted({rectifier.on_grid(below[-1] + (found[0] - below[-1]) * step
-                                             / (REFINE_WIDTHS + 1), least_um)
-                           for step in range(1, REFINE_WIDTHS + 1)} - set(upward))
+            more = between(below[-1], found[0], least_um, upward)
             if more:
                 stress.update(_stress_runs(spec, text, corner_set, folder / f"tap{tap}",
                                            "stress_refine", more))

@@ -53,8 +53,8 @@ RELEASE_RETURN_S = 5.5e-6
 RELEASE_END_S    = 7.5e-6
 
 # The power-on run switches +5 dBm on with every node at 0 V. VL rises at
-# about 1.5 V/us there, not 5 V/us, and the first attack came between 1.0 and
-# 1.4 us. 6 us holds the release that follows it at every corner, and a run
+# about 1.5 V/us there, not 5 V/us, and the first attack came between 1.1 and
+# 1.5 us. 6 us holds the release that follows it at every corner, and a run
 # without an attack prints no figure.
 POWERON = "poweron"
 POWERON_S = 6e-6

@@ -34,7 +34,7 @@ set ngbehavior=hsa
 """
 
 # The junction holds the first swings of a carrier's return and of power-on
-# until the first attack, which came by 1.4 us at every corner. The release
+# until the first attack, which came by 1.5 us at every corner. The release
 # that follows is the switch's own case, so the power-on run stops at 2 us.
 RUNS = (2, overstress.POWERON)
 POWERON_S = 2e-6
