@@ -422,7 +422,9 @@ def test_stalled_run_is_run_again_at_the_fixed_step(tmp_path, monkeypatch):
     assert overstress.simulate(text, tmp_path, "run3", notes.append) == "@overstress ok\n"
     assert [name for name, _ in decks] == ["run3", "run3_fixed"]
     assert "let longest = step" in decks[1][1] and "let longest = 1.5*step" not in decks[1][1]
-    assert len(notes) == 1 and "Timestep too small" in notes[0]
+    assert ".option vntol=1e-05\n.control\n" in decks[1][1] and "vntol" not in decks[0][1]
+    assert notes == ["overstress: in run3 the step stalled at 1947 ns on xdut.vss__label4xt8; "
+                     "run again at a fixed step of 1/40 period and a vntol of 10 uV"]
 
 
 def test_run_that_stalls_twice_names_the_stall(tmp_path, monkeypatch):
@@ -440,3 +442,143 @@ def test_other_errors_are_not_run_again(tmp_path, monkeypatch):
     with pytest.raises(OverstressError, match="unknown model foo"):
         overstress.simulate("let longest = 1.5*step\n", tmp_path, "run1")
     assert len(decks) == 1
+
+
+# ----------------------------------------------------------------------------
+# Runs at a fixed step across the release clock's spread
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("clock, line", [
+    ("slow", ".param f_release = {f_slow}"), ("fast", ".param f_release = {f_fast}"),
+    ("nominal", None)])
+def test_clock_of_a_run_can_be_named(clock, line):
+    pairs = overstress.pairs(overstress.devices(BLOCK.read_text()))
+    for run in (3, overstress.POWERON):
+        lines = overstress.deck("header.sp", "block.spice", ROOT, pairs, run,
+                                clock=clock).splitlines()
+        named = [text for text in lines if text.startswith(".param f_release")]
+        assert named == ([line] if line else [])
+
+
+def test_unknown_clock_is_refused():
+    with pytest.raises(OverstressError, match="no release clock 'medium'"):
+        overstress.clock_lines(3, "medium")
+
+
+def test_fixed_step_replaces_the_growing_one():
+    pairs = overstress.pairs(overstress.devices(BLOCK.read_text()))
+    text = overstress.deck("header.sp", "block.spice", ROOT, pairs, overstress.POWERON,
+                           step_s=10e-12)
+    assert "tran 1e-11 6e-06 0 1e-11 uic" in text
+    assert "$&longest" not in text.split("let longest")[1]
+    assert text.count(".option vntol=1e-05\n") == 1
+    assert text.index(".option vntol") < text.index(".control")
+    growing = overstress.deck("header.sp", "block.spice", ROOT, pairs, overstress.POWERON)
+    assert "vntol" not in growing
+    text = overstress.deck("header.sp", "block.spice", ROOT, pairs, 3, step_s=11e-12)
+    assert "tran 1.1e-11 7.5e-06 0 1.1e-11\n" in text
+
+
+@pytest.mark.parametrize("poweron, converged, names", [
+    (False, False, ["run2", "run1", "run3", "run4"]),
+    (False, True, ["run2", "run1", "run3", "run4", "run3_nominal", "run3_fast"]),
+    (True, False, ["poweron"]),
+    (True, True, ["poweron", "poweron_nominal", "poweron_fast"])])
+def test_cases_of_the_bench(poweron, converged, names):
+    found = overstress.cases(poweron, converged)
+    assert [case.name for case in found] == names
+    fixed = [case for case in found if case.fixed]
+    assert [case.clock for case in fixed] == (["nominal", "fast"] if converged else [])
+
+
+def _fixed_deck(step):
+    return f"tran {step:g}\n"
+
+
+def test_stalled_fixed_step_moves_to_the_next_step(tmp_path, monkeypatch):
+    decks, notes = [], []
+    monkeypatch.setattr(overstress, "_ngspice",
+                        _fake_ngspice([STALLED, STALLED, "@overstress ok\n"], decks))
+    output, step = overstress.simulate_fixed(_fixed_deck, tmp_path, "run3_fast", notes.append)
+    assert output == "@overstress ok\n" and step == pytest.approx(9e-12)
+    assert [name for name, _ in decks] == ["run3_fast", "run3_fast_11ps", "run3_fast_9ps"]
+    assert [text for _, text in decks] == ["tran 1e-11\n", "tran 1.1e-11\n", "tran 9e-12\n"]
+    assert len(notes) == 2 and "run again at a fixed step of 11 ps" in notes[0]
+    assert not any("Timestep" in note or "rror" in note for note in notes)
+
+
+def test_fixed_step_that_stalls_at_every_step_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(overstress, "_ngspice", _fake_ngspice([STALLED] * 3, []))
+    with pytest.raises(OverstressError, match="run3_fast_9ps failed .*Timestep too small"):
+        overstress.simulate_fixed(_fixed_deck, tmp_path, "run3_fast")
+
+
+def test_fixed_step_error_is_not_run_again(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(overstress, "_ngspice",
+                        _fake_ngspice(["Error: unknown model foo\n"], decks))
+    with pytest.raises(OverstressError, match="unknown model foo"):
+        overstress.simulate_fixed(_fixed_deck, tmp_path, "poweron_fast")
+    assert len(decks) == 1
+
+
+def test_converged_corner_must_be_a_corner_of_the_limits(tmp_path, monkeypatch, capsys):
+    for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", str(BLOCK)),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "ss_m20")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(overstress, "_ngspice", lambda *args: pytest.fail("ran a deck"))
+    assert overstress.main(["--converged", "ss_m2O"]) == 1
+    assert "--converged names ss_m2O" in capsys.readouterr().err
+    assert overstress.main(["--converged", "ss_m20",
+                            "--limits", str(tmp_path / "none.toml")]) == 1
+    assert "does not exist" in capsys.readouterr().err
+
+
+def test_converged_corner_needs_the_corner(tmp_path, monkeypatch, capsys):
+    for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", str(BLOCK)),
+                        ("SIGNOFF_DIR", str(tmp_path))):
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert overstress.main(["--converged", "ss_m20"]) == 2
+    assert "SIGNOFF_CORNER is not set" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("values", [(1.90, 1.93, 1.96), (1.96, 1.93, 1.90)])
+def test_poweron_at_a_converged_corner_takes_the_greatest_run(values, tmp_path, monkeypatch,
+                                                              capsys):
+    for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", str(BLOCK)),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "ss_m20")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.chdir(ROOT)
+    outputs = [_output(_figures({"rfn sw0": value}), 1.5, t_last=6e-6, least=(), code=None)
+               + "@overstress attack 1.4e-06\n" for value in values]
+    decks = []
+    monkeypatch.setattr(overstress, "_ngspice", _fake_ngspice(outputs, decks))
+    assert overstress.main(["--poweron", "--converged", "ss_m20"]) == 0
+    assert [name for name, _ in decks] == ["poweron", "poweron_nominal", "poweron_fast"]
+    assert "tran 1e-11 6e-06 0 1e-11 uic" in decks[2][1]
+    assert ".param f_release = {f_fast}" in decks[2][1]
+    printed = capsys.readouterr().out
+    assert "vmax_v = 1.96\n" in printed and "gate_source_pair: sw0 rfn" in printed
+    assert "poweron_fast at 10 ps took" in printed
+
+
+def test_poweron_at_another_corner_runs_once(tmp_path, monkeypatch, capsys):
+    for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", str(BLOCK)),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "ss_27")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.chdir(ROOT)
+    output = (_output(_figures({"rfn sw0": 1.8}), 1.5, t_last=6e-6, least=(), code=None)
+              + "@overstress attack 1.4e-06\n")
+    decks = []
+    monkeypatch.setattr(overstress, "_ngspice", _fake_ngspice([output], decks))
+    assert overstress.main(["--poweron", "--converged", "ss_m20"]) == 0
+    assert [name for name, _ in decks] == ["poweron"]
+
+
+@pytest.mark.parametrize("line, words", [
+    (STALLED.splitlines()[0], "the step stalled at 1947 ns on xdut.vss__label4xt8"),
+    ("doAnalyses: TRAN:  Timestep too small", "the step stalled")])
+def test_stall_in_the_bench_own_words(line, words):
+    assert overstress.stall_words(line) == words
