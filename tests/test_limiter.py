@@ -582,9 +582,9 @@ def test_width_of_the_stress_just_past_its_budget(stress, least, reverse):
 
 
 def test_refining_widths_lie_between_and_leave_out_those_tried():
-    # the stress search of the committed sizing refined from 1.73 to 1.97 um
-    assert limiter.between(1.73, 1.97, 0.42, [1.73, 1.97]) == [1.78, 1.83, 1.87, 1.92]
-    assert limiter.between(1.73, 1.97, 0.42, [1.73, 1.83, 1.97]) == [1.78, 1.87, 1.92]
+    # the stress search of the committed sizing refined from 2.54 to 2.85 um
+    assert limiter.between(2.54, 2.85, 0.42, [2.54, 2.85]) == [2.6, 2.66, 2.73, 2.79]
+    assert limiter.between(2.54, 2.85, 0.42, [2.54, 2.66, 2.85]) == [2.6, 2.73, 2.79]
 
 
 @pytest.mark.parametrize("segments, codes", [([1, 2, 4], (7, 1)), ([4, 1, 2], (7, 2)),
@@ -607,9 +607,9 @@ OLD_TAP, OLD_WIDTH_UM = 3, 1.04
 
 
 def test_old_tap_fails_the_stress_with_the_smallest_segment_alone(tmp_path):
-    # At ss_27 with VL at 1.95 V the old switch held its gate within 1.90 V
-    # of the lower pin at code 7 (1.592 V when the test was written) but
-    # not with sw0 alone (1.946 V)
+    # At ss_27 with VL at 1.95 V the old switch held its gate within the
+    # budget of the lower pin at code 7 (1.592 V when the test was written)
+    # but not with sw0 alone (1.946 V)
     spec = load_spec(SPEC)
     sizing = json.loads(SIZING.read_text())
     corner_set = corners.pick(corners.read_corners(LIMITS), ["ss_27"])

@@ -26,10 +26,10 @@ HAND = {"l_h": 61.2e-9, "c_f": 2.44e-12}
 
 # The committed match and its load, and the figures of its hand check
 # (Hand-computed L-match of harvester915, section 3)
-COMMITTED = {"l_h": 57.39e-9, "c_f": 2.623e-12}
-COMMITTED_Z = complex(39.85, -1537.69)
-COMMITTED_HAND = {"ga": 0.57472, "t": 0.41641, "sigma_m": 0.23932,
-                  "z_out": complex(291.3761, 1494.9413)}
+COMMITTED = {"l_h": 56.5e-9, "c_f": 2.682e-12}
+COMMITTED_Z = complex(37.75, -1482.32)
+COMMITTED_HAND = {"ga": 0.57429, "t": 0.41739, "sigma_m": 0.23970,
+                  "z_out": complex(275.5483, 1443.2088)}
 
 NGSPICE_TIMEOUT_S = 60
 
