@@ -63,6 +63,11 @@ proc chain::floorplan {sizing} {
     set fp(cap_y0) [expr {$fp(rfp_y1) + $fp(cap_gap)}]
     set fp(cap_y1) [expr {$fp(cap_y0) + $cap_h}]
     set fp(rfn_y0) [expr {$fp(cap_y1) + $fp(cap_gap)}]
+
+    # A switch unit taller than the capacitor row brings its vss bar up to
+    # the rfn junction's anode, so the rfn bus then moves up to clear it
+    set bar [expr {($fp(cap_y0) + $fp(cap_y1)) / 2.0 + [dict get $fp(sgeo) top_y]}]
+    set fp(rfn_y0) [expr {max($fp(rfn_y0), [draw::snap [expr {$bar + 2.0}]])}]
     set fp(rfn_y1) [expr {$fp(rfn_y0) + $fp(bus)}]
     set fp(ring_y0) [expr {$fp(rfn_y1) + 1.0}]
     set fp(vl_y) [expr {$fp(ring_y0) + $band / 2.0}]

@@ -294,3 +294,13 @@ def test_table_shows_a_failed_run():
     record = {"tried": {"0.54": {"holds": False, "run2": {"pair_v": 1.94, "pin_v": 1.19},
                                  overstress.POWERON: {"failed": "timestep too small"}}}}
     assert "failed" in protect.text_of(record)[1] and "1.9400" in protect.text_of(record)[1]
+
+
+def test_switch_taller_than_the_capacitor_row_keeps_rfn_off_vss(tmp_path):
+    # Units of 28.5 um, as the fault limiter_upsized draws them, once brought
+    # the switch's vss bar onto the rfn junction's anode
+    sizing = json.loads((ROOT / "designs/harvester915/sizing.json").read_text())
+    sizing["limiter"]["switch"]["w_um"] = 28.5
+    text = protect.Drawer(sizing, ROOT, tmp_path).netlist(0.45).read_text()
+    assert len([line for line in text.splitlines() if "pd2nw" in line]) == 2
+    assert len([line for line in text.splitlines() if "w=28.5" in line]) == 7
