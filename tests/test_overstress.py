@@ -481,7 +481,7 @@ def test_fixed_step_replaces_the_growing_one():
 
 @pytest.mark.parametrize("poweron, converged, names", [
     (False, False, ["run2", "run1", "run3", "run4"]),
-    (False, True, ["run2", "run1", "run3", "run4", "run3_nominal", "run3_fast"]),
+    (False, True, ["run2", "run1", "run4", "run3_nominal", "run3_fast"]),
     (True, False, ["poweron"]),
     (True, True, ["poweron", "poweron_nominal", "poweron_fast"])])
 def test_cases_of_the_bench(poweron, converged, names):

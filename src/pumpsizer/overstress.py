@@ -654,11 +654,13 @@ def cases(poweron, converged):
     controller lets VL pass 2.2 V within about 100 ns of it, which ends the
     bench before the 32.5 us of the other runs. At a corner that the bench
     names, run 3 or the power-on run follows at each clock of SPREAD_CLOCKS
-    at a fixed step."""
+    at a fixed step. There run 3 at the growing step is left out, because
+    the fixed step at the same clock reads the same case more closely."""
     if poweron:
         found = [Case(POWERON, POWERON)]
     else:
-        found = [Case(f"run{run}", run) for run in (2, 1, 3, 4)]
+        found = [Case(f"run{run}", run) for run in (2, 1, 3, 4)
+                 if not (converged and run == 3)]
     if converged:
         run = POWERON if poweron else 3
         found += [Case(f"{'poweron' if poweron else 'run3'}_{clock}", run, clock, True)

@@ -18,7 +18,7 @@ make rematch
 
 ## 1 Status
 
-The rectifier sizes and the board match in designs/harvester915/sizing.json are written by `pumpsizer size` and `pumpsizer rematch`. A chain point of the sizing run that gives no figure is printed with its corner and parameters and scored as infeasible, and the run stops only where a pass has no point with a figure. The limiter is sized (switch unit width, gate drive tap, release clock and detector) by `pumpsizer limiter`. The unit width is the least that holds the clamp strength at code 7 and keeps an on segment within the gate-to-drain budget of spec.yaml both with every segment on and with the smallest alone, where the pins swing widest as the release passes the low codes at +5 dBm. These runs hold VL steady and read sw0's gate at ss_m20 about 0.1 V under the peak of the overstress bench, so the budget is 1.87 V and not the plan's 1.90 V. The limiter controller (rtl/limiter_controller.v) has an Icarus testbench and runs in the benches through d_cosim on a Verilator build, with the release clock, power-on reset and gate drivers of benches/limiter.sp. Each gate driver pulls its gate to vdrv or to 0 V through about 1 kohm, and an open driver must leak far under 1 pA from vdrv, because vdrv is held only by the chain's own leakage with the carrier off. The detector is bench level in this release (benches/detector.sp). The bench sizes of the limiter are in benches/limiter_sizes.sp, which pumpsizer writes. The sensitivity, pce and bandwidth benches place the limiter idle, and the detector draws its own current from VL. The detector's threshold window still takes the plan's estimates of dither and overshoot. The overstress bench is a command (`python -m pumpsizer.overstress`) over every MOS terminal pair of the extracted block, and with `--poweron` it is the power-on bench. Beside runs 1 and 2 of the stimulus, runs 3 and 4 hold +5 dBm from VL = 1.75 V until the release reaches low codes, with a carrier gap and its return, at the release clock's nominal frequency, the comparator's offset at +10 mV at both decisions in run 3 and at -10 mV in run 4. The power-on run lasts 6 us, past the release that follows the first attack, with the offset at +10 mV at both decisions. At ss_m20 run 3 and the power-on run are run once more at a fixed step of 10 ps, with the release clock at its nominal frequency and at the fast end of its spread, because the step of 1/40 period read sw0's gate stress there 20 mV or more low. These runs take a vntol of 10 uV, past which the vss tap nodes of the extracted block jitter, and a run whose step still stalls is run again at 11 ps and then at 9 ps. A run at the growing step that stalls is run again at the fixed step of 1/40 period with the same vntol. Both also print the greatest voltage of either RF pin against vss (pin_vss_v) and of a switch gate against its drain or source (gate_source_v). These hold no row, and a pin over its budget of 1.90 V is only noted on stderr. benches/startup.sp times VL from 0 to 1.2 V at -10 dBm. A pd2nw junction of 0.45 um a side from each pin to vss, sized by `pumpsizer protect`, holds the pairs at a carrier's return and at power-on (doc/design_review.rst, section 10). The committed sizing predates the length search of `make size`. The sizing that the search chose leaks 7.7 nA at ff_85 but misses the overstress row, so it is not committed (doc/design_review.rst, section 11). CI took 65 min 8 s on 2 cores, 5 min 8 s over its limit of 60 minutes (doc/design_review.rst, section 8.5).
+The rectifier sizes and the board match in designs/harvester915/sizing.json are written by `pumpsizer size` and `pumpsizer rematch`. A chain point of the sizing run that gives no figure is printed with its corner and parameters and scored as infeasible, and the run stops only where a pass has no point with a figure. The limiter is sized (switch unit width, gate drive tap, release clock and detector) by `pumpsizer limiter`. The unit width is the least that holds the clamp strength at code 7 and keeps an on segment within the gate-to-drain budget of spec.yaml both with every segment on and with the smallest alone, where the pins swing widest as the release passes the low codes at +5 dBm. These runs hold VL steady and read sw0's gate at ss_m20 about 0.1 V under the peak of the overstress bench, so the budget is 1.87 V and not the plan's 1.90 V. The limiter controller (rtl/limiter_controller.v) has an Icarus testbench and runs in the benches through d_cosim on a Verilator build, with the release clock, power-on reset and gate drivers of benches/limiter.sp. Each gate driver pulls its gate to vdrv or to 0 V through about 1 kohm, and an open driver must leak far under 1 pA from vdrv, because vdrv is held only by the chain's own leakage with the carrier off. The detector is bench level in this release (benches/detector.sp). The bench sizes of the limiter are in benches/limiter_sizes.sp, which pumpsizer writes. The sensitivity, pce and bandwidth benches place the limiter idle, and the detector draws its own current from VL. The detector's threshold window still takes the plan's estimates of dither and overshoot. The overstress bench is a command (`python -m pumpsizer.overstress`) over every MOS terminal pair of the extracted block, and with `--poweron` it is the power-on bench. Beside runs 1 and 2 of the stimulus, runs 3 and 4 hold +5 dBm from VL = 1.75 V until the release reaches low codes, with a carrier gap and its return, at the release clock's nominal frequency, the comparator's offset at +10 mV at both decisions in run 3 and at -10 mV in run 4. The power-on run lasts 6 us, past the release that follows the first attack, with the offset at +10 mV at both decisions. At ss_m20 run 3 runs at a fixed step of 10 ps in place of the growing one, and the power-on run once more at that step, each with the release clock at its nominal frequency and at the fast end of its spread, because the step of 1/40 period read sw0's gate stress there 20 mV or more low. These runs take a vntol of 10 uV, past which the vss tap nodes of the extracted block jitter, and a run whose step still stalls is run again at 11 ps and then at 9 ps. A run at the growing step that stalls is run again at the fixed step of 1/40 period with the same vntol. Both also print the greatest voltage of either RF pin against vss (pin_vss_v) and of a switch gate against its drain or source (gate_source_v). These hold no row, and a pin over its budget of 1.90 V is only noted on stderr. benches/startup.sp times VL from 0 to 1.2 V at -10 dBm. A pd2nw junction of 0.45 um a side from each pin to vss, sized by `pumpsizer protect`, holds the pairs at a carrier's return and at power-on (doc/design_review.rst, section 10). The committed sizing predates the length search of `make size`. The sizing that the search chose leaks 7.7 nA at ff_85 but misses the overstress row, so it is not committed (doc/design_review.rst, section 11). CI took 65 min 8 s on 2 cores, 5 min 8 s over its limit of 60 minutes (doc/design_review.rst, section 8.5).
 
 The sign-off extracts the block with wire resistance (parasitics "rc") and simulates on ngspice's default solver, because KLU moved the search's figures (doc/design_review.rst, section 8.1). The figures of the latest run, with the commit that made them, are in doc/design_review.rst, section 9. The sensitivity search reads IL from a geometric fit of its tail (benches/point.ngs). Every point after the first starts the pins at the common mode that cancels the first point's shift, and no point within a factor of 1.5 of the target is read at its first check. A point runs for at most 2560 periods, and one that no other rule takes is read at its last window where its four windows agree within 0.5 %, because the pin junctions make IL peak and sag slowly. The bracket is found at 40 steps a period and every point after it runs at 60, which moves the figure by 0.007 dB against 320 steps (section 8.3). Against steady-state references run outside CI (tests/cases/references.sh) the figure lies within 0.032 dB at tt_27, ss_m20 and sample 25. Every item that is not met or not built is listed in signoff/pending, which CI prints.
 
