@@ -122,7 +122,7 @@ One reviewer read the revised limiter by reading and hand calculation, and confi
      - critical
      - The narrowest switch that keeps the gate-to-drain budget accepts 1.5 to 2.2 V of differential amplitude, while 0.6 V delivers 1.2 uA, so VL keeps rising at code 7.
      - Clamp strength is a budget of its own, at most 0.1 uA into VL held at the lowest threshold at +5 dBm at the weakest corner, with the stress and off-capacitance budgets checked after it.
-     - tests/test_limiter.py refuses the old rule's width. The tool sized 1.97 um units (case X11), and the clamp figures in sizing.json were taken on the schematic block with the pin junctions, behind the match of the round before. On the block as built, the clamp delivers within the 0.1 uA budget at ss_85 and ss_m20 (section 9).
+     - tests/test_limiter.py refuses the old rule's width. The tool sized 2.85 um units (case X12), and the clamp figures in sizing.json were taken on the schematic block with the pin junctions, behind the match of the round before. On the block as built, the clamp delivers within the 0.1 uA budget at ss_85 and ss_m20 (section 9).
    * - L2
      - critical
      - An unheld VBE node falls about 0.2 V within 1 us, so the comparator reports over at every enable and sets code 7.
@@ -237,7 +237,7 @@ One reviewer read the plan's answer to the power-on and carrier-return cases and
      - major
      - The top-stage pair at a carrier's return is VL / 4 plus a coupled swing, so no threshold holds it under 1.93 V without breaking regulation.
      - The threshold's high end keeps only the VL overshoot, and the pair is held by the pin protection.
-     - Run 2 of the overstress bench at every corner with a pd2nw junction of 0.64 um a side on each pin, sized by ``pumpsizer protect`` (section 10). The greatest pair is listed in section 9.
+     - Run 2 of the overstress bench at every corner with a pd2nw junction of 0.45 um a side on each pin, sized by ``pumpsizer protect`` (section 10). The greatest pair is listed in section 9.
    * - P3
      - minor
      - A stack of two junctions or diode-connected nfets needs 1.2 to 1.5 V and cannot act at a carrier's return.
@@ -271,13 +271,13 @@ The runs of the sign-off showed the cases below.
    * - X1
      - critical
      - Run 2 switches +5 dBm on at VL = 1.90 V with the code at 0, and within 2.2 ns stage 4's pump nodes reach 1.966 V apart at ss_m20 (1.972 V at the old step of case X4), before any attack.
-     - A pd2nw junction of 0.64 um a side from each pin to vss, sized by ``pumpsizer protect`` on its own extracted layout (section 10).
-     - Run 2 at every corner, at most 1.9221 V at ss_m20 (section 9).
+     - A pd2nw junction of 0.45 um a side from each pin to vss, sized by ``pumpsizer protect`` on its own extracted layout (section 10).
+     - Run 2 at every corner, at most 1.9290 V at ss_m20 (section 9).
    * - X2
      - critical
      - At power-on the pins' common mode follows the pump nodes to 1.3 V at ss_m20, the switch loses its gate drive, and VL passes 2.2 V at every corner.
-     - The same junction holds the pins within 1.093 V of vss at power-on.
-     - Poweron at every corner, at most 1.9493 V at ss_m20 (section 9).
+     - The same junction holds the pins within 1.121 V of vss at power-on.
+     - Poweron at every corner, at most 1.9004 V at ss_m20 (section 9).
    * - X3
      - major
      - A point whose pins start off 0 V takes its first operating point latched with the default solver and at the symmetric point with KLU, so KLU moved sensitivity by up to 0.17 dB.
@@ -310,8 +310,8 @@ The runs of the sign-off showed the cases below.
      - tests/test_sensitivity_bench.py, falling ramps just inside and outside the agreement, and every corner and sample of section 9.
    * - X9
      - moderate
-     - At ss_m20 the switch's gate stands 1.9493 V over rfn after the release that follows power-on's first attack, and 1.9258 V in run 3, past the 1.90 V gate-to-drain budget, though under the rows. The power-on figures also move by tens of millivolts with small changes.
-     - None yet. The units of case X11 hold the budget in the limiter's stress runs (1.896 V), which therefore do not bound this stress.
+     - At ss_m20 sw0's gate stands over rfn past the 1.90 V gate-to-drain budget, though under the rows, as the release passes code 1 in run 3 and after power-on's first attack. The figure moves by several millivolts with the step and with small changes of the deck.
+     - The units of case X12 bring it to 1.9059 V at most (section 9). The limiter's stress runs, which hold VL steady, read 1.8694 V at that width and do not bound it.
      - Poweron and overstress at every corner print gate_source_v (miss:poweron-gate-stress).
    * - X10
      - major
@@ -321,8 +321,13 @@ The runs of the sign-off showed the cases below.
    * - X11
      - major
      - With both decisions at +10 mV, release at +5 dBm reached code 2 at ss_m20, and sw1's gate stood 1.987 V over rfn.
-     - Units 1.97 um wide keep sw0 alone within 1.90 V.
+     - The limiter's stress runs also take sw0 alone, and the unit width comes from case X12.
      - Runs 3, 4, power-on (section 9).
+   * - X12
+     - major
+     - At ss_m20 a fixed step of 10 or 11 ps read sw0's gate 1.954 V over rfn in run 3.
+     - Units 2.85 um wide from a 1.87 V gate-to-drain budget.
+     - Run 3 and power-on at 10 ps (section 9).
 
 8 Cost of the sign-off
 ======================
@@ -615,7 +620,7 @@ The 85 runs took 6604 s against 5990 s. The fine step and the rule that reads no
 9 Current figures
 =================
 
-The sign-off of the design of commit 5b4ba52 (``signoff run signoff/harvester.toml -j 8`` on 8 cores, 40 min 22 s) ended SIGNOFF PASS, with every binding row met and the faults 6 of 6. Its figures at each corner are listed below. The datasheet, generated from the sign-off, will take their place.
+The sign-off of the design of commit fef9772 (``signoff run signoff/harvester.toml -j 8`` on 8 cores) met every binding row, the spec check taking 1687 s. The faults check caught 5 of 6 in 1670 s. limiter_upsized could not be extracted, because its 28.5 um units brought the switch's vss bar onto the rfn junction's anode, so signoff counted it as not caught. The floorplan of ed7143e mends that and leaves the committed layout unchanged. The figures at each corner are listed below. The datasheet, generated from the sign-off, will take their place.
 
 .. list-table::
    :header-rows: 1
@@ -630,83 +635,83 @@ The sign-off of the design of commit 5b4ba52 (``signoff run signoff/harvester.to
      - Bandwidth (uA)
      - Start-up (us)
    * - tt_27
-     - -18.931
-     - 22.49
+     - -18.840
+     - 22.27
      - 1.9000
-     - 1.2067
-     - 1.7671
-     - 1.5321
-     - 7.338
+     - 1.2066
+     - 1.7175
+     - 1.5235
+     - 7.313
    * - tt_m20
-     - -18.572
-     - 21.23
+     - -18.512
+     - 21.05
      - 1.9000
      - 1.2061
-     - 1.8741
-     - 1.4123
-     - 7.516
+     - 1.8628
+     - 1.4246
+     - 7.495
    * - tt_85
-     - -19.215
-     - 23.59
+     - -19.144
+     - 23.36
      - 1.9000
-     - 1.2069
-     - 1.5525
-     - 1.3311
-     - 7.182
+     - 1.2068
+     - 1.5064
+     - 1.3222
+     - 7.158
    * - ss_m20
-     - -18.094
-     - 18.83
-     - 1.9258
-     - 1.2049
-     - 1.9493
-     - 1.4251
-     - 8.193
+     - -18.033
+     - 18.62
+     - 1.9290
+     - 1.2048
+     - 1.9004
+     - 1.4824
+     - 8.180
    * - ss_27
-     - -18.497
-     - 20.24
+     - -18.427
+     - 20.02
      - 1.9000
-     - 1.2056
-     - 1.7877
-     - 1.5194
-     - 7.939
+     - 1.2055
+     - 1.7176
+     - 1.5460
+     - 7.926
    * - ss_85
-     - -18.878
-     - 21.67
+     - -18.812
+     - 21.46
      - 1.9000
-     - 1.2062
-     - 1.6048
-     - 1.3782
-     - 7.702
+     - 1.2061
+     - 1.5351
+     - 1.3463
+     - 7.694
    * - ff_m20
-     - -18.933
-     - 23.42
+     - -18.908
+     - 23.25
      - 1.9000
      - 1.2071
-     - 1.8624
-     - 1.4711
-     - 7.003
+     - 1.8623
+     - 1.4999
+     - 6.975
    * - ff_27
-     - -19.337
-     - 24.45
-     - 1.9000
-     - 1.2075
-     - 1.7356
-     - 1.4605
-     - 6.864
-   * - ff_85
-     - -19.540
-     - 25.45
+     - -19.289
+     - 24.28
      - 1.9000
      - 1.2074
-     - 1.5047
-     - 1.2829
-     - 6.779
+     - 1.6554
+     - 1.4888
+     - 6.831
+   * - ff_85
+     - -19.504
+     - 25.24
+     - 1.9000
+     - 1.2071
+     - 1.4813
+     - 1.3199
+     - 6.743
 
-Overstress is VL's 1.90 V at the start of run 2 except at ss_m20, where sw0's gate stands 1.9258 V over rfp in run 3, with the offset at +10 mV at both decisions. Run 2 reads 1.9221 V there (stage 4's X and Y) and run 4 1.8911 V. At power-on the greatest pair is sw0's gate over rfn at every corner but ff_m20, 1.9493 V at ss_m20, 0.7 mV under the row, after the release that follows the first attack (case X9). Each pin stayed within 1.152 V of vss in the overstress runs and 1.093 V at power-on (both at ss_m20). The first attack at power-on came between 1.109 us (ff_85) and 1.487 us (ss_m20). The worst of the 30 fixed-seed samples at tt_27 was -18.852 dBm (sample 8), against at most -15 dBm, and the best -19.006 dBm. The area is 13282 um2 against 40 000 um2. The chain leaks 121.8 nA at ff_85 against the stretch row's 20 nA, missed.
+Overstress is VL's 1.90 V at the start of run 2 except at ss_m20, where stage 4's X and Y reach 1.9290 V apart in run 2. There sw0's gate stands 1.8999 V over rfn in run 3 at the step of 1/40 period, 1.9059 V at the fixed step of 10 ps with the release clock at 4 MHz and 1.8922 V at 5.2 MHz, and run 4 reads 1.8873 V. The bench has since left out run 3 at the growing step at ss_m20. At power-on the greatest pair is sw0's gate over rfn at ss_m20, 1.9004 V, and 1.8941 and 1.8933 V at 10 ps at 4 and 5.2 MHz, so the row is met by 49.6 mV or more. The power-on run at ff_m20 stalled at 1.405 us and ran through at the fixed step of 1/40 period. Each pin stayed within 1.194 V of vss in the overstress runs and 1.121 V at power-on (both at ss_m20). The first attack at power-on came between 1.111 us (ff_85) and 1.488 us (ss_m20). The worst of the 30 fixed-seed samples at tt_27 was -18.735 dBm (sample 15), against at most -15 dBm, and the best -19.215 dBm (sample 6). The area is 13249 um2 against 40 000 um2. The chain leaks 121.8 nA at ff_85 against the stretch row's 20 nA, missed.
 
-The bench runs of that sign-off took 244 s on average for run 1 (503 s at most, beside seven other runs), 19 s for run 2, 74 s for run 3, 69 s for run 4 and 74 s for the 6 us power-on run, by ngspice's elapsed times. Runs 3 and 4 and the longer power-on run add about 1600 s of simulation to a sign-off, about 13 minutes of CI on 2 cores (miss:ci-budgets).
+The bench runs of that sign-off took 288 s on average for run 1, 33 s for run 2, 117 s for run 3, 106 s for run 4 and 113 s for the power-on run, by ngspice's elapsed times. The four runs at 10 ps at ss_m20 took 340 to 369 s each, 1389 s in all, and the overstress bench at ss_m20 took about 21 minutes.
 
-The project's clamp deck (``pumpsizer.limiter.clamp_deck`` through harness.sp, edges.sp and source.sp, every gate at vdrv, VL held at 1.28 V, +5 dBm) was run outside CI by ngspice on the block of that commit, as signoff extracts it. The block delivered -0.56 nA at ss_85 and 23.6 nA at ss_m20 over 0.6 to 0.8 us, and -2.9 and 6.0 nA over 4.8 to 5 us, within the 0.1 uA budget. The decks were written in a scratch folder and are not kept.
+Outside CI, scratch decks of ``pumpsizer.overstress.deck`` at ss_m20 on the same extraction, with the vntol of 10 uV, read run 3 at 4 MHz at 1.9090 V at 5 ps, 3.2 mV over 10 ps (miss:fixed-step-halving), and the power-on run at 1.8948 V, 0.7 mV over 10 ps. The project's clamp deck (``pumpsizer.limiter.clamp_deck`` through harness.sp, edges.sp and source.sp, every gate at vdrv, VL held at 1.28 V, +5 dBm) on the block as signoff extracts it delivered 9.3 nA at ss_85 and 17.3 nA at ss_m20 over 0.6 to 0.8 us, and -12.5 and 4.1 nA over 4.8 to 5 us, within the 0.1 uA budget. These decks were written in a scratch folder and are not kept.
 
 9.1 Sign-off of b0a5a92
 -----------------------
@@ -718,12 +723,12 @@ The long runs of case X10 were ngspice decks made from that fault's tt_27 and ss
 10 Pin protection
 =================
 
-The block carries a pd2nw junction from each pin to vss, its anode on the pin and its n-well and substrate rings on vss, 0.64 um a side (0.4096 um2). It sits under each rf bus beside the switch, with its anode stacked up to the bus. ``pumpsizer protect`` chose it, and the junction is in the schematic, the layout and LVS.
+The block carries a pd2nw junction from each pin to vss, its anode on the pin and its n-well and substrate rings on vss, 0.45 um a side (0.2025 um2). It sits under each rf bus beside the switch, with its anode stacked up to the bus. ``pumpsizer protect`` chose it, and the junction is in the schematic, the layout and LVS.
 
 10.1 Sizing
 -----------
 
-``pumpsizer protect designs/harvester915/spec.yaml --build build/protect -j 8`` (``make protect``) was run with the code of commit 86bec57 on the block with 1.97 um switch units and the match that ``make rematch`` sized for them. It draws the block with a junction of each side of a ladder, extracts it with wire resistance through signoff, and runs overstress run 2 and the first 2 us of the power-on run at ss_m20 on it. A side holds where every MOS pair stays under 1.93 V, 20 mV under the overstress row, and each pin within 1.90 V of vss. The table below lists the sides tried.
+``pumpsizer protect designs/harvester915/spec.yaml --build build/protect -j 4`` (``make protect``) was run with the code of the commit that last changed this section, on the block with 2.85 um switch units and the match that ``make rematch`` sized for them with the 0.45 um junction. It draws the block with a junction of each side of a ladder, extracts it with wire resistance through signoff, and runs overstress run 2 and the first 2 us of the power-on run at ss_m20 on it. A side holds where every MOS pair stays under 1.93 V, 20 mV under the overstress row, and each pin within 1.87 V of vss, the gate-to-drain budget of spec.yaml. The tool tries the sides two at a time from the least, and the table below lists the sides tried.
 
 .. list-table::
    :header-rows: 1
@@ -738,48 +743,20 @@ The block carries a pd2nw junction from each pin to vss, its anode on the pin an
      - Holds
    * - 0.45
      - 0.2025
-     - 1.9351
-     - 1.1853
-     - 1.7031
-     - 1.1189
-     - no
-   * - 0.54
-     - 0.2916
-     - 1.9341
-     - 1.1823
-     - 1.6984
-     - 1.1170
-     - no
-   * - 0.59
-     - 0.3481
-     - 1.9336
-     - 1.1808
-     - 1.6991
-     - 1.1170
-     - no
+     - 1.9290
+     - 1.1795
+     - 1.6711
+     - 1.1200
+     - yes
    * - 0.64
      - 0.4096
-     - 1.9221
-     - 1.1434
-     - 1.7292
-     - 1.0935
+     - 1.9163
+     - 1.1378
+     - 1.6546
+     - 1.0944
      - yes
-   * - 0.91
-     - 0.8281
-     - 1.9179
-     - 1.1299
-     - no figure
-     - no figure
-     - no
-   * - 1.28
-     - 1.638
-     - 1.7451
-     - 1.0629
-     - no figure
-     - no figure
-     - no
 
-The power-on runs at 0.91 and 1.28 um stopped on 'Timestep too small' at the junction's vss tap node, also when run again at the fixed step of 1/40 period, so those sides count as failed. At ff_85 the tool's predicted sensitivity was -19.5504 dBm without and -19.5454 dBm with the chosen junction, each behind a match sized for its own input, a cost of 0.005 dB against the spec's most of 0.3 dB. The junctions add 0.26 fF across the pins there. On the block with 1.04 um units, runs of 2560 periods at ff_85 at the sign-off's reported points, outside CI, read each drawn junction's mean current over the last 256 periods: 0.132 and 0.149 nA at the sensitivity point (-19.567 dBm, pins peaking at 0.249 V) and 0.695 and 0.703 nA at the pce point (-15.989 dBm, 0.320 V). The greatest pair at 0.64 um holds the margin by 7.9 mV, and the sides from 0.45 to 0.59 um miss it by 3.6 to 5.1 mV, so a layout change near the junction can move the choice.
+At ff_85 the tool's predicted sensitivity was -19.4213 dBm without and -19.4163 dBm with the chosen junction, each behind a match sized for its own input, a cost of 0.005 dB against the spec's most of 0.3 dB. The junctions add 0.15 fF across the pins there. The greatest pair at 0.45 um holds the margin by 1.0 mV, so a layout change near the junction can move the choice. A first run behind the match of 5b4ba52 also chose 0.45 um, with run 2's pair at 1.9209 V.
 
 10.2 Drawn against ideal junctions
 ----------------------------------
