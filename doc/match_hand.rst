@@ -50,15 +50,15 @@ The source is 1 V open-circuit behind 50 ohm, so its available power is
 
 The hand figures and those of sizing.json are listed below.
 
-=============  ===========  =============
-Figure         By hand      sizing.json
-=============  ===========  =============
-GA             -2.409 dB    -2.409 dB
-T              -3.795 dB    -3.795 dB
-Sigma_M        -6.203 dB    -6.203 dB
-Zout           275.55 +     not kept
+=============  ============  =============
+Figure         By hand       sizing.json
+=============  ============  =============
+GA             -2.409 dB     -2.409 dB
+T              -3.795 dB     -3.795 dB
+Sigma_M        -6.203 dB     -6.203 dB
+Zout           275.55 +      not kept
                j1443.21 ohm
-=============  ===========  =============
+=============  ============  =============
 
 pumpsizer.limiter takes Zout as the source at the die pins. The committed
 switch was sized behind the match of 5b4ba52, whose Zout was
