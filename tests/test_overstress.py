@@ -448,6 +448,12 @@ def test_other_errors_are_not_run_again(tmp_path, monkeypatch):
 # Runs at a fixed step across the release clock's spread
 # ----------------------------------------------------------------------------
 
+def _bench_environment(monkeypatch, tmp_path, corner):
+    for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", str(BLOCK)),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", corner)):
+        monkeypatch.setenv(name, value)
+
+
 @pytest.mark.parametrize("clock, line", [
     ("slow", ".param f_release = {f_slow}"), ("fast", ".param f_release = {f_fast}"),
     ("nominal", None)])
@@ -523,9 +529,7 @@ def test_fixed_step_error_is_not_run_again(tmp_path, monkeypatch):
 
 
 def test_converged_corner_must_be_a_corner_of_the_limits(tmp_path, monkeypatch, capsys):
-    for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", str(BLOCK)),
-                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "ss_m20")):
-        monkeypatch.setenv(name, value)
+    _bench_environment(monkeypatch, tmp_path, "ss_m20")
     monkeypatch.chdir(ROOT)
     monkeypatch.setattr(overstress, "_ngspice", lambda *args: pytest.fail("ran a deck"))
     assert overstress.main(["--converged", "ss_m2O"]) == 1
@@ -547,9 +551,7 @@ def test_converged_corner_needs_the_corner(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("values", [(1.90, 1.93, 1.96), (1.96, 1.93, 1.90)])
 def test_poweron_at_a_converged_corner_takes_the_greatest_run(values, tmp_path, monkeypatch,
                                                               capsys):
-    for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", str(BLOCK)),
-                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "ss_m20")):
-        monkeypatch.setenv(name, value)
+    _bench_environment(monkeypatch, tmp_path, "ss_m20")
     monkeypatch.chdir(ROOT)
     outputs = [_output(_figures({"rfn sw0": value}), 1.5, t_last=6e-6, least=(), code=None)
                + "@overstress attack 1.4e-06\n" for value in values]
@@ -565,9 +567,7 @@ def test_poweron_at_a_converged_corner_takes_the_greatest_run(values, tmp_path, 
 
 
 def test_poweron_at_another_corner_runs_once(tmp_path, monkeypatch, capsys):
-    for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", str(BLOCK)),
-                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "ss_27")):
-        monkeypatch.setenv(name, value)
+    _bench_environment(monkeypatch, tmp_path, "ss_27")
     monkeypatch.chdir(ROOT)
     output = (_output(_figures({"rfn sw0": 1.8}), 1.5, t_last=6e-6, least=(), code=None)
               + "@overstress attack 1.4e-06\n")

@@ -95,7 +95,7 @@ FIXED_VNTOL_V = 1e-5
 
 # The step of 1/40 reads sw0's gate stress 20 mV or more low at ss_m20,
 # where the release passes code 1 at +5 dBm. At the corners that the bench
-# names, run 3 and the power-on run are run again at a fixed step of 10 ps,
+# names, run 3 runs at a fixed step of 10 ps, and the power-on run once more,
 # with the release clock at its nominal frequency and at the fast end, and
 # with the vntol of 10 uV. Such a run still stalls now and then, at a time
 # that moves with the step, so a stalled run is run again at the next step
@@ -533,14 +533,19 @@ def greatest(runs, names):
     return greatest, name
 
 
+def pair_names(pair_list):
+    """Name of every pair that a run prints, by its key, VL among them."""
+    names = {str(index): f"{first} {second}" for index, (first, second) in enumerate(pair_list)}
+    names["vl"] = "vl 0"
+    return names
+
+
 def combine(runs, pair_list, found):
     """The greatest difference over the runs with its pair, the greatest
     pin against vss and gate stress of the switch, the least VL of the
     counted spans and the greatest code at a carrier's return. A run that
     stopped early leaves the spans it did not reach uncounted."""
-    names = {str(index): f"{first} {second}" for index, (first, second) in enumerate(pair_list)}
-    names["vl"] = "vl 0"
-    worst_value, worst_name = greatest(runs, names)
+    worst_value, worst_name = greatest(runs, pair_names(pair_list))
     pin_value, pin = greatest(runs, {str(index): pin for index, pin in pin_pairs(pair_list)})
     gate_value, gate_name = greatest(runs, {str(index): name for index, name
                                              in gate_pairs(found, pair_list)})
@@ -605,6 +610,13 @@ def _ngspice(deck_text, folder, name):
     return output, result.returncode, errors, stalls
 
 
+def check_ended(name, code, errors, stalls):
+    """Fails a run that stalled, printed an error or exited non-zero."""
+    if code != 0 or errors or stalls:
+        detail = stalls[0] if stalls else errors[-1] if errors else f"exit {code}"
+        raise OverstressError(f"overstress: {name} failed ({detail})")
+
+
 def simulate(deck_text, folder, name, note=None):
     """Output of one run. A run whose step stalls is run once more at the
     fixed step of 1/40 period with the looser vntol, and note hears of it."""
@@ -618,9 +630,7 @@ def simulate(deck_text, folder, name, note=None):
                      f"step of 1/{STEPS_A_PERIOD} period and a vntol of "
                      f"{FIXED_VNTOL_V * 1e6:g} uV")
             output, code, errors, stalls = _ngspice(fixed, folder, f"{name}_fixed")
-    if code != 0 or errors or stalls:
-        detail = stalls[0] if stalls else errors[-1] if errors else f"exit {code}"
-        raise OverstressError(f"overstress: {name} failed ({detail})")
+    check_ended(name, code, errors, stalls)
     return output
 
 
@@ -635,9 +645,7 @@ def simulate_fixed(make_deck, folder, name, note=None):
         if index + 1 < len(FIXED_STEPS_S) and note:
             note(f"overstress: in {label} {stall_words(stalls[0])}; run again at a fixed "
                  f"step of {FIXED_STEPS_S[index + 1] * 1e12:g} ps")
-    if code != 0 or errors or stalls:
-        detail = stalls[0] if stalls else errors[-1] if errors else f"exit {code}"
-        raise OverstressError(f"overstress: {label} failed ({detail})")
+    check_ended(label, code, errors, stalls)
     return output, step
 
 
@@ -688,9 +696,10 @@ def main(argv=None):
                         help=f"switch +5 dBm on for {POWERON_S * 1e6:g} us with every node "
                              f"at 0 V")
     parser.add_argument("--converged", action="append", default=[], metavar="CORNER",
-                        help="at this corner, run 3 or the power-on run again at a fixed "
-                             f"step of {FIXED_STEPS_S[0] * 1e12:g} ps with the release clock "
-                             f"at each of {', '.join(SPREAD_CLOCKS)} (repeatable)")
+                        help="at this corner, run 3 in place of its growing step, or the "
+                             "power-on run once more, at a fixed step of "
+                             f"{FIXED_STEPS_S[0] * 1e12:g} ps with the release clock at each of "
+                             f"{', '.join(SPREAD_CLOCKS)} (repeatable)")
     parser.add_argument("--limits", default="signoff/harvester.limits.toml",
                         help="limits file whose corners --converged may name")
     args = parser.parse_args(argv)
@@ -717,9 +726,7 @@ def main(argv=None):
               f"and VL")
         print(f"overstress: {len(pin_pairs(pair_list))} pairs of the pins against vss, "
               f"{len(gate_pairs(found, pair_list))} gate pairs of the switch")
-        names = {str(index): f"{first} {second}" for index, (first, second)
-                 in enumerate(pair_list)}
-        names["vl"] = "vl 0"
+        names = pair_names(pair_list)
         runs = []
         for case in cases(args.poweron, corner in args.converged):
             def make(step=None, case=case):
